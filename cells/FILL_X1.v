@@ -1,0 +1,3 @@
+// Filler with no logic.
+module FILL_X1 ();
+endmodule

@@ -1,0 +1,3 @@
+// Well tap with no logic.
+module TAP_X1 ();
+endmodule

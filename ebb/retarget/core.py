@@ -1,0 +1,68 @@
+from dataclasses import replace
+
+from .. import draw
+from ..geometry import CUTS, DERIVED, Label, Layout, Rect, snap
+from ..template import Template
+from .ymap import device_map, metal2_map
+
+ENCLOSING = {"licon1": ("diff", "tap", "poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2")}
+METAL2 = ("met2", "via")
+
+
+class RetargetError(ValueError):
+    pass
+
+
+def mapped(rect, ymap):
+    if rect.layer in CUTS:
+        shift = ymap.shift((rect.y0 + rect.y1) / 2)
+        return replace(rect, y0=snap(rect.y0 + shift), y1=snap(rect.y1 + shift))
+    return replace(rect, y0=snap(ymap(rect.y0)), y1=snap(ymap(rect.y1)))
+
+
+def check_enclosures(name, pairs):
+    """A cut that a shape enclosed in y in the source must still be enclosed."""
+    cuts = [(old, new) for old, new in pairs if old.layer in CUTS]
+    for cut_old, cut_new in cuts:
+        for old, new in pairs:
+            if old.layer in ENCLOSING[cut_old.layer] and old.contains(cut_old) and not new.contains(cut_new):
+                raise RetargetError(f"{name}: the {old.layer} at {old.where()} no longer encloses the {cut_old.where()}")
+
+
+def check_devices(name, pairs, target):
+    for old, new in pairs:
+        if old.layer not in ("diff", "tap"):
+            continue
+        band = target.band_of(new.y0, new.y1)
+        if band is None or abs(new.height - old.height) > 1e-6:
+            raise RetargetError(f"{name}: the {old.where()} does not fit a device band of {target.name} "
+                                f"(it maps to y = {new.y0:.3f} to {new.y1:.3f}; nmos {target.band('nmos')}, pmos {target.band('pmos')})")
+
+
+def retarget(layout: Layout, source: Template, target: Template, table):
+    """Map a source layout to the target template with x unchanged (the naive stretch)."""
+    if abs(layout.height - source.height) > 1e-6:
+        raise RetargetError(f"{layout.name}: height {layout.height} is not the {source.name} row height {source.height}")
+    devices, metal2 = device_map(source, target), metal2_map(source, target)
+    drawn = [rect for rect in layout.rects if rect.layer not in DERIVED]
+    if not any(rect.layer in ("li1", "met1") for rect in drawn):
+        raise RetargetError(f"{layout.name}: the layout holds no drawn shapes")
+
+    pairs = []
+    for rect in drawn:
+        new = mapped(rect, metal2 if rect.layer in METAL2 else devices)
+        if new.height <= 0:
+            raise RetargetError(f"{layout.name}: the {rect.where()} maps to zero or negative height")
+        if rect.layer in CUTS and abs(new.height - rect.height) > 1e-6:
+            raise RetargetError(f"{layout.name}: the cut {rect.where()} changed size")
+        pairs.append((rect, new))
+    check_enclosures(layout.name, pairs)
+    check_devices(layout.name, pairs, target)
+
+    markers = [rect for rect in layout.rects if rect.layer in ("lvtn", "hvtp")]
+    thresholds = {mapped(gate, devices): layer for gate, layer in draw.threshold_map(drawn, markers).items()}
+    rects = [new for _, new in pairs]
+    rects += draw.derive(rects, target, table, layout.width, thresholds)
+    labels = [Label(label.text, label.layer, label.x, snap((metal2 if label.layer == "met2" else devices)(label.y)))
+              for label in layout.labels]
+    return Layout(layout.name, layout.width, target.height, rects, labels)

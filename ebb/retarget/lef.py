@@ -1,0 +1,129 @@
+import re
+from pathlib import Path
+
+from ..geometry import Layout
+
+CONNECTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
+METAL_ORDER = ("li1", "met1", "met2")
+SUPPLIES = {"VDD": "POWER", "VDDB": "POWER", "VSS": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def nets(layout: Layout):
+    """{net name: [metal rects]} and the unlabelled metal, by connectivity through mcon and via."""
+    shapes = [rect for rect in layout.rects if rect.layer in METAL_ORDER or rect.layer in CONNECTS]
+    parent = list(range(len(shapes)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    for a, first in enumerate(shapes):
+        for b in range(a + 1, len(shapes)):
+            second = shapes[b]
+            same = first.layer == second.layer and first.layer in METAL_ORDER
+            cut = CONNECTS.get(first.layer, ()) if first.layer in CONNECTS else CONNECTS.get(second.layer, ())
+            through = (first.layer in CONNECTS and second.layer in cut) or (second.layer in CONNECTS and first.layer in cut)
+            if (same and first.touches(second)) or (through and first.overlaps(second)):
+                join(a, b)
+
+    named = {}
+    for label in layout.labels:
+        hits = [index for index, rect in enumerate(shapes) if rect.layer == label.layer and rect.holds(label.x, label.y)]
+        if not hits:
+            raise LefError(f"{layout.name}: label {label.text} at ({label.x}, {label.y}) lies on no {label.layer} shape")
+        root = find(hits[0])
+        if named.setdefault(root, label.text) != label.text:
+            raise LefError(f"{layout.name}: labels {named[root]} and {label.text} are on one net")
+    found, loose = {}, []
+    for index, rect in enumerate(shapes):
+        if rect.layer not in METAL_ORDER:
+            continue
+        root = find(index)
+        if root in named:
+            found.setdefault(named[root], []).append(rect)
+        else:
+            loose.append(rect)
+    return found, loose
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def rect_lines(rects, indent):
+    lines = []
+    for layer in METAL_ORDER:
+        chosen = sorted((rect for rect in rects if rect.layer == layer), key=lambda rect: (rect.y0, rect.x0, rect.y1, rect.x1))
+        if chosen:
+            lines.append(f"{indent}LAYER {layer} ;")
+            lines += [f"{indent}  RECT {number(r.x0)} {number(r.y0)} {number(r.x1)} {number(r.y1)} ;" for r in chosen]
+    return lines
+
+
+def macro(layout: Layout, site, ports, directions, kind="CORE"):
+    """LEF text of one cell. ports is the schematic's order; directions maps signal ports to INPUT or OUTPUT."""
+    found, loose = nets(layout)
+    lines = [f"MACRO {layout.name}", f"  CLASS {kind} ;", f"  FOREIGN {layout.name} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {number(layout.width)} BY {number(layout.height)} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    for port in ports:
+        if port not in found:
+            raise LefError(f"{layout.name}: the port {port} has no labelled metal")
+        use = SUPPLIES.get(port, "SIGNAL")
+        direction = "INOUT" if use != "SIGNAL" else directions.get(port)
+        if direction is None:
+            raise LefError(f"{layout.name}: no direction for {port}")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT"] + rect_lines(found[port], "      ") + ["    END", f"  END {port}"]
+    extra = sorted(set(found) - set(ports))
+    if extra:
+        raise LefError(f"{layout.name}: labels {', '.join(extra)} name no port of the schematic")
+    if loose:
+        lines += ["  OBS"] + rect_lines(loose, "    ") + ["  END"]
+    lines.append(f"END {layout.name}")
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    return 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+
+def write(path: Path, layout, site, ports, directions, kind="CORE"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header() + macro(layout, site, ports, directions, kind) + "\nEND LIBRARY\n")
+
+
+def write_site(path: Path, template):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header() + f"SITE {template.site}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+                    f"  SIZE {number(template.site_width)} BY {number(template.height)} ;\nEND {template.site}\n\nEND LIBRARY\n")
+
+
+# VIEWS OF A CELL
+
+def subckt_ports(path: Path, name):
+    text = path.read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not match:
+        raise LefError(f"{path}: no .subckt {name}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def verilog_directions(path: Path):
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    found = {}
+    for direction, names in re.findall(r"\b(input|output|inout)\b(?:\s+wire)?\s+([^;()]*?)\s*[;,)]", text):
+        for name in re.split(r"[\s,]+", names.strip()):
+            if name:
+                found[name] = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}[direction]
+    return found

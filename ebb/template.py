@@ -1,0 +1,69 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+
+class TemplateError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str
+    height: float
+    site: str
+    site_width: float
+    grid: float
+    rails: dict
+    tracks: dict
+    bands: dict
+    nwell: dict
+    implant: dict
+    hvtp: dict
+    vddb: dict
+    island: dict
+
+    def band(self, name):
+        low, high = self.bands[name]
+        return float(low), float(high)
+
+    def band_of(self, bottom, top):
+        """The device band that holds [bottom, top], or None."""
+        for name in ("nmos", "pmos"):
+            low, high = self.band(name)
+            if bottom >= low - 1e-9 and top <= high + 1e-9:
+                return name
+        return None
+
+    def vddb_track(self):
+        half = self.vddb["width"] / 2
+        return self.vddb["y"] - half, self.vddb["y"] + half
+
+    def li1_track(self, index):
+        return self.tracks["li1_x0"] + index * self.tracks["li1_pitch"]
+
+    def column(self, index):
+        return index * self.tracks["column"]
+
+
+def load(name):
+    path = Path(name) if str(name).endswith(".toml") else TEMPLATES / f"{name}.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"no template file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: {error}") from None
+    fields = Template.__dataclass_fields__
+    missing = [key for key in fields if key not in data]
+    if missing:
+        raise TemplateError(f"{path}: missing {', '.join(missing)}")
+    template = Template(**{key: data[key] for key in fields})
+    for name in ("nmos", "pmos"):
+        low, high = template.band(name)
+        if not 0 < low < high < template.height:
+            raise TemplateError(f"{path}: band {name} [{low}, {high}] is not inside the row")
+    return template
