@@ -67,3 +67,32 @@ def load(name):
         if not 0 < low < high < template.height:
             raise TemplateError(f"{path}: band {name} [{low}, {high}] is not inside the row")
     return template
+
+
+# ISLAND CLEARANCE
+
+def island_gaps(template, island, width):
+    """Gaps from an nwell island to the nwell it meets across each rail and side edge.
+
+    island is (x0, y0, x1, y1) in the cell. A cell meets a copy of itself
+    mirrored across the VSS rail and across each side edge, and across the VDD
+    rail it meets the flipped row nwell of the row above, which its own row
+    nwell joins.
+    """
+    x0, y0, x1, y1 = island
+    row_low = template.nwell["row"][0]
+    return {
+        "VSS rail": 2 * y0,
+        "VDD rail": 2 * (template.height - y1),
+        "row nwell": row_low - y1,
+        "left edge": 2 * x0,
+        "right edge": 2 * (width - x1),
+    }
+
+
+def check_island(template, island, width, spacing):
+    """Raise TemplateError naming every side where the island is closer than spacing to another nwell."""
+    short = {side: gap for side, gap in island_gaps(template, island, width).items() if gap < spacing - 1e-9}
+    if short:
+        sides = ", ".join(f"{side} {gap:.3f} um" for side, gap in short.items())
+        raise TemplateError(f"{template.name}: island {island} is closer than {spacing} um to another nwell: {sides}")

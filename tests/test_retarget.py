@@ -1,0 +1,147 @@
+import gdstk
+import pytest
+
+from ebb import rules, template
+from ebb.geometry import Label, Layout, LayoutError, Rect, read_gds, write_gds
+from ebb.retarget import RetargetError, YMap, retarget
+
+TABLE = rules.load()
+HD272, T12 = template.load("hd272"), template.load("t12")
+
+
+def cell(*rects, labels=()):
+    rails = [Rect("li1", 0, -0.085, 1.38, 0.085, "VSS"), Rect("li1", 0, 2.635, 1.38, 2.805, "VDD"),
+             Rect("prBoundary", 0, 0, 1.38, 2.72)]
+    return Layout("CASE", 1.38, 2.72, rails + list(rects), list(labels))
+
+
+def moved(layout):
+    out = retarget(layout, HD272, T12, TABLE)
+    return {(rect.layer, rect.net): rect for rect in out.rects if rect.net}
+
+
+# CONTACT STACK OF DESIGN REVIEW R5
+
+def test_gate_contact_below_pdiff_contact_keeps_its_order():
+    layout = cell(
+        Rect("poly", 0.30, 1.275, 0.63, 1.545, "gate_poly"),
+        Rect("licon1", 0.38, 1.325, 0.55, 1.495, "gate_cut"),
+        Rect("li1", 0.30, 1.325, 0.63, 1.495, "gate_li"),
+        Rect("diff", 0.80, 1.565, 1.10, 2.35, "pdiff"),
+        Rect("licon1", 0.865, 1.575, 1.035, 1.745, "pdiff_cut"),
+        Rect("li1", 0.865, 1.495, 1.035, 1.825, "pdiff_li"),
+        labels=[Label("A", "li1", 0.4, 1.4)],
+    )
+    out = moved(layout)
+    gate, pdiff = out["licon1", "gate_cut"], out["licon1", "pdiff_cut"]
+    assert gate.height == pytest.approx(0.17) and pdiff.height == pytest.approx(0.17)
+    assert gate.y1 < pdiff.y0
+    assert out["poly", "gate_poly"].contains(gate) and out["li1", "gate_li"].contains(gate)
+    assert out["li1", "pdiff_li"].contains(pdiff) and out["diff", "pdiff"].contains(pdiff)
+    assert pdiff.y0 - 1.575 == pytest.approx(T12.height - HD272.height)
+
+
+# DEVICE BANDS OF DESIGN REVIEW R11
+
+def test_pdiff_at_the_band_fits():
+    out = moved(cell(Rect("diff", 0.4, 1.565, 1.0, 2.35, "pdiff")))
+    assert (out["diff", "pdiff"].y0, out["diff", "pdiff"].y1) == pytest.approx((2.925, 3.71))
+
+
+def test_pdiff_just_over_the_band_names_itself():
+    with pytest.raises(RetargetError, match=r"diff \(0.400, 1.560\) to \(1.000, 2.350\) does not fit"):
+        moved(cell(Rect("diff", 0.4, 1.56, 1.0, 2.35, "pdiff")))
+
+
+def test_ndiff_just_over_the_band_names_itself():
+    with pytest.raises(RetargetError, match=r"diff \(0.400, 0.370\) to \(1.000, 0.890\) does not fit"):
+        moved(cell(Rect("diff", 0.4, 0.37, 1.0, 0.89, "ndiff")))
+
+
+def test_tap_between_the_bands_stops():
+    with pytest.raises(RetargetError, match="tap"):
+        moved(cell(Rect("tap", 0.145, 1.0, 0.315, 1.4, "VDD")))
+
+
+# ENCLOSURES AND MAPS
+
+def test_via_that_leaves_its_met1_pad_stops():
+    # Met2 and via follow the VDDB track, met1 follows the device bands, so a
+    # via low in the row moves off a met1 pad that stays put.
+    with pytest.raises(RetargetError, match="met1 .* no longer encloses"):
+        moved(cell(Rect("met1", 0.5, 0.445, 0.8, 0.705, "pad"), Rect("via", 0.575, 0.5, 0.725, 0.65, "pad"),
+                   Rect("met2", 0.5, 0.445, 0.8, 0.705, "pad")))
+
+
+@pytest.mark.parametrize("points", [((1.0, 1.0), (1.0, 2.0)), ((1.0, 1.0), (2.0, 1.5))])
+def test_map_that_folds_or_shrinks_is_refused(points):
+    with pytest.raises(ValueError):
+        YMap(points)
+
+
+def test_map_is_monotone_and_stretches_only_between_bands():
+    from ebb.retarget import device_map
+    ymap = device_map(HD272, T12)
+    values = [ymap(y / 100) for y in range(-30, 300)]
+    assert values == sorted(values)
+    assert ymap(0.5) == pytest.approx(0.5)
+    assert ymap(2.0) == pytest.approx(2.0 + 1.36)
+
+
+def test_wrong_row_height_stops():
+    layout = cell(Rect("diff", 0.4, 0.4, 1.0, 0.8))
+    layout.height = 2.70
+    with pytest.raises(RetargetError, match="height"):
+        retarget(layout, HD272, T12, TABLE)
+
+
+# BROKEN INPUTS
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    with pytest.raises(LayoutError, match="empty.gds"):
+        read_gds(path)
+
+
+def test_text_file_fails(tmp_path):
+    path = tmp_path / "text.gds"
+    path.write_text("this is not a stream file\n")
+    with pytest.raises(LayoutError, match="text.gds"):
+        read_gds(path)
+
+
+def test_library_without_cells_fails(tmp_path):
+    path = tmp_path / "none.gds"
+    gdstk.Library().write_gds(str(path))
+    with pytest.raises(LayoutError, match="no cell"):
+        read_gds(path)
+
+
+def test_non_rectangle_fails(tmp_path):
+    library = gdstk.Library()
+    top = library.new_cell("BENT")
+    top.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
+    top.add(gdstk.Polygon([(0, 0), (1, 0), (1, 1), (0.5, 1), (0.5, 0.5), (0, 0.5)], layer=67, datatype=20))
+    path = tmp_path / "bent.gds"
+    library.write_gds(str(path))
+    with pytest.raises(LayoutError, match="not a rectangle"):
+        read_gds(path)
+
+
+def test_unknown_layer_fails(tmp_path):
+    library = gdstk.Library()
+    top = library.new_cell("ODD")
+    top.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
+    top.add(gdstk.rectangle((0, 0), (1, 1), layer=70, datatype=20))
+    path = tmp_path / "odd.gds"
+    library.write_gds(str(path))
+    with pytest.raises(LayoutError, match="70/20"):
+        read_gds(path)
+
+
+def test_layout_without_drawn_shapes_fails(tmp_path):
+    path = tmp_path / "bare.gds"
+    write_gds(Layout("BARE", 1.38, 2.72, [Rect("prBoundary", 0, 0, 1.38, 2.72)], []), path)
+    with pytest.raises(RetargetError, match="no drawn shapes"):
+        retarget(read_gds(path), HD272, T12, TABLE)

@@ -1,0 +1,52 @@
+# Row templates
+
+Every ebb12 cell is drawn in the hd272 source row and mapped to the t12 target row. Both rows use the kit's layer names, a 0.005 um grid and a 0.46 um site. The values below are read by the generator and the retargeter from `templates/hd272.toml` and `templates/t12.toml`, which hold the same numbers.
+
+## Edges
+
+All values are in um, with y measured from the VSS rail centre at the bottom edge of the cell.
+
+| Item | hd272 | t12 |
+|---|---|---|
+| Row height | 2.72 | 4.08 (12 tracks of 0.34) |
+| Site | unithd (kit) | ebb12, 0.46 by 4.08, SYMMETRY Y |
+| met1 rails | 0.48 wide, centred on 0 and 2.72 | 0.48 wide, centred on 0 and 4.08 |
+| li1 rails | 0.17 wide, centred on 0 and 2.72 | 0.17 wide, centred on 0 and 4.08 |
+| mcon on rails | x = 0.23 + 0.46 k | same |
+| li1 pin tracks | x = 0.23 + 0.46 k | same |
+| nmos band | 0.37 to 0.885 (W up to 0.515) | 0.235 to 0.885 (W up to 0.65) |
+| pmos band | 1.565 to 2.35 (W up to 0.785) | 2.925 to 3.845 (W up to 0.92) |
+| Poly contact row | centred on 1.16 | centred on 1.71, the map of 1.16 |
+| Row nwell | 1.305 to 2.91, 0.19 past each side | 2.745 to 4.27, 0.19 past each side |
+| nsdm | -0.19 to 1.015 | -0.19 to 1.015 |
+| psdm | 1.355 to 2.91 | 2.795 to 4.27 |
+| hvtp strip | 2.53 to 2.91 over the whole width | none |
+| VDDB track | met2, 0.28 wide, centred on 1.36 | met2, 0.28 wide, centred on 2.04 |
+| Island | two-row cells only (not drawn yet) | 0.635 to 1.475, 0.635 inside each side edge |
+| areaid.standardc, prBoundary | the cell outline | the cell outline |
+
+## Why the edges lie where they do
+
+- The hd272 nwell and implant edges copy the kit's, so hd272 cells abut sky130_fd_sc_hd cells on unithd.
+- Kit cells carry hvtp from 1.25 up to the top edge over their whole width. A cell without hvtp there leaves a kit cell's hvtp corner touching a diagonal kit neighbour's, which fails hvtp.1 and hvtp.2. Every hd272 cell therefore carries an hvtp strip across its top edge, 0.38 tall and centred on the edge like the nwell overhang, and the pmos band ends 0.18 under it (half of Magic's 0.36 rule between a marked and an unmarked pfet).
+- lvtn round the lvt nfets is grown by 0.18 and must stay 0.19 off the VSS edge, or the markers of two cells flipped across that rail meet corner to corner. The hd272 nmos band therefore starts at 0.37.
+- The t12 pmos band keeps its distance from the VDD rail, and the hd272 pmos band keeps the same distance, so a pfet moves rigidly by 1.36 and never changes W. The nmos bands share their top edge, so an nfet keeps its y.
+- E_nw is the pmos band bottom less the 0.18 nwell enclosure of pdiff (difftap.8). An island from 0.635 to 1.475 then clears the row nwell by exactly the 1.27 of nwell.2a.
+- A drain contact column keeps its li1 0.17 (li.3) from a rail of another net, so a drain near a rail may hold fewer contacts than its diffusion could.
+- Implants are full-width stripes. Round a tap the stripe is turned over for 0.125 (nsd.5a) above and below the tap, and a stripe left under 0.38 tall (nsdm.2, psdm.2) is dropped.
+- npc is each poly contact grown by 0.1, the grow that Magic applies when it writes GDS, and is pushed to a side edge when it comes within 0.135 of it.
+
+## Islands
+
+An island is the VDDB nwell that holds the shadow pfets. It must clear every other nwell by 1.27 (nwell.2a), including those of a copy of its own cell mirrored across either rail or side edge. In t12 the island lies 0.635 inside every edge of its cell, so two islands across a shared edge are 1.27 apart, and its top at 1.475 is 1.27 under E_nw. The template test mirrors the island across both rails and both side edges and fails when any gap drops below 1.27, as it does for the island of the first plan at 0.20 to 1.04.
+
+An hd272 island in a single row cannot abut kit cells. A kit cell flipped across the VDD rail brings its nwell down to 2 x 2.72 - 2.91 = 2.53, while the island top must be at least 0.635 + 0.84 = 1.475, which leaves 1.055 against the 1.27 that nwell.2a needs. hd272 island cells will therefore be two rows high about their VSS rail, with the island in the upper row at 0.42 to 1.26 and no devices in the lower row. This is written into `templates/hd272.toml` and stays on the pending list until the first island cell is drawn.
+
+## Runs that prove the edges
+
+The edges above are proven by these runs on the four cells built so far (INV_X1, TIE_X1, TAP_X1, FILL_X1):
+
+- `signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef` passes drc and abutment with the kit's nand2_1, dfxtp_1 and fill_1 in every flip.
+- `signoff run signoff/ebb12.toml` passes drc and abutment for the t12 cells.
+
+No cell with an island or a VDDB track exists yet, so those edges are written down but not yet proven by DRC.
