@@ -1,3 +1,6 @@
+import os
+
+import gdstk
 import pytest
 
 from ebb import rules, template
@@ -71,3 +74,78 @@ def test_missing_and_garbled_templates_fail(tmp_path):
     short.write_text('name = "short"\nheight = 4.08\n')
     with pytest.raises(TemplateError, match="missing"):
         template.load(short)
+
+
+# EDGES AGAINST THE RULES
+
+TABLE = rules.load()
+
+
+@pytest.fixture(params=["hd272", "t12"])
+def row(request):
+    return template.load(request.param)
+
+
+def test_row_nwell_clears_and_encloses_the_bands(row):
+    low = row.nwell["row"][0]
+    assert row.band("pmos")[0] - low >= TABLE.um("difftap.8") - 1e-9
+    assert low - row.band("nmos")[1] >= TABLE.um("difftap.9") - 1e-9
+
+
+def test_implant_stripes_cover_their_bands(row):
+    nsdm, psdm = row.implant["nsdm"], row.implant["psdm"]
+    assert nsdm[1] - row.band("nmos")[1] >= TABLE.um("nsd.5a") - 1e-9
+    assert row.band("pmos")[0] - psdm[0] >= TABLE.um("psd.5a") - 1e-9
+    assert nsdm[1] <= psdm[0]
+    for low, high in (nsdm, psdm):
+        assert high - low >= TABLE.um("nsdm.2") - 1e-9
+
+
+def test_lvtn_round_the_nmos_band_keeps_off_the_vss_edge(row):
+    assert row.band("nmos")[0] - TABLE.um("lvtn.3a") / 2 >= TABLE.um("lvtn.2") / 2 - 1e-9
+
+
+def test_hvtp_strip_is_wide_and_clear_of_the_pmos_band():
+    row = template.load("hd272")
+    low, high = row.hvtp["strip"]
+    assert high - low >= TABLE.um("hvtp.1") - 1e-9
+    assert low - row.band("pmos")[1] >= TABLE.um("hvtp.4") / 2 - 1e-9
+    assert low <= row.height <= high
+
+
+def test_poly_contact_row_clears_both_bands():
+    hd272 = template.load("hd272")
+    half = TABLE.um("licon.1") / 2
+    centre = hd272.bands["gate_row"]
+    assert centre - half - hd272.band("nmos")[1] >= TABLE.um("licon.14") - 1e-9
+    assert hd272.band("pmos")[0] - centre - half >= TABLE.um("licon.9 + psdm.5a") - 1e-9
+
+
+def test_rails_and_track_are_wide_enough(row):
+    assert row.rails["li1_width"] >= TABLE.um("li.1") - 1e-9
+    assert row.rails["met1_width"] >= TABLE.um("m1.1") - 1e-9
+    assert row.vddb["width"] >= TABLE.um("m2.1") - 1e-9
+
+
+# HD272 AGAINST THE KIT
+
+def kit_edges(name):
+    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+    cell = gdstk.read_gds(path, filter={(64, 20), (93, 44), (94, 20)}).cells
+    found = {}
+    for one in cell:
+        if one.name == name:
+            for polygon in one.polygons:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found[(polygon.layer, polygon.datatype)] = (round(y0, 3), round(y1, 3))
+    assert found, f"{name} not found in {path}"
+    return found
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"])
+def test_hd272_edges_are_the_kits(name):
+    hd272 = template.load("hd272")
+    edges = kit_edges(name)
+    assert edges[64, 20] == tuple(hd272.nwell["row"])
+    assert edges[93, 44] == tuple(hd272.implant["nsdm"])
+    assert edges[94, 20] == tuple(hd272.implant["psdm"])

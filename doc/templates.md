@@ -14,7 +14,7 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 | li1 rails | 0.17 wide, centred on 0 and 2.72 | 0.17 wide, centred on 0 and 4.08 |
 | mcon on rails | x = 0.23 + 0.46 k | same |
 | li1 pin tracks | x = 0.23 + 0.46 k | same |
-| nmos band | 0.37 to 0.885 (W up to 0.515) | 0.235 to 0.885 (W up to 0.65) |
+| nmos band | 0.37 to 0.885 (W up to 0.515) | 0.37 to 0.885 (W up to 0.515) |
 | pmos band | 1.565 to 2.35 (W up to 0.785) | 2.925 to 3.845 (W up to 0.92) |
 | Poly contact row | centred on 1.16 | centred on 1.71, the map of 1.16 |
 | Row nwell | 1.305 to 2.91, 0.19 past each side | 2.745 to 4.27, 0.19 past each side |
@@ -29,7 +29,7 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 
 - The hd272 nwell and implant edges copy the kit's, so hd272 cells abut sky130_fd_sc_hd cells on unithd.
 - Kit cells carry hvtp from 1.25 up to the top edge over their whole width. A cell without hvtp there leaves a kit cell's hvtp corner touching a diagonal kit neighbour's, which fails hvtp.1 and hvtp.2. Every hd272 cell therefore carries an hvtp strip across its top edge, 0.38 tall and centred on the edge like the nwell overhang, and the pmos band ends 0.18 under it (half of Magic's 0.36 rule between a marked and an unmarked pfet).
-- lvtn round the lvt nfets is grown by 0.18 and must stay 0.19 off the VSS edge, or the markers of two cells flipped across that rail meet corner to corner. The hd272 nmos band therefore starts at 0.37.
+- lvtn round the lvt nfets is grown by 0.18 and must stay 0.19 off the VSS edge, or the markers of two cells flipped across that rail meet corner to corner. The nmos band of both rows therefore starts at 0.37.
 - The t12 pmos band keeps its distance from the VDD rail, and the hd272 pmos band keeps the same distance, so a pfet moves rigidly by 1.36 and never changes W. The nmos bands share their top edge, so an nfet keeps its y.
 - E_nw is the pmos band bottom less the 0.18 nwell enclosure of pdiff (difftap.8). An island from 0.635 to 1.475 then clears the row nwell by exactly the 1.27 of nwell.2a.
 - A drain contact column keeps its li1 0.17 (li.3) from a rail of another net, so a drain near a rail may hold fewer contacts than its diffusion could.
