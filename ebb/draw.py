@@ -121,27 +121,40 @@ def rails(drawing, table, template, width, sites):
 
 # DERIVED LAYERS
 
-def intervals_minus(spans, cut):
-    out = []
-    for low, high in spans:
-        if cut[1] <= low or cut[0] >= high:
-            out.append((low, high))
-            continue
-        if cut[0] > low:
-            out.append((low, cut[0]))
-        if cut[1] < high:
-            out.append((cut[1], high))
-    return out
+TOLERANCE = 1e-6
 
 
-def merged(spans, gap=0.0):
-    out = []
-    for low, high in sorted(spans):
-        if out and low - out[-1][1] < gap - 1e-9:
-            out[-1] = (out[-1][0], max(out[-1][1], high))
-        else:
-            out.append((low, high))
-    return out
+def minus(rect, cut):
+    """The parts of rect outside cut, as up to four rectangles."""
+    if not rect.overlaps(cut):
+        return [rect]
+    pieces = []
+    if cut.y0 > rect.y0:
+        pieces.append(Rect(rect.layer, rect.x0, rect.y0, rect.x1, cut.y0))
+    if cut.y1 < rect.y1:
+        pieces.append(Rect(rect.layer, rect.x0, cut.y1, rect.x1, rect.y1))
+    low, high = max(rect.y0, cut.y0), min(rect.y1, cut.y1)
+    if cut.x0 > rect.x0:
+        pieces.append(Rect(rect.layer, rect.x0, low, cut.x0, high))
+    if cut.x1 < rect.x1:
+        pieces.append(Rect(rect.layer, cut.x1, low, rect.x1, high))
+    return pieces
+
+
+def gap(first, second):
+    dx = max(0.0, second.x0 - first.x1, first.x0 - second.x1)
+    dy = max(0.0, second.y0 - first.y1, first.y0 - second.y1)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def to_edges(rect, width, space):
+    """Push a marker to a side edge that it would otherwise leave less than space from.
+
+    A kit cell's npc and hvtp reach its side edges, and so may a neighbour's own.
+    """
+    x0 = 0.0 if rect.x0 < space - TOLERANCE else rect.x0
+    x1 = width if width - rect.x1 < space - TOLERANCE else rect.x1
+    return Rect(rect.layer, snap(x0), rect.y0, snap(x1), rect.y1)
 
 
 def gates_of(rects):
@@ -156,22 +169,57 @@ def gates_of(rects):
     return found
 
 
-def threshold_marker(layer, gates, table, width, height, spacing_key, space_key):
-    """One marker over the gates, pushed out to a cell edge where a neighbour's marker could come too close."""
-    if not gates:
-        return []
+def implants(rects, template, table, width):
+    """Implant stripes of the template, turned over round each tap."""
+    enclosure = table.um("nsd.5a")
+    least = max(table.um("nsdm.2"), table.um("psdm.2"))
+    found = {layer: [Rect(layer, 0, low, width, high)] for layer, (low, high) in template.implant.items()}
+    for tap in (rect for rect in rects if rect.layer == "tap"):
+        band = template.band_of(tap.y0, tap.y1)
+        if band is None:
+            raise LayoutError(f"tap {tap.where()} lies in no device band")
+        own, other = ("psdm", "nsdm") if band == "nmos" else ("nsdm", "psdm")
+        cut = to_edges(tap.grown(enclosure), width, least)
+        found[other] = [piece for rect in found[other] for piece in minus(rect, cut)]
+        found[own] = [piece for rect in found[own] for piece in minus(rect, cut)] + [Rect(own, cut.x0, snap(cut.y0), cut.x1, snap(cut.y1))]
+
+    # Slivers left by a turn-over are dropped, unless they cover diffusion
+    actives = [rect for rect in rects if rect.layer in ("diff", "tap")]
+    out = []
+    for rect in found["nsdm"] + found["psdm"]:
+        if rect.width < least - TOLERANCE or rect.height < least - TOLERANCE:
+            if any(rect.overlaps(active) for active in actives):
+                raise LayoutError(f"implant sliver {rect.where()} covers diffusion")
+            continue
+        out.append(Rect(rect.layer, rect.x0, snap(rect.y0), rect.x1, snap(rect.y1)))
+    return out
+
+
+def threshold_markers(layer, marked, unmarked, table, width, spacing_key, space_key):
+    """Markers round the marked gates, merged where closer than the layer's spacing."""
     # Magic holds a marked gate this far from an unmarked one: the marker's
     # enclosure of its own gate plus its clearance to the other, half each.
     enclosure, space = table.um(spacing_key) / 2, table.um(space_key)
-    x0 = min(gate.x0 for gate in gates) - enclosure
-    y0 = min(gate.y0 for gate in gates) - enclosure
-    x1 = max(gate.x1 for gate in gates) + enclosure
-    y1 = max(gate.y1 for gate in gates) + enclosure
-    x0 = 0 if x0 < space / 2 else x0
-    x1 = width if width - x1 < space / 2 else x1
-    y0 = 0 if y0 < space / 2 else y0
-    y1 = height if height - y1 < space / 2 else y1
-    return [Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1))]
+    markers = [Rect(layer, gate.x0, gate.y0, gate.x1, gate.y1).grown(enclosure) for gate in marked]
+    joined = True
+    while joined:
+        joined = False
+        for first in range(len(markers)):
+            for second in range(first + 1, len(markers)):
+                a, b = markers[first], markers[second]
+                if gap(a, b) < space - TOLERANCE:
+                    markers[first] = Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+                    del markers[second]
+                    joined = True
+                    break
+            if joined:
+                break
+    markers = [to_edges(marker, width, space) for marker in markers]
+    for gate in unmarked:
+        for marker in markers:
+            if gap(marker, gate) < enclosure - TOLERANCE:
+                raise LayoutError(f"{layer} at {marker.where()} comes within {enclosure} um of the unmarked gate at {gate.where()}")
+    return [Rect(layer, snap(m.x0), snap(m.y0), snap(m.x1), snap(m.y1)) for m in markers]
 
 
 def derive(rects, template, table, width, thresholds):
@@ -187,41 +235,31 @@ def derive(rects, template, table, width, thresholds):
     overhang = template.nwell["overhang"]
     out.append(Rect("nwell", snap(-overhang), low, snap(width + overhang), high))
 
-    # Implant stripes, turned over around taps
-    stripes = {"nsdm": [tuple(template.implant["nsdm"])], "psdm": [tuple(template.implant["psdm"])]}
-    enclosure, least = table.um("nsd.5a"), max(table.um("nsdm.2"), table.um("psdm.2"))
-    for tap in (rect for rect in rects if rect.layer == "tap"):
-        band = template.band_of(tap.y0, tap.y1)
-        if band is None:
-            raise LayoutError(f"tap {tap.where()} lies in no device band")
-        own, other = ("psdm", "nsdm") if band == "nmos" else ("nsdm", "psdm")
-        span = (snap(tap.y0 - enclosure), snap(tap.y1 + enclosure))
-        stripes[other] = intervals_minus(stripes[other], span)
-        stripes[own] = intervals_minus(stripes[own], span) + [span]
-    for layer, spans in stripes.items():
-        for low, high in merged(spans):
-            if high - low >= least - 1e-9:
-                out.append(Rect(layer, 0, snap(low), width, snap(high)))
+    out += implants(rects, template, table, width)
 
     # Threshold markers
     if template.hvtp["strip"]:
         low, high = template.hvtp["strip"]
         out.append(Rect("hvtp", 0, low, width, high))
     gates = gates_of(rects)
-    for layer, key in (("lvtn", "lvtn.3a"), ("hvtp", "hvtp.4")):
-        chosen = [gate for gate in gates if thresholds.get(gate, "") == layer]
-        out += threshold_marker(layer, chosen, table, width, height, key, f"{layer}.2")
+    lvt = [gate for gate in gates if thresholds.get(gate, "") == "lvtn"]
+    hvt = [gate for gate in gates if thresholds.get(gate, "") == "hvtp"]
+    for first in lvt:
+        for second in hvt:
+            if gap(first, second) < table.um("lvtn.9") - TOLERANCE:
+                raise LayoutError(f"the lvt gate at {first.where()} is closer than lvtn.9 to the hvt gate at {second.where()}")
+    for layer, chosen, key in (("lvtn", lvt, "lvtn.3a"), ("hvtp", hvt, "hvtp.4")):
+        others = [gate for gate in gates if gate not in chosen]
+        out += threshold_markers(layer, chosen, others, table, width, key, f"{layer}.2")
 
     # npc over poly contacts
     polys = [rect for rect in rects if rect.layer == "poly"]
     actives = [rect for rect in rects if rect.layer in ("diff", "tap")]
-    grow, edge = table.um("npc.enclosure"), table.um("npc.2") / 2
+    grow, space = table.um("npc.enclosure"), table.um("npc.2")
     for cut in (rect for rect in rects if rect.layer == "licon1"):
         if any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives):
             box = cut.grown(grow)
-            x0 = 0 if box.x0 < edge else box.x0
-            x1 = width if width - box.x1 < edge else box.x1
-            out.append(Rect("npc", snap(x0), box.y0, snap(x1), box.y1))
+            out.append(to_edges(Rect("npc", box.x0, box.y0, box.x1, box.y1), width, space))
     return out
 
 
@@ -235,10 +273,10 @@ def threshold_map(rects, markers):
 
 # CELLS
 
-def render(name, template, table=None):
+def render(name, template, table=None, recipe=None):
     """Draw a cell from its recipe in the given template."""
     table = table or rules.load()
-    recipe = load_recipe(name)
+    recipe = recipe or load_recipe(name)
     sites = recipe["sites"]
     width = snap(sites * template.site_width)
     drawing = Drawing()

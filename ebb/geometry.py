@@ -16,7 +16,6 @@ LABEL_NAMES = {number: name for name, number in LABELS.items()}
 PIN_NAMES = {number: name for name, number in PINS.items()}
 
 CUTS = ("licon1", "mcon", "via")
-METALS = ("li1", "met1", "met2")
 DERIVED = ("nwell", "nsdm", "psdm", "npc", "lvtn", "hvtp", "areaid.standardc", "prBoundary")
 GRID = 0.005
 

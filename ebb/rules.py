@@ -24,7 +24,7 @@ REQUIRED = (
     "via.1a_a", "via.2", "via.4a",
     "m2.1", "m2.2", "m2.4", "m2.6",
     "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "nsd.5a", "psd.5a",
-    "lvtn.1a", "lvtn.2", "lvtn.3a",
+    "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.9",
     "hvtp.1", "hvtp.2", "hvtp.4",
     "npc.1", "npc.2", "npc.enclosure",
 )

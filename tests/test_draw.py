@@ -61,3 +61,66 @@ def test_committed_width_table_is_current(tmp_path):
     rows = [build.build_cell(name, tmp_path, HD272, T12, TABLE) for name in build.CELLS]
     committed = (build.ROOT / "doc" / "compaction.md").read_text()
     assert committed == build.compaction_table(rows), "doc/compaction.md is stale: run make views"
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "TIE_X1"])
+def test_signal_pins_cover_an_li1_track(name):
+    layout = draw.render(name, HD272, TABLE)
+    half = TABLE.um("li.1") / 2
+    tracks = [HD272.li1_track(index) for index in range(round(layout.width / HD272.site_width))]
+    for label in layout.labels:
+        if label.text in ("VDD", "VSS"):
+            continue
+        shapes = [rect for rect in layout.on("li1") if rect.net == label.text]
+        assert any(rect.x0 <= x - half + 1e-9 and rect.x1 >= x + half - 1e-9 for rect in shapes for x in tracks), label.text
+
+
+# DERIVED LAYERS
+
+def nfet(name, gate, model="nfet_01v8_lvt", width=0.42):
+    return {"name": name, "model": model, "gate": gate, "w": width, "left": "VSS", "right": "Y"}
+
+
+def test_lvtn_leaves_a_standard_gate_between_two_lvt_gates_unmarked():
+    recipe = {"sites": 9, "device": [nfet("MA", 3), nfet("MB", 9, "nfet_01v8"), nfet("MC", 15)]}
+    layout = draw.render("MIXED", HD272, TABLE, recipe)
+    standard = next(gate for gate in draw.gates_of(layout.rects) if gate.x0 == pytest.approx(1.995))
+    assert all(draw.gap(marker, standard) >= 0.18 - 1e-9 for marker in layout.on("lvtn"))
+    assert len(layout.on("lvtn")) == 2
+
+
+def test_lvtn_too_close_to_a_standard_gate_stops():
+    recipe = {"sites": 5, "device": [nfet("MA", 3), nfet("MB", 5, "nfet_01v8"), nfet("MC", 7)]}
+    with pytest.raises(draw.LayoutError, match="unmarked gate"):
+        draw.render("CROWDED", HD272, TABLE, recipe)
+
+
+@pytest.mark.parametrize("width, fails", [(0.785, True), (0.72, False)])
+def test_lvt_and_hvt_gates_keep_lvtn_9_apart(width, fails):
+    # The pfet's bottom edge moves down as it widens, towards the nfet at the band top.
+    pfet = {"name": "MP", "model": "pfet_01v8_hvt", "gate": 3, "w": width, "left": "VDD", "right": "Y"}
+    recipe = {"sites": 3, "device": [nfet("MN", 3, width=0.515), pfet]}
+    if fails:
+        with pytest.raises(draw.LayoutError, match="lvtn.9"):
+            draw.render("MIXED", HD272, TABLE, recipe)
+    else:
+        assert draw.render("MIXED", HD272, TABLE, recipe).on("hvtp")
+
+
+def test_implants_turn_over_only_round_a_tap():
+    recipe = {"sites": 5, "device": [nfet("MN", 3)],
+              "tap": [{"net": "VSS", "x": [1.6, 1.77], "y": [0.42, 0.85]}]}
+    layout = draw.render("TAPPED", HD272, TABLE, recipe)
+    ndiff = next(rect for rect in layout.on("diff"))
+    tap = next(rect for rect in layout.on("tap"))
+    assert any(rect.contains(ndiff) for rect in layout.on("nsdm"))
+    assert not any(rect.overlaps(ndiff) for rect in layout.on("psdm"))
+    assert any(rect.contains(tap) for rect in layout.on("psdm"))
+
+
+@pytest.mark.parametrize("x, edge", [(0.45, 0.0), (0.455, 0.27)])
+def test_npc_close_to_a_side_edge_is_pushed_to_it(x, edge):
+    recipe = {"sites": 3, "device": [nfet("MN", 3)],
+              "poly_contact": [{"net": "A", "x": x, "y": "gate_row", "gates": ["MN"]}]}
+    layout = draw.render("CONTACT", HD272, TABLE, recipe)
+    assert [rect.x0 for rect in layout.on("npc")] == [pytest.approx(edge)]

@@ -73,6 +73,13 @@ def test_via_that_leaves_its_met1_pad_stops():
                    Rect("met2", 0.5, 0.445, 0.8, 0.705, "pad")))
 
 
+def test_via_on_the_vddb_track_that_shrinks_its_enclosure_stops():
+    # The via stays inside its met1 pad but keeps only 0.045 of its 0.055 below.
+    with pytest.raises(RetargetError, match=r"met1 .* no longer encloses .*by 0.045 below"):
+        moved(cell(Rect("met1", 0.5, 1.23, 0.8, 1.49, "pad"), Rect("via", 0.575, 1.285, 0.725, 1.435, "pad"),
+                   Rect("met2", 0.5, 1.22, 0.8, 1.50, "pad")))
+
+
 @pytest.mark.parametrize("points", [((1.0, 1.0), (1.0, 2.0)), ((1.0, 1.0), (2.0, 1.5))])
 def test_map_that_folds_or_shrinks_is_refused(points):
     with pytest.raises(ValueError):

@@ -21,12 +21,20 @@ def mapped(rect, ymap):
 
 
 def check_enclosures(name, pairs):
-    """A cut that a shape enclosed in y in the source must still be enclosed."""
+    """A shape that enclosed a cut in the source must enclose it by as much in y.
+
+    Met2 and via follow their own map, so a via may move against the met1 that
+    lands it; the stretch of one map alone never shrinks an enclosure.
+    """
     cuts = [(old, new) for old, new in pairs if old.layer in CUTS]
     for cut_old, cut_new in cuts:
         for old, new in pairs:
-            if old.layer in ENCLOSING[cut_old.layer] and old.contains(cut_old) and not new.contains(cut_new):
-                raise RetargetError(f"{name}: the {old.layer} at {old.where()} no longer encloses the {cut_old.where()}")
+            if old.layer not in ENCLOSING[cut_old.layer] or not old.contains(cut_old):
+                continue
+            below, above = cut_new.y0 - new.y0, new.y1 - cut_new.y1
+            if below < cut_old.y0 - old.y0 - 1e-6 or above < old.y1 - cut_old.y1 - 1e-6:
+                raise RetargetError(f"{name}: the {old.layer} at {old.where()} no longer encloses the {cut_old.where()} "
+                                    f"as it did (by {below:.3f} below and {above:.3f} above)")
 
 
 def check_devices(name, pairs, target):

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below was shown with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, and the third the faults found while the first cells were built, together with a fresh review of the changes they made to the row templates.
+
+A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An island at y 0.20 to 1.04 is 0.40 from its mirror across a shared VSS rail, against 1.27 for nwell.2a.
+     - high
+     - Every island stays 0.635 inside each edge of its cell (t12 y 0.635 to 1.475), and E_nw is 2.745.
+     - ``tests/test_templates.py`` mirrors the island across both rails and side edges and fails at 0.40 and just past each limit. signoff abutment on RETDFF2P_X1 and ISOCLAMP_X1: not yet run.
+   * - R2
+     - RETDFF1P_X1 with its write stage open while NRET is low takes the dying slave's value, so Q returns the complement.
+     - high
+     - The write stage is open while NRET is high and closes on its falling edge; restore runs while NRET is low and VDD is up.
+     - ret1p bench at tt and ss: not yet run.
+   * - R3
+     - The restore stage fights the slave keeper and pulls the node only to 0.11 V.
+     - high
+     - The slave keeper is disabled while the restore stage drives.
+     - ret2p bench, which clocks in the complement before RESTORE: not yet run.
+   * - R4
+     - A restore stage on VDDB forward-biases the pfet drains of a dead VDD domain.
+     - high
+     - The restore stage is on VDD, and no VDDB stage drives a VDD node.
+     - VDDB sleep current rows: not yet run.
+   * - R5
+     - A gate contact at y 1.325 to 1.495 anchored to two different band edges comes out inverted.
+     - high
+     - One monotone y map for each layer class, devices moved rigidly, cuts moved by their centre, and an error on an inverted shape, a changed cut or a lost enclosure.
+     - ``tests/test_retarget.py`` maps that contact stack and keeps its order and enclosures, and stops on a via that leaves its met1 pad. signoff drc and lvs on DFF_X1: not yet run.
+   * - R6
+     - A balloon whose pfet sources moved to VDD can re-form the saved value, so Q passes.
+     - high
+     - BAL and BAL_N are labelled, and BAL at the end of the hold is held to 0.9 of VDDB.
+     - ret2p fault run: not yet run.
+   * - R7
+     - A longest path with only lower bounds stretches a rigid gate, and networkx's topological sort fails on the first cycle.
+     - high
+     - Lower and upper bounds solved by Bellman-Ford or CP-SAT, pins on fixed tracks, a positive cycle reported with its rules.
+     - Compactor tests: not yet run.
+   * - R8
+     - Characterisation with a process per point takes hours.
+     - high
+     - One ngspice session per cell and corner, 3 by 3 constraint tables, counts printed and tested.
+     - Characteriser: not yet run.
+   * - R9
+     - D changing 150 ps before the edge is inside the setup window at ss.
+     - medium
+     - The early edge lies at the Liberty setup time plus 100 ps.
+     - edff rows: not yet run.
+   * - R10
+     - The default GMIN sets the VDDB leakage figure.
+     - medium
+     - GMIN of 1e-15 or lower, set once in ``[spice]``, and a sensitivity test.
+     - GMIN test: not yet run.
+   * - R11
+     - A source nfet taller than its t12 band breaks diffusion-to-nwell spacing or silently changes W.
+     - medium
+     - Both templates give every band, the generator draws within them, and the retargeter stops on a device that does not fit.
+     - ``tests/test_retarget.py`` (a pdiff and an ndiff 0.005 over the band stop with their names, one at the band passes) and ``tests/test_draw.py`` (a pfet 0.005 over the hd272 band stops).
+   * - R12
+     - The 12-track row makes a retention cell larger than its hd272 source.
+     - medium
+     - The area budget is stated, and hd272 and t12 areas are shown side by side.
+     - ``doc/compaction.md`` gives source and naive stretch areas. The area hand calculation: not yet run.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A kit cell flipped across the VDD rail brings its nwell down to 2.53 in an hd272 row, while an island must reach at least 1.475, so the gap is at most 1.055 against 1.27. No single-row hd272 island cell can abut kit cells.
+     - high
+     - hd272 island cells are two rows high about their VSS rail, with the island at 0.42 to 1.26 in the upper row and no devices in the lower one. Written into ``templates/hd272.toml`` and ``doc/templates.md``.
+     - ``tests/test_templates.py`` shows the shortfall from the template's own numbers. No island cell is drawn yet.
+   * - S2
+     - EDFF_X1's shadow latch is open for the whole high phase, so a counter bit that changes a few ns after the CLK rise raises ERR although it is on time for the next edge.
+     - high
+     - A D hold check to the falling CLK edge in Liberty and Verilog, and the block clocks EDFF_X1 from the inverted counter clock.
+     - Not yet run. EDFF_X1 is not built.
+   * - S3
+     - With the restore stage dead and the slave keeper on, a short sleep lets the slave regenerate its old value, so the ret1p bench passes for both saved values.
+     - high
+     - The slave's storage nodes are labelled, and the bench biases them a few hundred mV towards the complement while VDD is 0, releases them as VDD rises, then checks Q.
+     - Not yet run. RETDFF1P_X1 is not built.
+
+Faults found while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - hd272 cells without hvtp beside kit cells, whose hvtp runs from 1.25 to the top edge: a kit cell's hvtp corner touches a diagonal kit neighbour's across the VDD rail, and abutment fails hvtp.1 and hvtp.2 at (0.46, 2.72).
+     - high
+     - Every hd272 cell carries a full-width hvtp strip at 2.53 to 2.91, and its pfets end 0.18 below it.
+     - signoff abutment on ebbhd, and the template test of the strip.
+   * - B2
+     - lvtn grown round TIE_X1's nfet reached the VSS edge over part of the width, and met a flipped copy corner to corner (lvtn.1a in abutment).
+     - medium
+     - The nmos band starts at 0.37 in both rows, so lvtn stays 0.19 off the VSS edge.
+     - signoff abutment on both rows, and the template test of the nmos band.
+   * - B3
+     - A drain contact column in the nmos band drawn from 0.06 above the diffusion puts its li1 0.14 from the VSS li1 rail (li.3 is 0.17).
+     - medium
+     - Contact columns of any net but the rail's keep their li1 0.17 from the rail, with fewer contacts where needed.
+     - ``tests/test_draw.py`` and signoff drc.
+   * - B4
+     - The rule key licon.11 also holds the SONOS gate rule of 0.075, so the largest value would widen every contacted pitch by 0.04.
+     - medium
+     - ``Table.um`` takes the device layer that a row must name, and the generator asks for its own device.
+     - ``tests/test_rules.py``.
+   * - B5
+     - Neither source gives the lvtn and hvtp enclosure of a gate or the npc enclosure of a poly contact as a plain value.
+     - low
+     - The marker enclosure is half of Magic's 0.36 rule between a marked and an unmarked FET, and the npc enclosure is the grow under ``layer NPC pc`` in Magic's GDS output, which the rule table reads.
+     - ``tests/test_rules.py`` reparses that line.
