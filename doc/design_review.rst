@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below was shown with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, and the third the faults found while the first cells were built, together with a fresh review of the changes they made to the row templates.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below was shown with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, and the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -143,3 +143,51 @@ Faults found while building
      - low
      - The marker enclosure is half of Magic's 0.36 rule between a marked and an unmarked FET, and the npc enclosure is the grow under ``layer NPC pc`` in Magic's GDS output, which the rule table reads.
      - ``tests/test_rules.py`` reparses that line.
+
+Review of the template changes
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The planned two-row hd272 island at 0.42 to 1.26 lies 0.045 under its own row nwell (from 1.305), and the y map would carry it to 0.42 to 2.01 in t12, not to the t12 island at 0.635 to 1.475.
+     - high
+     - In hd272 the row nwell is cut over the island's x range and 1.27 beyond it. The island gets a band of its own in both templates with its own rigid shift, so the y map will depend on x inside island cells.
+     - Not yet run. No island cell is drawn, and the case stays on the pending list.
+   * - F2
+     - Implants turned over across the whole cell width round a tap take nsdm away from an nfet beside the tap.
+     - high
+     - The turn-over covers the tap grown by 0.125 on every side, pushed to a side edge only when within 0.38 of it, and a sliver that covers diffusion stops the build.
+     - ``tests/test_draw.py`` (an lvt nfet beside a VSS tap keeps nsdm and gets no psdm).
+   * - F3
+     - One lvtn rectangle round all lvt gates of a cell covers a standard gate between them, which then extracts as lvt.
+     - high
+     - One marker a gate, merged only where closer than 0.38, and the build stops when an unmarked gate lies within 0.18 of a marker.
+     - ``tests/test_draw.py`` (a standard gate between two lvt gates stays unmarked, and one 0.13 from a marker stops the build).
+   * - F4
+     - npc or hvtp pushed to a side edge only within half its spacing leaves 0.265 to the kit's npc and hvtp, which reach the kit cell's edge (npc.2, hvtp.2 in abutment).
+     - high
+     - Markers are pushed to a side edge when closer than their full spacing (0.27 for npc, 0.38 for lvtn and hvtp).
+     - ``tests/test_draw.py`` (npc at 0.265 goes to the edge, at 0.27 it stays), and signoff abutment.
+   * - F5
+     - The hd272 gap from the nmos band top to the pmos band bottom is 0.68, under the 0.74 of lvtn.9, so an lvt nfet and an hvt pfet in one column fail Magic's DRC.
+     - medium
+     - hvt pfets belong in the island, and the generator stops when an lvt gate comes within 0.74 of an hvt gate.
+     - ``tests/test_draw.py`` (a pfet 0.68 from the nfet stops, one 0.745 away draws).
+   * - F6
+     - A via on the VDDB track follows the met2 map while its met1 landing follows the device map, so its enclosure shrinks from 0.055 to 0.045 and the retargeter passed it.
+     - medium
+     - The retargeter stops when any enclosure in y shrinks. Moving a via's met1 landing with the met2 map comes with the first cell that uses the VDDB track, and stays on the pending list until then.
+     - ``tests/test_retarget.py`` (that via stops with its enclosure named).
+   * - F7
+     - 4.08 - (3.71 + 0.18) evaluates under 0.19 in floating point, so an hvtp marker 0.19 from the VDD edge was pushed to it.
+     - low
+     - Edge comparisons allow 1e-6 um.
+     - The marker tests above run through the same comparison.

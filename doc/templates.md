@@ -33,14 +33,15 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 - The t12 pmos band keeps its distance from the VDD rail, and the hd272 pmos band keeps the same distance, so a pfet moves rigidly by 1.36 and never changes W. The nmos bands share their top edge, so an nfet keeps its y.
 - E_nw is the pmos band bottom less the 0.18 nwell enclosure of pdiff (difftap.8). An island from 0.635 to 1.475 then clears the row nwell by exactly the 1.27 of nwell.2a.
 - A drain contact column keeps its li1 0.17 (li.3) from a rail of another net, so a drain near a rail may hold fewer contacts than its diffusion could.
-- Implants are full-width stripes. Round a tap the stripe is turned over for 0.125 (nsd.5a) above and below the tap, and a stripe left under 0.38 tall (nsdm.2, psdm.2) is dropped.
-- npc is each poly contact grown by 0.1, the grow that Magic applies when it writes GDS, and is pushed to a side edge when it comes within 0.135 of it.
+- Implants are full-width stripes. Round a tap they are turned over across the tap grown by 0.125 (nsd.5a) on every side, pushed to a side edge when within 0.38 of it. A piece left under 0.38 wide or tall (nsdm.2, psdm.2) is dropped, and the build stops if such a piece covers diffusion.
+- lvtn and hvtp are drawn round each marked gate, grown by 0.18 (half of Magic's 0.36 rule between a marked and an unmarked FET), and merged where two markers come closer than 0.38. A marker is pushed to a side edge when it comes within 0.38 of it, because a neighbour's marker may reach that edge. The build stops when an unmarked gate lies within 0.18 of a marker, or an lvt gate within 0.74 (lvtn.9) of an hvt gate.
+- npc is each poly contact grown by 0.1, the grow that Magic applies when it writes GDS, and is pushed to a side edge when it comes within 0.27 (npc.2) of it, because the kit's npc reaches its cells' edges.
 
 ## Islands
 
 An island is the VDDB nwell that holds the shadow pfets. It must clear every other nwell by 1.27 (nwell.2a), including those of a copy of its own cell mirrored across either rail or side edge. In t12 the island lies 0.635 inside every edge of its cell, so two islands across a shared edge are 1.27 apart, and its top at 1.475 is 1.27 under E_nw. The template test mirrors the island across both rails and both side edges and fails when any gap drops below 1.27, as it does for the island of the first plan at 0.20 to 1.04.
 
-An hd272 island in a single row cannot abut kit cells. A kit cell flipped across the VDD rail brings its nwell down to 2 x 2.72 - 2.91 = 2.53, while the island top must be at least 0.635 + 0.84 = 1.475, which leaves 1.055 against the 1.27 that nwell.2a needs. hd272 island cells will therefore be two rows high about their VSS rail, with the island in the upper row at 0.42 to 1.26 and no devices in the lower row. This is written into `templates/hd272.toml` and stays on the pending list until the first island cell is drawn.
+An hd272 island in a single row cannot abut kit cells. A kit cell flipped across the VDD rail brings its nwell down to 2 x 2.72 - 2.91 = 2.53, while the island top must be at least 0.635 + 0.84 = 1.475, which leaves 1.055 against the 1.27 that nwell.2a needs. hd272 island cells will therefore be two rows high about their VSS rail, with the island in the upper row at 0.42 to 1.26 and no devices in the lower row. The upper row's nwell must then be cut over the island's x range and 1.27 beyond it, and the island needs a band of its own in both templates, so inside an island cell the y map will depend on x. This is written into `templates/hd272.toml` and stays on the pending list until the first island cell is drawn.
 
 ## Runs that prove the edges
 
