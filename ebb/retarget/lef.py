@@ -120,10 +120,11 @@ def subckt_ports(path: Path, name):
 
 
 def verilog_directions(path: Path):
-    text = re.sub(r"//[^\n]*", "", path.read_text())
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", path.read_text(), flags=re.S)
     found = {}
-    for direction, names in re.findall(r"\b(input|output|inout)\b(?:\s+wire)?\s+([^;()]*?)\s*[;,)]", text):
-        for name in re.split(r"[\s,]+", names.strip()):
-            if name:
-                found[name] = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}[direction]
+    pattern = r"\b(input|output|inout)\b([^;)]*?)(?=\b(?:input|output|inout)\b|;|\))"
+    for direction, names in re.findall(pattern, text):
+        for name in re.findall(r"[A-Za-z_]\w*", re.sub(r"\[[^\]]*\]", " ", names)):
+            if name not in ("wire", "reg", "logic"):
+                found[name] = direction.upper()
     return found

@@ -13,6 +13,9 @@ def export(gds_files, folder: Path):
     rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rcfile.exists():
         raise MagicError(f"no Magic start-up file at {rcfile}; set PDK_ROOT")
+    absent = [str(path) for path in gds_files if not Path(path).is_file()]
+    if absent:
+        raise MagicError(f"missing GDS: {', '.join(absent)}")
     lines = []
     for path in gds_files:
         name = Path(path).stem
@@ -25,6 +28,8 @@ def export(gds_files, folder: Path):
     except FileNotFoundError:
         raise MagicError("magic is not on PATH") from None
     (folder / "export.log").write_text(result.stdout + result.stderr)
-    missing = [Path(path).stem for path in gds_files if not (folder / f"{Path(path).stem}.mag").exists()]
+    # Magic saves an empty cell when it reads nothing, so a .mag without layers is a failure too
+    missing = [Path(path).stem for path in gds_files
+               if not (folder / f"{Path(path).stem}.mag").exists() or "<< " not in (folder / f"{Path(path).stem}.mag").read_text()]
     if result.returncode != 0 or missing:
         raise MagicError(f"Magic failed (exit {result.returncode}); missing {', '.join(missing) or 'nothing'}; see {folder / 'export.log'}")

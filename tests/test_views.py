@@ -1,0 +1,91 @@
+import pytest
+
+from ebb import draw, rules, template
+from ebb.geometry import Label, Layout, Rect, write_gds
+from ebb.retarget import lef, mag
+
+TABLE = rules.load()
+HD272 = template.load("hd272")
+
+
+def inverter():
+    return draw.render("INV_X1", HD272, TABLE)
+
+
+def text_of(layout, ports=("A", "Y", "VDD", "VSS")):
+    return lef.macro(layout, "unithd", list(ports), {"A": "INPUT", "Y": "OUTPUT"})
+
+
+def test_pins_follow_the_schematic_order_and_inner_metal_is_obstruction():
+    layout = inverter()
+    layout.rects.append(Rect("li1", 0.1, 0.3, 0.2, 0.4))
+    text = text_of(layout)
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN")] == ["A", "Y", "VDD", "VSS"]
+    assert "  OBS" in text and "RECT 0.1 0.3 0.2 0.4 ;" in text
+
+
+def test_label_off_its_metal_fails():
+    layout = inverter()
+    layout.labels.append(Label("A", "li1", 0.05, 1.6))
+    with pytest.raises(lef.LefError, match="lies on no li1"):
+        text_of(layout)
+
+
+def test_two_ports_on_one_net_fail():
+    layout = inverter()
+    layout.labels.append(Label("Y", "li1", 0.23, 1.16))
+    with pytest.raises(lef.LefError, match="labels A and Y are on one net"):
+        text_of(layout)
+
+
+def test_port_without_metal_fails():
+    layout = inverter()
+    layout.labels = [label for label in layout.labels if label.text != "A"]
+    with pytest.raises(lef.LefError, match="port A has no labelled metal"):
+        text_of(layout)
+
+
+def test_label_that_is_no_port_fails():
+    with pytest.raises(lef.LefError, match="name no port"):
+        text_of(inverter(), ports=("Y", "VDD", "VSS"))
+
+
+def test_signal_port_without_direction_fails():
+    with pytest.raises(lef.LefError, match="no direction for A"):
+        lef.macro(inverter(), "unithd", ["A", "Y", "VDD", "VSS"], {"Y": "OUTPUT"})
+
+
+def test_ansi_port_list_directions(tmp_path):
+    verilog = tmp_path / "ansi.v"
+    verilog.write_text("module CELL (input A, input wire [1:0] B, output Y);\nendmodule\n")
+    assert lef.verilog_directions(verilog) == {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
+
+
+def test_verilog_directions_and_subckt_ports(tmp_path):
+    verilog = tmp_path / "cell.v"
+    verilog.write_text("// Cell.\nmodule CELL (A, B, Y);\n  input A, B; // inputs\n  output Y;\nendmodule\n")
+    assert lef.verilog_directions(verilog) == {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
+    spice = tmp_path / "cell.spice"
+    spice.write_text("* cell\n.subckt CELL A B Y VDD VSS\n.ends CELL\n")
+    assert lef.subckt_ports(spice, "CELL") == ["A", "B", "Y", "VDD", "VSS"]
+    with pytest.raises(lef.LefError, match="no .subckt OTHER"):
+        lef.subckt_ports(spice, "OTHER")
+
+
+def test_magic_export_writes_a_mag_with_lvt_devices(tmp_path):
+    path = tmp_path / "INV_X1.gds"
+    write_gds(inverter(), path)
+    mag.export([path], tmp_path / "mag")
+    text = (tmp_path / "mag" / "INV_X1.mag").read_text()
+    assert "<< nmoslvt >>" in text and "tech sky130A" in text
+
+
+def test_magic_export_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(mag.MagicError, match="start-up file"):
+        mag.export([tmp_path / "INV_X1.gds"], tmp_path / "mag")
+
+
+def test_magic_export_of_a_missing_gds_fails(tmp_path):
+    with pytest.raises(mag.MagicError, match="missing GDS: .*ABSENT.gds"):
+        mag.export([tmp_path / "ABSENT.gds"], tmp_path / "mag")
