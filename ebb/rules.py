@@ -82,17 +82,24 @@ def read_lines(path):
     return path.read_text().splitlines()
 
 
-def paren_depth(text):
+def scan(text, start=0):
+    """(index, character, bracket depth after it) of each character outside quotes."""
     depth, quote = 0, None
-    for char in text:
+    for index in range(start, len(text)):
+        char = text[index]
         if quote:
             quote = None if char == quote else quote
         elif char in "\"'":
             quote = char
-        elif char == "(":
-            depth += 1
-        elif char == ")":
-            depth -= 1
+        else:
+            depth += {"(": 1, ")": -1}.get(char, 0)
+            yield index, char, depth
+
+
+def paren_depth(text):
+    depth = 0
+    for _, _, depth in scan(text):
+        pass
     return depth
 
 
@@ -245,20 +252,11 @@ NUMBER = re.compile(r"-?\d+(\.\d+)?")
 
 
 def call_arguments(text, open_index):
-    arguments, depth, quote, start = [], 0, None, open_index + 1
-    for index in range(open_index, len(text)):
-        char = text[index]
-        if quote:
-            quote = None if char == quote else quote
-        elif char in "\"'":
-            quote = char
-        elif char == "(":
-            depth += 1
-        elif char == ")":
-            depth -= 1
-            if depth == 0:
-                return arguments + [text[start:index].strip()]
-        elif char == "," and depth == 1:
+    arguments, start = [], open_index + 1
+    for index, char, depth in scan(text, open_index):
+        if char == ")" and depth == 0:
+            return arguments + [text[start:index].strip()]
+        if char == "," and depth == 1:
             arguments.append(text[start:index].strip())
             start = index + 1
     return arguments

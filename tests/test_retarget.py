@@ -125,26 +125,24 @@ def test_library_without_cells_fails(tmp_path):
         read_gds(path)
 
 
-def test_non_rectangle_fails(tmp_path):
+def gds_with(tmp_path, name, shape):
     library = gdstk.Library()
-    top = library.new_cell("BENT")
-    top.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
-    top.add(gdstk.Polygon([(0, 0), (1, 0), (1, 1), (0.5, 1), (0.5, 0.5), (0, 0.5)], layer=67, datatype=20))
-    path = tmp_path / "bent.gds"
+    top = library.new_cell(name)
+    top.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4), shape)
+    path = tmp_path / f"{name}.gds"
     library.write_gds(str(path))
+    return path
+
+
+def test_non_rectangle_fails(tmp_path):
+    bent = gdstk.Polygon([(0, 0), (1, 0), (1, 1), (0.5, 1), (0.5, 0.5), (0, 0.5)], layer=67, datatype=20)
     with pytest.raises(LayoutError, match="not a rectangle"):
-        read_gds(path)
+        read_gds(gds_with(tmp_path, "BENT", bent))
 
 
 def test_unknown_layer_fails(tmp_path):
-    library = gdstk.Library()
-    top = library.new_cell("ODD")
-    top.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
-    top.add(gdstk.rectangle((0, 0), (1, 1), layer=70, datatype=20))
-    path = tmp_path / "odd.gds"
-    library.write_gds(str(path))
     with pytest.raises(LayoutError, match="70/20"):
-        read_gds(path)
+        read_gds(gds_with(tmp_path, "ODD", gdstk.rectangle((0, 0), (1, 1), layer=70, datatype=20)))
 
 
 def test_layout_without_drawn_shapes_fails(tmp_path):
