@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below was shown with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, and the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, and the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 

@@ -124,3 +124,11 @@ def test_npc_close_to_a_side_edge_is_pushed_to_it(x, edge):
               "poly_contact": [{"net": "A", "x": x, "y": "gate_row", "gates": ["MN"]}]}
     layout = draw.render("CONTACT", HD272, TABLE, recipe)
     assert [rect.x0 for rect in layout.on("npc")] == [pytest.approx(edge)]
+
+
+@pytest.mark.parametrize("name", build.CELLS)
+def test_cells_without_vddb_leave_the_track_free(name):
+    low, high = T12.vddb_track()
+    space = TABLE.um("m2.2")
+    moved = retarget(draw.render(name, HD272, TABLE), HD272, T12, TABLE)
+    assert not [rect for rect in moved.on("met2", "via") if rect.y1 > low - space and rect.y0 < high + space]
