@@ -1,10 +1,10 @@
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import rules
-from .geometry import GRID, Label, Layout, LayoutError, Rect, snap
+from .geometry import GRID, TOLERANCE, Label, Layout, LayoutError, Rect, snap
 from .template import Template
 
 RECIPES = Path(__file__).resolve().parent / "recipes"
@@ -73,7 +73,7 @@ def draw_device(drawing, table, template, device):
     low, high = template.band(band)
     width, length = device["w"], device.get("l", table.um("poly.1a"))
     bottom, top = (low, low + width) if band == "nmos" else (high - width, high)
-    if bottom < low - 1e-9 or top > high + 1e-9:
+    if bottom < low - TOLERANCE or top > high + TOLERANCE:
         raise RecipeError(f"{device['name']}: W = {width} does not fit the {band} band [{low}, {high}]")
     centre = template.column(device["gate"])
     size, side = table.um("licon.1"), table.um("licon.5a")
@@ -120,9 +120,6 @@ def rails(drawing, table, template, width, sites):
 
 
 # DERIVED LAYERS
-
-TOLERANCE = 1e-6
-
 
 def minus(rect, cut):
     """The parts of rect outside cut, as up to four rectangles."""
@@ -201,19 +198,10 @@ def threshold_markers(layer, marked, unmarked, table, width, spacing_key, space_
     # enclosure of its own gate plus its clearance to the other, half each.
     enclosure, space = table.um(spacing_key) / 2, table.um(space_key)
     markers = [Rect(layer, gate.x0, gate.y0, gate.x1, gate.y1).grown(enclosure) for gate in marked]
-    joined = True
-    while joined:
-        joined = False
-        for first in range(len(markers)):
-            for second in range(first + 1, len(markers)):
-                a, b = markers[first], markers[second]
-                if gap(a, b) < space - TOLERANCE:
-                    markers[first] = Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
-                    del markers[second]
-                    joined = True
-                    break
-            if joined:
-                break
+    while pair := next(((a, b) for a in markers for b in markers if a is not b and gap(a, b) < space - TOLERANCE), None):
+        a, b = pair
+        markers = [marker for marker in markers if marker is not a and marker is not b]
+        markers.append(Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
     markers = [to_edges(marker, width, space) for marker in markers]
     for gate in unmarked:
         for marker in markers:
@@ -258,8 +246,7 @@ def derive(rects, template, table, width, thresholds):
     grow, space = table.um("npc.enclosure"), table.um("npc.2")
     for cut in (rect for rect in rects if rect.layer == "licon1"):
         if any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives):
-            box = cut.grown(grow)
-            out.append(to_edges(Rect("npc", box.x0, box.y0, box.x1, box.y1), width, space))
+            out.append(to_edges(replace(cut.grown(grow), layer="npc", net=""), width, space))
     return out
 
 

@@ -18,6 +18,7 @@ PIN_NAMES = {number: name for name, number in PINS.items()}
 CUTS = ("licon1", "mcon", "via")
 DERIVED = ("nwell", "nsdm", "psdm", "npc", "lvtn", "hvtp", "areaid.standardc", "prBoundary")
 GRID = 0.005
+TOLERANCE = 1e-6    # um, for comparisons of computed edges
 
 
 class LayoutError(ValueError):
@@ -60,7 +61,8 @@ class Rect:
         return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
 
     def contains(self, other):
-        return self.x0 <= other.x0 + 1e-9 and self.y0 <= other.y0 + 1e-9 and other.x1 <= self.x1 + 1e-9 and other.y1 <= self.y1 + 1e-9
+        return (self.x0 <= other.x0 + TOLERANCE and self.y0 <= other.y0 + TOLERANCE
+                and other.x1 <= self.x1 + TOLERANCE and other.y1 <= self.y1 + TOLERANCE)
 
     def holds(self, x, y):
         return self.x0 <= x <= self.x1 and self.y0 <= y <= self.y1

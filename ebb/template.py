@@ -2,6 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .geometry import TOLERANCE
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
@@ -34,7 +36,7 @@ class Template:
         """The device band that holds [bottom, top], or None."""
         for name in ("nmos", "pmos"):
             low, high = self.band(name)
-            if bottom >= low - 1e-9 and top <= high + 1e-9:
+            if bottom >= low - TOLERANCE and top <= high + TOLERANCE:
                 return name
         return None
 
@@ -92,7 +94,7 @@ def island_gaps(template, island, width):
 
 def check_island(template, island, width, spacing):
     """Raise TemplateError naming every side where the island is closer than spacing to another nwell."""
-    short = {side: gap for side, gap in island_gaps(template, island, width).items() if gap < spacing - 1e-9}
+    short = {side: gap for side, gap in island_gaps(template, island, width).items() if gap < spacing - TOLERANCE}
     if short:
         sides = ", ".join(f"{side} {gap:.3f} um" for side, gap in short.items())
         raise TemplateError(f"{template.name}: island {island} is closer than {spacing} um to another nwell: {sides}")

@@ -1,7 +1,7 @@
 from dataclasses import replace
 
 from .. import draw
-from ..geometry import CUTS, DERIVED, Label, Layout, Rect, snap
+from ..geometry import CUTS, DERIVED, TOLERANCE, Label, Layout, Rect, snap
 from ..template import Template
 from .ymap import device_map, metal2_map
 
@@ -32,7 +32,7 @@ def check_enclosures(name, pairs):
             if old.layer not in ENCLOSING[cut_old.layer] or not old.contains(cut_old):
                 continue
             below, above = cut_new.y0 - new.y0, new.y1 - cut_new.y1
-            if below < cut_old.y0 - old.y0 - 1e-6 or above < old.y1 - cut_old.y1 - 1e-6:
+            if below < cut_old.y0 - old.y0 - TOLERANCE or above < old.y1 - cut_old.y1 - TOLERANCE:
                 raise RetargetError(f"{name}: the {old.layer} at {old.where()} no longer encloses the {cut_old.where()} "
                                     f"as it did (by {below:.3f} below and {above:.3f} above)")
 
@@ -42,14 +42,14 @@ def check_devices(name, pairs, target):
         if old.layer not in ("diff", "tap"):
             continue
         band = target.band_of(new.y0, new.y1)
-        if band is None or abs(new.height - old.height) > 1e-6:
+        if band is None or abs(new.height - old.height) > TOLERANCE:
             raise RetargetError(f"{name}: the {old.where()} does not fit a device band of {target.name} "
                                 f"(it maps to y = {new.y0:.3f} to {new.y1:.3f}; nmos {target.band('nmos')}, pmos {target.band('pmos')})")
 
 
 def retarget(layout: Layout, source: Template, target: Template, table):
     """Map a source layout to the target template with x unchanged (the naive stretch)."""
-    if abs(layout.height - source.height) > 1e-6:
+    if abs(layout.height - source.height) > TOLERANCE:
         raise RetargetError(f"{layout.name}: height {layout.height} is not the {source.name} row height {source.height}")
     devices, metal2 = device_map(source, target), metal2_map(source, target)
     drawn = [rect for rect in layout.rects if rect.layer not in DERIVED]
@@ -61,7 +61,7 @@ def retarget(layout: Layout, source: Template, target: Template, table):
         new = mapped(rect, metal2 if rect.layer in METAL2 else devices)
         if new.height <= 0:
             raise RetargetError(f"{layout.name}: the {rect.where()} maps to zero or negative height")
-        if rect.layer in CUTS and abs(new.height - rect.height) > 1e-6:
+        if rect.layer in CUTS and abs(new.height - rect.height) > TOLERANCE:
             raise RetargetError(f"{layout.name}: the cut {rect.where()} changed size")
         pairs.append((rect, new))
     check_enclosures(layout.name, pairs)

@@ -29,7 +29,7 @@ def export(gds_files, folder: Path):
         raise MagicError("magic is not on PATH") from None
     (folder / "export.log").write_text(result.stdout + result.stderr)
     # Magic saves an empty cell when it reads nothing, so a .mag without layers is a failure too
-    missing = [Path(path).stem for path in gds_files
-               if not (folder / f"{Path(path).stem}.mag").exists() or "<< " not in (folder / f"{Path(path).stem}.mag").read_text()]
+    saved = [folder / f"{Path(path).stem}.mag" for path in gds_files]
+    missing = [view.stem for view in saved if not view.exists() or "<< " not in view.read_text()]
     if result.returncode != 0 or missing:
         raise MagicError(f"Magic failed (exit {result.returncode}); missing {', '.join(missing) or 'nothing'}; see {folder / 'export.log'}")

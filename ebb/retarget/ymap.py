@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from ..geometry import TOLERANCE
 from ..template import Template
 
 
@@ -10,7 +11,7 @@ class YMap:
 
     def __post_init__(self):
         for (s0, t0), (s1, t1) in zip(self.points, self.points[1:]):
-            if not (s1 > s0 and t1 - t0 >= s1 - s0 - 1e-9):
+            if not (s1 > s0 and t1 - t0 >= s1 - s0 - TOLERANCE):
                 raise ValueError(f"y map is not monotone and stretching between {s0} and {s1}")
 
     def __call__(self, y):
@@ -30,9 +31,9 @@ def device_map(source: Template, target: Template):
     """Rails and device bands move rigidly; only the gap between the bands stretches."""
     nmos_s, nmos_t = source.band("nmos"), target.band("nmos")
     pmos_s, pmos_t = source.band("pmos"), target.band("pmos")
-    if abs((nmos_t[1] - nmos_s[1]) - 0) > 1e-9:
+    if abs(nmos_t[1] - nmos_s[1]) > TOLERANCE:
         raise ValueError("the nmos band must keep its distance from the VSS rail")
-    if abs((pmos_t[0] - pmos_s[0]) - (target.height - source.height)) > 1e-9:
+    if abs((pmos_t[0] - pmos_s[0]) - (target.height - source.height)) > TOLERANCE:
         raise ValueError("the pmos band must keep its distance from the VDD rail")
     return YMap(((nmos_s[1], nmos_t[1]), (pmos_s[0], pmos_t[0])))
 
