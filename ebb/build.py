@@ -8,7 +8,7 @@ from .retarget import RetargetError, retarget
 from .retarget import lef, mag
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("INV_X1", "TIE_X1", "TAP_X1", "FILL_X1")
+CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1")
 
 
 def views(name):

@@ -69,35 +69,71 @@ def contact_column(drawing, table, template, x, bottom, top, net, end_key="licon
 
 
 def draw_device(drawing, table, template, device):
+    """Draw one diffusion with its gates and contact columns, and return the gate polys from left to right.
+
+    A device has either one gate with left and right nets, or a row of gates
+    with one diffusion net more than it has gates. A shared contact sits
+    midway between its two gates, and an empty net draws no contact.
+    """
     band, _ = MODELS[device["model"]]
     low, high = template.band(band)
     width, length = device["w"], device.get("l", table.um("poly.1a"))
+    label = device["name"] if isinstance(device["name"], str) else "/".join(device["name"])
     bottom, top = (low, low + width) if band == "nmos" else (high - width, high)
     if bottom < low - TOLERANCE or top > high + TOLERANCE:
-        raise RecipeError(f"{device['name']}: W = {width} does not fit the {band} band [{low}, {high}]")
-    centre = template.column(device["gate"])
+        raise RecipeError(f"{label}: W = {width} does not fit the {band} band [{low}, {high}]")
+
+    # Gate columns, diffusion nets and gate names
+    if "gates" in device:
+        columns, nets = device["gates"], device.get("nets", [])
+    else:
+        columns, nets = [device["gate"]], [device.get("left"), device.get("right")]
+    names = [device["name"]] * len(columns) if isinstance(device["name"], str) else device["name"]
+    if len(nets) != len(columns) + 1 or len(names) != len(columns):
+        raise RecipeError(f"{label}: {len(columns)} gates need {len(columns) + 1} diffusion nets and one name each")
+    centres = [template.column(column) for column in columns]
+    if any(right <= left for left, right in zip(centres, centres[1:])):
+        raise RecipeError(f"{label}: gate columns must rise from left to right")
+
+    # Contact columns
     size, side = table.um("licon.1"), table.um("licon.5a")
     to_gate = table.um("licon.11", where=device["model"].split("_")[0])
     offset = length / 2 + to_gate + size / 2
-    left, right = centre - offset, centre + offset
-    x0 = left - size / 2 - side if device.get("left") else centre - length / 2 - table.um("poly.7")
-    x1 = right + size / 2 + side if device.get("right") else centre + length / 2 + table.um("poly.7")
+    contacts = [centres[0] - offset] + [(left + right) / 2 for left, right in zip(centres, centres[1:])] + [centres[-1] + offset]
+    for left, right, net in zip(centres, centres[1:], nets[1:-1]):
+        clearance = (right - left) / 2 - length / 2 - size / 2
+        if net and clearance < to_gate - TOLERANCE:
+            raise RecipeError(f"{label}: the {net} contact between the gates at x = {left:.3f} and {right:.3f} "
+                              f"is {clearance:.3f} um from each, under licon.11 ({to_gate})")
+
+    x0 = contacts[0] - size / 2 - side if nets[0] else centres[0] - length / 2 - table.um("poly.7")
+    x1 = contacts[-1] + size / 2 + side if nets[-1] else centres[-1] + length / 2 + table.um("poly.7")
     drawing.add("diff", x0, bottom, x1, top)
     overhang = table.um("poly.8")
-    gate = drawing.add("poly", centre - length / 2, bottom - overhang, centre + length / 2, top + overhang, device["name"])
-    for x, net in ((left, device.get("left")), (right, device.get("right"))):
+    gates = [drawing.add("poly", centre - length / 2, bottom - overhang, centre + length / 2, top + overhang, name)
+             for centre, name in zip(centres, names)]
+    for x, net in zip(contacts, nets):
         if net:
             contact_column(drawing, table, template, x, bottom, top, net)
-    return gate
+    return gates
 
 
 def poly_contact(drawing, table, contact, gates):
     size = table.um("licon.1")
     x, y, net = contact["x"], contact["y"], contact["net"]
     cut = drawing.add("licon1", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-    pad = cut.grown(table.um("licon.8a"), table.um("licon.8"))
+
+    # Poly and li1 run past the cut along x, or along y where the gate row is crowded
+    long, short, reach = table.um("licon.8a"), table.um("licon.8"), table.um("li.5")
+    along = contact.get("extend", "x")
+    if along == "x":
+        pad, strip = cut.grown(long, short), cut.grown(reach, 0)
+    elif along == "y":
+        pad, strip = cut.grown(short, long), cut.grown(0, reach)
+    else:
+        raise RecipeError(f"poly contact {net} at x = {x}: extend must be x or y, not {along!r}")
     drawing.add("poly", pad.x0, pad.y0, pad.x1, pad.y1, net)
-    drawing.add("li1", cut.x0 - table.um("li.5"), cut.y0, cut.x1 + table.um("li.5"), cut.y1, net)
+    drawing.add("li1", strip.x0, strip.y0, strip.x1, strip.y1, net)
     for gate in gates:
         # Gate line runs on to the pad's rows, then a strap joins the pad.
         drawing.add("poly", gate.x0, min(gate.y0, pad.y0), gate.x1, max(gate.y1, pad.y1), net)
@@ -272,12 +308,12 @@ def render(name, template, table=None, recipe=None):
     for device in recipe.get("device", []):
         if device["model"] not in MODELS:
             raise RecipeError(f"{name}: unknown model {device['model']}")
-        gate = draw_device(drawing, table, template, device)
-        gates[device["name"]] = gate
-        thresholds[device["name"]] = MODELS[device["model"]][1]
+        for gate in draw_device(drawing, table, template, device):
+            gates.setdefault(gate.net, []).append(gate)
+            thresholds[gate.net] = MODELS[device["model"]][1]
     for contact in recipe.get("poly_contact", []):
         y = contact["y"] if isinstance(contact["y"], (int, float)) else template.bands[contact["y"]]
-        poly_contact(drawing, table, contact | {"y": y}, [gates[device] for device in contact["gates"]])
+        poly_contact(drawing, table, contact | {"y": y}, [gate for device in contact["gates"] for gate in gates[device]])
     for tap in recipe.get("tap", []):
         low, high = tap["y"]
         x0, x1 = tap["x"]
@@ -291,7 +327,7 @@ def render(name, template, table=None, recipe=None):
 
     marked = {}
     for gate in gates_of(drawing.rects):
-        owner = next(device for device, poly in gates.items() if poly.contains(gate))
+        owner = next(device for device, polys in gates.items() if any(poly.contains(gate) for poly in polys))
         marked[gate] = thresholds[owner]
     rects = drawing.rects + derive(drawing.rects, template, table, width, marked)
     layout = Layout(name, width, template.height, rects, drawing.labels)

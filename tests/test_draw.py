@@ -26,7 +26,7 @@ def test_every_cell_draws_and_retargets(tmp_path, name):
 
 def test_pfet_at_the_band_height_draws():
     low, high = HD272.band("pmos")
-    gate = draw.draw_device(draw.Drawing(), TABLE, HD272, device(round(high - low, 3)))
+    [gate] = draw.draw_device(draw.Drawing(), TABLE, HD272, device(round(high - low, 3)))
     assert gate.y1 - gate.y0 == pytest.approx(high - low + 2 * TABLE.um("poly.8"))
 
 
@@ -34,6 +34,41 @@ def test_pfet_just_over_the_band_stops():
     low, high = HD272.band("pmos")
     with pytest.raises(draw.RecipeError, match="does not fit the pmos band"):
         draw.draw_device(draw.Drawing(), TABLE, HD272, device(round(high - low + 0.005, 3)))
+
+
+def fingers(length):
+    return {"name": "MN", "model": "nfet_01v8_lvt", "gates": [3, 5], "w": 0.42, "l": length, "nets": ["VSS", "Y", "VSS"]}
+
+
+def test_shared_contact_at_licon_11_draws():
+    # At a 0.46 um pitch, L = 0.18 leaves the midway contact exactly licon.11 from each gate.
+    drawing = draw.Drawing()
+    gates = draw.draw_device(drawing, TABLE, HD272, fingers(0.18))
+    shared = next(rect for rect in drawing.rects if rect.layer == "licon1" and rect.net == "Y")
+    limit = TABLE.um("licon.11", where="nfet")
+    assert len(gates) == 2
+    assert shared.x0 - gates[0].x1 == pytest.approx(limit) and gates[1].x0 - shared.x1 == pytest.approx(limit)
+
+
+def test_shared_contact_past_licon_11_stops():
+    with pytest.raises(draw.RecipeError, match="licon.11"):
+        draw.draw_device(draw.Drawing(), TABLE, HD272, fingers(0.19))
+
+
+def test_gates_without_one_net_more_stop():
+    with pytest.raises(draw.RecipeError, match="2 gates need 3 diffusion nets"):
+        draw.draw_device(draw.Drawing(), TABLE, HD272, fingers(0.15) | {"nets": ["VSS", "Y"]})
+
+
+def test_poly_contact_along_y_turns_its_pad():
+    cut = {"net": "A", "x": 0.24, "y": HD272.bands["gate_row"], "extend": "y"}
+    drawing = draw.Drawing()
+    draw.poly_contact(drawing, TABLE, cut, [])
+    pad = next(rect for rect in drawing.rects if rect.layer == "poly")
+    strip = next(rect for rect in drawing.rects if rect.layer == "li1")
+    size = TABLE.um("licon.1")
+    assert (pad.width, pad.height) == pytest.approx((size + 2 * TABLE.um("licon.8"), size + 2 * TABLE.um("licon.8a")))
+    assert (strip.width, strip.height) == pytest.approx((size, size + 2 * TABLE.um("li.5")))
 
 
 def test_implant_stripes_of_the_tap_are_wide_enough():
@@ -63,7 +98,7 @@ def test_committed_width_table_is_current(tmp_path):
     assert committed == build.compaction_table(rows), "doc/compaction.md is stale: run make views"
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "TIE_X1"])
+@pytest.mark.parametrize("name", ["INV_X1", "BUF_X2", "TIE_X1"])
 def test_signal_pins_cover_an_li1_track(name):
     layout = draw.render(name, HD272, TABLE)
     half = TABLE.um("li.1") / 2

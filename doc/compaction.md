@@ -8,6 +8,7 @@ The naive stretch keeps every x coordinate of the source, so its width is the so
 | Cell | Source width (um) | Source area (um2) | Naive stretch width (um) | Naive stretch area (um2) |
 |---|---|---|---|---|
 | INV_X1 | 1.38 | 3.7536 | 1.38 | 5.6304 |
+| BUF_X2 | 2.30 | 6.2560 | 2.30 | 9.3840 |
 | TIE_X1 | 2.30 | 6.2560 | 2.30 | 9.3840 |
 | TAP_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 |
 | FILL_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 |
