@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SOURCES := $(wildcard ebb/*.py ebb/*/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
 
+STAGE = @printf '\n=== %s (%s)\n'
+
 .PHONY: all deps rules views test clean
 
-all: build/.cells
+all: build/.lib
 
 build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -15,18 +17,33 @@ build/.cells: build/.deps $(SOURCES)
 	$(PYTHON) -m ebb.build
 	touch $@
 
+# Extraction and characterisation
+build/.extracted: build/.cells
+	signoff extract signoff/ebb12.toml $$($(PYTHON) -m ebb.characterise --list)
+	touch $@
+
+build/.lib: build/.extracted cells/characterise.toml signoff/ebb12.toml signoff/ebb12.limits.toml $(wildcard ebb/characterise/*.py)
+	$(PYTHON) -m ebb.characterise
+	touch $@
+
 # Regenerate the rule table from the kit's tech files
 rules: build/.deps
 	$(PYTHON) -m ebb.rules
 
 # Copy rebuilt views to their committed places
-views: build/.cells
+views: build/.lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/compaction.md doc/compaction.md
+	$(PYTHON) -m ebb.characterise.results --out doc/results.md
 
-test: build/.cells
+test: build/.lib
+	$(STAGE) pytest "$$(date +%T)"
 	$(PYTHON) -m pytest -q
+	$(STAGE) "signoff ebbhd" "$$(date +%T)"
 	signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
+	$(STAGE) "signoff ebb12" "$$(date +%T)"
 	signoff run signoff/ebb12.toml
 
 clean:

@@ -1,0 +1,127 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..retarget import lef
+
+ROOT = Path(__file__).resolve().parents[2]
+DESCRIPTION = ROOT / "cells" / "characterise.toml"
+SUPPLIES = ("VDD", "VSS")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple      # seconds
+    loads: tuple      # farads at drive 1
+    capacitance_point: tuple
+    reference_point: tuple
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input edge that moves one output, with the other inputs held."""
+    related: str
+    pin: str
+    sense: str        # positive_unate or negative_unate
+    side: tuple       # ((input, level), ...) of the other inputs
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    functions: dict   # {output: Liberty function}
+    drive: int
+
+    def loads(self, grid):
+        return tuple(load * self.drive for load in grid.loads)
+
+    def value(self, output, levels):
+        return evaluate(self.functions[output], levels)
+
+    def states(self):
+        """Every input vector, as {input: level}."""
+        return [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def arcs(self):
+        found = []
+        for pin, related in itertools.product(self.outputs, self.inputs):
+            others = [name for name in self.inputs if name != related]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low, high = (self.value(pin, side | {related: level}) for level in (0, 1))
+                if low != high:
+                    sense = "positive_unate" if high else "negative_unate"
+                    found.append(Arc(related, pin, sense, tuple(side.items())))
+        return found
+
+
+def evaluate(function, levels):
+    """The value of a Liberty function (! ' & * | + ^, parentheses, 0 and 1) at {pin: 0 or 1}."""
+    text = re.sub(r"(\w+)'", r"!\1", function)
+    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!&*|+^()]|\S", text)
+    python = []
+    for token in tokens:
+        if token in ("0", "1"):
+            python.append(token)
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise CellError(f"function {function!r} names {token}, which is no input")
+            python.append(str(int(levels[token])))
+        elif token in "!&*|+^()":
+            python.append({"!": " 1 ^ ", "&": " & ", "*": " & ", "|": " | ", "+": " | ", "^": " ^ "}.get(token, token))
+        else:
+            raise CellError(f"cannot read {token!r} in function {function!r}")
+    try:
+        return int(eval("".join(python), {"__builtins__": {}})) & 1
+    except SyntaxError:
+        raise CellError(f"cannot read function {function!r}") from None
+
+
+def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
+    """(grid, {name: Cell}) from the description and the cells' schematics and Verilog."""
+    try:
+        description = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CellError(f"no cell description {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    try:
+        raw = description["grid"]
+        grid = Grid(tuple(value * 1e-9 for value in raw["slews_ns"]), tuple(value * 1e-12 for value in raw["loads_pf"]),
+                    tuple(raw["capacitance_point"]), tuple(raw["reference_point"]))
+    except KeyError as error:
+        raise CellError(f"{path}: [grid] needs {error}") from None
+    entries = description.get("cell", {})
+    found = {}
+    for name in names or entries:
+        if name not in entries:
+            raise CellError(f"{path} does not describe {name}")
+        try:
+            ports = lef.subckt_ports(Path(cells_folder) / f"{name}.spice", name)
+            directions = {port: way.lower() for port, way in lef.verilog_directions(Path(cells_folder) / f"{name}.v").items()}
+        except (OSError, lef.LefError) as error:
+            raise CellError(f"{name}: {error}") from None
+        signals = [port for port in ports if port not in SUPPLIES]
+        if missing := [port for port in SUPPLIES if port not in ports]:
+            raise CellError(f"{name} has no port {', '.join(missing)}")
+        inputs = tuple(port for port in signals if directions.get(port) == "input")
+        outputs = tuple(port for port in signals if directions.get(port) == "output")
+        functions = dict(entries[name].get("function", {}))
+        if set(functions) != set(outputs):
+            raise CellError(f"{name}: functions are given for {sorted(functions)}, and the outputs are {list(outputs)}")
+        if len(inputs) + len(outputs) != len(signals):
+            raise CellError(f"{name}: every signal port must be an input or an output")
+        cell = Cell(name, tuple(ports), inputs, outputs, functions, int(entries[name].get("drive", 1)))
+        for output in outputs:
+            cell.value(output, dict.fromkeys(inputs, 0))
+        found[name] = cell
+    return grid, found

@@ -1,0 +1,139 @@
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+TIME, CAPACITANCE, ENERGY, POWER = 1e-9, 1e-12, 1e-12, 1e-9   # ns, pF, pJ, nW
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values, scale):
+    return '"' + ", ".join(number(value / scale) for value in values) + '"'
+
+
+def when(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def header(name, corner, slews, loads):
+    lines = [
+        f"library ({name}) {{",
+        '  technology (cmos);',
+        '  delay_model : table_lookup;',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        '  capacitive_load_unit (1, pf);',
+        f"  nom_process : 1;",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f'  voltage_map (VDD, {number(corner.vdd)});',
+        '  voltage_map (VSS, 0);',
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : 1;",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  input_threshold_pct_rise : {measure.DELAY * 100:g};",
+        f"  input_threshold_pct_fall : {measure.DELAY * 100:g};",
+        f"  output_threshold_pct_rise : {measure.DELAY * 100:g};",
+        f"  output_threshold_pct_fall : {measure.DELAY * 100:g};",
+        f"  slew_lower_threshold_pct_rise : {measure.SLEW_LOW * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {measure.SLEW_LOW * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {measure.SLEW_HIGH * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {measure.SLEW_HIGH * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {number(max(slews) / TIME)};",
+    ]
+    return lines
+
+
+def templates(slews, drives):
+    """One delay and one power template for each drive's loads."""
+    lines = []
+    for drive, loads in sorted(drives.items()):
+        for kind, form in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
+            lines += [f"  {kind} ({form}_x{drive}) {{",
+                      "    variable_1 : input_net_transition;" if form == "delay" else "    variable_1 : input_transition_time;",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({row(slews, TIME)});",
+                      f"    index_2 ({row(loads, CAPACITANCE)});",
+                      "  }"]
+    return lines
+
+
+def table(kind, template, result, values, scale):
+    lines = [f"        {kind} ({template}) {{", f"          index_1 ({row(result.slews, TIME)});",
+             f"          index_2 ({row(result.loads, CAPACITANCE)});", "          values ( \\"]
+    lines += [f"            {row(line, scale)}" + (", \\" if index < len(values) - 1 else " \\")
+              for index, line in enumerate(values)]
+    return lines + ["          );", "        }"]
+
+
+def cell_group(result, area):
+    cell = result.cell
+    template = f"x{cell.drive}"
+    leakage = [watts for _, watts in result.leakage]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(np.mean(leakage) / POWER)};"]
+    if cell.inputs:
+        for state, watts in result.leakage:
+            lines += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {number(watts / POWER)};", "    }"]
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+
+    # INPUTS
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]["rise"], result.capacitance[pin]["fall"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {number((rise + fall) / 2 / CAPACITANCE)};",
+                  f"      rise_capacitance : {number(rise / CAPACITANCE)};",
+                  f"      fall_capacitance : {number(fall / CAPACITANCE)};",
+                  f"      max_transition : {number(max(result.slews) / TIME)};",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+
+    # OUTPUTS
+    for pin in cell.outputs:
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{cell.functions[pin]}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        timings = [timing for timing in result.timing if timing.pin == pin]
+        if timings:
+            lines.append(f"      max_capacitance : {number(max(result.loads) / CAPACITANCE)};")
+        for timing in timings:
+            lines += ["      timing () {", f'        related_pin : "{timing.related}";',
+                      f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+            lines += table("cell_rise", f"delay_{template}", result, timing.delay["rise"], TIME)
+            lines += table("rise_transition", f"delay_{template}", result, timing.transition["rise"], TIME)
+            lines += table("cell_fall", f"delay_{template}", result, timing.delay["fall"], TIME)
+            lines += table("fall_transition", f"delay_{template}", result, timing.transition["fall"], TIME)
+            lines += ["      }", "      internal_power () {", f'        related_pin : "{timing.related}";']
+            lines += table("rise_power", f"energy_{template}", result, timing.energy["rise"], ENERGY)
+            lines += table("fall_power", f"energy_{template}", result, timing.energy["fall"], ENERGY)
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
+def write(path, name, corner, results, areas, generator):
+    """Write one library; results are in the order the cells appear."""
+    slews = results[0].slews
+    drives = {result.cell.drive: result.loads for result in results}
+    lines = [f"/* Written by {generator}; do not edit. */", *header(name, corner, slews, list(drives.values())[0]),
+             *templates(slews, drives)]
+    for result in results:
+        lines += cell_group(result, areas[result.cell.name])
+    lines.append("}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

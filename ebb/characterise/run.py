@@ -1,0 +1,105 @@
+import itertools
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .session import Session, Transient
+
+EDGES = ("rise", "fall")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Timing:
+    """Tables of one output against one input, indexed [slew][load], in seconds and joules."""
+    related: str
+    pin: str
+    sense: str
+    delay: dict = field(default_factory=dict)        # {"rise": array, "fall": array}
+    transition: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)       # internal, without the load's CV2
+
+
+@dataclass
+class Result:
+    cell: object
+    corner: object
+    slews: tuple
+    loads: tuple
+    timing: list
+    capacitance: dict      # {input: {"rise": farads, "fall": farads}}
+    leakage: list          # [(state, watts)]
+    transients: int
+
+
+def plan(cell, corner, grid, netlist, folder, options):
+    session = Session(cell, corner, Path(netlist), Path(folder), options)
+    loads = cell.loads(grid)
+    for arc in cell.arcs():
+        for load, slew in itertools.product(loads, grid.slews):
+            session.transients.append(Transient(arc, slew, load, cell.drive))
+    session.states = cell.states()
+    return session
+
+
+def assemble(session, grid, found):
+    """Tables from one session's edges, each edge filed by the way the output moved."""
+    cell, vdd = session.cell, session.corner.vdd
+    loads = cell.loads(grid)
+    shape = (len(grid.slews), len(loads))
+    timings, charges = {}, {}
+    for run, edges in zip(session.transients, found["edges"]):
+        arc = run.arc
+        i, j = grid.slews.index(run.slew), loads.index(run.load)
+        key = (arc.related, arc.pin)
+        timing = timings.get(key)
+        if timing is None:
+            timing = timings[key] = Timing(arc.related, arc.pin, arc.sense)
+            for table in (timing.delay, timing.transition, timing.energy):
+                table.update({edge: np.full(shape, np.nan) for edge in EDGES})
+        elif timing.sense != arc.sense:
+            raise CharacteriseError(f"{cell.name}: {arc.pin} is not unate in {arc.related}")
+        input_levels = (1 - run.start_level, run.start_level)
+        for (middle, _, _), edge, level in zip(run.windows(), edges, input_levels):
+            expected = (level == 1) == (arc.sense == "positive_unate")
+            if edge.rising != expected:
+                raise CharacteriseError(f"{cell.name}: {arc.pin} {'rose' if edge.rising else 'fell'} as {arc.related} "
+                                        f"{'rose' if level else 'fell'}, against its function")
+            name = "rise" if edge.rising else "fall"
+            internal = edge.energy - (run.load * vdd ** 2 if edge.rising else 0.0)
+            # The slowest side state sets delay and slew, and the energy is their mean.
+            for table, value in ((timing.delay, edge.delay), (timing.transition, edge.slew)):
+                table[name][i, j] = np.fmax(table[name][i, j], value)
+            timing.energy[name][i, j] = np.nanmean([timing.energy[name][i, j], internal])
+            if (i, j) == tuple(grid.capacitance_point):
+                charges.setdefault(arc.related, {}).setdefault("rise" if level else "fall", []).append(abs(edge.input_charge) / vdd)
+    for timing in timings.values():
+        for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
+            if np.isnan(table).any():
+                raise CharacteriseError(f"{cell.name}: the tables of {timing.related} to {timing.pin} have holes")
+    capacitance = {pin: {edge: float(np.mean(values)) for edge, values in charges.get(pin, {}).items()} for pin in cell.inputs}
+    if missing := [pin for pin in cell.inputs if set(capacitance[pin]) != set(EDGES)]:
+        raise CharacteriseError(f"{cell.name}: no capacitance for {', '.join(missing)}")
+    return Result(cell, session.corner, grid.slews, loads, list(timings.values()), capacitance,
+                  list(zip(session.states, found["leakage"])), len(session.transients))
+
+
+def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None):
+    """{(cell name, corner name): Result}, with one session per cell and corner."""
+    sessions = [plan(cell, corner, grid, netlists / f"{cell.name}.spice", Path(out) / corner.name / cell.name, options)
+                for corner in corners for cell in cells]
+    runner = runner or (lambda session: session.run())
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(sessions)))
+    with ThreadPoolExecutor(jobs) as pool:
+        found = list(pool.map(runner, sessions))
+    results = {(session.cell.name, session.corner.name): assemble(session, grid, data) for session, data in zip(sessions, found)}
+    transients = sum(len(session.transients) for session in sessions)
+    points = sum(len(session.states) for session in sessions)
+    print(f"characterise: {len(sessions)} ngspice sessions, {transients} transients, {points} operating points, {jobs} workers")
+    return results

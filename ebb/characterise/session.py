@@ -1,0 +1,188 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+
+START = 0.1e-9                 # quiet time before the first edge
+SETTLE_OHMS = 1e5              # settling time per farad of load at drive 1
+SETTLE_BASE = 0.5e-9
+STEP_LEAST, STEP_MOST = 1e-12, 20e-12
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+FAILED = re.compile(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix|no convergence|failed).*$")
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transient:
+    """The related input turns over and back; other inputs hold their side levels."""
+    arc: object
+    slew: float
+    load: float
+    drive: int
+    start_level: int = 0
+
+    @property
+    def ramp(self):
+        return self.slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
+
+    @property
+    def window(self):
+        return self.ramp + SETTLE_BASE + SETTLE_OHMS * self.load / self.drive
+
+    @property
+    def middles(self):
+        first = START + self.ramp / 2
+        return first, first + self.window
+
+    @property
+    def stop(self):
+        return self.middles[1] + self.window
+
+    @property
+    def step(self):
+        return min(max(self.ramp / 25, STEP_LEAST), STEP_MOST)
+
+    def windows(self):
+        """(input middle, window start, window end) of each edge."""
+        first, second = self.middles
+        return [(first, first - self.ramp / 2, second - self.ramp / 2), (second, second - self.ramp / 2, self.stop)]
+
+    def levels(self, inputs, vdd):
+        """{input: PWL points} for this run."""
+        side = dict(self.arc.side)
+        found = {}
+        for pin in inputs:
+            if pin != self.arc.related:
+                found[pin] = [(0, side[pin] * vdd), (1, side[pin] * vdd)]
+                continue
+            low, high = (self.start_level, 1 - self.start_level)
+            first, second = self.middles
+            half = self.ramp / 2
+            found[pin] = [(0, low * vdd), (first - half, low * vdd), (first + half, high * vdd),
+                          (second - half, high * vdd), (second + half, low * vdd), (1, low * vdd)]
+        return found
+
+
+@dataclass
+class Session:
+    """One ngspice process for one cell at one corner."""
+    cell: object
+    corner: object
+    netlist: Path
+    folder: Path
+    options: str
+    transients: list = field(default_factory=list)
+    states: list = field(default_factory=list)   # input vectors for leakage
+
+    def node(self, port):
+        return port.lower()
+
+    def deck(self, pdk_root=None):
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise SessionError("PDK_ROOT is not set")
+        models = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        cell, vdd = self.cell, self.corner.vdd
+        lines = [f"* {cell.name} at {self.corner.name}",
+                 f'.lib "{models}" {self.corner.process}',
+                 f".option {self.options}",
+                 f".temp {self.corner.temp}",
+                 f'.include "{self.netlist}"',
+                 f"xdut {' '.join(map(self.node, cell.ports))} {cell.name}",
+                 f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+        lines += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+        lines += [".param load=1f"] + [f"c{self.node(pin)} {self.node(pin)} 0 {{load}}" for pin in cell.outputs]
+        lines += [f".option noinit {OPTIONS}", ".control", "set wr_singlescale"]
+        probes = self.probes()
+        lines.append("save " + " ".join(probes))
+
+        # TRANSIENTS
+        # A new load resets the circuit, which drops earlier alters, so the sources are altered after it.
+        load = None
+        for index, run in enumerate(self.transients):
+            if run.load != load:
+                load = run.load
+                lines += [f"alterparam load={load:.6g}", "reset"]
+            for pin, points in run.levels(cell.inputs, vdd).items():
+                pairs = " ".join(f"{time:.10g} {volts:.6g}" for time, volts in points)
+                lines.append(f"alter @v{self.node(pin)}[pwl] = [ {pairs} ]")
+            lines += [f"tran {run.step / 10:.4g} {run.stop:.10g} 0 {run.step:.4g}",
+                      f"wrdata t{index}.txt {' '.join(probes)}", "destroy all"]
+
+        # LEAKAGE
+        for index, state in enumerate(self.states):
+            for pin in cell.inputs:
+                volts = state[pin] * vdd
+                lines.append(f"alter @v{self.node(pin)}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]")
+            lines.append("op")
+            for name, text in self.leakage_terms(index, state).items():
+                lines += [f"let {name} = {text}", f"print {name}"]
+            lines.append("destroy all")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def probes(self):
+        cell = self.cell
+        return ([f"v({self.node(pin)})" for pin in cell.inputs + cell.outputs]
+                + ["i(vvdd)"] + [f"i(v{self.node(pin)})" for pin in cell.inputs])
+
+    def leakage_terms(self, index, state):
+        """Power drawn from every source, and each output's level."""
+        vdd = self.corner.vdd
+        power = f"-{vdd} * i(vvdd)" + "".join(f" - {state[pin] * vdd} * i(v{self.node(pin)})" for pin in self.cell.inputs)
+        return {f"leak{index}": power} | {f"out{index}_{self.node(pin)}": f"v({self.node(pin)})" for pin in self.cell.outputs}
+
+    def run(self, ngspice="ngspice", minutes=30):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for stale in self.folder.glob("t*.txt"):
+            stale.unlink()
+        if not self.netlist.exists():
+            raise SessionError(f"{self.cell.name}: no netlist {self.netlist}")
+        (self.folder / "session.sp").write_text(self.deck())
+        (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        log = self.folder / "session.log"
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder.resolve())}
+        try:
+            done = subprocess.run([ngspice, "-b", "session.sp"], cwd=self.folder, env=environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
+        except FileNotFoundError:
+            raise SessionError(f"{ngspice} is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SessionError(f"{self.cell.name} at {self.corner.name}: ngspice ran past {minutes} minutes") from None
+        log.write_text(done.stdout + done.stderr)
+        return self.read(done.returncode, done.stdout + done.stderr)
+
+    def read(self, code, text):
+        """{"edges": [[Edge, Edge] per transient], "leakage": [watts per state]}."""
+        where = f"{self.cell.name} at {self.corner.name}"
+        if code != 0:
+            raise SessionError(f"{where}: ngspice exited with {code}; see {self.folder / 'session.log'}")
+        if failed := FAILED.search(text):
+            raise SessionError(f"{where}: ngspice says {failed[0].strip()!r}; see {self.folder / 'session.log'}")
+        cell, vdd, probes = self.cell, self.corner.vdd, self.probes()
+        edges = []
+        try:
+            for index, run in enumerate(self.transients):
+                waves = measure.read_waves(self.folder / f"t{index}.txt", probes, run.stop)
+                source = f"i(v{self.node(run.arc.related)})"
+                edges.append([measure.edge(waves, f"v({self.node(run.arc.pin)})", source, "i(vvdd)", vdd, *window)
+                              for window in run.windows()])
+            leakage = []
+            for index, state in enumerate(self.states):
+                names = list(self.leakage_terms(index, state))
+                values = measure.read_prints(text, names)
+                for pin in cell.outputs:
+                    level = values[f"out{index}_{self.node(pin)}"]
+                    if abs(level - cell.value(pin, state) * vdd) > measure.SETTLED * vdd:
+                        raise measure.MeasureError(f"{pin} is at {level:.3g} V with inputs {state}")
+                leakage.append(values[f"leak{index}"])
+        except measure.MeasureError as error:
+            raise SessionError(f"{where}: {error}") from None
+        return {"edges": edges, "leakage": leakage}

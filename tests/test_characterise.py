@@ -1,0 +1,423 @@
+import os
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ebb.characterise import cells, config, liberty, measure, reader, results, run, verilog
+from ebb.characterise.__main__ import main
+from ebb.characterise.session import Session, SessionError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25)
+SLOW = config.Corner("ss_100C_1v60", "ss", 1.6, 100)
+EPSILON_0 = 8.854e-12
+
+
+def small_grid():
+    grid, _ = cells.load(["INV_X1"])
+    return replace(grid, slews=grid.slews[:2], loads=grid.loads[:2], capacitance_point=(1, 0), reference_point=(0, 0))
+
+
+def inverter():
+    return cells.load(["INV_X1"])[1]["INV_X1"]
+
+
+# SYNTHETIC WAVEFORMS
+
+def ramp(time, middle, length, low, high):
+    return low + (high - low) * np.clip((time - middle) / length + 0.5, 0, 1)
+
+
+def write_waves(session, index, rise_delay, fall_delay, settle_to=0.0):
+    """An ideal inverter: the output turns over at the input's middle plus the delay of its own edge."""
+    run_ = session.transients[index]
+    vdd = session.corner.vdd
+    time = np.linspace(0, run_.stop, 20001)
+    levels = run_.levels(session.cell.inputs, vdd)
+    points = np.array(levels["A"])
+    volts_in = np.interp(time, points[:, 0], points[:, 1])
+    out = np.full_like(time, vdd * (1 - run_.start_level))
+    for middle, _, _ in run_.windows():
+        before = float(np.interp(middle - 1e-15, time, out))
+        rising = before < vdd / 2
+        delay = rise_delay if rising else fall_delay
+        step = ramp(time, middle + delay, 20e-12, 0, vdd) if rising else ramp(time, middle + delay, 20e-12, vdd, 0)
+        out = np.where(time >= middle, step, out)
+    final = out[-1]
+    out = out + settle_to * vdd * (time >= run_.stop - 1e-13) * (1 if final < vdd / 2 else -1)
+    current = np.zeros_like(time)
+    rows = np.column_stack([time, volts_in, out, current, current])
+    np.savetxt(session.folder / f"t{index}.txt", rows, fmt="%.9e")
+
+
+def printed(session):
+    lines = []
+    for index, state in enumerate(session.states):
+        lines.append(f"leak{index} = {1e-12 * (index + 1):e}")
+        lines += [f"out{index}_{pin.lower()} = {session.cell.value(pin, state) * session.corner.vdd:e}" for pin in session.cell.outputs]
+    return "\n".join(lines) + "\n"
+
+
+def synthetic_session(tmp_path, start_level=0):
+    cell, grid = inverter(), small_grid()
+    session = run.plan(cell, CORNER, grid, tmp_path / "none.spice", tmp_path, "gmin=1e-15")
+    session.transients = [replace(transient, start_level=start_level) for transient in session.transients]
+    return session, grid
+
+
+# FUNCTIONS AND ARCS
+
+def test_evaluate_reads_liberty_operators():
+    assert cells.evaluate("!A", {"A": 0}) == 1
+    assert cells.evaluate("(A & B) | C'", {"A": 1, "B": 0, "C": 0}) == 1
+    assert cells.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
+    assert cells.evaluate("1", {}) == 1
+
+
+@pytest.mark.parametrize("function", ["A &", "A $ B", "D"])
+def test_evaluate_garbled_function_fails(function):
+    with pytest.raises(cells.CellError):
+        cells.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_arcs_of_inverter_and_tie():
+    _, found = cells.load(["INV_X1", "TIE_X1"])
+    (arc,) = found["INV_X1"].arcs()
+    assert (arc.related, arc.pin, arc.sense) == ("A", "Y", "negative_unate")
+    assert found["TIE_X1"].arcs() == []
+
+
+def test_missing_description_fails(tmp_path):
+    with pytest.raises(cells.CellError, match="no cell description"):
+        cells.load(["INV_X1"], path=tmp_path / "none.toml")
+
+
+def test_function_for_wrong_output_fails(tmp_path):
+    text = (ROOT / "cells" / "characterise.toml").read_text().replace('function = { Y = "!A" }', 'function = { Z = "!A" }')
+    (tmp_path / "characterise.toml").write_text(text)
+    with pytest.raises(cells.CellError, match="outputs"):
+        cells.load(["INV_X1"], path=tmp_path / "characterise.toml")
+
+
+# SESSIONS
+
+def fake_results(session):
+    edges = []
+    for transient in session.transients:
+        rising = (transient.arc.sense == "positive_unate") != bool(transient.start_level)
+        pair = []
+        for _ in transient.windows():
+            pair.append(measure.Edge(rising, 1e-11, 2e-11, 1e-15, 2e-15))
+            rising = not rising
+        edges.append(pair)
+    return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+
+
+def test_one_session_per_cell_and_corner(tmp_path):
+    grid, found = cells.load(["INV_X1", "TIE_X1"])
+    started = []
+
+    def runner(session):
+        started.append((session.cell.name, session.corner.name))
+        return fake_results(session)
+
+    results = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    assert sorted(started) == sorted(set(started))
+    assert len(started) == 4 == len(results)
+
+
+def test_every_point_is_in_the_session(tmp_path):
+    grid, found = cells.load(["INV_X1"])
+    session = run.plan(found["INV_X1"], CORNER, grid, tmp_path / "INV_X1.spice", tmp_path, "gmin=1e-15")
+    deck = session.deck(pdk_root="/pdk")
+    assert deck.count("\ntran ") == len(grid.slews) * len(grid.loads)
+    assert deck.count("\nop\n") == 2
+    assert deck.count("\nalterparam load=") == len(grid.loads)
+    assert deck.count(".lib ") == 1 and ".option gmin=1e-15" in deck
+
+
+@pytest.mark.parametrize("start_level", [0, 1])
+def test_rise_and_fall_go_to_their_own_tables(tmp_path, start_level):
+    session, grid = synthetic_session(tmp_path, start_level)
+    for index in range(len(session.transients)):
+        write_waves(session, index, rise_delay=40e-12, fall_delay=15e-12)
+    result = run.assemble(session, grid, session.read(0, printed(session)))
+    (timing,) = result.timing
+    assert np.allclose(timing.delay["rise"], 40e-12, atol=0.5e-12)
+    assert np.allclose(timing.delay["fall"], 15e-12, atol=0.5e-12)
+
+
+def test_output_not_settled_just_past_the_limit_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    write_waves(session, 0, 40e-12, 15e-12, settle_to=measure.SETTLED * 1.05)
+    with pytest.raises(SessionError, match="not settled"):
+        session.transients = session.transients[:1]
+        session.read(0, printed(session))
+
+
+def test_output_settled_just_inside_the_limit_passes(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    write_waves(session, 0, 40e-12, 15e-12, settle_to=measure.SETTLED * 0.95)
+    session.transients = session.transients[:1]
+    assert len(session.read(0, printed(session))["edges"]) == 1
+
+
+def test_unparsed_waveform_line_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = session.transients[:1]
+    write_waves(session, 0, 40e-12, 15e-12)
+    path = session.folder / "t0.txt"
+    path.write_text(path.read_text() + "1.0e-9 garbled\n")
+    with pytest.raises(SessionError, match="cannot read"):
+        session.read(0, printed(session))
+
+
+def test_missing_print_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = []
+    with pytest.raises(SessionError, match="printed no leak1"):
+        session.read(0, printed(session).replace("leak1", "leakX"))
+
+
+def test_wrong_state_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = []
+    with pytest.raises(SessionError, match="is at"):
+        session.read(0, printed(session).replace("out0_y = 1.8", "out0_y = 0.0"))
+
+
+def test_ngspice_error_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    with pytest.raises(SessionError, match="exited with 1"):
+        session.read(1, "")
+    with pytest.raises(SessionError, match="Error"):
+        session.read(0, "Error: no such vector v(q)\n")
+
+
+def test_missing_netlist_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    with pytest.raises(SessionError, match="no netlist"):
+        session.run()
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path / "run")
+    session.netlist = tmp_path / "INV_X1.spice"
+    session.netlist.write_text("* empty\n")
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt'\nexit 1\n")
+    fake.chmod(0o755)
+    with pytest.raises(SessionError, match="exited with 1"):
+        session.run(ngspice=str(fake))
+
+
+def test_missing_netlist_writes_no_table(tmp_path):
+    build = tmp_path / "build"
+    with pytest.raises(SystemExit, match="no netlist"):
+        main(["INV_X1", "--build", str(build), "--jobs", "1"])
+    assert not (build / "lib").exists()
+
+
+def test_slowest_side_state_wins_in_either_order(tmp_path):
+    (tmp_path / "AND3.spice").write_text(".subckt AND3 A B C Y VDD VSS\n.ends\n")
+    (tmp_path / "AND3.v").write_text("module AND3 (A, B, C, Y);\n  input A, B, C;\n  output Y;\nendmodule\n")
+    description = (ROOT / "cells" / "characterise.toml").read_text() + '\n[cell.AND3]\nfunction = { Y = "A & (B | C)" }\n'
+    (tmp_path / "characterise.toml").write_text(description)
+    grid, found = cells.load(["AND3"], tmp_path / "characterise.toml", tmp_path)
+    grid = replace(grid, slews=grid.slews[:1], loads=grid.loads[:1], capacitance_point=(0, 0))
+    cell = found["AND3"]
+    for order in (1, -1):
+        session = run.plan(cell, CORNER, grid, tmp_path / "AND3.spice", tmp_path, "gmin=1e-15")
+        session.transients = session.transients[::order]
+        arcs = sorted({transient.arc for transient in session.transients}, key=lambda arc: (arc.related, arc.side))
+        delays = {arc: 1e-11 * (number + 1) for number, arc in enumerate(arcs)}
+        edges = [[measure.Edge(True, delays[transient.arc], 2e-11, 0, 1e-15),
+                  measure.Edge(False, delays[transient.arc] / 2, 2e-11, 0, 1e-15)] for transient in session.transients]
+        result = run.assemble(session, grid, {"edges": edges, "leakage": [1e-12] * len(session.states)})
+        (timing,) = [timing for timing in result.timing if timing.related == "A"]
+        slowest = max(delay for arc, delay in delays.items() if arc.related == "A")
+        assert len([arc for arc in arcs if arc.related == "A"]) == 3
+        assert timing.delay["rise"][0, 0] == pytest.approx(slowest)
+        assert timing.delay["fall"][0, 0] == pytest.approx(slowest / 2)
+
+
+def test_edge_against_its_function_fails(tmp_path):
+    session, grid = synthetic_session(tmp_path)
+    found = fake_results(session)
+    found["edges"] = [[replace(edge, rising=not edge.rising) for edge in pair] for pair in found["edges"]]
+    with pytest.raises(run.CharacteriseError, match="against its function"):
+        run.assemble(session, grid, found)
+
+
+# CONFIGURATION
+
+def test_gmin_comes_from_the_signoff_configuration():
+    assert config.gmin() <= 1e-15
+
+
+def test_configuration_without_gmin_fails(tmp_path):
+    (tmp_path / "ebb12.toml").write_text('[spice]\noptions = "reltol=1e-4"\n')
+    with pytest.raises(config.ConfigError, match="gmin"):
+        config.spice_options(tmp_path / "ebb12.toml")
+
+
+def test_corners_come_from_the_locked_limits():
+    assert [corner.name for corner in config.corners()] == ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+# LIBERTY AND VERILOG
+
+def test_garbled_liberty_fails():
+    with pytest.raises(reader.LibertyError):
+        reader.parse("library (x) { cell (a) { area : 1; }")
+    with pytest.raises(reader.LibertyError):
+        reader.parse("library (x) { cell (a) { area 1; } }")
+
+
+def test_table_read_outside_its_index_fails():
+    top = reader.parse('library (x) { t (y) { index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2", "3, 4"); } }')
+    assert reader.at(top.groups[0], 1.5, 1.5) == pytest.approx(2.5)
+    with pytest.raises(reader.LibertyError):
+        reader.at(top.groups[0], 2.5, 1.5)
+
+
+def test_liberty_round_trip(tmp_path):
+    session, grid = synthetic_session(tmp_path)
+    result = run.assemble(session, grid, fake_results(session))
+    path = tmp_path / "x.lib"
+    liberty.write(path, "x", CORNER, [result], {"INV_X1": 5.63}, "a test")
+    cell = reader.read(path).one("cell", "INV_X1")
+    assert cell.number("area") == pytest.approx(5.63)
+    timing = cell.one("pin", "Y").one("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    assert reader.at(timing.one("cell_rise"), 0.01, 0.0005) == pytest.approx(0.01)
+    leakage = {group.attributes["when"]: group.number("value") for group in cell.all("leakage_power")}
+    assert leakage == pytest.approx({"!A": 0.001, "A": 0.001})
+
+
+def test_specify_takes_typical_and_slow(tmp_path):
+    libraries = []
+    for scale, corner in ((1, CORNER), (2, SLOW)):
+        session, grid = synthetic_session(tmp_path / corner.name)
+        found = fake_results(session)
+        found["edges"] = [[replace(edge, delay=edge.delay * scale) for edge in pair] for pair in found["edges"]]
+        path = tmp_path / f"{corner.name}.lib"
+        liberty.write(path, corner.name, corner, [run.assemble(session, grid, found)], {"INV_X1": 5.63}, "a test")
+        libraries.append(reader.read(path))
+    text = verilog.model(ROOT / "cells" / "INV_X1.v", libraries, 0.01, 0.0005, "a test")
+    assert "(A => Y) = (0.0100:0.0100:0.0200, 0.0100:0.0100:0.0200);" in text
+    assert text.count("endmodule") == 1
+
+
+# FIGURES AGAINST HAND CALCULATIONS
+
+def built_cell(name, corner):
+    path = BUILD / "lib" / f"ebb12_{corner}.lib"
+    assert path.exists(), f"{path} is missing: run make first"
+    return reader.read(path).one("cell", name)
+
+
+def oxide_capacitance(model):
+    """F/um2 from the kit's continuous model of the device."""
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_fet.spice").read_text()
+    start = re.search(rf"(?m)^\.subckt\s+sky130_fd_pr__{model}\s", text)
+    assert start, f"no model {model} in the kit"
+    toxe = float(re.search(r"toxe\s*=\s*(\S+)", text[start.end():])[1])
+    epsrox = float(re.search(r"epsrox\s*=\s*(\S+)", text[start.end():])[1])
+    return epsrox * EPSILON_0 / toxe * 1e-12
+
+
+def gate_capacitance(name, pin):
+    """Oxide capacitance of every gate on pin, from the schematic, plus the extracted wiring on the pin."""
+    total = 0.0
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X") and len(words) > 5 and words[2] == pin:
+            size = dict(word.split("=") for word in words[6:])
+            total += float(size["w"]) * float(size["l"]) * oxide_capacitance(words[5].removeprefix("sky130_fd_pr__"))
+    wiring = 0.0
+    for line in (BUILD / "extracted" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and pin in words[1:3]:
+            wiring += float(words[3])
+    assert total > 0
+    return total + wiring
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "BUF_X2"])
+def test_input_capacitance_against_gate_area(name):
+    stated = built_cell(name, "tt_025C_1v80").one("pin", "A").number("capacitance") * 1e-12
+    hand = gate_capacitance(name, "A")
+    assert 0.8 < stated / hand < 1.25, f"{name} A: Liberty {stated * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF"
+
+
+def spice_run(tmp_path, lines):
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    deck = [f"* single devices", f'.lib "{models}" tt', f".option {config.spice_options()}", ".temp 25", *lines, ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def test_leakage_against_single_devices(tmp_path):
+    """A low leaks through the off nfet, a high through the off pfet, each alone with VDD across it."""
+    text = spice_run(tmp_path, [
+        "xn dn 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15", "vdn dn 0 1.8",
+        "xp 0 vp vp vp sky130_fd_pr__pfet_01v8 w=0.78 l=0.15", "vvp vp 0 1.8",
+        ".control", "op", "let nfet = -1.8 * i(vdn)", "let pfet = -1.8 * i(vvp)", "print nfet", "print pfet", ".endc"])
+    single = measure.read_prints(text, ["nfet", "pfet"])
+    cell = built_cell("INV_X1", "tt_025C_1v80")
+    stated = {group.attributes["when"]: group.number("value") * 1e-9 for group in cell.all("leakage_power")}
+    assert 0.9 < stated["!A"] / single["nfet"] < 1.1
+    assert 0.9 < stated["A"] / single["pfet"] < 1.1
+
+
+def test_leakage_settles_at_the_configured_gmin(tmp_path):
+    figures = []
+    for gmin in (config.gmin(), config.gmin() / 100):
+        grid, found = cells.load(["INV_X1"])
+        options = re.sub(r"(?i)gmin\s*=\s*\S+", f"gmin={gmin:g}", config.spice_options())
+        session = Session(found["INV_X1"], CORNER, BUILD / "extracted" / "INV_X1.spice", tmp_path / f"{gmin:g}", options)
+        session.states = [{"A": 0}]
+        figures.append(session.run()["leakage"][0])
+    assert abs(figures[1] / figures[0] - 1) < 0.05, figures
+
+
+# KIT COMPARISON
+
+def test_kit_cell_missing_fails(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text('library (kit) {\n  cell ("a") {\n    area : 1;\n  }\n}\n')
+    assert results.kit_cell(path, "a").number("area") == 1
+    with pytest.raises(reader.LibertyError, match="no cell b"):
+        results.kit_cell(path, "b")
+    path.write_text('library (kit) {\n  cell ("a") {\n    area : 1;\n')
+    with pytest.raises(reader.LibertyError, match="does not end"):
+        results.kit_cell(path, "a")
+
+
+def test_kit_table_read_at_a_grid_point():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    cell = results.kit_cell(kit, "sky130_fd_sc_hd__inv_1")
+    timing = cell.one("pin", "Y").one("timing")
+    assert reader.at(timing.one("cell_rise"), 0.01, 0.0005) == pytest.approx(0.0203433)
+    assert reader.at(timing.one("cell_fall"), 0.01, 0.0005) == pytest.approx(0.0143656)
+
+
+def test_figures_need_the_arc(tmp_path):
+    grid, found = cells.load(["INV_X1"])
+    session = run.plan(found["INV_X1"], CORNER, grid, tmp_path / "INV_X1.spice", tmp_path, "gmin=1e-15")
+    path = tmp_path / "x.lib"
+    liberty.write(path, "x", CORNER, [run.assemble(session, grid, fake_results(session))], {"INV_X1": 5.63}, "a test")
+    cell = reader.read(path).one("cell", "INV_X1")
+    assert results.figures(cell, "A", "Y")[0] == pytest.approx(5.63)
+    with pytest.raises(reader.LibertyError, match="expected one timing"):
+        results.figures(cell, "B", "Y")

@@ -1,0 +1,13 @@
+// Non-inverting buffer.
+// Written by python3 -m ebb.characterise from cells/BUF_X2.v and the Liberty tables; do not edit.
+`timescale 1ns / 1ps
+module BUF_X2 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.1402:0.1402:0.2004, 0.1597:0.1597:0.2102);
+  endspecify
+endmodule

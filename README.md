@@ -7,13 +7,28 @@ ebb12 is a SKY130 standard-cell library of state-retention and timing-monitor fl
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make         # installs the Python packages, draws, retargets and exports every cell into build/
+make         # installs the Python packages, draws, retargets, extracts and characterises every cell into build/
 make test    # runs pytest, then signoff on the source cells and on the library
 ```
 
-`make views` copies rebuilt LEF and the width table into `lef/` and `doc/` for committing, and `make rules` regenerates `rules/sky130A.csv` from the kit.
+`make views` copies rebuilt LEF, Liberty, Verilog and the width and results tables into `lef/`, `lib/`, `verilog/` and `doc/` for committing, and `make rules` regenerates `rules/sky130A.csv` from the kit.
 
-The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen, KLayout and ngspice, with the sky130A kit under `$PDK_ROOT`. Python 3.11 and the packages gdstk, numpy and networkx (all from PyPI) are used. OR-Tools is not used.
+The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen, KLayout and ngspice, with the sky130A kit under `$PDK_ROOT`. Python 3.11 and the packages gdstk, numpy (2.0 or later) and networkx (all from PyPI) are used. OR-Tools is not used.
+
+## Characterisation
+
+`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its points with `alterparam` (the load) and `alter` (the input ramps). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`.
+
+| Setting | Value |
+|---|---|
+| Input | straight ramp, slew measured from 20% to 80% |
+| Delay | 50% of the input to 50% of the output |
+| Tables | 5 slews (10 ps to 1.5 ns) by 5 loads (0.5 fF to 100 fF, times the drive) |
+| Energy | from VDD over each edge, less the standing current, with the load's CV2 taken off the rising edge |
+| Leakage | operating point in every input state, power from every source |
+| GMIN | `[spice] options` of `signoff/ebb12.toml` (1e-15) |
+
+The grid and each cell's Liberty function are in `cells/characterise.toml`. The characteriser writes `build/lib/ebb12_CORNER.lib` and `build/verilog/CELL.v`, whose `specify` delays it reads back from the Liberty tables. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`.
 
 ## Sign-off
 
@@ -23,8 +38,9 @@ The library is judged by the `signoff` command, configured in `signoff/ebb12.tom
 
 | Cell | Drawn | drc, abutment, lvs, pex, lef, original | Liberty |
 |---|---|---|---|
-| INV_X1 | yes | pass (hd272 and t12) | not yet |
-| TIE_X1 | yes | pass (hd272 and t12) | not yet |
+| INV_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
+| BUF_X2 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
+| TIE_X1 | yes | pass (hd272 and t12) | logic and liberty pass at both corners (no arcs) |
 | TAP_X1 | yes | pass (hd272 and t12) | none needed |
 | FILL_X1 | yes | pass (hd272 and t12) | none needed |
 
@@ -39,8 +55,9 @@ Every other cell of the specification is still on the pending list. The retarget
 | `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers and one recipe a cell |
 | `ebb/retarget/` | y map, retargeter, LEF writer and Magic export |
 | `ebb/build.py` | Builds every cell into `build/` |
-| `cells/` | Schematics (written apart from the layout) and Verilog models |
-| `lef/` | Committed LEF, compared with the rebuilt LEF by signoff |
+| `ebb/characterise/` | ngspice sessions, measurement, and the Liberty, Verilog and results writers |
+| `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid |
+| `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and timed Verilog (generated), compared with the rebuilt views by signoff |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/`, `tests/faults/` | pytest tests and fault patches |
-| `doc/` | Templates, cell widths and the design review |
+| `doc/` | Templates, cell widths, results against the kit and the design review |
