@@ -1,7 +1,8 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 SOURCES := $(wildcard ebb/*.py ebb/*/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
 
-STAGE = @printf '\n=== %s (%s)\n'
+TIMED = TIMEFORMAT='--- %R s' && time
 
 .PHONY: all deps rules views test clean
 
@@ -39,12 +40,9 @@ views: build/.lib
 	$(PYTHON) -m ebb.characterise.results --out doc/results.md
 
 test: build/.lib
-	$(STAGE) pytest "$$(date +%T)"
-	$(PYTHON) -m pytest -q
-	$(STAGE) "signoff ebbhd" "$$(date +%T)"
-	signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
-	$(STAGE) "signoff ebb12" "$$(date +%T)"
-	signoff run signoff/ebb12.toml
+	$(TIMED) $(PYTHON) -m pytest -q
+	$(TIMED) signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
+	$(TIMED) signoff run signoff/ebb12.toml
 
 clean:
 	rm -rf build

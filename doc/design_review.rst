@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, and the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, and the fifth a fresh review of the characteriser.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -56,7 +56,7 @@ Review of the plan
      - Characterisation with a process per point takes hours.
      - high
      - One ngspice session per cell and corner, 3 by 3 constraint tables, counts printed and tested.
-     - Characteriser: not yet run.
+     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session. In CI held to two cores, extraction takes 3 s and characterisation 21 s (6 sessions, 100 transients). Constraint tables: not yet run.
    * - R9
      - D changing 150 ps before the edge is inside the setup window at ss.
      - medium
@@ -66,7 +66,7 @@ Review of the plan
      - The default GMIN sets the VDDB leakage figure.
      - medium
      - GMIN of 1e-15 or lower, set once in ``[spice]``, and a sensitivity test.
-     - GMIN test: not yet run.
+     - ``tests/test_characterise.py``: INV_X1 leakage with A low moves 0.2% when GMIN drops from 1e-15 to 1e-17, and matches a single off nfet_01v8_lvt (and A high a single off pfet_01v8) within 10%. VDDB sleep current: not yet run.
    * - R11
      - A source nfet taller than its t12 band breaks diffusion-to-nwell spacing or silently changes W.
      - medium
@@ -191,3 +191,80 @@ Review of the template changes
      - low
      - Edge comparisons allow 1e-6 um.
      - The marker tests above run through the same comparison.
+
+Review of the characteriser
+---------------------------
+
+The characteriser, its tests and the Liberty it wrote were reviewed afresh, and each case below was shown with a fake ngspice, synthetic waveforms or a short script. None of the cases changed a figure of INV_X1 or BUF_X2, whose every item signoff passes. TIE_X1 had a leakage of -25 fW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``!A & !B`` was read as XNOR, because ``!`` became ``1 ^`` under Python's precedence. Fifty of the kit's 108 functions were misread.
+     - high
+     - A parser with Liberty's precedence (inversion, then ``^``, then ``&``, then ``|``), with a space read as AND.
+     - ``tests/test_characterise.py`` (truth tables of the kit's nor2 and a21oi forms and mixed operators).
+   * - C2
+     - In a cell with two outputs, the load of the output that is not timed was swept with the timed one, and its CV2 was booked as internal energy (0.32 pJ where 0 is right).
+     - high
+     - Each output has its own load. Outputs that are not timed stay at the first load, and the CV2 of every output that rose is taken off.
+     - ``tests/test_characterise.py`` (an ideal cell with Y = !A and Z = A gives no internal energy).
+   * - C3
+     - Energy over side states was a running mean of pairs, so it depended on their order (2.25 or 1.75 fJ for a mean of 2).
+     - medium
+     - The mean of every side state.
+     - ``tests/test_characterise.py`` (three side states in both orders).
+   * - C4
+     - An arc whose sense depends on the other inputs (XOR, a MUX select) stopped the run.
+     - medium
+     - Such an arc gets one timing group for each sense, with a ``when`` of its side states.
+     - ``tests/test_characterise.py`` (XOR2). No such cell is built yet, so signoff has not judged one.
+   * - C5
+     - A run on named cells replaced both libraries and every Verilog model with ones that held only those cells.
+     - medium
+     - A run on named cells writes under ``build/partial``.
+     - ``tests/test_characterise.py``.
+   * - C6
+     - A negative leakage was written (TIE_X1, -25 fW), and the sign of an input's charge was dropped.
+     - low
+     - A figure below -1e-12 A times VDD stops the run, one above it down to zero is written as zero, and an input that takes charge against its edge stops the run.
+     - ``tests/test_characterise.py`` (just inside and past the floor).
+   * - C7
+     - The fixed transient options came after ``[spice] options``, so a configured reltol or method was silently lost.
+     - low
+     - A configured option that the characteriser fixes stops the run. The order is the one that signoff's own runs use.
+     - ``tests/test_characterise.py``.
+   * - C8
+     - Unsorted loads, a reference point outside the grid and a drive of 0.5 were accepted.
+     - low
+     - The grid must rise, points must lie inside it and a drive is a whole number from 1.
+     - ``tests/test_characterise.py`` (one garbled entry of each).
+   * - C9
+     - An input with no combinational arc (a clock) gets no capacitance, and every arc is combinational.
+     - low
+     - None yet. Sequential characterisation comes with DFF_X1.
+     - Not yet run. The DFF_X1 rows of ``signoff/pending`` hold it.
+   * - C10
+     - The Verilog min:typ:max took the corners in file order, so a fast corner added last would become max.
+     - low
+     - The typical and slow libraries are picked by process.
+     - ``tests/test_characterise.py`` (rise and fall differ, and slow is twice typical).
+   * - C11
+     - ``doc/results.md`` said every figure of ours lies on a grid point, but BUF_X2's loads are doubled.
+     - low
+     - Reworded.
+     - Read in the generated file.
+   * - C12
+     - "Dynamic gmin stepping failed", which ngspice prints before a true gmin stepping that can still succeed, stopped the run.
+     - low
+     - Only an error, an abort or a too small timestep stops it, and every expected waveform and print must be there.
+     - ``tests/test_characterise.py``.
+
+The review also named tests that would have passed with the thing they test broken. The round trip, table reader, kit table and specify tests used equal rise and fall or symmetric tables, the side-state test had no energy, and no test checked the ramp length or the energy accounting. Each now has unequal values or a case of its own. The hand checks of capacitance and leakage still read ``build/lib``, so a plain pytest judges the last build, and ``make test`` builds first.

@@ -280,7 +280,7 @@ library (ebb12_tt_025C_1v80) {
   }
   cell (TIE_X1) {
     area : 9.384;
-    cell_leakage_power : -2.498e-08;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import subprocess
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from ebb.characterise import cells, config, liberty, measure, reader, results, run, verilog
-from ebb.characterise.__main__ import main
+from ebb.characterise.__main__ import main, outputs
 from ebb.characterise.session import Session, SessionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,26 +34,35 @@ def ramp(time, middle, length, low, high):
     return low + (high - low) * np.clip((time - middle) / length + 0.5, 0, 1)
 
 
-def write_waves(session, index, rise_delay, fall_delay, settle_to=0.0):
-    """An ideal inverter: the output turns over at the input's middle plus the delay of its own edge."""
+def write_waves(session, index, rise_delay, fall_delay, settle_to=0.0, energy=(0.0, 0.0), input_capacitance=2e-15):
+    """An ideal inverter: the output turns over at the input's middle plus the delay of its own edge.
+
+    VDD charges the load on a rising output and gives energy[0] (rise) or energy[1] (fall) more
+    in a short pulse at each edge. The input draws input_capacitance times its swing.
+    """
     run_ = session.transients[index]
     vdd = session.corner.vdd
-    time = np.linspace(0, run_.stop, 20001)
+    time = np.linspace(0, run_.stop, 40001)
     levels = run_.levels(session.cell.inputs, vdd)
     points = np.array(levels["A"])
     volts_in = np.interp(time, points[:, 0], points[:, 1])
     out = np.full_like(time, vdd * (1 - run_.start_level))
+    pulses = np.zeros_like(time)
     for middle, _, _ in run_.windows():
         before = float(np.interp(middle - 1e-15, time, out))
         rising = before < vdd / 2
         delay = rise_delay if rising else fall_delay
         step = ramp(time, middle + delay, 20e-12, 0, vdd) if rising else ramp(time, middle + delay, 20e-12, vdd, 0)
         out = np.where(time >= middle, step, out)
+        inside = np.abs(time - (middle + delay)) <= 10e-12
+        pulses += inside * energy[0 if rising else 1] / vdd / (time[inside][-1] - time[inside][0])
     final = out[-1]
     out = out + settle_to * vdd * (time >= run_.stop - 1e-13) * (1 if final < vdd / 2 else -1)
-    current = np.zeros_like(time)
-    rows = np.column_stack([time, volts_in, out, current, current])
-    np.savetxt(session.folder / f"t{index}.txt", rows, fmt="%.9e")
+    load = run_.loads(session.cell.outputs)["Y"]
+    supply = -(load * np.clip(np.gradient(out, time), 0, None) + pulses)
+    source = -input_capacitance * np.gradient(volts_in, time)
+    rows = np.column_stack([time, volts_in, out, supply, source])
+    np.savetxt(session.folder / f"t{index}.txt", rows, fmt="%.12e")
 
 
 def printed(session):
@@ -77,6 +87,22 @@ def test_evaluate_reads_liberty_operators():
     assert cells.evaluate("(A & B) | C'", {"A": 1, "B": 0, "C": 0}) == 1
     assert cells.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
     assert cells.evaluate("1", {}) == 1
+
+
+@pytest.mark.parametrize("function, truth", [
+    ("(!A&!B)", lambda v: not v["A"] and not v["B"]),                  # the kit's nor2
+    ("!A & !B", lambda v: not v["A"] and not v["B"]),
+    ("(!A1&!B1) | (!A2&!B1)", lambda v: not v["B1"] and not (v["A1"] and v["A2"])),
+    ("A ^ B & C", lambda v: (v["A"] ^ v["B"]) and v["C"]),
+    ("A | B & C", lambda v: v["A"] or (v["B"] and v["C"])),
+    ("A B + C'", lambda v: (v["A"] and v["B"]) or not v["C"]),
+    ("!(A ^ B)", lambda v: v["A"] == v["B"]),
+])
+def test_evaluate_binds_as_liberty_does(function, truth):
+    names = list(dict.fromkeys(re.findall(r"[A-Z]\w*", function)))
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, levels))
+        assert cells.evaluate(function, values) == int(bool(truth(values))), (function, values)
 
 
 @pytest.mark.parametrize("function", ["A &", "A $ B", "D"])
@@ -137,7 +163,8 @@ def test_every_point_is_in_the_session(tmp_path):
     deck = session.deck(pdk_root="/pdk")
     assert deck.count("\ntran ") == len(grid.slews) * len(grid.loads)
     assert deck.count("\nop\n") == 2
-    assert deck.count("\nalterparam load=") == len(grid.loads)
+    assert deck.count("\nreset\n") == len(grid.loads)
+    assert deck.count("\nalterparam load_y=") == len(grid.loads)
     assert deck.count(".lib ") == 1 and ".option gmin=1e-15" in deck
 
 
@@ -150,6 +177,24 @@ def test_rise_and_fall_go_to_their_own_tables(tmp_path, start_level):
     (timing,) = result.timing
     assert np.allclose(timing.delay["rise"], 40e-12, atol=0.5e-12)
     assert np.allclose(timing.delay["fall"], 15e-12, atol=0.5e-12)
+
+
+def test_internal_energy_and_capacitance_from_the_waveforms(tmp_path):
+    session, grid = synthetic_session(tmp_path)
+    for index in range(len(session.transients)):
+        write_waves(session, index, 40e-12, 15e-12, energy=(3e-15, 1e-15), input_capacitance=2e-15)
+    result = run.assemble(session, grid, session.read(0, printed(session)))
+    (timing,) = result.timing
+    assert np.allclose(timing.energy["rise"], 3e-15, rtol=0.02)
+    assert np.allclose(timing.energy["fall"], 1e-15, rtol=0.02)
+    assert result.capacitance["A"] == pytest.approx({"rise": 2e-15, "fall": 2e-15}, rel=0.01)
+
+
+def test_ramp_spans_the_slew_between_its_thresholds():
+    transient = run.Transient(inverter().arcs()[0], 0.15e-9, 2e-15, 1)
+    (start, low), (end, high), *_ = transient.levels(("A",), 1.8)["A"][1:]
+    assert high - low == pytest.approx(1.8)
+    assert (end - start) * (measure.SLEW_HIGH - measure.SLEW_LOW) == pytest.approx(0.15e-9)
 
 
 def test_output_not_settled_just_past_the_limit_fails(tmp_path):
@@ -199,6 +244,13 @@ def test_ngspice_error_fails(tmp_path):
         session.read(0, "Error: no such vector v(q)\n")
 
 
+def test_gmin_stepping_note_is_no_failure(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = []
+    text = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n" + printed(session)
+    assert len(session.read(0, text)["leakage"]) == 2
+
+
 def test_missing_netlist_fails(tmp_path):
     session, _ = synthetic_session(tmp_path)
     with pytest.raises(SessionError, match="no netlist"):
@@ -246,6 +298,93 @@ def test_slowest_side_state_wins_in_either_order(tmp_path):
         assert timing.delay["fall"][0, 0] == pytest.approx(slowest / 2)
 
 
+def two_output_cell(tmp_path, name, function):
+    inputs = sorted({word for text in function.values() for word in re.findall(r"[A-Z]\w*", text)})
+    ports = " ".join(inputs + list(function))
+    (tmp_path / f"{name}.spice").write_text(f".subckt {name} {ports} VDD VSS\n.ends\n")
+    (tmp_path / f"{name}.v").write_text(f"module {name} ({', '.join(inputs + list(function))});\n  input {', '.join(inputs)};\n"
+                                        f"  output {', '.join(function)};\nendmodule\n")
+    entries = ", ".join(f'{pin} = "{text}"' for pin, text in function.items())
+    description = (ROOT / "cells" / "characterise.toml").read_text() + f"\n[cell.{name}]\nfunction = {{ {entries} }}\n"
+    (tmp_path / "characterise.toml").write_text(description)
+    grid, found = cells.load([name], tmp_path / "characterise.toml", tmp_path)
+    return replace(grid, slews=grid.slews[:1], loads=grid.loads[:2], capacitance_point=(0, 0)), found[name]
+
+
+def test_other_outputs_load_is_not_internal_energy(tmp_path):
+    """Y = !A and Z = A with no internal energy: VDD gives only the CV2 of whichever output rises."""
+    grid, cell = two_output_cell(tmp_path, "SPLIT", {"Y": "!A", "Z": "A"})
+    session = run.plan(cell, CORNER, grid, tmp_path / "SPLIT.spice", tmp_path, "gmin=1e-15")
+    vdd = CORNER.vdd
+    for index, transient in enumerate(session.transients):
+        time = np.linspace(0, transient.stop, 20001)
+        points = np.array(transient.levels(cell.inputs, vdd)["A"])
+        a = np.interp(time, points[:, 0], points[:, 1])
+        z = np.interp(time - 30e-12, time, a)
+        y = vdd - z
+        loads = transient.loads(cell.outputs)
+        supply = -sum(loads[pin] * np.clip(np.gradient(volts, time), 0, None) for pin, volts in (("Y", y), ("Z", z)))
+        source = -2e-15 * np.gradient(a, time)
+        np.savetxt(tmp_path / f"t{index}.txt", np.column_stack([time, a, y, z, supply, source]), fmt="%.12e")
+    result = run.assemble(session, grid, session.read(0, printed(session)))
+    assert len(result.timing) == 2
+    for timing in result.timing:
+        for edge in ("rise", "fall"):
+            assert np.allclose(timing.energy[edge], 0, atol=0.01 * grid.loads[-1] * vdd ** 2), (timing.pin, edge)
+
+
+def test_sense_that_depends_on_the_side_state_gets_a_when(tmp_path):
+    grid, cell = two_output_cell(tmp_path, "XOR2", {"X": "A ^ B"})
+    session = run.plan(cell, CORNER, grid, tmp_path / "XOR2.spice", tmp_path, "gmin=1e-15")
+    result = run.assemble(session, grid, fake_results(session))
+    found = {(timing.related, timing.sense): timing.when for timing in result.timing}
+    assert found == {("A", "positive_unate"): "!B", ("A", "negative_unate"): "B",
+                     ("B", "positive_unate"): "!A", ("B", "negative_unate"): "A"}
+
+
+def test_energy_is_the_mean_over_side_states_in_either_order(tmp_path):
+    grid, cell = two_output_cell(tmp_path, "AND3", {"Y": "A & (B | C)"})
+    for order in (1, -1):
+        session = run.plan(cell, CORNER, grid, tmp_path / "AND3.spice", tmp_path, "gmin=1e-15")
+        session.transients = session.transients[::order]
+        sides = sorted({transient.arc.side for transient in session.transients if transient.arc.related == "A"})
+        found = fake_results(session)
+        found["edges"] = [[replace(edge, energy=(sides.index(transient.arc.side) + 1) * 1e-15 if transient.arc.related == "A" else 0)
+                           for edge in pair] for transient, pair in zip(session.transients, found["edges"])]
+        (timing,) = [timing for timing in run.assemble(session, grid, found).timing if timing.related == "A"]
+        assert len(sides) == 3
+        assert np.allclose(timing.energy["rise"], 2e-15)
+
+
+@pytest.mark.parametrize("watts, written", [(-1e-13, 0.0), (2e-13, 2e-13)])
+def test_leakage_within_the_noise_floor(tmp_path, watts, written):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = []
+    text = printed(session).replace("leak0 = 1.000000e-12", f"leak0 = {watts:e}")
+    assert session.read(0, text)["leakage"][0] == written
+
+
+def test_leakage_given_back_past_the_noise_floor_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.transients = []
+    with pytest.raises(SessionError, match="gives"):
+        session.read(0, printed(session).replace("leak0 = 1.000000e-12", "leak0 = -1.000000e-11"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("loads_pf = [0.0005, 0.002,", "loads_pf = [0.002, 0.0005,", "rising order"),
+    ("slews_ns = [0.01,", "slews_ns = [0.0,", "rising order"),
+    ("reference_point = [2, 2]", "reference_point = [2, 5]", "outside the grid"),
+    ('function = { X = "A" }\ndrive = 2', 'function = { X = "A" }\ndrive = 0.5', "whole number"),
+])
+def test_garbled_grid_fails(tmp_path, old, new, message):
+    text = (ROOT / "cells" / "characterise.toml").read_text()
+    assert old in text
+    (tmp_path / "characterise.toml").write_text(text.replace(old, new))
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(None, path=tmp_path / "characterise.toml")
+
+
 def test_edge_against_its_function_fails(tmp_path):
     session, grid = synthetic_session(tmp_path)
     found = fake_results(session)
@@ -267,7 +406,32 @@ def test_configuration_without_gmin_fails(tmp_path):
 
 
 def test_corners_come_from_the_locked_limits():
-    assert [corner.name for corner in config.corners()] == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert config.corners() == [CORNER, SLOW]
+
+
+def test_run_takes_the_configured_options(monkeypatch, tmp_path):
+    taken = {}
+
+    def stop(cells_, corners, grid, netlists, out, options, jobs=None):
+        taken["options"], taken["corners"] = options, corners
+        raise run.CharacteriseError("stopped")
+
+    monkeypatch.setattr(run, "characterise", stop)
+    with pytest.raises(SystemExit, match="stopped"):
+        main(["INV_X1", "--build", str(tmp_path)])
+    assert taken == {"options": config.spice_options(), "corners": config.corners()}
+
+
+def test_run_on_named_cells_leaves_the_library():
+    assert outputs(BUILD, True) == BUILD / "partial"
+    assert outputs(BUILD, False) == BUILD
+
+
+def test_option_fixed_by_the_characteriser_is_refused(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    session.options = "gmin=1e-15 reltol=1e-4"
+    with pytest.raises(SessionError, match="reltol"):
+        session.deck(pdk_root="/pdk")
 
 
 # LIBERTY AND VERILOG
@@ -282,20 +446,31 @@ def test_garbled_liberty_fails():
 def test_table_read_outside_its_index_fails():
     top = reader.parse('library (x) { t (y) { index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2", "3, 4"); } }')
     assert reader.at(top.groups[0], 1.5, 1.5) == pytest.approx(2.5)
+    assert reader.at(top.groups[0], 1, 2) == pytest.approx(2)
+    assert reader.at(top.groups[0], 2, 1) == pytest.approx(3)
     with pytest.raises(reader.LibertyError):
         reader.at(top.groups[0], 2.5, 1.5)
 
 
 def test_liberty_round_trip(tmp_path):
     session, grid = synthetic_session(tmp_path)
-    result = run.assemble(session, grid, fake_results(session))
+    found = fake_results(session)
+    # Delays grow ten times faster with the load than with the slew, and rise is three times fall.
+    for transient, pair in zip(session.transients, found["edges"]):
+        i, j = grid.slews.index(transient.slew), grid.loads.index(transient.load)
+        found["edges"][session.transients.index(transient)] = [
+            replace(edge, delay=(1 + i + 10 * j) * 1e-12 * (3 if edge.rising else 1)) for edge in pair]
+    result = run.assemble(session, grid, found)
     path = tmp_path / "x.lib"
     liberty.write(path, "x", CORNER, [result], {"INV_X1": 5.63}, "a test")
     cell = reader.read(path).one("cell", "INV_X1")
     assert cell.number("area") == pytest.approx(5.63)
     timing = cell.one("pin", "Y").one("timing")
     assert timing.attributes["timing_sense"] == "negative_unate"
-    assert reader.at(timing.one("cell_rise"), 0.01, 0.0005) == pytest.approx(0.01)
+    slews, loads = [value / 1e-9 for value in grid.slews], [value / 1e-12 for value in grid.loads]
+    assert reader.at(timing.one("cell_rise"), slews[1], loads[0]) == pytest.approx(0.006)
+    assert reader.at(timing.one("cell_rise"), slews[0], loads[1]) == pytest.approx(0.033)
+    assert reader.at(timing.one("cell_fall"), slews[1], loads[1]) == pytest.approx(0.012)
     leakage = {group.attributes["when"]: group.number("value") for group in cell.all("leakage_power")}
     assert leakage == pytest.approx({"!A": 0.001, "A": 0.001})
 
@@ -305,13 +480,15 @@ def test_specify_takes_typical_and_slow(tmp_path):
     for scale, corner in ((1, CORNER), (2, SLOW)):
         session, grid = synthetic_session(tmp_path / corner.name)
         found = fake_results(session)
-        found["edges"] = [[replace(edge, delay=edge.delay * scale) for edge in pair] for pair in found["edges"]]
+        found["edges"] = [[replace(edge, delay=edge.delay * scale * (3 if edge.rising else 1)) for edge in pair] for pair in found["edges"]]
         path = tmp_path / f"{corner.name}.lib"
         liberty.write(path, corner.name, corner, [run.assemble(session, grid, found)], {"INV_X1": 5.63}, "a test")
         libraries.append(reader.read(path))
-    text = verilog.model(ROOT / "cells" / "INV_X1.v", libraries, 0.01, 0.0005, "a test")
-    assert "(A => Y) = (0.0100:0.0100:0.0200, 0.0100:0.0100:0.0200);" in text
+    text = verilog.model(ROOT / "cells" / "INV_X1.v", *libraries, 0.01, 0.0005, "a test")
+    assert "(A => Y) = (0.0300:0.0300:0.0600, 0.0100:0.0100:0.0200);" in text
     assert text.count("endmodule") == 1
+    with pytest.raises(verilog.VerilogError):
+        verilog.model(tmp_path / "none.v", *libraries, 0.01, 0.0005, "a test")
 
 
 # FIGURES AGAINST HAND CALCULATIONS
@@ -349,11 +526,14 @@ def gate_capacitance(name, pin):
     return total + wiring
 
 
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 @pytest.mark.parametrize("name", ["INV_X1", "BUF_X2"])
-def test_input_capacitance_against_gate_area(name):
-    stated = built_cell(name, "tt_025C_1v80").one("pin", "A").number("capacitance") * 1e-12
+def test_input_capacitance_against_gate_area(name, corner):
     hand = gate_capacitance(name, "A")
-    assert 0.8 < stated / hand < 1.25, f"{name} A: Liberty {stated * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF"
+    pin = built_cell(name, corner).one("pin", "A")
+    for key in ("rise_capacitance", "fall_capacitance"):
+        stated = pin.number(key) * 1e-12
+        assert 0.8 < stated / hand < 1.25, f"{name} A {key}: Liberty {stated * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF"
 
 
 def spice_run(tmp_path, lines):
@@ -410,6 +590,8 @@ def test_kit_table_read_at_a_grid_point():
     timing = cell.one("pin", "Y").one("timing")
     assert reader.at(timing.one("cell_rise"), 0.01, 0.0005) == pytest.approx(0.0203433)
     assert reader.at(timing.one("cell_fall"), 0.01, 0.0005) == pytest.approx(0.0143656)
+    assert reader.at(timing.one("cell_rise"), 0.0230506, 0.0005) == pytest.approx(0.0255253)
+    assert reader.at(timing.one("cell_rise"), 0.01, 0.00133517) == pytest.approx(0.0255806)
 
 
 def test_figures_need_the_arc(tmp_path):

@@ -18,6 +18,11 @@ def areas(names, gds):
     return found
 
 
+def outputs(build, named):
+    """Where Liberty and Verilog go: a run on some cells only must not replace the library."""
+    return build / "partial" if named else build
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the ebb12 cells and write Liberty and Verilog.")
     parser.add_argument("cells", nargs="*")
@@ -36,23 +41,26 @@ def main(argv=None):
         spice = config.spice_options()
         results = run.characterise(list(described.values()), corners, grid, build / "extracted", build / "characterise", spice, options.jobs)
         area = areas(described, build / "gds")
+        out = outputs(build, bool(options.cells))
 
         # LIBERTY
-        libraries = []
+        libraries = {}
         for corner in corners:
-            path = build / "lib" / f"ebb12_{corner.name}.lib"
+            path = out / "lib" / f"ebb12_{corner.name}.lib"
             liberty.write(path, f"ebb12_{corner.name}", corner, [results[name, corner.name] for name in described], area, GENERATOR)
-            libraries.append(reader.read(path))
-            print(f"wrote {path.relative_to(build.parent) if path.is_relative_to(build.parent) else path}")
+            libraries.setdefault(corner.process, []).append(reader.read(path))
+            print(f"wrote {path}")
 
         # VERILOG
+        if len(libraries.get("tt", [])) != 1 or len(libraries.get("ss", [])) != 1:
+            raise verilog.VerilogError("the specify delays need exactly one tt and one ss corner")
         slew, load = (grid.slews[grid.reference_point[0]], grid.loads[grid.reference_point[1]])
         for source in sorted((ROOT / "cells").glob("*.v")):
-            target = build / "verilog" / source.name
+            target = out / "verilog" / source.name
             target.parent.mkdir(parents=True, exist_ok=True)
             drive = described[source.stem].drive if source.stem in described else 1
-            target.write_text(verilog.model(source, libraries, slew / liberty.TIME, load * drive / liberty.CAPACITANCE,
-                                            GENERATOR, source.relative_to(ROOT)))
+            target.write_text(verilog.model(source, libraries["tt"][0], libraries["ss"][0], slew / liberty.TIME,
+                                            load * drive / liberty.CAPACITANCE, GENERATOR, source.relative_to(ROOT)))
     except (cells.CellError, config.ConfigError, SessionError, run.CharacteriseError, reader.LibertyError,
             verilog.VerilogError, LayoutError) as error:
         sys.exit(f"ebb.characterise: {error}")

@@ -65,25 +65,74 @@ class Cell:
 
 
 def evaluate(function, levels):
-    """The value of a Liberty function (! ' & * | + ^, parentheses, 0 and 1) at {pin: 0 or 1}."""
-    text = re.sub(r"(\w+)'", r"!\1", function)
-    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!&*|+^()]|\S", text)
-    python = []
-    for token in tokens:
-        if token in ("0", "1"):
-            python.append(token)
+    """The value of a Liberty function at {pin: 0 or 1}.
+
+    Inversion (! and a trailing ') binds first, then ^, then & * and a space, then | and +.
+    """
+    tokens = re.findall(r"[A-Za-z_]\w*|\S", function)
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal at
+        token = peek()
+        if token is None or (expected and token != expected):
+            raise CellError(f"cannot read function {function!r}")
+        at += 1
+        return token
+
+    def primary():
+        token = take()
+        if token == "(":
+            value = either()
+            take(")")
+        elif token in ("0", "1"):
+            value = int(token)
         elif re.fullmatch(r"[A-Za-z_]\w*", token):
             if token not in levels:
                 raise CellError(f"function {function!r} names {token}, which is no input")
-            python.append(str(int(levels[token])))
-        elif token in "!&*|+^()":
-            python.append({"!": " 1 ^ ", "&": " & ", "*": " & ", "|": " | ", "+": " | ", "^": " ^ "}.get(token, token))
+            value = int(levels[token])
         else:
             raise CellError(f"cannot read {token!r} in function {function!r}")
-    try:
-        return int(eval("".join(python), {"__builtins__": {}})) & 1
-    except SyntaxError:
-        raise CellError(f"cannot read function {function!r}") from None
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def inverted():
+        if peek() == "!":
+            take()
+            return 1 - inverted()
+        return primary()
+
+    def exclusive():
+        value = inverted()
+        while peek() == "^":
+            take()
+            value ^= inverted()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*") or (peek() is not None and (peek() in "!(" or re.fullmatch(r"\w+", peek()))):
+            if peek() in ("&", "*"):
+                take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    value = either()
+    if at != len(tokens):
+        raise CellError(f"cannot read {tokens[at]!r} in function {function!r}")
+    return value
 
 
 def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
@@ -100,6 +149,13 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
                     tuple(raw["capacitance_point"]), tuple(raw["reference_point"]))
     except KeyError as error:
         raise CellError(f"{path}: [grid] needs {error}") from None
+    for axis, values in (("slews_ns", grid.slews), ("loads_pf", grid.loads)):
+        if len(values) < 2 or values[0] <= 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise CellError(f"{path}: {axis} must hold two or more positive values in rising order")
+    for key in ("capacitance_point", "reference_point"):
+        point = getattr(grid, key)
+        if len(point) != 2 or not (0 <= point[0] < len(grid.slews) and 0 <= point[1] < len(grid.loads)):
+            raise CellError(f"{path}: {key} {list(point)} lies outside the grid")
     entries = description.get("cell", {})
     found = {}
     for name in names or entries:
@@ -120,7 +176,10 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
             raise CellError(f"{name}: functions are given for {sorted(functions)}, and the outputs are {list(outputs)}")
         if len(inputs) + len(outputs) != len(signals):
             raise CellError(f"{name}: every signal port must be an input or an output")
-        cell = Cell(name, tuple(ports), inputs, outputs, functions, int(entries[name].get("drive", 1)))
+        drive = entries[name].get("drive", 1)
+        if not isinstance(drive, int) or drive < 1:
+            raise CellError(f"{name}: drive must be a whole number from 1, not {drive!r}")
+        cell = Cell(name, tuple(ports), inputs, outputs, functions, drive)
         for output in outputs:
             cell.value(output, dict.fromkeys(inputs, 0))
         found[name] = cell

@@ -114,11 +114,13 @@ def cell_group(result, area):
         for timing in timings:
             lines += ["      timing () {", f'        related_pin : "{timing.related}";',
                       f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+            lines += [f'        when : "{timing.when}";'] * bool(timing.when)
             lines += table("cell_rise", f"delay_{template}", result, timing.delay["rise"], TIME)
             lines += table("rise_transition", f"delay_{template}", result, timing.transition["rise"], TIME)
             lines += table("cell_fall", f"delay_{template}", result, timing.delay["fall"], TIME)
             lines += table("fall_transition", f"delay_{template}", result, timing.transition["fall"], TIME)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{timing.related}";']
+            lines += [f'        when : "{timing.when}";'] * bool(timing.when)
             lines += table("rise_power", f"energy_{template}", result, timing.energy["rise"], ENERGY)
             lines += table("fall_power", f"energy_{template}", result, timing.energy["fall"], ENERGY)
             lines.append("      }")

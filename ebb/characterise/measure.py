@@ -87,6 +87,12 @@ def integral(time, current, start, end):
     return float(np.trapezoid(i - standing, t))
 
 
+def rose(waves, output, vdd, start, end):
+    """Whether output went from low to high between start and end."""
+    volts = waves[output]
+    return float(np.interp(start, waves["time"], volts)) < vdd / 2 < float(np.interp(end, waves["time"], volts))
+
+
 def edge(waves, output, source, supply, vdd, middle, start, end):
     """The output edge in the window [start, end] after the input crossed 50% at middle.
 

@@ -21,9 +21,10 @@ class Timing:
     related: str
     pin: str
     sense: str
+    when: str = ""                                    # the side states, where the sense depends on them
     delay: dict = field(default_factory=dict)        # {"rise": array, "fall": array}
     transition: dict = field(default_factory=dict)
-    energy: dict = field(default_factory=dict)       # internal, without the load's CV2
+    energy: dict = field(default_factory=dict)       # internal, without the loads' CV2
 
 
 @dataclass
@@ -43,42 +44,55 @@ def plan(cell, corner, grid, netlist, folder, options):
     loads = cell.loads(grid)
     for arc in cell.arcs():
         for load, slew in itertools.product(loads, grid.slews):
-            session.transients.append(Transient(arc, slew, load, cell.drive))
+            session.transients.append(Transient(arc, slew, load, cell.drive, light=loads[0]))
     session.states = cell.states()
     return session
 
 
+def condition(sides):
+    """A Liberty when of side states, each a tuple of (input, level)."""
+    terms = [" & ".join(pin if level else f"!{pin}" for pin, level in side) or "1" for side in sorted(sides)]
+    return " | ".join(f"({term})" if len(sides) > 1 and " & " in term else term for term in terms)
+
+
 def assemble(session, grid, found):
-    """Tables from one session's edges, each edge filed by the way the output moved."""
-    cell, vdd = session.cell, session.corner.vdd
+    """Tables from one session's edges, each edge filed by the way the output moved.
+
+    Where an output's sense in an input depends on the other inputs, each sense gets its own
+    tables with a when. Otherwise the slowest side state sets delay and slew, and energy is
+    the mean over side states.
+    """
+    cell = session.cell
     loads = cell.loads(grid)
     shape = (len(grid.slews), len(loads))
-    timings, charges = {}, {}
+    senses = {}
+    for run in session.transients:
+        senses.setdefault((run.arc.related, run.arc.pin), {}).setdefault(run.arc.sense, set()).add(run.arc.side)
+    timings, energies, charges = {}, {}, {}
     for run, edges in zip(session.transients, found["edges"]):
         arc = run.arc
         i, j = grid.slews.index(run.slew), loads.index(run.load)
-        key = (arc.related, arc.pin)
-        timing = timings.get(key)
-        if timing is None:
-            timing = timings[key] = Timing(arc.related, arc.pin, arc.sense)
+        key = (arc.related, arc.pin, arc.sense)
+        if key not in timings:
+            split = senses[arc.related, arc.pin]
+            timing = timings[key] = Timing(arc.related, arc.pin, arc.sense, condition(split[arc.sense]) if len(split) > 1 else "")
             for table in (timing.delay, timing.transition, timing.energy):
                 table.update({edge: np.full(shape, np.nan) for edge in EDGES})
-        elif timing.sense != arc.sense:
-            raise CharacteriseError(f"{cell.name}: {arc.pin} is not unate in {arc.related}")
+        timing = timings[key]
         input_levels = (1 - run.start_level, run.start_level)
-        for (middle, _, _), edge, level in zip(run.windows(), edges, input_levels):
+        for edge, level in zip(edges, input_levels):
             expected = (level == 1) == (arc.sense == "positive_unate")
             if edge.rising != expected:
                 raise CharacteriseError(f"{cell.name}: {arc.pin} {'rose' if edge.rising else 'fell'} as {arc.related} "
                                         f"{'rose' if level else 'fell'}, against its function")
             name = "rise" if edge.rising else "fall"
-            internal = edge.energy - (run.load * vdd ** 2 if edge.rising else 0.0)
-            # The slowest side state sets delay and slew, and the energy is their mean.
             for table, value in ((timing.delay, edge.delay), (timing.transition, edge.slew)):
                 table[name][i, j] = np.fmax(table[name][i, j], value)
-            timing.energy[name][i, j] = np.nanmean([timing.energy[name][i, j], internal])
+            energies.setdefault((key, name, i, j), []).append(edge.energy)
             if (i, j) == tuple(grid.capacitance_point):
-                charges.setdefault(arc.related, {}).setdefault("rise" if level else "fall", []).append(abs(edge.input_charge) / vdd)
+                charges.setdefault(arc.related, {}).setdefault("rise" if level else "fall", []).append(abs(edge.input_charge) / session.corner.vdd)
+    for (key, name, i, j), values in energies.items():
+        timings[key].energy[name][i, j] = np.mean(values)
     for timing in timings.values():
         for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
             if np.isnan(table).any():
