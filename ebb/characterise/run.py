@@ -36,7 +36,6 @@ class Result:
     timing: list
     capacitance: dict      # {input: {"rise": farads, "fall": farads}}
     leakage: list          # [(state, watts)]
-    transients: int
 
 
 def plan(cell, corner, grid, netlist, folder, options):
@@ -101,7 +100,7 @@ def assemble(session, grid, found):
     if missing := [pin for pin in cell.inputs if set(capacitance[pin]) != set(EDGES)]:
         raise CharacteriseError(f"{cell.name}: no capacitance for {', '.join(missing)}")
     return Result(cell, session.corner, grid.slews, loads, list(timings.values()), capacitance,
-                  list(zip(session.states, found["leakage"])), len(session.transients))
+                  list(zip(session.states, found["leakage"])))
 
 
 def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None):
