@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SHELL := /bin/bash
-SOURCES := $(wildcard ebb/*.py ebb/*/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
+SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
 
 TIMED = TIMEFORMAT='--- %R s' && time
 

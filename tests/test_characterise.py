@@ -10,7 +10,7 @@ import pytest
 
 from ebb.characterise import cells, config, liberty, measure, reader, results, run, verilog
 from ebb.characterise.__main__ import main, outputs
-from ebb.characterise.session import Session, SessionError
+from ebb.characterise.session import SPICEINIT, Session, SessionError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -538,7 +538,7 @@ def test_input_capacitance_against_gate_area(name, corner):
 
 def spice_run(tmp_path, lines):
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     deck = [f"* single devices", f'.lib "{models}" tt', f".option {config.spice_options()}", ".temp 25", *lines, ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,

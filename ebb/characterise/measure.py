@@ -99,7 +99,7 @@ def edge(waves, output, source, supply, vdd, middle, start, end):
     The sense is read from the waveform, so a table is picked by what the output did.
     """
     volts = waves[output]
-    first, last = float(np.interp(start, waves["time"], volts)), float(volts[(waves["time"] <= end)][-1])
+    first, last = (float(np.interp(at, waves["time"], volts)) for at in (start, end))
     for level in (first, last):
         if min(level, vdd - level) > SETTLED * vdd:
             raise MeasureError(f"{output} stands at {level:.3g} V at a window edge, so it has not settled")
