@@ -15,16 +15,16 @@ KLAYOUT = "klayout/drc/sky130A_mr.drc"
 REQUIRED = (
     "nwell.1", "nwell.2a",
     "difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11",
-    "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
-    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a",
-    "licon.11", "licon.14",
+    "poly.1a", "poly.2", "poly.4", "poly.5", "poly.7", "poly.8",
+    "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a",
+    "licon.9 + psdm.5a", "licon.11", "licon.14",
     "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2",
     "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
-    "via.1a_a", "via.2", "via.4a",
-    "m2.1", "m2.2", "m2.4", "m2.6",
-    "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "nsd.5a", "psd.5a",
-    "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.9",
+    "via.1a_a", "via.2", "via.4a", "via.5a - via.4a",
+    "m2.1", "m2.2", "m2.4", "m2.5 - m2.4", "m2.6",
+    "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "nsd.5a", "psd.5a", "nsd.10b", "psd.10b",
+    "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.3b", "lvtn.9",
     "hvtp.1", "hvtp.2", "hvtp.4",
     "npc.1", "npc.2", "npc.enclosure",
 )
@@ -124,7 +124,7 @@ def canonical(name):
 
 
 def make_rule(key, rule, layers, kind, value_um, source, line):
-    return Rule(key, rule, " ".join(layers), kind, round(value_um, 4), source, line)
+    return Rule(key, rule, " ".join(layers), kind, round(value_um, 6), source, line)
 
 
 # MAGIC
@@ -331,7 +331,7 @@ def build(pdk_root=None):
 
 
 def format_um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
 def write_csv(rule_list, path):

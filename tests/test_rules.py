@@ -116,6 +116,15 @@ def test_largest_value_wins(tmp_path, order):
     assert len(table.rows("poly.2")) == 2
 
 
+def test_area_keeps_its_fifth_decimal(tmp_path):
+    # The kit's tap area is 0.07011 um2; four decimals would loosen it to 0.0701.
+    made = rules.make_rule("psd.10b", "psd.10b", ["*psd"], "area", 0.070110000004, rules.MAGIC, 1)
+    extra = [rules.Rule("poly.2", "poly.2", "poly", "spacing", 0.21, rules.MAGIC, 1), made]
+    table = rules.load(write_table(tmp_path / "area.csv", extra))
+    assert made.value_um == 0.07011
+    assert max(row.value_um for row in table.rows("psd.10b") if row.kind == "area") == 0.07011
+
+
 def test_where_picks_rows_by_layer():
     table = rules.load()
     assert table.um("licon.11") == 0.075
