@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, and the fifth a fresh review of the characteriser.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the fifth a fresh review of the characteriser, and the sixth a fresh review of the compactor.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -268,3 +268,59 @@ The characteriser, its tests and the Liberty it wrote were reviewed afresh, and 
      - ``tests/test_characterise.py``.
 
 The review also named tests that would have passed with the thing they test broken. The round trip, table reader, kit table and specify tests used equal rise and fall or symmetric tables, the side-state test had no energy, and no test checked the ramp length or the energy accounting. Each now has unequal values or a case of its own. The hand checks of capacitance and leakage still read ``build/lib``, so a plain pytest judges the last build, and ``make test`` builds first.
+
+Review of the compactor
+-----------------------
+
+One fresh reviewer read the compactor (``ebb/retarget/compact.py``) and its call in ``ebb/build.py`` and tried to make a clean source compact into a DRC error. Each case was a small recipe or a synthetic t12 layout, and both the naive stretch and the compacted cell were run through Magic (full rules, Euclidean) and the kit's KLayout deck. No built cell was affected: all five passed drc, abutment and lvs before and after the fixes. The reviewer also compared the min-cost-flow pass with an exhaustive search on 300 small random graphs and found no mismatch, and compacted wider forms of the real recipes and a cell beside its own mirror without a DRC marker. The reviewer did not read the LEF writer, the Magic export, the characteriser or the documents, and island compaction was not exercised because no island cell is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Taps had no arc to poly, poly contacts or npc. A poly route and a poly contact slid over a VSS tap (poly.5, licon.5 and licon.4 in Magic), shorting A to VSS.
+     - high
+     - poly.5 between poly and taps, licon.14 between a poly contact and an n+ tap and licon.9 + psdm.5a to a p+ tap or p+ diffusion, and licon.4 between npc and contacts on diffusion or taps.
+     - ``tests/test_compact.py`` (poly and poly contact beside a tap, and the licon.4 arc, which licon.14 and the tap's enclosure already imply).
+   * - K2
+     - poly.4 held only poly that crosses no diffusion. A gate line that runs on to its contact in the other band came 0.015 um from the pfet it passes.
+     - high
+     - poly.4 between every poly shape and every diffusion it does not touch, gates included.
+     - ``tests/test_compact.py`` (a gate line past a pfet).
+   * - K3
+     - npc spacing applied the Euclidean corner twice, so two diagonal poly contacts whose npc was 0.335 um apart compacted into an npc.2 error.
+     - medium
+     - npc.2 is measured once, between the grown npc squares.
+     - ``tests/test_compact.py`` (diagonal poly contacts).
+   * - K4
+     - Tap area (psd.10b, nsd.10b) was not held, so the narrowing pass cut a one-contact tap to 0.0697 um2. The rule table also held the area as 0.0701, because it kept four decimals.
+     - medium
+     - Taps keep the area of their implant, and the table keeps six decimals (0.07011).
+     - ``tests/test_compact.py`` (a one-contact tap) and ``tests/test_rules.py`` (the fifth decimal).
+   * - K5
+     - lvtn.3b (0.415 um along the source and drain) was not held. An lvt and a standard gate on one diffusion compacted to 0.36 um.
+     - medium
+     - Side by side on a diffusion, gates under different markers keep lvtn.3b.
+     - ``tests/test_compact.py`` (an lvt gate beside a standard gate).
+   * - K6
+     - Each pin took its own track, so four pins stacked diagonally in 3 sites compacted to 4, wider than the naive stretch.
+     - medium
+     - A pin shares the track of the pins before it where its shape keeps li.3 from theirs in y. A wider cell is still written and listed as a miss.
+     - ``tests/test_compact.py`` (four diagonal pins, and two pins just under and at li.3 apart).
+   * - K7
+     - The lvtn.9 arc was never made, because the key of its two markers was looked up in one order only.
+     - low
+     - The key no longer depends on the order.
+     - ``tests/test_compact.py`` (an lvt gate beside an hvt gate).
+   * - K8
+     - Shapes of one polygon keep the order of all their edges, so two gates on a diffusion drawn in three pieces stay 0.54 um apart where poly.2 allows 0.21. Such arcs were named after a width rule.
+     - low
+     - Not fixed: the generator draws each diffusion as one rectangle, so no cell has it. The arcs are now named as overlaps kept from the source.
+     - ``tests/test_compact.py`` (a listed miss, marked xfail).
+

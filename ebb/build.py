@@ -6,6 +6,7 @@ from . import draw, rules, template
 from .geometry import LayoutError, read_gds, write_gds
 from .retarget import RetargetError, retarget
 from .retarget import lef, mag
+from .retarget.compact import CompactionError, compact
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1")
@@ -27,11 +28,13 @@ def build_cell(name, out, source, target, table):
     write_gds(drawn, source_gds)
     lef.write(out / "hd272" / "lef" / f"{name}.lef", drawn, source.site, ports, directions, kind)
 
-    # Target cell in t12, read back from the source GDS
-    moved = retarget(read_gds(source_gds, name), source, target, table)
+    # Target cell in t12, read back from the source GDS and compacted
+    stretched = retarget(read_gds(source_gds, name), source, target, table)
+    result = compact(stretched, target, table, pins=[port for port in ports if port not in lef.SUPPLIES])
+    moved = result.layout
     write_gds(moved, out / "gds" / f"{name}.gds")
     lef.write(out / "lef" / f"{name}.lef", moved, target.site, ports, directions, kind)
-    return drawn, moved
+    return drawn, stretched, result
 
 
 def compaction_table(rows):
@@ -42,13 +45,32 @@ def compaction_table(rows):
         "",
         "Each cell is drawn in the hd272 source row (2.72 um) and mapped to the t12 row (4.08 um).",
         "The naive stretch keeps every x coordinate of the source, so its width is the source width.",
+        "The least width is that of the least placement of the constraint graph, with the pins on li1 tracks.",
+        "The compacted width rounds it up to whole sites, and the shapes are then made as narrow as that width",
+        "allows and centred in it. The last column gives the rules on the longest path from the left edge to the",
+        "right edge of the least placement, in path order, with repeats and zero-weight arcs left out.",
         "",
-        "| Cell | Source width (um) | Source area (um2) | Naive stretch width (um) | Naive stretch area (um2) |",
-        "|---|---|---|---|---|",
+        "| Cell | Source width (um) | Source area (um2) | Naive stretch width (um) | Naive stretch area (um2) "
+        "| Least width (um) | Compacted width (um) | Compacted area (um2) | Longest path |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for drawn, moved in rows:
+    misses = []
+    for drawn, stretched, result in rows:
+        moved = result.layout
+        path = []
+        for arc in result.critical:
+            if arc.weight > 0 and (not path or path[-1] != arc.rule):
+                path.append(arc.rule)
         lines.append(f"| {drawn.name} | {drawn.width:.2f} | {drawn.width * drawn.height:.4f} "
-                     f"| {moved.width:.2f} | {moved.width * moved.height:.4f} |")
+                     f"| {stretched.width:.2f} | {stretched.width * stretched.height:.4f} "
+                     f"| {result.least_width:.3f} | {moved.width:.2f} | {moved.width * moved.height:.4f} | {', '.join(path)} |")
+        if moved.width > stretched.width + 1e-6:
+            misses.append(drawn.name)
+    lines.append("")
+    if misses:
+        lines.append(f"Misses (compacted wider than the naive stretch): {', '.join(misses)}.")
+    else:
+        lines.append("No compacted cell is wider than its naive stretch.")
     return "\n".join(lines) + "\n"
 
 
@@ -65,11 +87,14 @@ def main(argv=None):
     try:
         for name in options.cells:
             rows.append(build_cell(name, options.out, source, target, table))
-            print(f"{name}: {rows[-1][0].width:.2f} um wide")
+            drawn, stretched, result = rows[-1]
+            miss = " (a miss: wider than the naive stretch)" if result.layout.width > stretched.width + 1e-6 else ""
+            print(f"{name}: {drawn.width:.2f} um in the source, {result.layout.width:.2f} um compacted{miss}")
         lef.write_site(options.out / "lef" / "ebb12_site.lef", target)
         if not options.no_mag:
             mag.export([options.out / "gds" / f"{name}.gds" for name in options.cells], options.out / "mag")
-    except (draw.RecipeError, LayoutError, RetargetError, lef.LefError, mag.MagicError, rules.RuleError) as error:
+    except (draw.RecipeError, LayoutError, RetargetError, CompactionError, lef.LefError, mag.MagicError,
+            rules.RuleError) as error:
         sys.exit(f"ebb.build: {error}")
     (options.out / "compaction.md").write_text(compaction_table(rows))
 

@@ -35,10 +35,10 @@ MACRO BUF_X2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.835 2.985 1.005 3.655 ;
-        RECT 1.74 2.985 1.91 3.655 ;
-        RECT 0.835 3.56 1.005 4.08 ;
-        RECT 1.74 3.56 1.91 4.08 ;
+        RECT 0.84 2.985 1.01 3.655 ;
+        RECT 1.725 2.985 1.895 3.655 ;
+        RECT 0.84 3.56 1.01 4.08 ;
+        RECT 1.725 3.56 1.895 4.08 ;
         RECT 0 3.995 2.3 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 2.3 4.32 ;
@@ -51,10 +51,10 @@ MACRO BUF_X2
     PORT
       LAYER li1 ;
         RECT 0 -0.085 2.3 0.085 ;
-        RECT 0.835 0 1.005 0.5 ;
-        RECT 1.74 0 1.91 0.5 ;
-        RECT 0.835 0.455 1.005 0.785 ;
-        RECT 1.74 0.455 1.91 0.785 ;
+        RECT 0.84 0 1.01 0.5 ;
+        RECT 1.725 0 1.895 0.5 ;
+        RECT 0.84 0.455 1.01 0.785 ;
+        RECT 1.725 0.455 1.895 0.785 ;
       LAYER met1 ;
         RECT 0 -0.24 2.3 0.24 ;
     END

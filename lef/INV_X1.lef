@@ -14,8 +14,8 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.455 0.64 1.965 ;
-        RECT 0.31 1.455 0.64 1.965 ;
+        RECT 0.145 1.455 0.675 1.965 ;
+        RECT 0.345 1.455 0.675 1.965 ;
     END
   END A
   PIN Y
@@ -23,9 +23,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.82 0.455 0.99 0.785 ;
-        RECT 0.82 0.455 1.235 3.655 ;
-        RECT 0.82 2.985 0.99 3.655 ;
+        RECT 0.855 0.455 1.025 0.785 ;
+        RECT 0.855 0.455 1.235 3.655 ;
+        RECT 0.855 2.985 1.025 3.655 ;
     END
   END Y
   PIN VDD
@@ -34,8 +34,8 @@ MACRO INV_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.39 2.985 0.56 3.655 ;
-        RECT 0.39 3.56 0.56 4.08 ;
+        RECT 0.425 2.985 0.595 3.655 ;
+        RECT 0.425 3.56 0.595 4.08 ;
         RECT 0 3.995 1.38 4.165 ;
       LAYER met1 ;
         RECT 0 3.84 1.38 4.32 ;
@@ -48,8 +48,8 @@ MACRO INV_X1
     PORT
       LAYER li1 ;
         RECT 0 -0.085 1.38 0.085 ;
-        RECT 0.39 0 0.56 0.5 ;
-        RECT 0.39 0.455 0.56 0.785 ;
+        RECT 0.425 0 0.595 0.5 ;
+        RECT 0.425 0.455 0.595 0.785 ;
       LAYER met1 ;
         RECT 0 -0.24 1.38 0.24 ;
     END

@@ -79,9 +79,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00222779;
-      rise_capacitance : 0.00222878;
-      fall_capacitance : 0.0022268;
+      capacitance : 0.00222806;
+      rise_capacitance : 0.0022288;
+      fall_capacitance : 0.00222732;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -100,44 +100,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0275881, 0.0420244, 0.0971205, 0.296599, 0.930386", \
-            "0.0390709, 0.0533134, 0.108822, 0.30878, 0.942757", \
-            "0.0696318, 0.0935801, 0.154049, 0.353978, 0.988264", \
-            "0.111914, 0.157249, 0.272595, 0.500774, 1.13403", \
-            "0.173982, 0.245285, 0.44384, 0.854003, 1.55578" \
+            "0.0274455, 0.0418925, 0.0969871, 0.296466, 0.930252", \
+            "0.0389598, 0.0531892, 0.108694, 0.308646, 0.942622", \
+            "0.0693723, 0.0933579, 0.153924, 0.353839, 0.988132", \
+            "0.111457, 0.156895, 0.272394, 0.500613, 1.13391", \
+            "0.173307, 0.244738, 0.44348, 0.853812, 1.55565" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0245734, 0.0446842, 0.125107, 0.419966, 1.35813", \
-            "0.0259776, 0.0447232, 0.125123, 0.419969, 1.35813", \
-            "0.0521206, 0.0682713, 0.130228, 0.420016, 1.35815", \
-            "0.103285, 0.136267, 0.213774, 0.439039, 1.35823", \
-            "0.193459, 0.250502, 0.399712, 0.674838, 1.40612" \
+            "0.0244008, 0.0445175, 0.12494, 0.419797, 1.35796", \
+            "0.025806, 0.0445613, 0.124956, 0.419801, 1.35797", \
+            "0.051999, 0.0681042, 0.130053, 0.419871, 1.35798", \
+            "0.102947, 0.136056, 0.213644, 0.439033, 1.35805", \
+            "0.192976, 0.250072, 0.399492, 0.674717, 1.40597" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0200633, 0.0289923, 0.0633357, 0.188074, 0.584552", \
-            "0.030572, 0.0399437, 0.0746705, 0.199658, 0.59622", \
-            "0.0506635, 0.0693064, 0.116866, 0.24236, 0.639018", \
-            "0.0757289, 0.109881, 0.198151, 0.378236, 0.776264", \
-            "0.0955337, 0.153861, 0.306252, 0.621828, 1.16923" \
+            "0.0199749, 0.0289077, 0.0632512, 0.18799, 0.584468", \
+            "0.0304659, 0.0398602, 0.074587, 0.199574, 0.596135", \
+            "0.0504313, 0.0691646, 0.116778, 0.242276, 0.638934", \
+            "0.0753801, 0.109626, 0.197994, 0.378145, 0.776181", \
+            "0.0949504, 0.15343, 0.305986, 0.621678, 1.16914" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0137562, 0.0251392, 0.0707711, 0.238157, 0.77077", \
-            "0.0165551, 0.0260751, 0.0708081, 0.23817, 0.770775", \
-            "0.0354736, 0.0478857, 0.082559, 0.238367, 0.770835", \
-            "0.0752705, 0.0969247, 0.154067, 0.282467, 0.771025", \
-            "0.160677, 0.197269, 0.291468, 0.492658, 0.893372" \
+            "0.0136618, 0.0250417, 0.070676, 0.238061, 0.770675", \
+            "0.0164849, 0.0259811, 0.0707051, 0.238075, 0.77068", \
+            "0.0353305, 0.0477994, 0.0825023, 0.238273, 0.770739", \
+            "0.0750599, 0.0967655, 0.153977, 0.282396, 0.770931", \
+            "0.16031, 0.197008, 0.291311, 0.49257, 0.893302" \
           );
         }
       }
@@ -147,22 +147,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00496423, 0.00508363, 0.00518619, 0.00522552, 0.0052358", \
-            "0.00474725, 0.00486243, 0.00505386, 0.00517594, 0.0052173", \
-            "0.00480485, 0.00480679, 0.00487998, 0.00505662, 0.00516441", \
-            "0.0055908, 0.00545072, 0.00521144, 0.00506137, 0.0051096", \
-            "0.0084869, 0.00808343, 0.00729043, 0.00628462, 0.00557557" \
+            "0.00494228, 0.00506279, 0.00516536, 0.00520464, 0.00521479", \
+            "0.00472619, 0.00484214, 0.00503304, 0.00515495, 0.00519629", \
+            "0.00478403, 0.00478782, 0.00485985, 0.00503646, 0.00514347", \
+            "0.00557286, 0.00543224, 0.0051921, 0.00504131, 0.0050891", \
+            "0.00847197, 0.00806678, 0.0072714, 0.00626529, 0.00555559" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000356856, -0.0002662, -0.000194025, -0.000167977, -0.000161923", \
-            "-0.000625239, -0.000479225, -0.000294345, -0.000200001, -0.00017157", \
-            "-0.000751195, -0.000683175, -0.000482226, -0.000284018, -0.000201586", \
-            "-0.00013541, -0.000283126, -0.000415687, -0.000344375, -0.000237346", \
-            "0.00267936, 0.0021634, 0.0011786, 0.000335644, 1.61666e-05" \
+            "-0.000372003, -0.000280785, -0.000208405, -0.00018238, -0.000176335", \
+            "-0.000639448, -0.000493835, -0.000308695, -0.000214327, -0.000185961", \
+            "-0.00076485, -0.000697026, -0.000496208, -0.0002982, -0.000215902", \
+            "-0.000146531, -0.000295322, -0.000428967, -0.000358149, -0.00025134", \
+            "0.00267189, 0.00215399, 0.00116681, 0.000322514, 2.40069e-06" \
           );
         }
       }
@@ -170,14 +170,14 @@ library (ebb12_ss_100C_1v60) {
   }
   cell (BUF_X2) {
     area : 9.384;
-    cell_leakage_power : 3.04224;
+    cell_leakage_power : 3.04218;
     leakage_power () {
       when : "!A";
-      value : 4.04266;
+      value : 4.04261;
     }
     leakage_power () {
       when : "A";
-      value : 2.04181;
+      value : 2.04174;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -189,9 +189,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00260841;
-      rise_capacitance : 0.00260856;
-      fall_capacitance : 0.00260825;
+      capacitance : 0.00260808;
+      rise_capacitance : 0.00260851;
+      fall_capacitance : 0.00260764;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -210,44 +210,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0762388, 0.093307, 0.150522, 0.350638, 0.984582", \
-            "0.0870991, 0.104098, 0.161286, 0.361481, 0.995431", \
-            "0.126168, 0.143327, 0.200403, 0.400889, 1.03508", \
-            "0.193114, 0.214327, 0.274518, 0.475727, 1.10991", \
-            "0.276827, 0.306989, 0.378422, 0.581383, 1.2166" \
+            "0.0760358, 0.0931139, 0.150329, 0.350441, 0.984385", \
+            "0.0868923, 0.103904, 0.161091, 0.361285, 0.995231", \
+            "0.125939, 0.14312, 0.200197, 0.400688, 1.03486", \
+            "0.192764, 0.214015, 0.274216, 0.475412, 1.10961", \
+            "0.276294, 0.30651, 0.377969, 0.580932, 1.21616" \
           );
         }
         rise_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0254878, 0.044032, 0.121975, 0.416294, 1.35447", \
-            "0.0255859, 0.0441222, 0.121982, 0.416298, 1.35447", \
-            "0.0276725, 0.0454617, 0.122295, 0.416344, 1.3545", \
-            "0.0395482, 0.0559345, 0.127115, 0.417491, 1.35457", \
-            "0.0608632, 0.0803252, 0.143095, 0.421625, 1.35645" \
+            "0.0253729, 0.0439192, 0.121858, 0.416181, 1.35436", \
+            "0.0254588, 0.0440026, 0.121868, 0.416183, 1.35436", \
+            "0.0276074, 0.0453368, 0.122152, 0.416248, 1.35438", \
+            "0.0394369, 0.0558181, 0.127009, 0.417378, 1.35446", \
+            "0.0606666, 0.0801833, 0.142991, 0.421497, 1.35634" \
           );
         }
         cell_fall (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0961383, 0.111616, 0.154594, 0.282699, 0.679552", \
-            "0.107021, 0.12246, 0.16545, 0.293576, 0.690434", \
-            "0.151786, 0.167066, 0.210203, 0.338532, 0.735478", \
-            "0.248811, 0.267947, 0.31725, 0.44959, 0.846344", \
-            "0.38186, 0.407655, 0.470984, 0.614283, 1.01344" \
+            "0.0959055, 0.111397, 0.154371, 0.282464, 0.679314", \
+            "0.106788, 0.122239, 0.165227, 0.293339, 0.690194", \
+            "0.151559, 0.166878, 0.209979, 0.338278, 0.735235", \
+            "0.248418, 0.267648, 0.316912, 0.44922, 0.845997", \
+            "0.381288, 0.407117, 0.470454, 0.613749, 1.01289" \
           );
         }
         fall_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0228377, 0.0351645, 0.0784542, 0.240299, 0.771678", \
-            "0.0229315, 0.0352854, 0.0785188, 0.240309, 0.771682", \
-            "0.0233298, 0.0357787, 0.078936, 0.240504, 0.771739", \
-            "0.035135, 0.0478247, 0.0890147, 0.244608, 0.771972", \
-            "0.0565762, 0.0719701, 0.114249, 0.258408, 0.776872" \
+            "0.0227395, 0.0350657, 0.0783608, 0.240217, 0.771604", \
+            "0.0228329, 0.0351919, 0.0784209, 0.240221, 0.771608", \
+            "0.0232165, 0.0356818, 0.0788731, 0.240376, 0.771668", \
+            "0.0350284, 0.0477227, 0.088927, 0.244567, 0.77188", \
+            "0.0564225, 0.071838, 0.114068, 0.258246, 0.776817" \
           );
         }
       }
@@ -257,29 +257,29 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0078431, 0.00815782, 0.00864129, 0.00886132, 0.00891484", \
-            "0.00760848, 0.007904, 0.00838098, 0.00862817, 0.00868363", \
-            "0.00725251, 0.00741933, 0.00782802, 0.00821084, 0.00834724", \
-            "0.0075996, 0.0076338, 0.00784479, 0.00825259, 0.00850977", \
-            "0.010226, 0.0100893, 0.0100116, 0.0102762, 0.0105663" \
+            "0.00780824, 0.00812329, 0.00860728, 0.00882682, 0.00888008", \
+            "0.00757279, 0.00786893, 0.00834657, 0.00859337, 0.00864838", \
+            "0.00721759, 0.00738448, 0.00779379, 0.00817572, 0.00831225", \
+            "0.00756701, 0.00760048, 0.00781187, 0.00821909, 0.00847593", \
+            "0.0101954, 0.0100585, 0.00998217, 0.0102454, 0.0105344" \
           );
         }
         fall_power (energy_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0140297, 0.0143873, 0.0148952, 0.0151299, 0.015192", \
-            "0.0137533, 0.0140959, 0.0146045, 0.0148512, 0.0149169", \
-            "0.0134576, 0.0137089, 0.0142008, 0.0145575, 0.0146819", \
-            "0.0140523, 0.0140965, 0.0144325, 0.0148678, 0.0151026", \
-            "0.0171607, 0.0168458, 0.0168133, 0.0171347, 0.0174275" \
+            "0.0139845, 0.0143431, 0.014853, 0.0150857, 0.0151494", \
+            "0.0137084, 0.0140522, 0.0145616, 0.0148063, 0.0148731", \
+            "0.0134118, 0.0136679, 0.0141586, 0.0145152, 0.0146387", \
+            "0.0140117, 0.0140579, 0.0143917, 0.0148299, 0.0150596", \
+            "0.0171224, 0.016806, 0.0167722, 0.0170949, 0.0173864" \
           );
         }
       }
     }
   }
   cell (TIE_X1) {
-    area : 9.384;
+    area : 7.5072;
     cell_leakage_power : 1.11022e-08;
     pg_pin (VDD) {
       pg_type : primary_power;

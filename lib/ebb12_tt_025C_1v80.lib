@@ -79,9 +79,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00226017;
-      rise_capacitance : 0.00226043;
-      fall_capacitance : 0.0022599;
+      capacitance : 0.00226145;
+      rise_capacitance : 0.00226165;
+      fall_capacitance : 0.00226125;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -100,44 +100,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0206257, 0.0317543, 0.0739689, 0.22578, 0.707531", \
-            "0.0323348, 0.043003, 0.085105, 0.237376, 0.719391", \
-            "0.0582005, 0.0784051, 0.12985, 0.281083, 0.763185", \
-            "0.109458, 0.142022, 0.233736, 0.425768, 0.904714", \
-            "0.22662, 0.273952, 0.411487, 0.735999, 1.31951" \
+            "0.020519, 0.0316497, 0.0738676, 0.225679, 0.707428", \
+            "0.032223, 0.0428912, 0.085006, 0.237276, 0.71929", \
+            "0.05797, 0.0782492, 0.129756, 0.280991, 0.763085", \
+            "0.109186, 0.141757, 0.23357, 0.425679, 0.904616", \
+            "0.226167, 0.273545, 0.411232, 0.735839, 1.31942" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0180214, 0.0334509, 0.0951488, 0.321341, 1.04103", \
-            "0.0216482, 0.0344932, 0.0951656, 0.321345, 1.04103", \
-            "0.0434626, 0.0592234, 0.10565, 0.321417, 1.04106", \
-            "0.0802047, 0.108543, 0.183101, 0.357053, 1.04114", \
-            "0.160711, 0.199344, 0.318284, 0.580551, 1.13506" \
+            "0.0178898, 0.0333216, 0.0950195, 0.321211, 1.0409", \
+            "0.0215655, 0.0343347, 0.0950353, 0.321217, 1.0409", \
+            "0.0432725, 0.0591139, 0.105564, 0.321281, 1.04092", \
+            "0.0798842, 0.108344, 0.183001, 0.356952, 1.04101", \
+            "0.160368, 0.199012, 0.318002, 0.580448, 1.13495" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0133377, 0.0190601, 0.0409984, 0.120572, 0.373444", \
-            "0.0199237, 0.0279768, 0.0506951, 0.130417, 0.383345", \
-            "0.0236341, 0.0392513, 0.0797598, 0.166886, 0.41972", \
-            "0.00866025, 0.0356305, 0.107196, 0.258831, 0.536754", \
-            "-0.0679217, -0.0245694, 0.0930375, 0.347564, 0.8084" \
+            "0.0132801, 0.0190062, 0.0409444, 0.120518, 0.37339", \
+            "0.0198312, 0.0279116, 0.0506418, 0.130363, 0.383292", \
+            "0.0234714, 0.0391251, 0.079673, 0.166821, 0.419667", \
+            "0.00840995, 0.0354646, 0.107089, 0.258756, 0.536701", \
+            "-0.0683436, -0.0248949, 0.0928315, 0.347442, 0.808329" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00832945, 0.0154794, 0.0440735, 0.148996, 0.482861", \
-            "0.0139243, 0.0194849, 0.0444442, 0.149014, 0.482868", \
-            "0.02982, 0.0402856, 0.0675524, 0.152979, 0.482949", \
-            "0.0651765, 0.0827843, 0.129751, 0.231083, 0.498271", \
-            "0.146035, 0.174316, 0.24959, 0.414658, 0.722507" \
+            "0.00826836, 0.015419, 0.0440148, 0.148936, 0.482801", \
+            "0.0138697, 0.0194421, 0.0443899, 0.148953, 0.482809", \
+            "0.0297199, 0.0402164, 0.0675539, 0.152946, 0.482895", \
+            "0.0650155, 0.0826576, 0.129649, 0.231041, 0.498219", \
+            "0.14577, 0.174112, 0.249464, 0.414584, 0.722467" \
           );
         }
       }
@@ -147,22 +147,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00600365, 0.00620571, 0.00643015, 0.00653518, 0.00656657", \
-            "0.0058308, 0.00592053, 0.00617007, 0.00641595, 0.00652193", \
-            "0.00636695, 0.00626952, 0.00613735, 0.00624987, 0.00642066", \
-            "0.00897053, 0.00859049, 0.00785478, 0.00696987, 0.00657324", \
-            "0.0175701, 0.0166625, 0.01474, 0.0119924, 0.00921621" \
+            "0.00597557, 0.00617853, 0.00640381, 0.00650851, 0.0065399", \
+            "0.00580613, 0.00589494, 0.0061443, 0.00638977, 0.00649576", \
+            "0.00634319, 0.00624568, 0.00611262, 0.00622454, 0.0063944", \
+            "0.00894822, 0.0085689, 0.00782806, 0.0069464, 0.00654777", \
+            "0.0175552, 0.0166443, 0.0147196, 0.0119689, 0.00919158" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000655407, -0.0005244, -0.000411344, -0.00036852, -0.000356131", \
-            "-0.000957418, -0.000795892, -0.000553973, -0.00041808, -0.000372452", \
-            "-0.000794764, -0.000838457, -0.000718157, -0.000509336, -0.000405242", \
-            "0.00156631, 0.000984172, 0.000100778, -0.000285881, -0.000338194", \
-            "0.0100869, 0.00884578, 0.00592245, 0.00248394, 0.000836781" \
+            "-0.000674837, -0.000542917, -0.000429551, -0.000386726, -0.000374368", \
+            "-0.000976516, -0.000814292, -0.000571969, -0.000436202, -0.00039066", \
+            "-0.000810414, -0.000855296, -0.000736829, -0.000526942, -0.000423311", \
+            "0.00155601, 0.000971268, 8.47083e-05, -0.000302073, -0.000355995", \
+            "0.0100826, 0.00883828, 0.00591016, 0.00246796, 0.000819542" \
           );
         }
       }
@@ -189,9 +189,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00264042;
-      rise_capacitance : 0.00264067;
-      fall_capacitance : 0.00264016;
+      capacitance : 0.00264033;
+      rise_capacitance : 0.00264066;
+      fall_capacitance : 0.00263999;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -210,44 +210,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0505995, 0.0628446, 0.105957, 0.258189, 0.740052", \
-            "0.0600127, 0.0721576, 0.115148, 0.267518, 0.749453", \
-            "0.0842203, 0.0970785, 0.140195, 0.292613, 0.774769", \
-            "0.102218, 0.118634, 0.163803, 0.316322, 0.798646", \
-            "0.0765132, 0.0990321, 0.154863, 0.310563, 0.793741" \
+            "0.0504741, 0.0627234, 0.105836, 0.258066, 0.739927", \
+            "0.0598901, 0.0720433, 0.115029, 0.267394, 0.749329", \
+            "0.084054, 0.0969231, 0.140041, 0.292455, 0.774612", \
+            "0.101965, 0.118403, 0.163579, 0.316048, 0.798405", \
+            "0.0761414, 0.0986868, 0.154534, 0.310244, 0.793429" \
           );
         }
         rise_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0176241, 0.0318427, 0.0922521, 0.318299, 1.03799", \
-            "0.0176764, 0.0319324, 0.092257, 0.318305, 1.038", \
-            "0.0214229, 0.0344762, 0.0930633, 0.318343, 1.03801", \
-            "0.0309965, 0.043799, 0.0968041, 0.319885, 1.03827", \
-            "0.0459581, 0.0637345, 0.113335, 0.325546, 1.04053" \
+            "0.0175536, 0.0317687, 0.0921787, 0.318228, 1.03792", \
+            "0.0176106, 0.0318684, 0.0921962, 0.318234, 1.03792", \
+            "0.0213541, 0.0343988, 0.0930043, 0.318284, 1.03794", \
+            "0.0309085, 0.043717, 0.0967428, 0.319813, 1.0382", \
+            "0.0458313, 0.0636233, 0.113238, 0.325503, 1.04046" \
           );
         }
         cell_fall (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0660781, 0.0768472, 0.105721, 0.188399, 0.441565", \
-            "0.0767157, 0.0874215, 0.116281, 0.198983, 0.452165", \
-            "0.118976, 0.130218, 0.159676, 0.242642, 0.495839", \
-            "0.200136, 0.214892, 0.251471, 0.339295, 0.593057", \
-            "0.350128, 0.368793, 0.416189, 0.51604, 0.771378" \
+            "0.0659313, 0.0767044, 0.105574, 0.18824, 0.441403", \
+            "0.0765676, 0.087286, 0.116135, 0.198822, 0.452001", \
+            "0.118798, 0.13006, 0.159521, 0.242444, 0.495672", \
+            "0.199877, 0.214648, 0.251251, 0.339033, 0.592806", \
+            "0.349749, 0.368432, 0.415851, 0.515679, 0.771011" \
           );
         }
         fall_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0156573, 0.0237704, 0.0510214, 0.151371, 0.483838", \
-            "0.0157117, 0.0238661, 0.0511108, 0.151389, 0.483844", \
-            "0.0180655, 0.0258921, 0.052141, 0.151832, 0.483946", \
-            "0.028504, 0.0378096, 0.0636674, 0.157238, 0.485089", \
-            "0.0436731, 0.0549384, 0.0853116, 0.170862, 0.4888" \
+            "0.0155948, 0.0237106, 0.050961, 0.151322, 0.483797", \
+            "0.0156484, 0.0238007, 0.0510502, 0.151342, 0.483804", \
+            "0.018008, 0.0258407, 0.0520443, 0.151698, 0.483901", \
+            "0.0284252, 0.0377445, 0.0636121, 0.157185, 0.48504", \
+            "0.0435479, 0.0548325, 0.0852185, 0.170921, 0.488752" \
           );
         }
       }
@@ -257,29 +257,29 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.00948136, 0.00985876, 0.0105609, 0.0109541, 0.0110641", \
-            "0.00915482, 0.00947573, 0.0101235, 0.010596, 0.0107444", \
-            "0.00903188, 0.00912958, 0.0095126, 0.010138, 0.0104419", \
-            "0.0109157, 0.0107927, 0.0107753, 0.0112431, 0.0116885", \
-            "0.0195345, 0.0190827, 0.0185134, 0.0184727, 0.0187901" \
+            "0.00944317, 0.00982088, 0.0105233, 0.0109156, 0.0110251", \
+            "0.00911597, 0.00943738, 0.0100857, 0.0105571, 0.0107054", \
+            "0.00899502, 0.00909238, 0.0094749, 0.0100999, 0.0104033", \
+            "0.0108837, 0.0107579, 0.0107398, 0.0112087, 0.0116528", \
+            "0.0195059, 0.0190518, 0.0184812, 0.0184416, 0.0187583" \
           );
         }
         fall_power (energy_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0176685, 0.0180499, 0.0186284, 0.0189067, 0.0189855", \
-            "0.0172383, 0.0175791, 0.0181473, 0.0184553, 0.0185475", \
-            "0.0173103, 0.0174732, 0.01798, 0.0184305, 0.0186098", \
-            "0.0201281, 0.01977, 0.0199056, 0.0203384, 0.0206072", \
-            "0.0295312, 0.0284703, 0.0277173, 0.027851, 0.0281231" \
+            "0.0176166, 0.0179984, 0.0185778, 0.0188561, 0.018934", \
+            "0.0171859, 0.0175261, 0.0180972, 0.0184036, 0.0184957", \
+            "0.017262, 0.0174192, 0.0179306, 0.0183806, 0.0185596", \
+            "0.0200843, 0.0197226, 0.0198608, 0.0202926, 0.0205587", \
+            "0.0294878, 0.0284243, 0.027671, 0.0278049, 0.0280762" \
           );
         }
       }
     }
   }
   cell (TIE_X1) {
-    area : 9.384;
+    area : 7.5072;
     cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;

@@ -1,6 +1,12 @@
 # ebb12
 
-ebb12 is a SKY130 standard-cell library of state-retention and timing-monitor flip-flops on a 12-track row (4.08 um high, 0.46 um site), together with the Python tool that builds it. Each cell is drawn by a gdstk generator in a 2.72 um source row that abuts sky130_fd_sc_hd, then retargeted to the 12-track row. The retargeter maps rails, wells, implants and tracks to the new row and writes GDS, a Magic .mag view and LEF.
+ebb12 is a SKY130 standard-cell library of state-retention and timing-monitor flip-flops on a 12-track row (4.08 um high, 0.46 um site), together with the Python tool that builds it. Each cell is drawn by a gdstk generator in a 2.72 um source row that abuts sky130_fd_sc_hd, then retargeted to the 12-track row. The retargeter maps rails, wells, implants and tracks to the new row, compacts the cell in x and writes GDS, a Magic .mag view and LEF.
+
+## Compaction
+
+The y map keeps x, so the mapped cell (the naive stretch) is as wide as its source. The compactor in `ebb/retarget/compact.py` then builds a constraint graph whose nodes are the x of every vertical shape edge, every label and the two cell edges. Lower bounds come from the rule table: width and area (taps included), spacing of one layer (with Euclidean corners where the y ranges are offset), diffusion to tap, contact to gate, poly and poly contacts to diffusion and taps, the npc round poly contacts, threshold markers between gates, island inset and half a spacing at each cell edge. Upper bounds hold cut sizes and gate lengths, and the overlaps and aligned edges of every pair of shapes that touch in the source. The least placement is found by Bellman-Ford (networkx), pins are put on li1 tracks (x = 0.23 + 0.46 k) in their source order, and the width is rounded up to whole sites. A min-cost-flow pass then makes the shapes as narrow as that width allows, so no pad or wire runs on past what it joins, and centres the placement in the room left over. A positive cycle stops the build with every rule on it.
+
+`doc/compaction.md` gives each cell's widths and the rules on its longest path. A cell that compacts wider than its naive stretch is a miss, listed there and in `signoff/pending`.
 
 ## Set-up and use
 
@@ -34,6 +40,8 @@ The grid and each cell's Liberty function are in `cells/characterise.toml`. The 
 
 The library is judged by the `signoff` command, configured in `signoff/ebb12.toml` (which includes the locked `signoff/ebb12.limits.toml`) and `signoff/ebbhd.toml` for the source cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every cell, specification row and fault is built, the run ends in SIGNOFF OPEN, and each open item is listed with its reason in `signoff/pending`, which CI prints.
 
+The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes signoff's drc fail on BUF_X2 in the fault's own run. signoff does not yet count it as caught, because its drc holds errors for the cells that are not drawn, so the item stays open with a reason that starts with "tool:". A second fault entry with the same patch runs our own spacing test of the built cells, which stands in until then.
+
 ## Status
 
 | Cell | Drawn | drc, abutment, lvs, pex, lef, original | Liberty |
@@ -44,7 +52,7 @@ The library is judged by the `signoff` command, configured in `signoff/ebb12.tom
 | TAP_X1 | yes | pass (hd272 and t12) | none needed |
 | FILL_X1 | yes | pass (hd272 and t12) | none needed |
 
-Every other cell of the specification is still on the pending list. The retargeter keeps x unchanged (the naive stretch), and compaction in x is not built yet.
+Every other cell of the specification is still on the pending list. All built cells are compacted. TIE_X1 comes down from 5 to 4 sites, and the others keep the width of their source.
 
 ## Layout of the repository
 
@@ -53,11 +61,11 @@ Every other cell of the specification is still on the pending list. The retarget
 | `ebb/rules.py`, `rules/sky130A.csv` | Rule table read from the kit's Magic tech file and KLayout deck (the CSV is generated) |
 | `templates/`, `ebb/template.py` | The hd272 and t12 row templates |
 | `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers and one recipe a cell |
-| `ebb/retarget/` | y map, retargeter, LEF writer and Magic export |
+| `ebb/retarget/` | y map, retargeter, compactor, LEF writer and Magic export |
 | `ebb/build.py` | Builds every cell into `build/` |
 | `ebb/characterise/` | ngspice sessions, measurement, and the Liberty, Verilog and results writers |
 | `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and timed Verilog (generated), compared with the rebuilt views by signoff |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `tests/`, `tests/faults/` | pytest tests and fault patches |
+| `tests/`, `tests/faults/` | pytest tests and fault patches (each patch says in its first lines that it is a deliberate test bug) |
 | `doc/` | Templates, cell widths, results against the kit and the design review |

@@ -10,11 +10,11 @@ which leaves out the load's CV2 in both libraries, however each splits it betwee
 
 | Corner | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Energy (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | INV_X1 | 5.63 | 129.8 | 79.8 | 5.42 |
+| tt_025C_1v80 | INV_X1 | 5.63 | 129.8 | 79.7 | 5.38 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 3.75 | 122.1 | 85.6 | 5.30 |
-| tt_025C_1v80 | BUF_X2 | 9.38 | 111.5 | 140.0 | 26.90 |
+| tt_025C_1v80 | BUF_X2 | 9.38 | 111.3 | 139.9 | 26.81 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_2 | 5.00 | 146.3 | 175.3 | 26.26 |
-| ss_100C_1v60 | INV_X1 | 5.63 | 154.0 | 116.9 | 4.40 |
+| ss_100C_1v60 | INV_X1 | 5.63 | 153.9 | 116.8 | 4.36 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 3.75 | 158.7 | 137.5 | 4.86 |
-| ss_100C_1v60 | BUF_X2 | 9.38 | 162.4 | 181.4 | 21.43 |
+| ss_100C_1v60 | BUF_X2 | 9.38 | 162.1 | 181.2 | 21.35 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_2 | 5.00 | 238.4 | 289.0 | 22.23 |
