@@ -161,9 +161,6 @@ class Graph:
         nodes = self.paths[head]
         return [self.arcs[tail, next_node] for tail, next_node in zip(nodes, nodes[1:])]
 
-    def binding(self, x, rule):
-        return [arc for arc in self.arcs.values() if arc.rule == rule and x[arc.head] - x[arc.tail] == arc.weight]
-
 
 # SHAPES
 
@@ -173,10 +170,6 @@ def edges(index):
 
 def dy_steps(a, b):
     return max(0, position(b.y0) - position(a.y1), position(a.y0) - position(b.y1))
-
-
-def touching(a, b):
-    return a.touches(b)
 
 
 @dataclass
@@ -213,7 +206,7 @@ def classify(rects, template):
     for i, a in enumerate(rects):
         for j in range(i + 1, len(rects)):
             b = rects[j]
-            if SPACING[a.layer] == SPACING[b.layer] and touching(a, b):
+            if SPACING[a.layer] == SPACING[b.layer] and a.touches(b):
                 polygon[find(i)] = find(j)
     return Shapes(rects, gates, contacts, band, [find(i) for i in range(len(rects))])
 
@@ -311,7 +304,7 @@ def pair_arcs(graph, table, shapes, first, second):
                  or (b.layer in ENCLOSING and a.layer in ENCLOSING[b.layer]))
 
     # Shapes that touch keep their overlaps
-    if touching(a, b):
+    if a.touches(b):
         if a.layer == b.layer:
             keep_order(graph, table, first, second, a, b, WIDTH.get(a.layer))
         elif enclosing:
@@ -469,7 +462,6 @@ class Result:
     naive_width: float
     least_width: float
     critical: list
-    binding: dict
 
 
 def place_pins(graph, table, rects, labels, holders, pins, template, x):
@@ -568,12 +560,8 @@ def compact(layout: Layout, template: Template, table, pins=(), island=False):
     thresholds = {intersection(moved[p], moved[d]): kind for (p, d), kind in placement.thresholds.items()}
     out = moved + drawing.rects
     out += draw.derive(out, template, table, width, thresholds)
-    binding = {}
-    for arc in graph.arcs.values():
-        if x[arc.head] - x[arc.tail] == arc.weight and arc.weight > 0:
-            binding[arc.rule] = binding.get(arc.rule, 0) + 1
     result = Layout(layout.name, width, layout.height, out, labels + drawing.labels)
-    return Result(result, layout.width, placement.least * GRID, placement.critical, binding)
+    return Result(result, layout.width, placement.least * GRID, placement.critical)
 
 
 def intersection(a, b):
