@@ -29,6 +29,23 @@ def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
 
 
+def components(count, joined):
+    """The root index of each of count items, where joined(a, b) says that items a and b are one."""
+    parent = list(range(count))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(count):
+        for second in range(first + 1, count):
+            if joined(first, second):
+                parent[find(first)] = find(second)
+    return [find(index) for index in range(count)]
+
+
 @dataclass(frozen=True)
 class Rect:
     layer: str

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 import networkx as nx
 
 from .. import draw
-from ..geometry import CUTS, DERIVED, GRID, TOLERANCE, Layout, Rect, snap
+from ..geometry import CUTS, DERIVED, GRID, TOLERANCE, Layout, Rect, components, snap
 from ..template import Template
 
 # Positions and weights are whole grid steps. An arc (tail, head, weight)
@@ -195,20 +195,9 @@ def classify(rects, template):
             band[i] = template.band_of(rect.y0, rect.y1)
 
     # Merged polygons, by touching shapes of one spacing group
-    polygon = list(range(len(rects)))
-
-    def find(i):
-        while polygon[i] != i:
-            polygon[i] = polygon[polygon[i]]
-            i = polygon[i]
-        return i
-
-    for i, a in enumerate(rects):
-        for j in range(i + 1, len(rects)):
-            b = rects[j]
-            if SPACING[a.layer] == SPACING[b.layer] and a.touches(b):
-                polygon[find(i)] = find(j)
-    return Shapes(rects, gates, contacts, band, [find(i) for i in range(len(rects))])
+    polygon = components(len(rects), lambda i, j: SPACING[rects[i].layer] == SPACING[rects[j].layer]
+                         and rects[i].touches(rects[j]))
+    return Shapes(rects, gates, contacts, band, polygon)
 
 
 # ARCS

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from ..geometry import Layout
+from ..geometry import Layout, components
 
 CONNECTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
 METAL_ORDER = ("li1", "met1", "met2")
@@ -15,41 +15,29 @@ class LefError(ValueError):
 def nets(layout: Layout):
     """{net name: [metal rects]} and the unlabelled metal, by connectivity through mcon and via."""
     shapes = [rect for rect in layout.rects if rect.layer in METAL_ORDER or rect.layer in CONNECTS]
-    parent = list(range(len(shapes)))
 
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
+    def joined(a, b):
+        first, second = shapes[a], shapes[b]
+        same = first.layer == second.layer and first.layer in METAL_ORDER
+        cut = CONNECTS.get(first.layer, ()) if first.layer in CONNECTS else CONNECTS.get(second.layer, ())
+        through = (first.layer in CONNECTS and second.layer in cut) or (second.layer in CONNECTS and first.layer in cut)
+        return (same and first.touches(second)) or (through and first.overlaps(second))
 
-    def join(a, b):
-        parent[find(a)] = find(b)
-
-    for a, first in enumerate(shapes):
-        for b in range(a + 1, len(shapes)):
-            second = shapes[b]
-            same = first.layer == second.layer and first.layer in METAL_ORDER
-            cut = CONNECTS.get(first.layer, ()) if first.layer in CONNECTS else CONNECTS.get(second.layer, ())
-            through = (first.layer in CONNECTS and second.layer in cut) or (second.layer in CONNECTS and first.layer in cut)
-            if (same and first.touches(second)) or (through and first.overlaps(second)):
-                join(a, b)
+    root = components(len(shapes), joined)
 
     named = {}
     for label in layout.labels:
         hits = [index for index, rect in enumerate(shapes) if rect.layer == label.layer and rect.holds(label.x, label.y)]
         if not hits:
             raise LefError(f"{layout.name}: label {label.text} at ({label.x}, {label.y}) lies on no {label.layer} shape")
-        root = find(hits[0])
-        if named.setdefault(root, label.text) != label.text:
-            raise LefError(f"{layout.name}: labels {named[root]} and {label.text} are on one net")
+        if named.setdefault(root[hits[0]], label.text) != label.text:
+            raise LefError(f"{layout.name}: labels {named[root[hits[0]]]} and {label.text} are on one net")
     found, loose = {}, []
     for index, rect in enumerate(shapes):
         if rect.layer not in METAL_ORDER:
             continue
-        root = find(index)
-        if root in named:
-            found.setdefault(named[root], []).append(rect)
+        if root[index] in named:
+            found.setdefault(named[root[index]], []).append(rect)
         else:
             loose.append(rect)
     return found, loose
