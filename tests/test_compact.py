@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from ebb import build, draw, rules, template
-from ebb.geometry import GRID, Label, Layout, Rect, read_gds
+from ebb.geometry import GRID, Label, Layout, Rect, components, read_gds
 from ebb.retarget import lef, retarget
 from ebb.retarget.compact import LEFT, CompactionError, Graph, compact, corner_gap, place
 
@@ -395,22 +395,6 @@ def test_every_listed_miss_has_a_pending_row():
 SPACING_RULES = {"diff": "difftap.3", "poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
 
 
-def polygons(rects):
-    """Index of the merged polygon of each rectangle, by rectangles that touch."""
-    owner = list(range(len(rects)))
-
-    def find(index):
-        while owner[index] != index:
-            index = owner[index]
-        return index
-
-    for first, a in enumerate(rects):
-        for second in range(first + 1, len(rects)):
-            if a.touches(rects[second]):
-                owner[find(first)] = find(second)
-    return [find(index) for index in range(len(rects))]
-
-
 @pytest.mark.parametrize("name", build.CELLS)
 def test_built_cell_keeps_same_layer_spacing(name):
     """Shapes of one layer in different polygons of the built cell stay the rule apart.
@@ -422,7 +406,7 @@ def test_built_cell_keeps_same_layer_spacing(name):
     short = []
     for layer, rule in SPACING_RULES.items():
         rects = layout.on(layer)
-        owner = polygons(rects)
+        owner = components(len(rects), lambda first, second: rects[first].touches(rects[second]))
         for first, a in enumerate(rects):
             for second in range(first + 1, len(rects)):
                 b = rects[second]

@@ -123,7 +123,8 @@ class Graph:
                 if amount > 0:
                     arc = self.arcs[tail, head]
                     tight.at_most(tail, head, arc.weight, f"{arc.rule}, held tight")
-        least, greatest = tight.solve(), tight.greatest()
+        least = tight.solve()
+        greatest = tight.greatest(least[RIGHT])
         return {node: (least[node] + greatest[node]) // 2 for node in least}
 
     def networkx(self):
@@ -133,14 +134,13 @@ class Graph:
             graph.add_edge(arc.tail, arc.head, weight=-arc.weight)
         return graph
 
-    def greatest(self):
-        """The greatest positions, as the right edge less the longest paths to it."""
+    def greatest(self, right):
+        """The greatest positions with the right edge at right, as right less the longest paths to it."""
         reverse = self.networkx().reverse(copy=True)
         lengths = nx.single_source_bellman_ford_path_length(reverse, RIGHT)
         lost = [node for node in reverse if node not in lengths]
         if lost:
             raise CompactionError(f"{', '.join(self.name(node) for node in lost)} has no arc to the right edge")
-        right = self.solve()[RIGHT]
         return {node: right + length for node, length in lengths.items()}
 
     def cycle_text(self, nodes):
