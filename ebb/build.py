@@ -9,7 +9,7 @@ from .retarget import lef, mag
 from .retarget.compact import CompactionError, compact
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1")
+CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1", "DFF_X1")
 
 
 def views(name):

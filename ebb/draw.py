@@ -99,7 +99,9 @@ def draw_device(drawing, table, template, device):
     size, side = table.um("licon.1"), table.um("licon.5a")
     to_gate = table.um("licon.11", where=device["model"].split("_")[0])
     offset = length / 2 + to_gate + size / 2
-    contacts = [centres[0] - offset] + [(left + right) / 2 for left, right in zip(centres, centres[1:])] + [centres[-1] + offset]
+    left_extra, right_extra = device.get("ends", (0.0, 0.0))
+    contacts = ([centres[0] - offset - left_extra] + [(left + right) / 2 for left, right in zip(centres, centres[1:])]
+                + [centres[-1] + offset + right_extra])
     for left, right, net in zip(centres, centres[1:], nets[1:-1]):
         clearance = (right - left) / 2 - length / 2 - size / 2
         if net and clearance < to_gate - TOLERANCE:
@@ -139,6 +141,14 @@ def poly_contact(drawing, table, contact, gates):
         drawing.add("poly", gate.x0, min(gate.y0, pad.y0), gate.x1, max(gate.y1, pad.y1), net)
         if not (gate.x0 <= pad.x1 and pad.x0 <= gate.x1):
             drawing.add("poly", min(gate.x1, pad.x1), pad.y0, max(gate.x0, pad.x0), pad.y1, net)
+
+
+def metal_contact(drawing, table, x, y, net):
+    """An mcon at (x, y) with its met1 landing, which runs on along x."""
+    size = table.um("ct.1")
+    cut = drawing.add("mcon", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+    landing = cut.grown(table.um("m1.5"), table.um("m1.4"))
+    drawing.add("met1", landing.x0, landing.y0, landing.x1, landing.y1, net)
 
 
 # RAILS
@@ -276,13 +286,17 @@ def derive(rects, template, table, width, thresholds):
         others = [gate for gate in gates if gate not in chosen]
         out += threshold_markers(layer, chosen, others, table, width, key, f"{layer}.2")
 
-    # npc over poly contacts
+    # npc over poly contacts, merged where two pieces are closer than npc.2
     polys = [rect for rect in rects if rect.layer == "poly"]
     actives = [rect for rect in rects if rect.layer in ("diff", "tap")]
     grow, space = table.um("npc.enclosure"), table.um("npc.2")
-    for cut in (rect for rect in rects if rect.layer == "licon1"):
-        if any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives):
-            out.append(to_edges(replace(cut.grown(grow), layer="npc", net=""), width, space))
+    pieces = [replace(cut.grown(grow), layer="npc", net="") for cut in rects
+              if cut.layer == "licon1" and any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives)]
+    while pair := next(((a, b) for a in pieces for b in pieces if a is not b and 0 < gap(a, b) < space - TOLERANCE), None):
+        a, b = pair
+        pieces = [piece for piece in pieces if piece is not a and piece is not b]
+        pieces.append(Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
+    out += [to_edges(piece, width, space) for piece in pieces]
     return out
 
 
@@ -321,6 +335,9 @@ def render(name, template, table=None, recipe=None):
         contact_column(drawing, table, template, (x0 + x1) / 2, low, high, tap["net"], "licon.7")
     for wire in recipe.get("wire", []):
         drawing.add(wire["layer"], *wire["rect"], wire["net"])
+    for contact in recipe.get("mcon", []):
+        y = contact["y"] if isinstance(contact["y"], (int, float)) else template.bands[contact["y"]]
+        metal_contact(drawing, table, contact["x"], y, contact["net"])
     rails(drawing, table, template, width, sites)
     for pin in recipe.get("pin", []):
         drawing.labels.append(Label(pin["net"], pin.get("layer", "li1"), pin["x"], pin["y"]))

@@ -167,3 +167,40 @@ def test_cells_without_vddb_leave_the_track_free(name):
     space = TABLE.um("m2.2")
     moved = retarget(draw.render(name, HD272, TABLE), HD272, T12, TABLE)
     assert not [rect for rect in moved.on("met2", "via") if rect.y1 > low - space and rect.y0 < high + space]
+
+
+def two_rows(offset):
+    """An nfet and a pfet whose poly contacts sit in the two gate rows, offset along x."""
+    return {"sites": 6,
+            "device": [nfet("MN", 3) | {"w": 0.42}, device(0.42) | {"gate": 3 + round(offset / 0.23)}],
+            "poly_contact": [{"net": "A", "x": 0.69, "y": "n_gate_row", "gates": ["MN"]},
+                             {"net": "B", "x": 0.69 + offset, "y": "p_gate_row", "gates": ["MP"]}]}
+
+
+def test_npc_pieces_closer_than_npc_2_merge():
+    layout = draw.render("ROWS", HD272, TABLE, two_rows(0.46))
+    [piece] = layout.on("npc")
+    cuts = [rect for rect in layout.on("licon1") if not any(diff.overlaps(rect) for diff in layout.on("diff"))]
+    assert len(cuts) == 2 and all(piece.contains(cut.grown(TABLE.um("npc.enclosure"))) for cut in cuts)
+
+
+def test_npc_pieces_npc_2_apart_stay_apart():
+    # Contacts 0.92 um apart leave their npc pieces 0.55 um apart along x.
+    layout = draw.render("ROWS", HD272, TABLE, two_rows(0.92))
+    pieces = layout.on("npc")
+    assert len(pieces) == 2 and draw.gap(*pieces) >= TABLE.um("npc.2")
+
+
+def test_end_contact_moves_out_by_its_extra_space():
+    plain, spaced = draw.Drawing(), draw.Drawing()
+    draw.draw_device(plain, TABLE, HD272, device(0.42))
+    draw.draw_device(spaced, TABLE, HD272, device(0.42) | {"ends": [0.0, 0.23]})
+    right = [max(rect.x1 for rect in drawing.rects if rect.layer == "licon1") for drawing in (plain, spaced)]
+    assert right[1] - right[0] == pytest.approx(0.23)
+
+
+def test_mcon_lands_on_met1_with_its_enclosures():
+    drawing = draw.Drawing()
+    draw.metal_contact(drawing, TABLE, 1.0, 1.0, "A")
+    cut, landing = (next(rect for rect in drawing.rects if rect.layer == layer) for layer in ("mcon", "met1"))
+    assert cut.x0 - landing.x0 == pytest.approx(TABLE.um("m1.5")) and cut.y0 - landing.y0 == pytest.approx(TABLE.um("m1.4"))
