@@ -141,19 +141,30 @@ def test_source_pair_overlapping_in_x_and_too_close_in_y_stops():
 
 # DERIVED LAYERS AND EDGES
 
-def poly_contact(x, net):
-    return [Rect("poly", x - 0.135, 1.60, x + 0.135, 1.87, net), Rect("licon1", x - 0.085, 1.65, x + 0.085, 1.82, net),
-            Rect("li1", x - 0.085, 1.57, x + 0.085, 1.90, net)]
+def poly_contact(x, net, dy=0.0):
+    return [Rect("poly", x - 0.135, 1.60 + dy, x + 0.135, 1.87 + dy, net), Rect("licon1", x - 0.085, 1.65 + dy, x + 0.085, 1.82 + dy, net),
+            Rect("li1", x - 0.085, 1.57 + dy, x + 0.085, 1.90 + dy, net)]
 
 
-def test_poly_contacts_keep_their_npc_apart():
-    layout = row(2.30, *poly_contact(0.6, "A"), *poly_contact(1.6, "B"))
-    out = compact(layout, T12, TABLE).layout
+def npc_gaps(layout):
+    pieces = [rect for rect in layout.rects if rect.layer == "npc"]
+    return [draw.gap(a, b) for position, a in enumerate(pieces) for b in pieces[position + 1:]]
+
+
+def test_poly_contacts_of_one_row_share_one_npc():
+    out = compact(row(2.30, *poly_contact(0.6, "A"), *poly_contact(1.6, "B")), T12, TABLE).layout
     cuts = sorted((rect for rect in out.rects if rect.layer == "licon1"), key=lambda rect: rect.x0)
-    grow = TABLE.um("npc.enclosure")
-    assert cuts[1].x0 - cuts[0].x1 == pytest.approx(TABLE.um("npc.2") + 2 * grow)
-    npc = sorted((rect for rect in out.rects if rect.layer == "npc"), key=lambda rect: rect.x0)
-    assert len(npc) == 2 and npc[1].x0 - npc[0].x1 >= TABLE.um("npc.2") - 1e-9
+    assert cuts[1].x0 - cuts[0].x1 < TABLE.um("npc.2") + 2 * TABLE.um("npc.enclosure")
+    [piece] = [rect for rect in out.rects if rect.layer == "npc"]
+    assert all(piece.contains(cut.grown(TABLE.um("npc.enclosure"))) for cut in cuts)
+
+
+def test_poly_contacts_of_two_rows_keep_their_npc_apart():
+    # B sits 0.005 um higher, so its npc is no longer of A's row.
+    out = compact(row(2.30, *poly_contact(0.6, "A"), *poly_contact(1.6, "B", 0.005)), T12, TABLE).layout
+    cuts = sorted((rect for rect in out.rects if rect.layer == "licon1"), key=lambda rect: rect.x0)
+    assert cuts[1].x0 - cuts[0].x1 == pytest.approx(TABLE.um("npc.2") + 2 * TABLE.um("npc.enclosure"))
+    assert len(npc_gaps(out)) == 1 and min(npc_gaps(out)) >= TABLE.um("npc.2") - 1e-9
 
 
 def threshold_pair(second_marker):

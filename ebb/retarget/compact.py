@@ -351,7 +351,11 @@ def pair_arcs(graph, table, shapes, first, second):
 def npc_arcs(graph, table, shapes):
     """npc is drawn round each poly contact. Two contacts keep their npc pieces
     apart or joined as in the source, and each piece keeps clear of the
-    contacts on diffusion and taps."""
+    contacts on diffusion and taps.
+
+    Pieces of one row (the same y range) may come closer than npc.2, because
+    draw.derive merges them into one piece of that row.
+    """
     grow = steps(table.um("npc.enclosure"))
     cuts = sorted(i for i, kind in shapes.contacts.items() if kind == "poly")
     others = sorted(i for i, kind in shapes.contacts.items() if kind in ACTIVE)
@@ -362,7 +366,7 @@ def npc_arcs(graph, table, shapes):
             if a.touches(b):
                 offset = position(b.x0) - position(a.x0)
                 graph.equal(("x0", first), ("x0", second), offset, "npc joined in the source")
-            else:
+            elif abs(a.y0 - b.y0) > TOLERANCE or abs(a.y1 - b.y1) > TOLERANCE:
                 spacing(graph, first, second, a, b, steps(table.um("npc.2")), "npc.2", extra=2 * grow)
         for second in others:
             spacing(graph, first, second, a, shapes.rects[second], steps(table.um("licon.4")), "licon.4", extra=grow)
