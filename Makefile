@@ -4,7 +4,7 @@ SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml templates/*.
 
 TIMED = TIMEFORMAT='--- %R s' && time
 
-.PHONY: all deps rules views test clean
+.PHONY: all deps rules views block test clean
 
 all: build/.lib
 
@@ -27,6 +27,14 @@ build/.lib: build/.extracted cells/characterise.toml signoff/ebb12.toml signoff/
 	$(PYTHON) -m ebb.characterise
 	touch $@
 
+# Routed counter block
+block: build/block/ripple8.gds
+
+build/block/ripple8.gds: build/.cells block/ripple8.v block/flow.tcl block/merge.py
+	mkdir -p build/block
+	$(TIMED) openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }
+	$(TIMED) $(PYTHON) block/merge.py
+
 # Regenerate the rule table from the kit's tech files
 rules: build/.deps
 	$(PYTHON) -m ebb.rules
@@ -39,7 +47,7 @@ views: build/.lib
 	cp build/compaction.md doc/compaction.md
 	$(PYTHON) -m ebb.characterise.results --out doc/results.md
 
-test: build/.lib
+test: build/.lib build/block/ripple8.gds
 	$(TIMED) $(PYTHON) -m pytest -q
 	$(TIMED) signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
 	$(TIMED) signoff run signoff/ebb12.toml

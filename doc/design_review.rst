@@ -143,6 +143,16 @@ Faults found while building
      - low
      - The marker enclosure is half of Magic's 0.36 rule between a marked and an unmarked FET, and the npc enclosure is the grow under ``layer NPC pc`` in Magic's GDS output, which the rule table reads.
      - ``tests/test_rules.py`` reparses that line.
+   * - B6
+     - DFF_X1 needs poly contacts of n gates and p gates in one column. In the single gate row at 1.16 the two gate lines of such a column overlap, and the npc pieces of contacts in the two rows that DFF_X1 uses instead are 0.175 um apart in y (npc.2 is 0.27).
+     - high
+     - Where every device is 0.42 wide, hd272 has a second contact row: n gates contact at 1.065 (licon.14 over the nfet) and p gates at 1.61 (0.235 under the pfet). Where the two gates of a column take opposite clock phases the p gate is set 0.46 off the n gate. npc pieces closer than npc.2 are merged into one.
+     - ``tests/test_draw.py`` (npc of the two rows, merged and apart), signoff drc and lvs on DFF_X1 in both rows.
+   * - B7
+     - The compactor held npc.2 between poly contacts of one row, although the merged npc of that row is legal. DFF_X1 compacted to 23 sites where 22 suffice.
+     - low
+     - Contacts whose npc has the same y range may come closer than npc.2, and their pieces merge.
+     - ``tests/test_compact.py`` (contacts of one row, and of two rows 0.005 um apart), signoff drc on DFF_X1.
 
 Review of the template changes
 ------------------------------

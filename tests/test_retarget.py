@@ -150,3 +150,17 @@ def test_layout_without_drawn_shapes_fails(tmp_path):
     write_gds(Layout("BARE", 1.38, 2.72, [Rect("prBoundary", 0, 0, 1.38, 2.72)], []), path)
     with pytest.raises(RetargetError, match="no drawn shapes"):
         retarget(read_gds(path), HD272, T12, TABLE)
+
+
+# MET1 BETWEEN THE BANDS
+
+@pytest.mark.parametrize("height, rigid", [(0.23, True), (0.235, False)])
+def test_met1_no_taller_than_a_landing_keeps_its_height(height, rigid):
+    # One mcon landing is 0.17 + 2 x 0.03 um tall; taller met1 stretches with the map.
+    low = 1.065 - 0.115
+    layout = cell(Rect("li1", 0.30, 0.98, 0.63, 1.15, "pad"), Rect("mcon", 0.38, 0.98, 0.55, 1.15, "cut"),
+                  Rect("met1", 0.32, low, 0.61, low + height, "wire"))
+    out = moved(layout)
+    wire, cut = out["met1", "wire"], out["mcon", "cut"]
+    assert (wire.height == pytest.approx(height)) == rigid
+    assert wire.contains(cut) and cut.y0 - wire.y0 >= 0.115 - 0.085 - 1e-9

@@ -13,8 +13,13 @@ class RetargetError(ValueError):
     pass
 
 
-def mapped(rect, ymap):
-    if rect.layer in CUTS:
+def mapped(rect, ymap, landing=0.0):
+    """A cut, and met1 no taller than one mcon landing, moves with its centre; every other shape stretches.
+
+    A met1 wire between the bands that joins cuts of one row would otherwise
+    grow threefold and take the routing tracks over the cell.
+    """
+    if rect.layer in CUTS or (rect.layer == "met1" and rect.height <= landing + TOLERANCE):
         shift = ymap.shift((rect.y0 + rect.y1) / 2)
         return replace(rect, y0=snap(rect.y0 + shift), y1=snap(rect.y1 + shift))
     return replace(rect, y0=snap(ymap(rect.y0)), y1=snap(ymap(rect.y1)))
@@ -56,9 +61,10 @@ def retarget(layout: Layout, source: Template, target: Template, table):
     if not any(rect.layer in ("li1", "met1") for rect in drawn):
         raise RetargetError(f"{layout.name}: the layout holds no drawn shapes")
 
+    landing = table.um("ct.1") + 2 * table.um("m1.4")
     pairs = []
     for rect in drawn:
-        new = mapped(rect, metal2 if rect.layer in METAL2 else devices)
+        new = mapped(rect, metal2 if rect.layer in METAL2 else devices, landing)
         if new.height <= 0:
             raise RetargetError(f"{layout.name}: the {rect.where()} maps to zero or negative height")
         if rect.layer in CUTS and abs(new.height - rect.height) > TOLERANCE:

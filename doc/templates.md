@@ -17,6 +17,7 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 | nmos band | 0.37 to 0.885 (W up to 0.515) | 0.37 to 0.885 (W up to 0.515) |
 | pmos band | 1.565 to 2.35 (W up to 0.785) | 2.925 to 3.845 (W up to 0.92) |
 | Poly contact row | centred on 1.16 | centred on 1.71, the map of 1.16 |
+| Two poly contact rows, where every device is 0.42 wide | centred on 1.065 (n gates) and 1.61 (p gates) | centred on 1.425 and 2.97 |
 | Row nwell | 1.305 to 2.91, 0.19 past each side | 2.745 to 4.27, 0.19 past each side |
 | nsdm | -0.19 to 1.015 | -0.19 to 1.015 |
 | psdm | 1.355 to 2.91 | 2.795 to 4.27 |
@@ -35,7 +36,8 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 - A drain contact column keeps its li1 0.17 (li.3) from a rail of another net, so a drain near a rail may hold fewer contacts than its diffusion could.
 - Implants are full-width stripes. Round a tap they are turned over across the tap grown by 0.125 (nsd.5a) on every side, pushed to a side edge when within 0.38 of it. A piece left under 0.38 wide or tall (nsdm.2, psdm.2) is dropped, and the build stops if such a piece covers diffusion.
 - lvtn and hvtp are drawn round each marked gate, grown by 0.18 (half of Magic's 0.36 rule between a marked and an unmarked FET), and merged where two markers come closer than 0.38. A marker is pushed to a side edge when it comes within 0.38 of it, because a neighbour's marker may reach that edge. The build stops when an unmarked gate lies within 0.18 of a marker, or an lvt gate within 0.74 (lvtn.9) of an hvt gate.
-- npc is each poly contact grown by 0.1, the grow that Magic applies when it writes GDS, and is pushed to a side edge when it comes within 0.27 (npc.2) of it, because the kit's npc reaches its cells' edges.
+- With every device 0.42 wide, an n gate can be contacted at 1.065, licon.14 (0.19) over the nfet, and a p gate at 1.61, 0.235 under the pfet (pc to pdiff in Magic). Both contacts then fit in one column, with poly pads 0.215 apart. DFF_X1 uses both rows.
+- npc is each poly contact grown by 0.1, the grow that Magic applies when it writes GDS. Pieces closer than 0.27 (npc.2) are merged into one, and a piece is pushed to a side edge when it comes within 0.27 of it, because the kit's npc reaches its cells' edges.
 
 ## Islands
 
@@ -45,7 +47,7 @@ An hd272 island in a single row cannot abut kit cells. A kit cell flipped across
 
 ## Runs that prove the edges
 
-The edges above are proven by these runs on the four cells built so far (INV_X1, TIE_X1, TAP_X1, FILL_X1):
+The edges above are proven by these runs on the cells built so far (INV_X1, BUF_X2, TIE_X1, TAP_X1, FILL_X1 and DFF_X1):
 
 - `signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef` passes drc and abutment with the kit's nand2_1, dfxtp_1 and fill_1 in every flip.
 - `signoff run signoff/ebb12.toml` passes drc and abutment for the t12 cells.
