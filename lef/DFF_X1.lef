@@ -126,19 +126,19 @@ MACRO DFF_X1
       RECT 6.14 0.465 6.43 0.695 ;
       RECT 6.14 0.465 7.325 0.695 ;
       RECT 7.035 0.465 7.325 0.695 ;
-      RECT 1.345 1.08 1.635 1.77 ;
-      RECT 1.345 1.08 9.915 1.77 ;
-      RECT 2.445 1.08 2.735 1.77 ;
-      RECT 4.98 1.08 5.27 1.77 ;
-      RECT 5.66 1.08 5.95 1.77 ;
-      RECT 8.99 1.08 9.28 1.77 ;
-      RECT 9.625 1.08 9.915 1.77 ;
-      RECT 1.345 2.715 1.635 3.085 ;
-      RECT 1.345 2.715 8.815 3.085 ;
-      RECT 2.025 2.715 2.315 3.085 ;
-      RECT 4.56 2.715 4.85 3.085 ;
-      RECT 5.69 2.715 5.98 3.085 ;
-      RECT 8.525 2.715 8.815 3.085 ;
+      RECT 1.345 1.31 1.635 1.54 ;
+      RECT 1.345 1.31 9.915 1.54 ;
+      RECT 2.445 1.31 2.735 1.54 ;
+      RECT 4.98 1.31 5.27 1.54 ;
+      RECT 5.66 1.31 5.95 1.54 ;
+      RECT 8.99 1.31 9.28 1.54 ;
+      RECT 9.625 1.31 9.915 1.54 ;
+      RECT 1.345 2.855 1.635 3.085 ;
+      RECT 1.345 2.855 8.815 3.085 ;
+      RECT 2.025 2.855 2.315 3.085 ;
+      RECT 4.56 2.855 4.85 3.085 ;
+      RECT 5.69 2.855 5.98 3.085 ;
+      RECT 8.525 2.855 8.815 3.085 ;
       RECT 2.865 3.385 3.155 3.615 ;
       RECT 2.865 3.385 4.51 3.615 ;
       RECT 4.22 3.385 4.51 3.615 ;
