@@ -14,12 +14,12 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
 make         # installs the Python packages, draws, retargets, extracts and characterises every cell into build/
-make test    # runs pytest, then signoff on the source cells and on the library
+make test    # routes the counter block, runs pytest, then signoff on the source cells and on the library
 ```
 
 `make views` copies rebuilt LEF, Liberty, Verilog and the width and results tables into `lef/`, `lib/`, `verilog/` and `doc/` for committing, and `make rules` regenerates `rules/sky130A.csv` from the kit.
 
-The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen, KLayout and ngspice, with the sky130A kit under `$PDK_ROOT`. Python 3.11 and the packages gdstk, numpy (2.0 or later) and networkx (all from PyPI) are used. OR-Tools is not used.
+The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A kit under `$PDK_ROOT`. Python 3.11 and the packages gdstk, numpy (2.0 or later), networkx and klayout (all from PyPI) are used. OR-Tools is not used.
 
 ## Characterisation
 
@@ -35,6 +35,21 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 | GMIN | `[spice] options` of `signoff/ebb12.toml` (1e-15) |
 
 The grid and each cell's Liberty function are in `cells/characterise.toml`. The characteriser writes `build/lib/ebb12_CORNER.lib` and `build/verilog/CELL.v`, whose `specify` delays it reads back from the Liberty tables. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`.
+
+## Counter block
+
+`block/ripple8.v` is an 8-bit ripple counter in DFF_X1 with INV_X1 feedback, BUF_X2 on the clock input and TIE_X1 driving a two-bit revision code. `block/flow.tcl` places and routes it in OpenROAD with the kit's sky130_fd_sc_hd technology LEF and our site and cell LEFs, and `block/merge.py` (KLayout) puts our cell GDS into the routed layout. `make block` runs both and writes `build/block/ripple8.def`, `.odb` and `.gds`, and signoff's routed check runs DRC and LVS on the merged GDS.
+
+| Step | Setting |
+|---|---|
+| Floorplan | die 40.48 by 32.64 um, core 32.2 by 24.48 um, 6 rows of 70 ebb12 sites, about 50% used |
+| VDDB track | met2 blocked over each row's track (0.28 wide at mid-height), so a later block can draw its VDDB line there |
+| Taps | TAP_X1, at most 14 um apart |
+| Power | met1 rails along the rows, met4 and met5 straps |
+| Placement and fill | global and detailed placement, then FILL_X1 in every gap |
+| Routing | met1 to met5, one seed, stops if any violation is left |
+
+No Liberty is read, because no step is timing-driven, and the block's timing and antennas are not checked (our LEFs carry no antenna areas yet).
 
 ## Sign-off
 
@@ -66,6 +81,7 @@ Every other cell of the specification is still on the pending list. All built ce
 | `ebb/characterise/` | ngspice sessions, measurement, and the Liberty, Verilog and results writers |
 | `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and timed Verilog (generated), compared with the rebuilt views by signoff |
+| `block/` | The counter block, its OpenROAD script and the GDS merge |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/`, `tests/faults/` | pytest tests and fault patches (each patch says in its first lines that it is a deliberate test bug) |
 | `doc/` | Templates, cell widths, results against the kit and the design review |
