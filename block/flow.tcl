@@ -66,6 +66,11 @@ if {[detailed_route_num_drvs] > 0} {
   error "detailed routing left [detailed_route_num_drvs] violations"
 }
 
+# ANTENNAS
+if {[check_antennas] > 0} {
+  error "the routed wires break antenna rules"
+}
+
 # OUTPUT
 write_def build/block/ripple8.def
 write_db build/block/ripple8.odb

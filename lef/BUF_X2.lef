@@ -12,6 +12,7 @@ MACRO BUF_X2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1920 ;
     PORT
       LAYER li1 ;
         RECT 0.155 1.215 0.325 2.205 ;
@@ -21,6 +22,7 @@ MACRO BUF_X2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3776 ;
     PORT
       LAYER li1 ;
         RECT 1.295 0.455 1.465 0.785 ;

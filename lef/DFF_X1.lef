@@ -12,6 +12,7 @@ MACRO DFF_X1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1260 ;
     PORT
       LAYER li1 ;
         RECT 9.22 2.565 9.515 3.135 ;
@@ -20,6 +21,7 @@ MACRO DFF_X1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1260 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.17 0.87 1.68 ;
@@ -28,6 +30,7 @@ MACRO DFF_X1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3392 ;
     PORT
       LAYER li1 ;
         RECT 7.965 0.455 8.215 0.785 ;

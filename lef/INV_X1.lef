@@ -12,6 +12,7 @@ MACRO INV_X1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1920 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.455 0.675 1.965 ;
@@ -21,6 +22,7 @@ MACRO INV_X1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3392 ;
     PORT
       LAYER li1 ;
         RECT 0.855 0.455 1.025 0.785 ;

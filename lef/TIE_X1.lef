@@ -12,6 +12,8 @@ MACRO TIE_X1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0630 ;
+    ANTENNADIFFAREA 0.1113 ;
     PORT
       LAYER li1 ;
         RECT 0.835 3.335 1.005 3.665 ;
@@ -22,6 +24,8 @@ MACRO TIE_X1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.0630 ;
+    ANTENNADIFFAREA 0.1113 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.415 0.775 0.745 ;

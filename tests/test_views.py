@@ -89,3 +89,29 @@ def test_magic_export_without_the_kit_fails(tmp_path, monkeypatch):
 def test_magic_export_of_a_missing_gds_fails(tmp_path):
     with pytest.raises(mag.MagicError, match="missing GDS: .*ABSENT.gds"):
         mag.export([tmp_path / "ABSENT.gds"], tmp_path / "mag")
+
+
+# ANTENNA AREAS
+
+def test_inverter_antenna_areas_are_the_hand_sums():
+    # A drives both gates (L = 0.15, W = 0.5 and 0.78). Each drain runs from
+    # its gate past licon.11, the contact and its diffusion enclosure.
+    layout = inverter()
+    found, _ = lef.nets(layout)
+    drain = TABLE.um("licon.11", where="nfet") + TABLE.um("licon.1") + TABLE.um("licon.5a")
+    assert lef.antenna_areas(layout, found["A"]) == (pytest.approx(0.15 * (0.5 + 0.78)), 0.0)
+    assert lef.antenna_areas(layout, found["Y"]) == (0.0, pytest.approx((0.5 + 0.78) * drain))
+    text = text_of(layout)
+    assert "ANTENNAGATEAREA 0.1920 ;" in text and f"ANTENNADIFFAREA {(0.5 + 0.78) * drain:.4f} ;" in text
+
+
+def test_pin_without_contacts_has_no_antenna_area():
+    layout = inverter()
+    pad = Rect("li1", 0.1, 0.3, 0.3, 0.5)
+    assert lef.antenna_areas(layout, [pad]) == (0.0, 0.0)
+
+
+def test_contacted_poly_off_diffusion_has_no_gate_area():
+    poly, cut, pad = Rect("poly", 0.0, 1.0, 0.4, 1.3), Rect("licon1", 0.1, 1.05, 0.27, 1.22), Rect("li1", 0.05, 1.05, 0.35, 1.22)
+    layout = Layout("CASE", 1.38, 2.72, [poly, cut, pad], [])
+    assert lef.antenna_areas(layout, [pad]) == (0.0, 0.0)

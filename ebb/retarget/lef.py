@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import gdstk
+
 from ..geometry import Layout, components
 
 CONNECTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
@@ -43,6 +45,49 @@ def nets(layout: Layout):
     return found, loose
 
 
+# ANTENNA AREAS
+
+def area(rects):
+    """Area of the union of rects, in um2."""
+    polygons = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects], [], "or", precision=1e-4)
+    return sum(polygon.area() for polygon in polygons)
+
+
+def overlap_area(first, second):
+    if not first or not second:
+        return 0.0
+    polygons = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in first],
+                             [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in second], "and", precision=1e-4)
+    return sum(polygon.area() for polygon in polygons)
+
+
+def antenna_areas(layout: Layout, metal):
+    """(gate area, diffusion area) in um2 that the li1 in metal reaches through licon1.
+
+    The gate area is that of every poly piece contacted from the pin, over
+    diffusion. The diffusion area is that of each source or drain region that
+    the pin contacts, bounded by the gates on either side.
+    """
+    li1 = [rect for rect in metal if rect.layer == "li1"]
+    cuts = [rect for rect in layout.on("licon1") if any(pad.overlaps(rect) for pad in li1)]
+    polys, actives = layout.on("poly"), layout.on("diff", "tap")
+    root = components(len(polys), lambda a, b: polys[a].touches(polys[b]))
+    gate_groups, regions = set(), []
+    for cut in cuts:
+        if any(active.overlaps(cut) for active in actives):
+            regions.append(cut)
+        else:
+            gate_groups |= {root[index] for index, poly in enumerate(polys) if poly.overlaps(cut)}
+    gates = overlap_area([poly for index, poly in enumerate(polys) if root[index] in gate_groups], layout.on("diff"))
+
+    # Source and drain regions: diffusion less every gate, in connected pieces
+    pieces = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in layout.on("diff")],
+                           [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in polys], "not", precision=1e-4)
+    touched = [piece for piece in pieces
+               if any(piece.contain(((cut.x0 + cut.x1) / 2, (cut.y0 + cut.y1) / 2)) for cut in regions)]
+    return gates, sum(piece.area() for piece in touched)
+
+
 def number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
@@ -72,6 +117,10 @@ def macro(layout: Layout, site, ports, directions, kind="CORE"):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gates, drains = antenna_areas(layout, found[port])
+            lines += [f"    ANTENNAGATEAREA {gates:.4f} ;"] if gates > 0 else []
+            lines += [f"    ANTENNADIFFAREA {drains:.4f} ;"] if drains > 0 else []
         lines += ["    PORT"] + rect_lines(found[port], "      ") + ["    END", f"  END {port}"]
     extra = sorted(set(found) - set(ports))
     if extra:

@@ -47,9 +47,9 @@ The grid and each cell's Liberty function are in `cells/characterise.toml`. The 
 | Taps | TAP_X1, at most 14 um apart |
 | Power | met1 rails along the rows, met4 and met5 straps |
 | Placement and fill | global and detailed placement, then FILL_X1 in every gap |
-| Routing | met1 to met5, one seed, stops if any violation is left |
+| Routing | met1 to met5, one seed, stops if any violation or antenna fault is left |
 
-No Liberty is read, because no step is timing-driven, and the block's timing and antennas are not checked (our LEFs carry no antenna areas yet).
+No Liberty is read, because no step is timing-driven, so the block's timing is not checked. Each cell LEF gives the gate area under its input pins and the drain area of its outputs, and the flow stops if `check_antennas` finds a violation on the routed wires.
 
 ## Sign-off
 
