@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the fifth a fresh review of the characteriser, and the sixth a fresh review of the compactor.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the fifth a fresh review of the characteriser, the sixth a fresh review of the compactor, and the seventh a fresh review of the changes that DFF_X1 and the counter block brought.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -333,4 +333,44 @@ One fresh reviewer read the compactor (``ebb/retarget/compact.py``) and its call
      - low
      - Not fixed: the generator draws each diffusion as one rectangle, so no cell has it. The arcs are now named as overlaps kept from the source.
      - ``tests/test_compact.py`` (a listed miss, marked xfail).
+
+Review of the DFF_X1 changes
+----------------------------
+
+One fresh reviewer read the changes that came with DFF_X1 and the counter block: met1 no taller than one mcon landing moving with its centre in the y map, the two extra contact rows of hd272, the merging of npc in the derived layers, the compactor letting contacts of one row share their npc, and the block's OpenROAD script and GDS merge. Each case was a small recipe, judged in both rows by Magic (full rules, Euclidean) and the kit's KLayout deck through signoff. None affected a built cell or the block: all six cells passed drc and lvs in both rows, and the block passed the routed check, also when shrunk to 4 rows at 87% use. The reviewer did not look at abutment, pex, the lef and original checks, characterisation, island cells or tap spacing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A met1 wire standing on the top edge of a 0.23 um landing stretched while the landing moved rigidly, so the two parted in t12 without a word. LVS lost the gates of the pin, and the lone landing failed met1.6 and m1.6.
+     - high
+     - Rigid or stretched is chosen for each joined group of met1, not for each rectangle, and the retargeter stops when two shapes of one conducting layer that touch in the source part in the map.
+     - ``tests/test_retarget.py`` (a wire on a landing, and two shapes that part).
+   * - M2
+     - Two 0.23 um met1 pieces of one polygon at heights 0.08 um apart took different shifts and ended 0.01 um apart, with the same failures as M1. Overlapping in x, they stopped the compactor with a message that blamed the source.
+     - high
+     - As M1.
+     - ``tests/test_retarget.py`` (the jog, overlapping and abutting).
+   * - M3
+     - A met1 label off the centre of a rigid landing followed the stretching map off its shape, and the compactor stopped.
+     - low
+     - A label on rigid met1 moves with that met1.
+     - ``tests/test_retarget.py`` (a label 0.1 um above the centre).
+   * - N1
+     - A p_gate_row and an n_gate_row contact beside a 0.78 um pfet merged into one npc box whose corner covered the pfet's first contact, which KLayout reports as licon.4 in hd272. Nothing in the code held the rows to devices 0.42 wide.
+     - medium
+     - After merging, the build stops when an npc piece comes within licon.4 of a contact on diffusion or tap.
+     - ``tests/test_draw.py`` (this recipe stops on licon.4).
+   * - N2
+     - Two npc pieces that overlapped by 0.275 um in y in hd272 were left apart, and the map cut the overlap to 0.085 um in t12 (npc.1 in KLayout).
+     - low
+     - npc pieces that touch or overlap are merged too, under the licon.4 stop of N1.
+     - ``tests/test_compact.py`` (one input contacted in n_gate_row and gate_row).
 

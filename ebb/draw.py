@@ -286,18 +286,26 @@ def derive(rects, template, table, width, thresholds):
         others = [gate for gate in gates if gate not in chosen]
         out += threshold_markers(layer, chosen, others, table, width, key, f"{layer}.2")
 
-    # npc over poly contacts, merged where two pieces are closer than npc.2
+    # npc over poly contacts, merged where two pieces touch or are closer than npc.2
     polys = [rect for rect in rects if rect.layer == "poly"]
     actives = [rect for rect in rects if rect.layer in ("diff", "tap")]
     grow, space = table.um("npc.enclosure"), table.um("npc.2")
-    pieces = [replace(cut.grown(grow), layer="npc", net="") for cut in rects
-              if cut.layer == "licon1" and any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives)]
-    while pair := next(((a, b) for a in pieces for b in pieces if a is not b and 0 < gap(a, b) < space - TOLERANCE), None):
+    cuts = [rect for rect in rects if rect.layer == "licon1"]
+    pieces = [replace(cut.grown(grow), layer="npc", net="") for cut in cuts
+              if any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives)]
+    while pair := next(((a, b) for a in pieces for b in pieces if a is not b and gap(a, b) < space - TOLERANCE), None):
         a, b = pair
         pieces = [piece for piece in pieces if piece is not a and piece is not b]
         pieces.append(Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
-    out += [to_edges(piece, width, space) for piece in pieces]
-    return out
+    pieces = [to_edges(piece, width, space) for piece in pieces]
+
+    # A merged piece may reach a contact on diffusion, which licon.4 forbids
+    clearance = table.um("licon.4")
+    for piece in pieces:
+        for cut in cuts:
+            if any(active.overlaps(cut) for active in actives) and gap(piece, cut) < clearance - TOLERANCE:
+                raise LayoutError(f"npc {piece.where()} comes within licon.4 ({clearance}) of the diffusion contact {cut.where()}")
+    return out + pieces
 
 
 def threshold_map(rects, markers):

@@ -424,3 +424,25 @@ def test_built_cell_keeps_same_layer_spacing(name):
                 if owner[first] != owner[second] and draw.gap(a, b) < TABLE.um(rule) - 1e-6:
                     short.append(f"{rule}: {a.where()} and {b.where()} are {draw.gap(a, b):.3f} apart")
     assert not short, "; ".join(short)
+
+
+def test_npc_pieces_that_overlap_in_the_source_leave_no_neck():
+    # One input contacted in n_gate_row and in gate_row: the two npc pieces
+    # overlap by 0.275 um in y in hd272, which the map would cut to 0.085 um.
+    recipe = {"sites": 5,
+              "device": [{"name": "MN", "model": "nfet_01v8_lvt", "gate": 6, "w": 0.42, "left": "VSS", "right": "Y"},
+                         {"name": "MP", "model": "pfet_01v8", "gate": 6, "w": 0.42, "left": "VDD", "right": "Y"}],
+              "poly_contact": [{"net": "A", "x": 0.46, "y": "n_gate_row", "extend": "y", "gates": ["MN"]},
+                               {"net": "A", "x": 0.80, "y": "gate_row", "extend": "y", "gates": ["MP"]}],
+              "wire": [{"layer": "poly", "net": "A", "rect": [0.5, 1.0, 0.7, 1.2]},
+                       {"layer": "li1", "net": "A", "rect": [0.375, 0.995, 0.885, 1.23]},
+                       {"layer": "li1", "net": "Y", "rect": [1.51, 0.495, 1.68, 2.225]},
+                       {"layer": "li1", "net": "VSS", "rect": [1.08, 0.0, 1.25, 0.5]},
+                       {"layer": "li1", "net": "VDD", "rect": [1.08, 2.2, 1.25, 2.72]}],
+              "pin": [{"net": "A", "x": 0.46, "y": 1.065}, {"net": "Y", "x": 1.595, "y": 1.4}]}
+    drawn = draw.render("NECK", HD272, TABLE, recipe)
+    assert len(drawn.on("npc")) == 1
+    out = compact(retarget(drawn, HD272, T12, TABLE), T12, TABLE, pins=["A", "Y"]).layout
+    pieces = out.on("npc")
+    assert all(min(piece.width, piece.height) >= TABLE.um("npc.1") - 1e-9 for piece in pieces)
+    assert all(gap >= TABLE.um("npc.2") - 1e-9 for gap in npc_gaps(out))

@@ -1,7 +1,7 @@
 import pytest
 
 from ebb import build, draw, rules, template
-from ebb.geometry import GRID, read_gds, write_gds
+from ebb.geometry import GRID, LayoutError, read_gds, write_gds
 from ebb.retarget import retarget
 
 TABLE = rules.load()
@@ -204,3 +204,15 @@ def test_mcon_lands_on_met1_with_its_enclosures():
     draw.metal_contact(drawing, TABLE, 1.0, 1.0, "A")
     cut, landing = (next(rect for rect in drawing.rects if rect.layer == layer) for layer in ("mcon", "met1"))
     assert cut.x0 - landing.x0 == pytest.approx(TABLE.um("m1.5")) and cut.y0 - landing.y0 == pytest.approx(TABLE.um("m1.4"))
+
+
+def test_merged_npc_that_reaches_a_diffusion_contact_stops():
+    # A p_gate_row and an n_gate_row contact merge into one npc box, whose
+    # corner would cover the first contact of a 0.78 um pfet beside them.
+    recipe = {"sites": 6,
+              "device": [{"name": ["MNB", "MNC"], "model": "nfet_01v8_lvt", "gates": [5, 7], "w": 0.42, "nets": ["VSS", "", ""]},
+                         {"name": "MP2", "model": "pfet_01v8", "gate": 8, "w": 0.78, "left": "Y", "right": "VDD"}],
+              "poly_contact": [{"net": "B", "x": 1.15, "y": "p_gate_row", "extend": "y", "gates": ["MNB"]},
+                               {"net": "A", "x": 1.61, "y": "n_gate_row", "extend": "y", "gates": ["MNC", "MP2"]}]}
+    with pytest.raises(LayoutError, match="licon.4"):
+        draw.render("NPCBOX", HD272, TABLE, recipe)

@@ -4,6 +4,7 @@ import pytest
 from ebb import rules, template
 from ebb.geometry import Label, Layout, LayoutError, Rect, read_gds, write_gds
 from ebb.retarget import RetargetError, YMap, retarget
+from ebb.retarget.core import check_joins
 
 TABLE = rules.load()
 HD272, T12 = template.load("hd272"), template.load("t12")
@@ -164,3 +165,36 @@ def test_met1_no_taller_than_a_landing_keeps_its_height(height, rigid):
     wire, cut = out["met1", "wire"], out["mcon", "cut"]
     assert (wire.height == pytest.approx(height)) == rigid
     assert wire.contains(cut) and cut.y0 - wire.y0 >= 0.115 - 0.085 - 1e-9
+
+
+def landing_with(*wires, label=None):
+    """An mcon on an n_gate_row pad with its 0.23 um landing, and more met1 of its net."""
+    return cell(Rect("li1", 0.30, 0.98, 0.63, 1.15, "pad"), Rect("mcon", 0.38, 0.98, 0.55, 1.15, "cut"),
+                Rect("met1", 0.32, 0.95, 0.61, 1.18, "landing"), *wires, labels=[label] if label else [])
+
+
+def test_wire_standing_on_a_landing_stretches_with_it():
+    out = moved(landing_with(Rect("met1", 0.38, 1.18, 0.55, 1.90, "wire")))
+    assert out["met1", "landing"].touches(out["met1", "wire"])
+    assert out["met1", "landing"].height > 0.23
+
+
+@pytest.mark.parametrize("x0", [0.50, 0.61])
+def test_jog_of_two_landing_heights_stays_joined(x0):
+    # A second 0.23 um piece 0.08 um higher, overlapping or abutting the landing
+    out = moved(landing_with(Rect("met1", x0, 1.03, 2.0, 1.26, "jog")))
+    assert out["met1", "landing"].touches(out["met1", "jog"])
+
+
+def test_label_on_a_rigid_landing_moves_with_it():
+    out = retarget(landing_with(label=Label("A", "met1", 0.46, 1.165)), HD272, T12, TABLE)
+    [landing] = [rect for rect in out.rects if rect.net == "landing"]
+    [label] = out.labels
+    assert landing.holds(label.x, label.y) and label.y - landing.y0 == pytest.approx(1.165 - 0.95)
+
+
+def test_shapes_that_part_in_the_map_stop():
+    a, b = Rect("met1", 0, 1.0, 1, 1.2, "a"), Rect("met1", 1, 1.2, 2, 1.4, "b")
+    with pytest.raises(RetargetError, match="touch in the source but part"):
+        check_joins("CASE", [(a, a), (b, Rect("met1", 1, 1.25, 2, 1.45, "b"))])
+    check_joins("CASE", [(a, a), (b, Rect("met1", 1, 1.2, 2, 1.45, "b"))])
