@@ -1,4 +1,8 @@
 /* Written by python3 -m ebb.characterise; do not edit. */
+/* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
+/* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
+/* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 8de22debd4aa */
 library (ebb12_ss_100C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
@@ -57,6 +61,20 @@ library (ebb12_ss_100C_1v60) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
     index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
+  }
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.15, 1.5");
+    index_2 ("0.01, 0.15, 1.5");
+  }
+  lu_table_template (pulse) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.15, 1.5");
+  }
+  power_lut_template (energy_input) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
   }
   cell (INV_X1) {
     area : 5.6304;
@@ -300,6 +318,242 @@ library (ebb12_ss_100C_1v60) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+    }
+  }
+  cell (DFF_X1) {
+    area : 41.2896;
+    cell_leakage_power : 1.74782;
+    leakage_power () {
+      when : "!CLK & !D & !Q";
+      value : 2.60991;
+    }
+    leakage_power () {
+      when : "!CLK & !D & Q";
+      value : 0.837184;
+    }
+    leakage_power () {
+      when : "!CLK & D & !Q";
+      value : 2.85736;
+    }
+    leakage_power () {
+      when : "!CLK & D & Q";
+      value : 0.68606;
+    }
+    leakage_power () {
+      when : "CLK & !D & !Q";
+      value : 2.508;
+    }
+    leakage_power () {
+      when : "CLK & !D & Q";
+      value : 0.806177;
+    }
+    leakage_power () {
+      when : "CLK & D & !Q";
+      value : 2.88913;
+    }
+    leakage_power () {
+      when : "CLK & D & Q";
+      value : 0.788741;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00193804;
+      rise_capacitance : 0.0019389;
+      fall_capacitance : 0.00193717;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0146624, 0.0146407, 0.0143723, 0.0140859, 0.0145993");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0225593, 0.0223811, 0.0221222, 0.0219007, 0.0225386");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.219792, 0.253711, 2.5");
+        }
+        fall_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.399479, 0.408716, 2.5");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00178807;
+      rise_capacitance : 0.00178866;
+      fall_capacitance : 0.00178749;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0110221, 0.0109418, 0.0108467, 0.010865, 0.0115974");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0168176, 0.016707, 0.0166369, 0.0166311, 0.017516");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000363899, 0.000232303, 0.000110915, 0.00030532, 0.00140319");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0048579, 0.00467287, 0.00460342, 0.00482654, 0.00582922");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.174219, 0.223698, 0.451432", \
+            "0.111133, 0.160612, 0.388346", \
+            "-0.0234375, 0.0235677, 0.225423" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.127344, 0.186719, 0.637012", \
+            "0.0766276, 0.136003, 0.58112", \
+            "-0.145931, -0.087793, 0.341797" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.05625, -0.105729, -0.286882", \
+            "-0.0166667, -0.0661458, -0.247298", \
+            "0.0764974, 0.0282552, -0.147721" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.00546875, -0.0648438, -0.396094", \
+            "0.0402995, -0.0178385, -0.35944", \
+            "0.252507, 0.189421, -0.172884" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.40587, 0.424835, 0.484459, 0.685048, 1.31864", \
+            "0.417377, 0.436355, 0.495972, 0.696548, 1.33014", \
+            "0.458837, 0.477866, 0.537536, 0.738049, 1.37161", \
+            "0.560984, 0.580004, 0.639684, 0.840285, 1.47376", \
+            "0.712143, 0.731208, 0.7909, 0.991533, 1.62506" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0416744, 0.0590987, 0.132419, 0.423383, 1.3609", \
+            "0.0417851, 0.059221, 0.132437, 0.423385, 1.3609", \
+            "0.0418522, 0.0593369, 0.132683, 0.423412, 1.36093", \
+            "0.0418626, 0.0593522, 0.132615, 0.423685, 1.36099", \
+            "0.0420015, 0.0594669, 0.132626, 0.423643, 1.36097" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.521964, 0.540881, 0.593542, 0.732451, 1.13145", \
+            "0.533442, 0.552356, 0.605021, 0.743929, 1.14293", \
+            "0.574849, 0.593765, 0.646556, 0.785446, 1.18442", \
+            "0.677499, 0.696392, 0.74921, 0.888252, 1.28714", \
+            "0.828833, 0.847786, 0.900566, 1.03959, 1.43851" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0394953, 0.0530059, 0.0977004, 0.253112, 0.7768", \
+            "0.0395661, 0.05311, 0.0977606, 0.253127, 0.776803", \
+            "0.0396117, 0.0532171, 0.0980849, 0.253263, 0.776847", \
+            "0.0396248, 0.0532355, 0.0981738, 0.253763, 0.776991", \
+            "0.0396632, 0.0532425, 0.098163, 0.253762, 0.776999" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0150452, 0.0151818, 0.015389, 0.0154522, 0.0151436", \
+            "0.0150546, 0.0151862, 0.0153896, 0.015456, 0.01514", \
+            "0.0150406, 0.0151539, 0.0153496, 0.0154294, 0.0150958", \
+            "0.0150007, 0.0150751, 0.0152251, 0.01535, 0.014995", \
+            "0.0149437, 0.0149929, 0.0151258, 0.0152878, 0.0150836" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0179553, 0.0180672, 0.0183936, 0.0188017, 0.0191104", \
+            "0.0178527, 0.0179846, 0.0182945, 0.0186969, 0.0189746", \
+            "0.0178271, 0.0179512, 0.0182582, 0.0186552, 0.0189349", \
+            "0.0179403, 0.0180515, 0.0183557, 0.0187425, 0.0190227", \
+            "0.0182095, 0.0183092, 0.0185952, 0.0189717, 0.0192494" \
+          );
+        }
+      }
     }
   }
 }

@@ -1,4 +1,8 @@
 /* Written by python3 -m ebb.characterise; do not edit. */
+/* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
+/* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
+/* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 8de22debd4aa */
 library (ebb12_tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
@@ -57,6 +61,20 @@ library (ebb12_tt_025C_1v80) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
     index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
+  }
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.15, 1.5");
+    index_2 ("0.01, 0.15, 1.5");
+  }
+  lu_table_template (pulse) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.15, 1.5");
+  }
+  power_lut_template (energy_input) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
   }
   cell (INV_X1) {
     area : 5.6304;
@@ -300,6 +318,242 @@ library (ebb12_tt_025C_1v80) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+    }
+  }
+  cell (DFF_X1) {
+    area : 41.2896;
+    cell_leakage_power : 0.249774;
+    leakage_power () {
+      when : "!CLK & !D & !Q";
+      value : 0.398086;
+    }
+    leakage_power () {
+      when : "!CLK & !D & Q";
+      value : 0.0988494;
+    }
+    leakage_power () {
+      when : "!CLK & D & !Q";
+      value : 0.422937;
+    }
+    leakage_power () {
+      when : "!CLK & D & Q";
+      value : 0.0792265;
+    }
+    leakage_power () {
+      when : "CLK & !D & !Q";
+      value : 0.384045;
+    }
+    leakage_power () {
+      when : "CLK & !D & Q";
+      value : 0.092107;
+    }
+    leakage_power () {
+      when : "CLK & D & !Q";
+      value : 0.429486;
+    }
+    leakage_power () {
+      when : "CLK & D & Q";
+      value : 0.0934575;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0019737;
+      rise_capacitance : 0.00197468;
+      fall_capacitance : 0.00197272;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0182913, 0.0182115, 0.0178285, 0.0179877, 0.0205452");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0286645, 0.0283303, 0.0280341, 0.0282723, 0.0312979");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.133854, 0.25, 2.5");
+        }
+        fall_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.258854, 0.291797, 2.5");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0018228;
+      rise_capacitance : 0.00182274;
+      fall_capacitance : 0.00182285;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0135424, 0.0134457, 0.0133879, 0.0139217, 0.0167918");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0207838, 0.0206071, 0.020597, 0.0211917, 0.024409");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000282759, 0.000116209, 0.00011881, 0.00106447, 0.00469968");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.00575391, 0.00554892, 0.00567617, 0.00665065, 0.0101247");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.111719, 0.145117, 0.186523", \
+            "0.0610026, 0.096875, 0.138281", \
+            "0.0920573, 0.121745, 0.142448" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.0804687, 0.136133, 0.524316", \
+            "0.0421224, 0.101497, 0.489681", \
+            "0.00589193, 0.062793, 0.445801" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0289063, -0.0647786, -0.0699544", \
+            "-0.00664063, -0.0400391, -0.0400391", \
+            "-0.0583984, -0.0893229, -0.0893229" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0132813, -0.0714193, -0.387142", \
+            "0.0201172, -0.0367839, -0.362858", \
+            "0.0615234, 0.00338542, -0.327865" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.2543, 0.267451, 0.311102, 0.463398, 0.945095", \
+            "0.264006, 0.27719, 0.320829, 0.473105, 0.954797", \
+            "0.295809, 0.308989, 0.352643, 0.504929, 0.986602", \
+            "0.341849, 0.355023, 0.398711, 0.551068, 1.0327", \
+            "0.356729, 0.36995, 0.413605, 0.565976, 1.04766" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0281644, 0.041358, 0.0987222, 0.323389, 1.04276", \
+            "0.0282389, 0.0414451, 0.098748, 0.323392, 1.04276", \
+            "0.0282553, 0.041476, 0.0988864, 0.323429, 1.04279", \
+            "0.0282773, 0.0414864, 0.0988739, 0.323747, 1.04287", \
+            "0.0284433, 0.0416069, 0.0989077, 0.323783, 1.04287" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.324726, 0.337685, 0.373219, 0.464031, 0.719079", \
+            "0.334364, 0.347338, 0.382879, 0.473687, 0.728729", \
+            "0.366222, 0.379219, 0.414787, 0.505662, 0.760633", \
+            "0.411599, 0.42456, 0.460148, 0.551095, 0.806081", \
+            "0.425098, 0.438091, 0.47367, 0.564589, 0.819608" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0262819, 0.0352675, 0.0639522, 0.160777, 0.487173", \
+            "0.0263262, 0.0353424, 0.0640373, 0.160795, 0.487178", \
+            "0.0263461, 0.0353889, 0.064159, 0.161172, 0.487254", \
+            "0.0263272, 0.0353556, 0.064208, 0.161155, 0.487534", \
+            "0.0263858, 0.0354113, 0.0642277, 0.161197, 0.487455" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0187285, 0.01878, 0.0189633, 0.0191442, 0.0188675", \
+            "0.0187296, 0.0187809, 0.0189646, 0.0191455, 0.0188681", \
+            "0.0186393, 0.0186828, 0.0188477, 0.0190548, 0.0187795", \
+            "0.0185313, 0.0185706, 0.0187131, 0.0189297, 0.0187212", \
+            "0.018489, 0.0185232, 0.0186566, 0.0188847, 0.0188629" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.022517, 0.0225891, 0.0233582, 0.0233446, 0.0236099", \
+            "0.0224083, 0.0224794, 0.0228075, 0.0232344, 0.0234996", \
+            "0.0223828, 0.0224601, 0.0227839, 0.0232069, 0.0234694", \
+            "0.0225554, 0.0226307, 0.0229569, 0.0233773, 0.0236361", \
+            "0.0229445, 0.0230172, 0.0233325, 0.0237406, 0.0240011" \
+          );
+        }
+      }
     }
   }
 }

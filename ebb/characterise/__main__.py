@@ -1,9 +1,11 @@
 import argparse
+import hashlib
 import sys
 from pathlib import Path
 
 from . import cells, config, liberty, reader, run, verilog
 from .session import SessionError
+from ..build import CELLS as DRAWN
 from ..geometry import LayoutError, read_gds
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,6 +17,24 @@ def areas(names, gds):
     for name in names:
         layout = read_gds(gds / f"{name}.gds", name)
         found[name] = layout.width * layout.height
+    return found
+
+
+def drawn(described, named):
+    """The described cells that the build draws; cells named on the command line are taken as they are."""
+    return described if named else {name: cell for name, cell in described.items() if name in DRAWN}
+
+
+def sources(names, netlists):
+    """{cell: (netlist as shown, first 12 digits of its sha256)}."""
+    found = {}
+    for name in names:
+        path = Path(netlists) / f"{name}.spice"
+        try:
+            digest = hashlib.sha256(path.read_bytes()).hexdigest()[:12]
+        except FileNotFoundError:
+            raise SessionError(f"{name}: no netlist {path}") from None
+        found[name] = (path.relative_to(ROOT) if path.is_relative_to(ROOT) else path, digest)
     return found
 
 
@@ -34,6 +54,7 @@ def main(argv=None):
 
     try:
         grid, described = cells.load(options.cells or None)
+        described = drawn(described, bool(options.cells))
         if options.list:
             print(" ".join(described))
             return
@@ -47,7 +68,8 @@ def main(argv=None):
         libraries = {}
         for corner in corners:
             path = out / "lib" / f"ebb12_{corner.name}.lib"
-            liberty.write(path, f"ebb12_{corner.name}", corner, [results[name, corner.name] for name in described], area, GENERATOR)
+            liberty.write(path, f"ebb12_{corner.name}", corner, [results[name, corner.name] for name in described], area, GENERATOR,
+                          sources(described, build / "extracted"))
             libraries.setdefault(corner.process, []).append(reader.read(path))
             print(f"wrote {path}")
 

@@ -9,10 +9,21 @@ from ..retarget import lef
 ROOT = Path(__file__).resolve().parents[2]
 DESCRIPTION = ROOT / "cells" / "characterise.toml"
 SUPPLIES = ("VDD", "VSS")
+STORED = ("IQ", "IQN")     # the ff group's variables, which output functions may read
 
 
 class CellError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Search:
+    """Bisection of setup, hold and pulse width."""
+    steps: int
+    window: tuple      # seconds, of the first search of each table
+    span: float        # half-width of a window about a neighbour's result
+    ramp_share: float  # widening of that window per second of change in each ramp
+    pushout: float     # CLK to Q push-out at the limit, as a share of the delay
 
 
 @dataclass(frozen=True)
@@ -21,6 +32,8 @@ class Grid:
     loads: tuple      # farads at drive 1
     capacitance_point: tuple
     reference_point: tuple
+    constraint_slews: tuple = ()   # seconds, a subset of slews
+    search: Search = None
 
 
 @dataclass(frozen=True)
@@ -40,6 +53,17 @@ class Cell:
     outputs: tuple
     functions: dict   # {output: Liberty function}
     drive: int
+    clock: str = ""   # clocked_on of the ff group, rising edge
+    next_state: str = ""
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
+
+    @property
+    def data(self):
+        """The input that next_state reads."""
+        return next(pin for pin in self.inputs if pin != self.clock)
 
     def loads(self, grid):
         return tuple(load * self.drive for load in grid.loads)
@@ -47,11 +71,25 @@ class Cell:
     def value(self, output, levels):
         return evaluate(self.functions[output], levels)
 
+    def stored(self, output, stored):
+        """The output's level with stored in IQ."""
+        return self.value(output, {"IQ": stored, "IQN": 1 - stored})
+
+    def captured(self, levels):
+        """What the ff stores at a clock edge with these input levels."""
+        return evaluate(self.next_state, levels)
+
     def states(self):
-        """Every input vector, as {input: level}."""
-        return [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+        """Every input vector, as {input: level}, and for a register each stored level too, as {..., output: level}."""
+        vectors = [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+        if not self.sequential:
+            return vectors
+        return [vector | {pin: self.stored(pin, stored) for pin in self.outputs} for vector in vectors for stored in (0, 1)]
 
     def arcs(self):
+        """Combinational arcs; a register's are planned apart."""
+        if self.sequential:
+            return []
         found = []
         for pin, related in itertools.product(self.outputs, self.inputs):
             others = [name for name in self.inputs if name != related]
@@ -146,7 +184,8 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
     try:
         raw = description["grid"]
         grid = Grid(tuple(value * 1e-9 for value in raw["slews_ns"]), tuple(value * 1e-12 for value in raw["loads_pf"]),
-                    tuple(raw["capacitance_point"]), tuple(raw["reference_point"]))
+                    tuple(raw["capacitance_point"]), tuple(raw["reference_point"]),
+                    tuple(value * 1e-9 for value in raw.get("constraint_slews_ns", ())), search(description, path))
     except KeyError as error:
         raise CellError(f"{path}: [grid] needs {error}") from None
     for axis, values in (("slews_ns", grid.slews), ("loads_pf", grid.loads)):
@@ -156,6 +195,8 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         point = getattr(grid, key)
         if len(point) != 2 or not (0 <= point[0] < len(grid.slews) and 0 <= point[1] < len(grid.loads)):
             raise CellError(f"{path}: {key} {list(point)} lies outside the grid")
+    if any(slew not in grid.slews for slew in grid.constraint_slews) or list(grid.constraint_slews) != sorted(set(grid.constraint_slews)):
+        raise CellError(f"{path}: constraint_slews_ns must be slews of slews_ns, in rising order")
     entries = description.get("cell", {})
     found = {}
     for name in names or entries:
@@ -179,8 +220,52 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         drive = entries[name].get("drive", 1)
         if not isinstance(drive, int) or drive < 1:
             raise CellError(f"{name}: drive must be a whole number from 1, not {drive!r}")
-        cell = Cell(name, tuple(ports), inputs, outputs, functions, drive)
+        register = entries[name].get("ff", {})
+        if not isinstance(register, dict):
+            raise CellError(f"{name}: ff must be a table of clocked_on and next_state")
+        cell = Cell(name, tuple(ports), inputs, outputs, functions, drive, register.get("clocked_on", ""), register.get("next_state", ""))
+        if register:
+            check_register(cell, grid, path)
         for output in outputs:
-            cell.value(output, dict.fromkeys(inputs, 0))
+            cell.value(output, dict.fromkeys(inputs, 0) | (dict(zip(STORED, (0, 1))) if cell.sequential else {}))
         found[name] = cell
     return grid, found
+
+
+def search(description, path):
+    """The [search] settings, or None where no register needs them."""
+    if "search" not in description:
+        return None
+    raw = description["search"]
+    try:
+        found = Search(raw["steps"], tuple(value * 1e-9 for value in raw["window_ns"]), raw["span_ns"] * 1e-9, raw["ramp_share"],
+                       raw["pushout"])
+    except KeyError as error:
+        raise CellError(f"{path}: [search] needs {error}") from None
+    except TypeError:
+        raise CellError(f"{path}: [search] window_ns must be a list of two numbers") from None
+    if not isinstance(found.steps, int) or not 2 <= found.steps <= 8:
+        raise CellError(f"{path}: [search] steps must be a whole number from 2 to 8")
+    if len(found.window) != 2 or found.window[0] >= found.window[1] or found.span <= 0 or found.ramp_share < 0 or not 0 < found.pushout < 1:
+        raise CellError(f"{path}: [search] needs a rising window_ns, a positive span_ns, a ramp_share of 0 or more "
+                        "and a pushout between 0 and 1")
+    return found
+
+
+def check_register(cell, grid, path):
+    """A register has one clock, one data input that next_state reads, and one output of IQ or IQN."""
+    name = cell.name
+    if not (cell.clock and cell.next_state):
+        raise CellError(f"{name}: ff needs clocked_on and next_state")
+    if cell.clock not in cell.inputs:
+        raise CellError(f"{name}: clocked_on {cell.clock!r} must be an input, on its rising edge")
+    if len(cell.inputs) != 2 or len(cell.outputs) != 1:
+        raise CellError(f"{name}: a register needs exactly a clock, one data input and one output")
+    for level in (0, 1):
+        if cell.captured({cell.data: level}) != level:
+            raise CellError(f"{name}: next_state {cell.next_state!r} must be the data input {cell.data}")
+    (output,) = cell.outputs
+    if {cell.stored(output, 0), cell.stored(output, 1)} != {0, 1}:
+        raise CellError(f"{name}: {output} must follow IQ or IQN")
+    if len(grid.constraint_slews) < 2 or grid.search is None:
+        raise CellError(f"{path}: a register needs [grid] constraint_slews_ns and [search]")

@@ -60,8 +60,8 @@ def header(name, corner, slews, loads):
     return lines
 
 
-def templates(slews, drives):
-    """One delay and one power template for each drive's loads."""
+def templates(slews, drives, constraint_slews=()):
+    """One delay and one power template for each drive's loads, and those of registers where there are any."""
     lines = []
     for drive, loads in sorted(drives.items()):
         for kind, form in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
@@ -71,12 +71,26 @@ def templates(slews, drives):
                       f"    index_1 ({row(slews, TIME)});",
                       f"    index_2 ({row(loads, CAPACITANCE)});",
                       "  }"]
+    if constraint_slews:
+        lines += ["  lu_table_template (constraint) {", "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;", f"    index_1 ({row(constraint_slews, TIME)});",
+                  f"    index_2 ({row(constraint_slews, TIME)});", "  }",
+                  "  lu_table_template (pulse) {", "    variable_1 : related_pin_transition;",
+                  f"    index_1 ({row(constraint_slews, TIME)});", "  }",
+                  "  power_lut_template (energy_input) {", "    variable_1 : input_transition_time;",
+                  f"    index_1 ({row(slews, TIME)});", "  }"]
     return lines
 
 
-def table(kind, template, result, values, scale):
-    lines = [f"        {kind} ({template}) {{", f"          index_1 ({row(result.slews, TIME)});",
-             f"          index_2 ({row(result.loads, CAPACITANCE)});", "          values ( \\"]
+def table(kind, template, result, values, scale, first=None, second=None, second_scale=CAPACITANCE):
+    """A table group; index_1 and index_2 default to the result's slews and loads, and a 1-D table has no second."""
+    first = result.slews if first is None else first
+    second = result.loads if second is None else second
+    values = np.asarray(values)
+    lines = [f"        {kind} ({template}) {{", f"          index_1 ({row(first, TIME)});"]
+    if values.ndim == 1:
+        return lines + [f"          values ({row(values, scale)});", "        }"]
+    lines += [f"          index_2 ({row(second, second_scale)});", "          values ( \\"]
     lines += [f"            {row(line, scale)}" + (", \\" if index < len(values) - 1 else " \\")
               for index, line in enumerate(values)]
     return lines + ["          );", "        }"]
@@ -94,15 +108,34 @@ def cell_group(result, area):
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
 
+    if cell.sequential:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.clock}";', f'      next_state : "{cell.next_state}";', "    }"]
+
     # INPUTS
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]["rise"], result.capacitance[pin]["fall"]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {number((rise + fall) / 2 / CAPACITANCE)};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        lines += ["      clock : true;"] * (pin == cell.clock)
+        lines += [f"      capacitance : {number((rise + fall) / 2 / CAPACITANCE)};",
                   f"      rise_capacitance : {number(rise / CAPACITANCE)};",
                   f"      fall_capacitance : {number(fall / CAPACITANCE)};",
                   f"      max_transition : {number(max(result.slews) / TIME)};",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        for state, energies in result.input_energy.get(pin, []):
+            lines += ["      internal_power () {"] + [f'        when : "{state}";'] * bool(state)
+            lines += table("rise_power", "energy_input", result, energies["rise"], ENERGY)
+            lines += table("fall_power", "energy_input", result, energies["fall"], ENERGY)
+            lines.append("      }")
+        for constraint in result.constraints:
+            if constraint.pin != pin:
+                continue
+            shape = "constraint" if constraint.constrained else "pulse"
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";', f"        timing_type : {constraint.kind};"]
+            for edge in ("rise", "fall"):
+                lines += table(f"{edge}_constraint", shape, result, constraint.values[edge], TIME,
+                               constraint.slews, constraint.constrained, TIME)
+            lines.append("      }")
+        lines.append("    }")
 
     # OUTPUTS
     for pin in cell.outputs:
@@ -113,7 +146,7 @@ def cell_group(result, area):
             lines.append(f"      max_capacitance : {number(max(result.loads) / CAPACITANCE)};")
         for timing in timings:
             lines += ["      timing () {", f'        related_pin : "{timing.related}";',
-                      f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {timing.sense};", f"        timing_type : {timing.kind};"]
             lines += [f'        when : "{timing.when}";'] * bool(timing.when)
             lines += table("cell_rise", f"delay_{template}", result, timing.delay["rise"], TIME)
             lines += table("rise_transition", f"delay_{template}", result, timing.transition["rise"], TIME)
@@ -128,12 +161,15 @@ def cell_group(result, area):
     return lines + ["  }"]
 
 
-def write(path, name, corner, results, areas, generator):
-    """Write one library; results are in the order the cells appear."""
+def write(path, name, corner, results, areas, generator, sources=None):
+    """Write one library; results are in the order the cells appear, and sources name each cell's netlist and its digest."""
     slews = results[0].slews
     drives = {result.cell.drive: result.loads for result in results}
-    lines = [f"/* Written by {generator}; do not edit. */", *header(name, corner, slews, list(drives.values())[0]),
-             *templates(slews, drives)]
+    constraint_slews = next((constraint.slews for result in results for constraint in result.constraints), ())
+    lines = [f"/* Written by {generator}; do not edit. */"]
+    lines += [f"/* {cell} from {netlist}, sha256 {digest} */" for cell, (netlist, digest) in (sources or {}).items()]
+    lines += [*header(name, corner, slews, list(drives.values())[0]),
+             *templates(slews, drives, constraint_slews)]
     for result in results:
         lines += cell_group(result, areas[result.cell.name])
     lines.append("}")

@@ -15,6 +15,13 @@ class MeasureError(ValueError):
 
 
 @dataclass(frozen=True)
+class Held:
+    """An input edge that the output rides out."""
+    energy: float
+    input_charge: float
+
+
+@dataclass(frozen=True)
 class Edge:
     rising: bool
     delay: float       # from the input's 50% point to the output's
@@ -113,3 +120,18 @@ def edge(waves, output, source, supply, vdd, middle, start, end):
     delivered = -integral(waves["time"], waves[supply], start, end)
     taken = -integral(waves["time"], waves[source], start, end)
     return Edge(rising, half - middle, abs(high - low), vdd * delivered, taken)
+
+
+def held(waves, output, source, supply, vdd, start, end):
+    """Energy and input charge over [start, end], in which output must stand at a rail and never reach the other half."""
+    time, volts = waves["time"], waves[output]
+    first, last = (float(np.interp(at, time, volts)) for at in (start, end))
+    for level in (first, last):
+        if min(level, vdd - level) > SETTLED * vdd:
+            raise MeasureError(f"{output} stands at {level:.3g} V at a window edge, so it has not settled")
+    inside = (time >= start) & (time <= end)
+    if np.abs(volts[inside] - first).max(initial=abs(last - first)) >= 0.5 * vdd:
+        raise MeasureError(f"{output} moved by half its swing or more between {start:.4g} and {end:.4g} s, where it must hold")
+    delivered = -integral(time, waves[supply], start, end)
+    taken = -integral(time, waves[source], start, end)
+    return Held(vdd * delivered, taken)

@@ -38,11 +38,17 @@ class Group:
             raise LibertyError(f"{self.kind} {self.name} has no number {key}") from None
 
     def table(self):
-        """(index_1, index_2, values) of a table group."""
+        """(index_1, index_2, values) of a table group; a table of one index has index_2 None."""
         def numbers(text):
             return np.array([float(word) for word in text.replace('"', " ").replace(",", " ").split()])
         try:
-            first, second = numbers(self.attributes["index_1"]), numbers(self.attributes["index_2"])
+            first = numbers(self.attributes["index_1"])
+            if "index_2" not in self.attributes:
+                values = numbers(self.attributes["values"])
+                if values.shape != first.shape:
+                    raise ValueError
+                return first, None, values
+            second = numbers(self.attributes["index_2"])
             values = numbers(self.attributes["values"]).reshape(len(first), len(second))
         except (KeyError, ValueError):
             raise LibertyError(f"{self.kind} table has no readable index_1, index_2 and values") from None
@@ -125,9 +131,15 @@ def read(path):
         raise LibertyError(f"no Liberty file {path}") from None
 
 
-def at(group, slew, load):
-    """A table's value at (slew, load), bilinear within the index, in the file's units."""
+def at(group, slew, load=None):
+    """A table's value at (slew, load), bilinear within the index, in the file's units; a table of one index takes no load."""
     slews, loads, values = group.table()
+    if (loads is None) != (load is None):
+        raise LibertyError(f"{group.kind} has {1 if loads is None else 2} indexes")
+    if loads is None:
+        if not slews[0] <= slew <= slews[-1]:
+            raise LibertyError(f"{slew} lies outside the table")
+        return float(np.interp(slew, slews, values))
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise LibertyError(f"({slew}, {load}) lies outside the table")
     across = np.array([np.interp(load, loads, line) for line in values])

@@ -9,6 +9,8 @@ from . import reader
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130_fd_sc_hd"
 PAIRS = (("INV_X1", "inv_1", "A", "Y"), ("BUF_X2", "buf_2", "A", "X"))
+REGISTERS = (("DFF_X1", "dfxtp_1", "CLK", "D", "Q"),)
+SOURCE = re.compile(r"(?m)^/\* (\S+) from (\S+), sha256 (\w+) \*/$")
 SLEW, LOAD = 0.15, 0.008          # ns, pF
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 GENERATOR = "python3 -m ebb.characterise.results"
@@ -45,6 +47,44 @@ def figures(cell, input_pin, output_pin):
     return cell.number("area"), rise, fall, energy
 
 
+def only(groups, what):
+    if len(groups) != 1:
+        raise reader.LibertyError(f"expected one {what}, found {len(groups)}")
+    return groups[0]
+
+
+def register_figures(cell, clock, data, output):
+    """(area um2, CLK to Q rise and fall ps, setup and hold for data rising and falling ps, CLK and Q energy fJ) at SLEW and LOAD.
+
+    CLK energy is the clock pin's rise_power plus fall_power, and Q energy is Q's rise_power plus fall_power from CLK.
+    """
+    pin = cell.one("pin", output)
+    where = f"{cell.name}: "
+    timing = only([group for group in pin.all("timing") if group.attributes.get("related_pin") == clock
+                   and group.attributes.get("timing_type") == "rising_edge"], where + f"rising_edge timing from {clock}")
+    rise, fall = (1000 * reader.at(timing.one(kind), SLEW, LOAD) for kind in ("cell_rise", "cell_fall"))
+    constraints = []
+    for kind in ("setup_rising", "hold_rising"):
+        group = only([group for group in cell.one("pin", data).all("timing") if group.attributes.get("timing_type") == kind
+                      and group.attributes.get("related_pin") == clock], where + f"{kind} timing of {data}")
+        constraints += [1000 * reader.at(group.one(f"{edge}_constraint"), SLEW, SLEW) for edge in ("rise", "fall")]
+    clock_power = only(cell.one("pin", clock).all("internal_power"), where + f"internal_power of {clock}")
+    clock_energy = 1000 * sum(reader.at(clock_power.one(kind), SLEW) for kind in ("rise_power", "fall_power"))
+    output_power = only([group for group in pin.all("internal_power") if group.attributes.get("related_pin") == clock],
+                        where + f"internal_power of {output} from {clock}")
+    output_energy = 1000 * sum(reader.at(output_power.one(kind), SLEW, LOAD) for kind in ("rise_power", "fall_power"))
+    return (cell.number("area"), rise, fall, *constraints, clock_energy, output_energy)
+
+
+def sources(path):
+    """{cell: (netlist, sha256 digits)} from the comments that the characteriser writes at the top of a library."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise reader.LibertyError(f"no Liberty file {path}") from None
+    return {cell: (netlist, digest) for cell, netlist, digest in SOURCE.findall(text)}
+
+
 def table(build):
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / KIT / "lib"
     lines = [
@@ -68,6 +108,36 @@ def table(build):
             for shown, cell in ((name, ours.one("cell", name)), (f"{KIT}__{kit_name}", theirs)):
                 area, rise, fall, energy = figures(cell, input_pin, output_pin)
                 lines.append(f"| {corner} | {shown} | {area:.2f} | {rise:.1f} | {fall:.1f} | {energy:.2f} |")
+
+    # REGISTERS
+    lines += [
+        "",
+        "## Registers",
+        "",
+        f"Setup and hold are read at a clock and a data slew of {SLEW * 1000:g} ps. CLK energy is the clock pin's rise_power",
+        "plus fall_power, and Q energy is rise_power plus fall_power of Q from CLK. Each library splits the",
+        "energy of an edge that moves Q between the two tables in its own way.",
+        "",
+        "| Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) "
+        "| Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    runs = []
+    for corner in CORNERS:
+        path = Path(build) / "lib" / f"ebb12_{corner}.lib"
+        ours, made = reader.read(path), sources(path)
+        for name, kit_name, clock, data, output in REGISTERS:
+            if name not in made:
+                raise reader.LibertyError(f"{path} does not name the netlist of {name}")
+            runs.append(f"| {corner} | {name} | `{made[name][0]}` | {made[name][1]} |")
+            theirs = kit_cell(kit / f"{KIT}__{corner}.lib", f"{KIT}__{kit_name}")
+            for shown, cell in ((name, ours.one("cell", name)), (f"{KIT}__{kit_name}", theirs)):
+                area, *times, clock_energy, output_energy = register_figures(cell, clock, data, output)
+                lines.append(f"| {corner} | {shown} | {area:.2f} | " + " | ".join(f"{time:.1f}" for time in times)
+                             + f" | {clock_energy:.2f} | {output_energy:.2f} |")
+    lines += ["", "The ebb12 register figures come from these characterisation runs, each named by its netlist",
+              "and the first digits of the netlist's sha256, as the Liberty file records them.", "",
+              "| Corner | Cell | Netlist | sha256 |", "|---|---|---|---|", *runs]
     return "\n".join(lines) + "\n"
 
 

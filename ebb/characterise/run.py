@@ -1,11 +1,13 @@
 import itertools
 import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from . import sequential
 from .session import Session, Transient
 
 EDGES = ("rise", "fall")
@@ -22,9 +24,21 @@ class Timing:
     pin: str
     sense: str
     when: str = ""                                    # the side states, where the sense depends on them
+    kind: str = "combinational"                       # Liberty timing_type
     delay: dict = field(default_factory=dict)        # {"rise": array, "fall": array}
     transition: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)       # internal, without the loads' CV2
+
+
+@dataclass
+class Constraint:
+    """Setup or hold of pin against related's edge, indexed [related slew][pin slew], or a pulse width by related slew."""
+    related: str
+    pin: str
+    kind: str              # Liberty timing_type
+    slews: tuple           # of related
+    constrained: tuple     # of pin; empty for a pulse width
+    values: dict           # {"rise": array, "fall": array}: the pin's edge, or a high and a low pulse
 
 
 @dataclass
@@ -36,9 +50,13 @@ class Result:
     timing: list
     capacitance: dict      # {input: {"rise": farads, "fall": farads}}
     leakage: list          # [(state, watts)]
+    constraints: list = field(default_factory=list)
+    input_energy: dict = field(default_factory=dict)   # {input: [(when, {"rise": array, "fall": array} by slew)]}
 
 
 def plan(cell, corner, grid, netlist, folder, options):
+    if cell.sequential:
+        return sequential.plan(cell, corner, grid, Path(netlist), Path(folder), options)
     session = Session(cell, corner, Path(netlist), Path(folder), options)
     loads = cell.loads(grid)
     for arc in cell.arcs():
@@ -62,6 +80,8 @@ def assemble(session, grid, found):
     the mean over side states.
     """
     cell = session.cell
+    if cell.sequential:
+        return sequential.assemble(session, grid, found)
     loads = cell.loads(grid)
     shape = (len(grid.slews), len(loads))
     senses = {}
@@ -109,10 +129,20 @@ def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner
                 for corner in corners for cell in cells]
     runner = runner or (lambda session: session.run())
     jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(sessions)))
+    seconds = {}
+
+    def timed(session):
+        start = time.monotonic()
+        found = runner(session)
+        seconds[session.cell.name, session.corner.name] = time.monotonic() - start
+        return found
+
     with ThreadPoolExecutor(jobs) as pool:
-        found = list(pool.map(runner, sessions))
+        found = list(pool.map(timed, sessions))
     results = {(session.cell.name, session.corner.name): assemble(session, grid, data) for session, data in zip(sessions, found)}
-    transients = sum(len(session.transients) for session in sessions)
-    points = sum(len(session.states) for session in sessions)
+    transients = sum(len(session.transients) + getattr(session, "simulated", 0) for session in sessions)
+    points = sum(len(session.states) for session in sessions if not session.cell.sequential)
     print(f"characterise: {len(sessions)} ngspice sessions, {transients} transients, {points} operating points, {jobs} workers")
+    for (cell, corner), taken in sorted(seconds.items(), key=lambda item: -item[1]):
+        print(f"characterise: {cell} at {corner} took {taken:.0f} s")
     return results

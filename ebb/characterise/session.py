@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -89,7 +90,8 @@ class Session:
     def node(self, port):
         return port.lower()
 
-    def deck(self, pdk_root=None):
+    def circuit(self, pdk_root=None):
+        """The deck's lines up to its control block."""
         root = pdk_root or os.environ.get("PDK_ROOT")
         if not root:
             raise SessionError("PDK_ROOT is not set")
@@ -109,22 +111,32 @@ class Session:
         lines += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
         lines += [f".param load_{self.node(pin)}=1f" for pin in cell.outputs]
         lines += [f"c{self.node(pin)} {self.node(pin)} 0 {{load_{self.node(pin)}}}" for pin in cell.outputs]
-        lines += [f".option noinit {OPTIONS}", ".control", "set wr_singlescale"]
-        probes = self.probes()
-        lines.append("save " + " ".join(probes))
+        return lines + [f".option noinit {OPTIONS}"]
+
+    def load_lines(self, loads):
+        # A new load resets the circuit, which drops earlier alters, so the sources are altered after it.
+        return [f"alterparam load_{self.node(pin)}={load:.6g}" for pin, load in loads.items()] + ["reset"]
+
+    def transient_lines(self, run, name):
+        """Alter the sources to the run's waveforms, simulate and write the probes to name."""
+        lines = []
+        for pin, points in run.levels(self.cell.inputs, self.corner.vdd).items():
+            pairs = " ".join(f"{time:.10g} {volts:.6g}" for time, volts in points)
+            lines.append(f"alter @v{self.node(pin)}[pwl] = [ {pairs} ]")
+        return lines + [f"tran {run.step / 10:.4g} {run.stop:.10g} 0 {run.step:.4g}",
+                        f"wrdata {name} {' '.join(self.probes())}", "destroy all"]
+
+    def deck(self, pdk_root=None):
+        cell, vdd = self.cell, self.corner.vdd
+        lines = self.circuit(pdk_root) + [".control", "set wr_singlescale", "save " + " ".join(self.probes())]
 
         # TRANSIENTS
-        # A new load resets the circuit, which drops earlier alters, so the sources are altered after it.
         loads = None
         for index, run in enumerate(self.transients):
             if run.loads(cell.outputs) != loads:
                 loads = run.loads(cell.outputs)
-                lines += [f"alterparam load_{self.node(pin)}={load:.6g}" for pin, load in loads.items()] + ["reset"]
-            for pin, points in run.levels(cell.inputs, vdd).items():
-                pairs = " ".join(f"{time:.10g} {volts:.6g}" for time, volts in points)
-                lines.append(f"alter @v{self.node(pin)}[pwl] = [ {pairs} ]")
-            lines += [f"tran {run.step / 10:.4g} {run.stop:.10g} 0 {run.step:.4g}",
-                      f"wrdata t{index}.txt {' '.join(probes)}", "destroy all"]
+                lines += self.load_lines(loads)
+            lines += self.transient_lines(run, f"t{index}.txt")
 
         # LEAKAGE
         for index, state in enumerate(self.states):
@@ -212,3 +224,77 @@ class Session:
         except measure.MeasureError as error:
             raise SessionError(f"{where}: {error}") from None
         return {"edges": edges, "leakage": leakage}
+
+
+class Pipe:
+    """An ngspice process that takes its commands on stdin, for searches that need each answer before the next run.
+
+    Every command and answer is kept in session.log, and the commands alone in session.commands, which
+    ngspice -p replays.
+    """
+
+    def __init__(self, folder, ngspice="ngspice", minutes=30, where=""):
+        self.folder, self.ngspice, self.minutes, self.where = Path(folder), ngspice, minutes, where
+        self.process, self.timer, self.count = None, None, 0
+
+    def open(self, deck):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for stale in [*self.folder.glob("*.txt"), self.folder / "session.log", self.folder / "session.commands"]:
+            stale.unlink(missing_ok=True)
+        (self.folder / "session.sp").write_text(deck)
+        (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder.resolve())}
+        try:
+            self.process = subprocess.Popen([self.ngspice, "-p"], cwd=self.folder, env=environment, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SessionError(f"{self.ngspice} is not on PATH") from None
+        # A hung ngspice is killed, which ends the read below.
+        self.timer = threading.Timer(self.minutes * 60, self.process.kill)
+        self.timer.daemon = True
+        self.timer.start()
+        return self.send(["set noaskquit", "source session.sp", "set wr_singlescale"])
+
+    def send(self, lines):
+        """ngspice's answer to the lines; any error stops the session."""
+        self.count += 1
+        mark = f"@@ answer {self.count} @@"
+        text = "\n".join(lines) + f"\necho {mark}\n"
+        with open(self.folder / "session.commands", "a") as commands:
+            commands.write("\n".join(lines) + "\n")
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SessionError(f"{self.where}: ngspice stopped; see {self.folder / 'session.log'}") from None
+        answer = []
+        while (line := self.process.stdout.readline()) and line.strip() != mark:
+            answer.append(line)
+        answer = "".join(answer)
+        with open(self.folder / "session.log", "a") as log:
+            log.write(answer + (f"{mark}\n" if line else ""))
+        if not line:
+            killed = not self.timer.is_alive()
+            raise SessionError(f"{self.where}: ngspice " + (f"ran past {self.minutes} minutes" if killed else "stopped")
+                               + f"; see {self.folder / 'session.log'}")
+        if failed := FAILED.search(answer):
+            raise SessionError(f"{self.where}: ngspice says {failed[0].strip()!r}; see {self.folder / 'session.log'}")
+        return answer
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+        except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+            self.process.wait()
+        finally:
+            self.timer.cancel()
+            for stream in (self.process.stdin, self.process.stdout):
+                if not stream.closed:
+                    stream.close()
+            self.process = None

@@ -8,20 +8,68 @@ class VerilogError(ValueError):
     pass
 
 
+CHECKS = {"setup_rising": "$setup", "hold_rising": "$hold", "min_pulse_width": "$width"}
+
+
+def cell_group(library, cell):
+    return next((group for group in library.all("cell") if group.name == cell), None)
+
+
 def delays(library, cell, slew, load):
-    """{(related, pin): (rise, fall)} in ns from the Liberty tables at (slew ns, load pF).
+    """{(related, pin, timing_type): (rise, fall)} in ns from the Liberty tables at (slew ns, load pF).
 
     Where an arc is split by its side states, the slower of each edge is taken.
     """
     found = {}
-    group = next((group for group in library.all("cell") if group.name == cell), None)
+    group = cell_group(library, cell)
     for pin in group.all("pin") if group else []:
         for timing in pin.all("timing"):
-            rise, fall = (reader.at(timing.one(kind), slew, load) for kind in ("cell_rise", "cell_fall"))
-            key = (timing.attributes["related_pin"], pin.name)
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind in CHECKS:
+                continue
+            rise, fall = (reader.at(timing.one(table), slew, load) for table in ("cell_rise", "cell_fall"))
+            key = (timing.attributes["related_pin"], pin.name, kind)
             earlier = found.get(key, (rise, fall))
             found[key] = (max(rise, earlier[0]), max(fall, earlier[1]))
     return found
+
+
+def checks(library, cell, slew):
+    """{(timing_type, pin, related, edge): ns} of setup, hold and pulse width at slew ns on every pin.
+
+    The edge is the constrained pin's, or for a pulse width rise for the high pulse and fall for the low one.
+    """
+    found = {}
+    group = cell_group(library, cell)
+    for pin in group.all("pin") if group else []:
+        for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind not in CHECKS:
+                continue
+            for edge in ("rise", "fall"):
+                table = timing.one(f"{edge}_constraint")
+                value = reader.at(table, slew) if table.table()[1] is None else reader.at(table, slew, slew)
+                found[kind, pin.name, timing.attributes["related_pin"], edge] = value
+    return found
+
+
+def register(library, cell):
+    """(clocked_on, next_state, {output: "+" or "-"}) of the cell's ff group, or None."""
+    group = cell_group(library, cell)
+    if not group or not group.all("ff"):
+        return None
+    ff = group.one("ff")
+    stored, inverted = (ff.names + ["", ""])[:2]
+    senses = {}
+    for pin in group.all("pin"):
+        function = pin.attributes.get("function", "").strip()
+        if function in (stored, inverted):
+            senses[pin.name] = "+" if function == stored else "-"
+    return ff.attributes.get("clocked_on", ""), ff.attributes.get("next_state", ""), senses
+
+
+def triple(fast, slow):
+    return f"{fast:.4f}:{fast:.4f}:{slow:.4f}"
 
 
 def model(source, typical, slow, slew, load, generator, shown=None):
@@ -36,17 +84,34 @@ def model(source, typical, slow, slew, load, generator, shown=None):
     module = re.search(r"\bmodule\s+(\w+)", text)
     if not module or text.count("endmodule") != 1:
         raise VerilogError(f"{source}: expected exactly one module")
-    fast_paths, slow_paths = (delays(library, module[1], slew, load) for library in (typical, slow))
-    if set(fast_paths) != set(slow_paths):
-        raise VerilogError(f"{module[1]} has different arcs in the typical and the slow library")
+    name = module[1]
+    fast_paths, slow_paths = (delays(library, name, slew, load) for library in (typical, slow))
+    fast_checks, slow_checks = (checks(library, name, slew) for library in (typical, slow))
+    if set(fast_paths) != set(slow_paths) or set(fast_checks) != set(slow_checks):
+        raise VerilogError(f"{name} has different arcs in the typical and the slow library")
     first, _, rest = text.partition("\n")
     lines = [first, f"// Written by {generator} from {shown or source} and the Liberty tables; do not edit.", "`timescale 1ns / 1ps"]
     body = rest.rstrip()
-    if fast_paths:
+    if fast_paths or fast_checks:
         block = ["", "  specify"]
-        for (related, pin), (rise, fall) in sorted(fast_paths.items()):
-            slow_rise, slow_fall = slow_paths[related, pin]
-            block.append(f"    ({related} => {pin}) = ({rise:.4f}:{rise:.4f}:{slow_rise:.4f}, {fall:.4f}:{fall:.4f}:{slow_fall:.4f});")
+        for (related, pin, kind), (rise, fall) in sorted(fast_paths.items()):
+            slow_rise, slow_fall = slow_paths[related, pin, kind]
+            if kind == "combinational":
+                path = f"({related} => {pin})"
+            elif kind == "rising_edge" and (found := register(typical, name)) and pin in found[2]:
+                path = f"(posedge {related} => ({pin} {found[2][pin]}: {found[1]}))"
+            else:
+                raise VerilogError(f"{name}: no specify path for a {kind} arc from {related} to {pin}")
+            block.append(f"    {path} = ({triple(rise, slow_rise)}, {triple(fall, slow_fall)});")
+        for (kind, pin, related, edge), value in sorted(fast_checks.items()):
+            limit = triple(value, slow_checks[kind, pin, related, edge])
+            data = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
+            if kind == "setup_rising":
+                block.append(f"    $setup({data}, posedge {related}, {limit});")
+            elif kind == "hold_rising":
+                block.append(f"    $hold(posedge {related}, {data}, {limit});")
+            else:
+                block.append(f"    $width({data}, {limit});")
         block.append("  endspecify")
         body = re.sub(r"\n?endmodule\s*$", "\n" + "\n".join(block) + "\nendmodule", body)
     return "\n".join(lines + [body]) + "\n"

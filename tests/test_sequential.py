@@ -1,0 +1,596 @@
+import os
+import re
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ebb.characterise import cells, config, liberty, measure, reader, results, run, sequential, verilog
+from ebb.characterise.__main__ import drawn
+from ebb.characterise.session import SPICEINIT, Pipe, SessionError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25)
+SLOW = config.Corner("ss_100C_1v60", "ss", 1.6, 100)
+
+
+def register(tmp_path):
+    grid, found = cells.load(["DFF_X1"])
+    session = sequential.plan(found["DFF_X1"], CORNER, grid, tmp_path / "DFF_X1.spice", tmp_path, "gmin=1e-15")
+    return session, grid
+
+
+def stubbed(session, needs):
+    """Searches against a made-up cell: a race works from needs(clock slew, data slew, level) on."""
+    first = []
+
+    def race(level, clock_slew, data_slew, gap):
+        return (clock_slew, data_slew, level, gap), level
+
+    def works(waves, stimulus, name, level, reference):
+        clock_slew, data_slew, level, gap = waves
+        if not first or first[-1][0] != (clock_slew, data_slew):
+            first.append(((clock_slew, data_slew), gap))
+        return gap >= needs(clock_slew, data_slew, level)
+
+    session.setup_run = session.hold_run = race
+    session.simulate = lambda pipe, stimulus, name: stimulus
+    session.works = works
+    return first
+
+
+def references(grid):
+    return {(slew, level): 150e-12 for slew in grid.constraint_slews for level in (0, 1)}
+
+
+# SEARCH
+
+def test_search_finds_the_least_working_value_within_its_step():
+    calls = []
+
+    def works(value):
+        calls.append(value)
+        return value >= 0.3
+
+    found = sequential.bisect(works, 0.0, 1.0, 8)
+    assert len(calls) == 8 and calls[0] == 0.5
+    assert 0.3 <= found < 0.3 + 1 / 256
+
+
+@pytest.mark.parametrize("truth, message", [(1.0 + 1e-6, "above the window"), (-1e-6, "below the window")])
+def test_search_past_its_window_fails(truth, message):
+    with pytest.raises(sequential.SearchError, match=message):
+        sequential.bisect(lambda value: value >= truth, 0.0, 1.0, 8)
+
+
+def test_search_with_a_floor_takes_the_floor_only_where_it_works():
+    assert sequential.bisect(lambda value: value >= 0.0, 0.0, 1.0, 8, floor=True) == 0.0
+    assert 0.5 <= sequential.bisect(lambda value: value >= 0.5, 0.0, 1.0, 8, floor=True) < 0.5 + 1 / 128
+
+
+def test_setup_just_past_the_first_window_fails(tmp_path):
+    session, grid = register(tmp_path)
+    stubbed(session, lambda clock, data, level: grid.search.window[1] + 1e-12)
+    with pytest.raises(SessionError, match="setup of D rising at clock slew 10 ps, data slew 10 ps: .*above the window"):
+        session.constraint(None, "setup", 1, references(grid))
+
+
+def test_setup_just_inside_the_first_window_is_found(tmp_path):
+    session, grid = register(tmp_path)
+    low, high = grid.search.window
+    truth = high - 2 * (high - low) / 2 ** grid.search.steps
+    stubbed(session, lambda clock, data, level: truth)
+    table = session.constraint(None, "setup", 1, references(grid))
+    assert truth <= table[0, 0] < truth + (high - low) / 2 ** grid.search.steps
+
+
+def test_setup_past_a_neighbours_window_fails(tmp_path):
+    """The second entry's window is centred on the first's result, and the setup jumps further than its half-width."""
+    session, grid = register(tmp_path)
+    slews = grid.constraint_slews
+    half = grid.search.span + grid.search.ramp_share * (sequential.ramp(slews[1]) - sequential.ramp(slews[0]))
+    stubbed(session, lambda clock, data, level: 50e-12 if data == slews[0] else 50e-12 + half + 5e-12)
+    with pytest.raises(SessionError, match="data slew 150 ps: .*above the window"):
+        session.constraint(None, "setup", 1, references(grid))
+
+
+def test_each_search_starts_from_its_neighbours_result(tmp_path):
+    session, grid = register(tmp_path)
+    slews = grid.constraint_slews
+    truth = {(clock, data): 40e-12 + 0.15 * sequential.ramp(data) - 0.05 * sequential.ramp(clock) for clock in slews for data in slews}
+    first = stubbed(session, lambda clock, data, level: truth[clock, data])
+    table = session.constraint(None, "setup", 1, references(grid))
+    starts = dict(first)
+    for i, j in np.ndindex(table.shape):
+        assert truth[slews[i], slews[j]] <= table[i, j] < truth[slews[i], slews[j]] + 10e-12
+        if (i, j) != (0, 0):
+            assert starts[slews[i], slews[j]] == pytest.approx(table[sequential.neighbour((i, j))])
+
+
+@pytest.mark.parametrize("needs", [{1: 80e-12, 0: 120e-12}, {1: 120e-12, 0: 80e-12}])
+def test_pulse_width_serves_both_levels_in_either_order(tmp_path, needs):
+    session, grid = register(tmp_path)
+    session.pulse_run = lambda high, slew, width: (width, {("pulse", 1): 1, ("pulse", 0): 0})
+    session.simulate = lambda pipe, stimulus, name: stimulus
+    session.works = lambda waves, stimulus, name, level, reference: waves >= needs[level]
+    widths = session.pulse(None, 1, references(grid))
+    low, high = grid.search.window
+    assert 120e-12 <= widths[0] < 120e-12 + (high - low) / 2 ** (grid.search.steps - 1)
+    assert list(widths[1:]) == [sequential.ramp(slew) for slew in grid.constraint_slews[1:]]
+
+
+# STIMULI
+
+def event_of(stimulus, name):
+    return stimulus.windows[name][0]
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_setup_and_hold_races_move_data_to_their_own_edge(tmp_path, level):
+    session, grid = register(tmp_path)
+    stimulus, expected = session.setup_run(level, 10e-12, 150e-12, 60e-12)
+    data = [event for event in stimulus.events if event.pin == "D"][-1]
+    clock = event_of(stimulus, "race")
+    assert (clock.pin, clock.level, data.level, expected) == ("CLK", 1, level, level)
+    assert clock.at - data.at == pytest.approx(60e-12)
+
+    stimulus, expected = session.hold_run(level, 10e-12, 150e-12, -30e-12)
+    data = [event for event in stimulus.events if event.pin == "D"][-1]
+    clock = event_of(stimulus, "race")
+    assert (clock.pin, data.level, expected) == ("CLK", level, 1 - level)
+    assert data.at - clock.at == pytest.approx(-30e-12)
+    assert min(event.begin for event in stimulus.events) > 0
+
+
+@pytest.mark.parametrize("high", [1, 0])
+def test_pulse_has_its_width_between_middles(tmp_path, high):
+    session, _ = register(tmp_path)
+    stimulus, expected = session.pulse_run(high, 150e-12, 400e-12)
+    for name in expected:
+        measured, start, end = stimulus.windows[name]
+        pair = [event for event in stimulus.events if event.pin == "CLK" and start <= event.begin < end]
+        assert [event.level for event in pair] == [high, 1 - high]
+        assert pair[1].at - pair[0].at == pytest.approx(400e-12)
+        assert measured.level == 1
+
+
+def test_waveforms_cross_their_middles_and_overlapping_edges_fail(tmp_path):
+    session, _ = register(tmp_path)
+    stimulus, _ = session.pulse_run(1, 150e-12, sequential.ramp(150e-12))
+    points = np.array(stimulus.levels(("CLK", "D"), 1.8)["CLK"])
+    assert (np.diff(points[:, 0]) > 0).all()
+    for event in stimulus.events:
+        if event.pin == "CLK":
+            assert np.interp(event.at, points[:, 0], points[:, 1]) == pytest.approx(0.9)
+    with pytest.raises(SessionError, match="overlap"):
+        session.pulse_run(1, 150e-12, 0.9 * sequential.ramp(150e-12))
+
+
+def replay(cell, stimulus, until):
+    levels, stored = dict(stimulus.start), None
+    for event in stimulus.events:
+        if event.begin >= until:
+            break
+        levels[event.pin] = event.level
+        if event.pin == cell.clock and event.level:
+            stored = cell.captured(levels)
+    return levels, stored
+
+
+def test_leakage_walk_holds_every_state_once(tmp_path):
+    session, _ = register(tmp_path)
+    cell = session.cell
+    stimulus = session.leakage_run()
+    assert sorted(name[1] for name in stimulus.windows) == list(range(8))
+    for index, state in enumerate(session.states):
+        _, start, end = stimulus.windows["state", index]
+        assert end - start == pytest.approx(sequential.HOLD, abs=1e-10)
+        levels, stored = replay(cell, stimulus, end)
+        assert levels | {"Q": cell.stored("Q", stored)} == state
+
+
+# MEASUREMENT LIMITS
+
+def race_waves(session, stimulus, name, crossing, final=None):
+    """The output ramps to the window's level in 10 ps, crossing its middle at crossing."""
+    vdd = session.corner.vdd
+    event, start, end = stimulus.windows[name]
+    time = np.linspace(0, stimulus.stop, 20001)
+    rising = 1
+    volts = vdd * np.clip((time - crossing) / 10e-12 + 0.5, 0, 1)
+    if final is not None:
+        volts = np.where(time > crossing + 20e-12, final, volts)
+    return {"time": time, "v(q)": volts}
+
+
+@pytest.mark.parametrize("share, works", [(0.99, True), (1.01, False)])
+def test_push_out_just_past_the_limit_fails(tmp_path, share, works):
+    session, grid = register(tmp_path)
+    stimulus, level = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    clock = event_of(stimulus, "race")
+    reference = 150e-12
+    waves = race_waves(session, stimulus, "race", clock.at + share * (1 + grid.search.pushout) * reference)
+    assert session.works(waves, stimulus, "race", level, reference) is works
+
+
+@pytest.mark.parametrize("share, works", [(0.95, True), (1.05, False)])
+def test_output_short_of_its_rail_just_past_the_limit_fails(tmp_path, share, works):
+    session, _ = register(tmp_path)
+    stimulus, level = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    clock = event_of(stimulus, "race")
+    vdd = session.corner.vdd
+    waves = race_waves(session, stimulus, "race", clock.at + 100e-12, final=vdd * (1 - share * measure.SETTLED))
+    assert session.works(waves, stimulus, "race", level, 150e-12) is works
+
+
+@pytest.mark.parametrize("share, fails", [(0.49, False), (0.51, True)])
+def test_glitch_in_a_held_window_just_past_half_fails(share, fails):
+    time = np.linspace(0, 1e-9, 1001)
+    volts = 1.8 * share * np.exp(-(((time - 0.5e-9) / 20e-12) ** 2))
+    waves = {"time": time, "v(q)": volts, "i(vvdd)": np.zeros_like(time), "i(vclk)": np.zeros_like(time)}
+    if fails:
+        with pytest.raises(measure.MeasureError, match="half its swing"):
+            measure.held(waves, "v(q)", "i(vclk)", "i(vvdd)", 1.8, 0, 1e-9)
+    else:
+        assert measure.held(waves, "v(q)", "i(vclk)", "i(vvdd)", 1.8, 0, 1e-9).energy == 0
+
+
+def leakage_waves(session, stimulus, watts, wrong=None):
+    vdd, cell = session.corner.vdd, session.cell
+    time = np.linspace(0, stimulus.stop, 40001)
+    q = np.zeros_like(time)
+    supply = np.zeros_like(time)
+    for index, state in enumerate(session.states):
+        _, start, end = stimulus.windows["state", index]
+        inside = (time >= start) & (time <= end)
+        q[inside] = vdd * (state["Q"] if index != wrong else 1 - state["Q"])
+        supply[inside] = -watts[index] / vdd
+    zero = np.zeros_like(time)
+    return {"time": time, "v(clk)": zero, "v(d)": zero, "v(q)": q, "i(vvdd)": supply, "i(vclk)": zero, "i(vd)": zero}
+
+
+def test_leakage_reads_each_state_and_fails_on_a_wrong_output(tmp_path):
+    session, _ = register(tmp_path)
+    stimulus = session.leakage_run()
+    watts = [1e-10 * (index + 1) for index in range(8)]
+    assert session.leakage(leakage_waves(session, stimulus, watts), stimulus) == pytest.approx(watts)
+    with pytest.raises(SessionError, match="leakage state"):
+        session.leakage(leakage_waves(session, stimulus, watts, wrong=3), stimulus)
+
+
+@pytest.mark.parametrize("watts, fails", [(-0.9e-12 * 1.8, False), (-1.1e-12 * 1.8, True)])
+def test_leakage_given_back_just_past_the_noise_floor_fails(tmp_path, watts, fails):
+    session, _ = register(tmp_path)
+    stimulus = session.leakage_run()
+    waves = leakage_waves(session, stimulus, [watts] + [1e-10] * 7)
+    if fails:
+        with pytest.raises(SessionError, match="gives"):
+            session.leakage(waves, stimulus)
+    else:
+        assert session.leakage(waves, stimulus)[0] == 0.0
+
+
+class Writer:
+    """Stands in for the pipe: on wrdata it writes text, or nothing."""
+
+    def __init__(self, folder, text=None):
+        self.folder, self.text = folder, text
+
+    def send(self, lines):
+        for line in lines:
+            if line.startswith("wrdata ") and self.text is not None:
+                (self.folder / line.split()[1]).write_text(self.text)
+        return ""
+
+
+def test_garbled_step_wave_fails(tmp_path):
+    session, _ = register(tmp_path)
+    stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    with pytest.raises(SessionError, match="cannot read"):
+        session.simulate(Writer(tmp_path, "0 0 0 0 0 0 0\n1e-12 garbled\n"), stimulus, "step.txt")
+
+
+def test_step_wave_left_from_an_earlier_step_is_not_read(tmp_path):
+    session, _ = register(tmp_path)
+    stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    rows = "\n".join(f"{time:.8e} 0 0 0 0 0 0" for time in np.linspace(0, stimulus.stop, 50))
+    session.simulate(Writer(tmp_path, rows), stimulus, "step.txt")
+    with pytest.raises(SessionError, match="wrote no step.txt"):
+        session.simulate(Writer(tmp_path), stimulus, "step.txt")
+
+
+# DESCRIPTION
+
+@pytest.mark.parametrize("old, new, message", [
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CK", next_state = "D" }', "must be an input"),
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK", next_state = "!D" }', "must be the data input"),
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK" }', "needs clocked_on and next_state"),
+    ('function = { Q = "IQ" }', 'function = { Q = "IQX" }', "no input"),
+    ("steps = 8", "steps = 9", "steps"),
+    ("pushout = 0.1", "pushout = 1.0", "pushout"),
+    ("window_ns = [-0.4, 0.6]", "window_ns = [0.6, -0.4]", "rising window_ns"),
+    ("ramp_share = 0.25", "ramp_share = -0.25", "ramp_share"),
+    ("constraint_slews_ns = [0.01, 0.15, 1.5]", "constraint_slews_ns = [0.01, 0.2, 1.5]", "constraint_slews_ns"),
+    ("span_ns = 0.1", "", "needs 'span_ns'"),
+])
+def test_garbled_register_description_fails(tmp_path, old, new, message):
+    text = (ROOT / "cells" / "characterise.toml").read_text()
+    assert old in text
+    (tmp_path / "characterise.toml").write_text(text.replace(old, new))
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(["DFF_X1"], path=tmp_path / "characterise.toml")
+
+
+def test_register_states_carry_the_output():
+    _, found = cells.load(["DFF_X1"])
+    states = found["DFF_X1"].states()
+    assert len(states) == 8 and len({tuple(state.items()) for state in states}) == 8
+    assert found["DFF_X1"].arcs() == []
+
+
+def test_list_leaves_out_cells_that_are_not_drawn():
+    described = {"INV_X1": 1, "NOCELL_X1": 2}
+    assert list(drawn(described, False)) == ["INV_X1"]
+    assert list(drawn(described, True)) == ["INV_X1", "NOCELL_X1"]
+
+
+# SESSION
+
+def fake_register_results(session, grid):
+    """Made-up measurements: delay 100 ps plus 1 ps per slew step and 10 ps per load step, rise twice fall."""
+    cell, loads = session.cell, session.cell.loads(grid)
+    found = {"clock": {}, "data": {}}
+    for i, j in np.ndindex(len(grid.slews), len(loads)):
+        windows = {}
+        for level in (1, 0):
+            delay = (100 + i + 10 * j) * 1e-12 * (2 if level else 1)
+            windows["switch", level] = measure.Edge(bool(level), delay, 20e-12, 30e-15 + level * 1e-15, 2.7e-15)
+            windows["fall", level] = measure.Held(11e-15, -2.7e-15)
+            windows["hold", level] = measure.Held(7e-15 + level * 2e-15, 2.7e-15)
+            windows["after hold", level] = measure.Held(13e-15, -2.7e-15)
+        found["clock"][i, j] = windows
+    for i in range(len(grid.slews)):
+        found["data"][i] = {(edge, clock): measure.Held((3 if edge == "rise" else 5) * 1e-15 + clock * 1e-15, 2.4e-15 * (1 if edge == "rise" else -1))
+                            for edge in ("rise", "fall") for clock in (0, 1)}
+    found["leakage"] = [1e-10 * (index + 1) for index in range(len(session.states))]
+    size = len(grid.constraint_slews)
+    for number, key in enumerate((("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))):
+        found[key] = np.full((size, size), (number + 1) * 10e-12) + np.arange(size)[:, None] * 1e-12
+    found["pulse", 1] = np.array([60e-12, 250e-12, 2500e-12])
+    found["pulse", 0] = np.array([90e-12, 250e-12, 2500e-12])
+    return found
+
+
+def test_register_runs_one_session_per_corner(tmp_path):
+    grid, found = cells.load(["INV_X1", "DFF_X1"])
+    started = []
+
+    def runner(session):
+        started.append((session.cell.name, session.corner.name))
+        if session.cell.sequential:
+            return fake_register_results(session, grid)
+        edges = [[measure.Edge((transient.arc.sense == "positive_unate") == (number == 0), 1e-11, 2e-11, 1e-15, 2e-15 * (1 - 2 * number))
+                  for number in (0, 1)] for transient in session.transients]
+        return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+
+    results_ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    assert sorted(started) == sorted(set(started)) and len(started) == 4 == len(results_)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setup_and_hold_go_to_their_own_tables_in_either_order(tmp_path, order):
+    session, grid = register(tmp_path)
+    found = fake_register_results(session, grid)
+    found = dict(list(found.items())[::order])
+    result = run.assemble(session, grid, found)
+    tables = {(constraint.kind, edge): values for constraint in result.constraints for edge, values in constraint.values.items()}
+    assert tables["setup_rising", "rise"][0, 0] == pytest.approx(10e-12)
+    assert tables["setup_rising", "fall"][0, 0] == pytest.approx(20e-12)
+    assert tables["hold_rising", "rise"][0, 0] == pytest.approx(30e-12)
+    assert tables["hold_rising", "fall"][0, 0] == pytest.approx(40e-12)
+    assert tables["hold_rising", "fall"][2, 0] == pytest.approx(42e-12)
+    assert tables["min_pulse_width", "rise"][0] == pytest.approx(60e-12)
+    assert tables["min_pulse_width", "fall"][0] == pytest.approx(90e-12)
+
+
+def test_register_energy_leaves_out_the_load_and_the_clock(tmp_path):
+    session, grid = register(tmp_path)
+    result = run.assemble(session, grid, fake_register_results(session, grid))
+    (timing,) = result.timing
+    loads = session.cell.loads(grid)
+    assert timing.energy["rise"][0, 1] == pytest.approx(31e-15 - loads[1] * 1.8 ** 2 - 9e-15)
+    assert timing.energy["fall"][0, 1] == pytest.approx(30e-15 - 7e-15)
+    assert timing.delay["rise"][1, 2] == pytest.approx(2 * 121e-12)
+    assert timing.delay["fall"][1, 2] == pytest.approx(121e-12)
+    (clock,) = result.input_energy["CLK"]
+    assert clock[1]["rise"][0] == pytest.approx(8e-15) and clock[1]["fall"][0] == pytest.approx(12e-15)
+    whens = dict(result.input_energy["D"])
+    assert whens["!CLK"]["rise"][0] == pytest.approx(3e-15) and whens["CLK"]["fall"][0] == pytest.approx(6e-15)
+    assert result.capacitance["CLK"]["rise"] == pytest.approx(2.7e-15 / 1.8)
+
+
+def test_register_edge_against_its_function_fails(tmp_path):
+    session, grid = register(tmp_path)
+    found = fake_register_results(session, grid)
+    found["clock"][0, 0]["switch", 1] = replace(found["clock"][0, 0]["switch", 1], rising=False)
+    with pytest.raises(run.CharacteriseError, match="fell on storing 1"):
+        run.assemble(session, grid, found)
+
+
+# LIBERTY AND VERILOG
+
+def register_library(tmp_path, corner, scale=1.0, swap=False, named=True):
+    session, grid = register(tmp_path / corner.name)
+    found = fake_register_results(session, grid)
+    for key in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)):
+        found[key] = found[key] * scale
+    result = run.assemble(session, grid, found)
+    if swap:
+        result.constraints = result.constraints[::-1]
+    path = tmp_path / f"{corner.name}.lib"
+    liberty.write(path, corner.name, corner, [result], {"DFF_X1": 37.5}, "a test",
+                  {"DFF_X1": ("build/extracted/DFF_X1.spice", "0123456789ab")} if named else None)
+    return path
+
+
+def tables(group):
+    for child in group.groups:
+        if "index_1" in child.attributes:
+            yield child
+        yield from tables(child)
+
+
+def test_register_liberty_round_trip(tmp_path):
+    library = reader.read(register_library(tmp_path, CORNER))
+    declared = {group.name for group in library.groups if group.kind.endswith("_template")}
+    assert {table.name for table in tables(library) if not table.kind.endswith("_template")} <= declared
+    cell = library.one("cell", "DFF_X1")
+    ff = cell.one("ff")
+    assert ff.names == ["IQ", "IQN"] and ff.attributes == {"clocked_on": "CLK", "next_state": "D"}
+    clock, data, output = (cell.one("pin", name) for name in ("CLK", "D", "Q"))
+    assert clock.attributes["clock"] == "true" and "clock" not in data.attributes
+    assert clock.one("timing").attributes["timing_type"] == "min_pulse_width"
+    assert reader.at(clock.one("timing").one("fall_constraint"), 0.01) == pytest.approx(0.09)
+    kinds = {timing.attributes["timing_type"]: timing for timing in data.all("timing")}
+    assert reader.at(kinds["hold_rising"].one("fall_constraint"), 1.5, 0.01) == pytest.approx(0.042)
+    timing = output.one("timing")
+    assert (timing.attributes["timing_type"], timing.attributes["related_pin"]) == ("rising_edge", "CLK")
+    assert {group.attributes.get("when") for group in data.all("internal_power")} == {"!CLK", "CLK"}
+    assert len(cell.all("leakage_power")) == 8
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_register_specify_takes_each_check_from_its_table(tmp_path, swap):
+    libraries = [reader.read(register_library(tmp_path, corner, scale, swap)) for corner, scale in ((CORNER, 1), (SLOW, 2))]
+    text = verilog.model(ROOT / "cells" / "DFF_X1.v", *libraries, 0.15, 0.008, "a test")
+    assert "(posedge CLK => (Q +: D)) = (" in text
+    assert "$setup(posedge D, posedge CLK, 0.0110:0.0110:0.0220);" in text
+    assert "$setup(negedge D, posedge CLK, 0.0210:0.0210:0.0420);" in text
+    assert "$hold(posedge CLK, posedge D, 0.0310:0.0310:0.0620);" in text
+    assert "$hold(posedge CLK, negedge D, 0.0410:0.0410:0.0820);" in text
+    assert "$width(posedge CLK, 0.2500:0.2500:0.2500);" in text
+    assert text.count("endmodule") == 1
+
+
+def test_one_index_table_with_the_wrong_count_fails():
+    top = reader.parse('library (x) { t (y) { index_1 ("1, 2, 3"); values ("1, 2"); } }')
+    with pytest.raises(reader.LibertyError):
+        reader.at(top.groups[0], 1.5)
+    top = reader.parse('library (x) { t (y) { index_1 ("1, 2"); values ("1, 3"); } }')
+    assert reader.at(top.groups[0], 1.5) == pytest.approx(2)
+    with pytest.raises(reader.LibertyError, match="indexes"):
+        reader.at(top.groups[0], 1.5, 1.0)
+
+
+def test_kit_comparison_names_the_run_and_needs_it(tmp_path):
+    path = register_library(tmp_path, CORNER)
+    assert results.sources(path) == {"DFF_X1": ("build/extracted/DFF_X1.spice", "0123456789ab")}
+    cell = reader.read(path).one("cell", "DFF_X1")
+    area, rise, fall, *times, clock_energy, output_energy = results.register_figures(cell, "CLK", "D", "Q")
+    assert area == pytest.approx(37.5) and rise > fall > 0
+    assert times[2] > times[0]
+    with pytest.raises(reader.LibertyError, match="expected one"):
+        results.register_figures(cell, "D", "CLK", "Q")
+    path.write_text(path.read_text().replace("sha256", "sha"))
+    assert results.sources(path) == {}
+
+
+@pytest.mark.parametrize("named", [True, False])
+def test_kit_comparison_without_the_run_fails(tmp_path, monkeypatch, named):
+    monkeypatch.setattr(results, "PAIRS", ())
+    for corner in (CORNER, SLOW):
+        register_library(tmp_path / "lib", corner, named=named).rename(tmp_path / "lib" / f"ebb12_{corner.name}.lib")
+    if named:
+        text = results.table(tmp_path)
+        assert text.count("| DFF_X1 | `build/extracted/DFF_X1.spice` | 0123456789ab |") == 2
+        assert text.count("| sky130_fd_sc_hd__dfxtp_1 | 20.02 |") == 2
+    else:
+        with pytest.raises(reader.LibertyError, match="does not name the netlist of DFF_X1"):
+            results.table(tmp_path)
+
+
+def test_register_leakage_short_of_its_states_fails(tmp_path):
+    session, grid = register(tmp_path)
+    found = fake_register_results(session, grid)
+    found["leakage"] = found["leakage"][:-1]
+    with pytest.raises(run.CharacteriseError, match="7 leakage figures for 8 states"):
+        run.assemble(session, grid, found)
+
+
+# PIPE
+
+def fake_ngspice(tmp_path, body):
+    path = tmp_path / "ngspice"
+    path.write_text("#!/bin/sh\nwhile read line; do\n  case \"$line\" in\n" + body + "\n  esac\ndone\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_pipe_error_stops_the_session(tmp_path):
+    ngspice = fake_ngspice(tmp_path, '    echo*) echo "${line#echo }";;\n    tran*) echo "Error: timestep too small";;')
+    pipe = Pipe(tmp_path / "run", ngspice, 1, "DFF_X1 at tt")
+    try:
+        pipe.open("* deck\n.end\n")
+        with pytest.raises(SessionError, match="timestep too small"):
+            pipe.send(["tran 1p 1n"])
+    finally:
+        pipe.close()
+    assert "tran 1p 1n" in (tmp_path / "run" / "session.commands").read_text()
+
+
+def test_pipe_that_stops_fails(tmp_path):
+    pipe = Pipe(tmp_path / "run", fake_ngspice(tmp_path, "    *) exit 3;;"), 1, "DFF_X1 at tt")
+    try:
+        with pytest.raises(SessionError, match="ngspice stopped"):
+            pipe.open("* deck\n.end\n")
+    finally:
+        pipe.close()
+
+
+def test_register_without_netlist_fails(tmp_path):
+    session, _ = register(tmp_path)
+    with pytest.raises(SessionError, match="no netlist"):
+        session.run()
+
+
+# HAND CHECK AGAINST THE SCHEMATIC
+
+def built_cell(name, corner):
+    path = BUILD / "lib" / f"ebb12_{corner}.lib"
+    assert path.exists(), f"{path} is missing: run make first"
+    return reader.read(path).one("cell", name)
+
+
+def test_clock_to_q_against_the_schematic(tmp_path):
+    """CLK to Q at 150 ps and 100 fF, where Q rises slower than it falls, from a plain deck on the schematic."""
+    cell = built_cell("DFF_X1", "tt_025C_1v80")
+    timing = cell.one("pin", "Q").one("timing")
+    stated = {edge: reader.at(timing.one(f"cell_{edge}"), 0.15, 0.1) * 1e-9 for edge in ("rise", "fall")}
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    full = 0.15e-9 / 0.6
+    clock = [(0, 0), (1e-9, 0), (1e-9 + full, 1.8), (6e-9, 1.8), (6e-9 + full, 0), (11e-9, 0), (11e-9 + full, 1.8),
+             (16e-9, 1.8), (16e-9 + full, 0), (21e-9, 0), (21e-9 + full, 1.8)]
+    data = [(0, 0), (8e-9, 0), (8e-9 + 10e-12, 1.8), (18e-9, 1.8), (18e-9 + 10e-12, 0)]
+    pwl = lambda points: " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+    deck = ["* DFF_X1 schematic, CLK to Q", f'.lib "{models}" tt', f".option {config.spice_options()}", ".temp 25",
+            f'.include "{ROOT / "cells" / "DFF_X1.spice"}"', "xdut clk d q vdd 0 DFF_X1", "vvdd vdd 0 1.8",
+            f"vclk clk 0 pwl({pwl(clock)})", f"vd d 0 pwl({pwl(data)})", "cq q 0 100f",
+            ".tran 1p 26n",
+            ".meas tran rise trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=last",
+            ".meas tran fall trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 fall=last",
+            ".end"]
+    (tmp_path / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    hand = {edge: float(re.search(rf"(?m)^{edge}\s*=\s*(\S+)", done.stdout)[1]) for edge in ("rise", "fall")}
+
+    # The schematic has no diffusion areas, so without their junction capacitance it runs up to 40% fast.
+    # A swap shows in the order of the edges, which differ by half.
+    assert hand["rise"] > 1.3 * hand["fall"] and stated["rise"] > 1.1 * stated["fall"], (stated, hand)
+    for edge in ("rise", "fall"):
+        assert 0.8 < stated[edge] / hand[edge] < 1.6, f"{edge}: Liberty {stated[edge] * 1e12:.1f} ps, schematic {hand[edge] * 1e12:.1f} ps"

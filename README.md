@@ -23,18 +23,28 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 
 ## Characterisation
 
-`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its points with `alterparam` (the load) and `alter` (the input ramps). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`.
+`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its points with `alterparam` (the load) and `alter` (the input ramps). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`.
+
+A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each step of a setup, hold or pulse width search needs the answer of the step before. Its commands are kept in `session.commands` for replay. DFF_X1 takes about 350 transients and 2.5 minutes of one core per corner.
 
 | Setting | Value |
 |---|---|
 | Input | straight ramp, slew measured from 20% to 80% |
-| Delay | 50% of the input to 50% of the output |
+| Delay | 50% of the input to 50% of the output. A register's is CLK rising to Q (`rising_edge`), with D settled |
 | Tables | 5 slews (10 ps to 1.5 ns) by 5 loads (0.5 fF to 100 fF, times the drive) |
+| Setup | least time from D to CLK rising at which Q takes D no more than 10% later than with D settled, at the lightest load |
+| Hold | least time from CLK rising to the next change of D at which Q takes the old D no more than 10% later than with D held |
+| Pulse width | least CLK pulse, high or low, after which Q takes either level no more than 10% later than after a long pulse. It is never shorter than the CLK ramp (slew / 0.6), so that the pulse reaches the rails |
+| Constraint tables | setup and hold by CLK slew and D slew, pulse width by CLK slew, each of 10 ps, 150 ps and 1.5 ns. Times run from 50% to 50% |
+| Search | bisection of 8 steps. The first entry of each table is searched in -0.4 to 0.6 ns (pulse width, 1 ns above its floor), and every other entry about its neighbour's result, within 0.1 ns plus a quarter of the change of each ramp. The passing end of the last step is written, and an answer outside its window stops the run |
+| Capacitance | charge that the input's source gives over its edges at 40 ps and the lightest load, over the swing, averaged over the edges |
 | Energy | from VDD over each edge, less the standing current, with the load's CV2 taken off the rising edge |
+| Register energy | CLK: its edges with Q held, averaged over D. Q from CLK: the edge that moves Q, less the same CLK edge with Q held. D: its edges while CLK is low and while it is high, each with its `when` |
 | Leakage | operating point in every input state, power from every source |
+| Register leakage | power from every source in each of the 8 states of CLK, D and Q, reached by a transient and held for 1 ms, so that the nodes between stacked off devices reach their DC levels |
 | GMIN | `[spice] options` of `signoff/ebb12.toml` (1e-15) |
 
-The grid and each cell's Liberty function are in `cells/characterise.toml`. The characteriser writes `build/lib/ebb12_CORNER.lib` and `build/verilog/CELL.v`, whose `specify` delays it reads back from the Liberty tables. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`.
+The grid, the search settings and each cell's Liberty function (with an `ff` group for a register) are in `cells/characterise.toml`. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.
 
 ## Counter block
 
@@ -66,8 +76,9 @@ The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes sign
 | TIE_X1 | yes | pass (hd272 and t12) | logic and liberty pass at both corners (no arcs) |
 | TAP_X1 | yes | pass (hd272 and t12) | none needed |
 | FILL_X1 | yes | pass (hd272 and t12) | none needed |
+| DFF_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
 
-Every other cell of the specification is still on the pending list. All built cells are compacted. TIE_X1 comes down from 5 to 4 sites, and the others keep the width of their source.
+The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted. TIE_X1 comes down from 5 to 4 sites and DFF_X1 from 46 source sites to 22 (41.29 um2, 2.06 times sky130_fd_sc_hd__dfxtp_1), and the others keep the width of their source.
 
 ## Layout of the repository
 

@@ -18,3 +18,24 @@ which leaves out the load's CV2 in both libraries, however each splits it betwee
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 3.75 | 158.7 | 137.5 | 4.86 |
 | ss_100C_1v60 | BUF_X2 | 9.38 | 162.1 | 181.2 | 21.35 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_2 | 5.00 | 238.4 | 289.0 | 22.23 |
+
+## Registers
+
+Setup and hold are read at a clock and a data slew of 150 ps. CLK energy is the clock pin's rise_power
+plus fall_power, and Q energy is rise_power plus fall_power of Q from CLK. Each library splits the
+energy of an edge that moves Q between the two tables in its own way.
+
+| Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | DFF_X1 | 41.29 | 352.6 | 414.8 | 96.9 | 101.5 | -40.0 | -36.8 | 45.86 | 41.63 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 |
+| ss_100C_1v60 | DFF_X1 | 41.29 | 537.5 | 646.6 | 160.6 | 136.0 | -66.1 | -17.8 | 36.49 | 33.61 |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 |
+
+The ebb12 register figures come from these characterisation runs, each named by its netlist
+and the first digits of the netlist's sha256, as the Liberty file records them.
+
+| Corner | Cell | Netlist | sha256 |
+|---|---|---|---|
+| tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | 8de22debd4aa |
+| ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | 8de22debd4aa |
