@@ -376,8 +376,18 @@ def test_leakage_given_back_past_the_noise_floor_fails(tmp_path):
     ("slews_ns = [0.01,", "slews_ns = [0.0,", "rising order"),
     ("reference_point = [2, 2]", "reference_point = [2, 5]", "outside the grid"),
     ('function = { X = "A" }\ndrive = 2', 'function = { X = "A" }\ndrive = 0.5', "whole number"),
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CK", next_state = "D" }', "must be an input"),
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK", next_state = "!D" }', "must be the data input"),
+    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK" }', "needs clocked_on and next_state"),
+    ('function = { Q = "IQ" }', 'function = { Q = "IQX" }', "no input"),
+    ("steps = 8", "steps = 9", "steps"),
+    ("pushout = 0.1", "pushout = 1.0", "pushout"),
+    ("window_ns = [-0.4, 0.6]", "window_ns = [0.6, -0.4]", "rising window_ns"),
+    ("ramp_share = 0.25", "ramp_share = -0.25", "ramp_share"),
+    ("constraint_slews_ns = [0.01, 0.15, 1.5]", "constraint_slews_ns = [0.01, 0.2, 1.5]", "constraint_slews_ns"),
+    ("span_ns = 0.1", "", "needs 'span_ns'"),
 ])
-def test_garbled_grid_fails(tmp_path, old, new, message):
+def test_garbled_description_fails(tmp_path, old, new, message):
     text = (ROOT / "cells" / "characterise.toml").read_text()
     assert old in text
     (tmp_path / "characterise.toml").write_text(text.replace(old, new))

@@ -440,9 +440,8 @@ def test_npc_pieces_that_overlap_in_the_source_leave_no_neck():
                        {"layer": "li1", "net": "VSS", "rect": [1.08, 0.0, 1.25, 0.5]},
                        {"layer": "li1", "net": "VDD", "rect": [1.08, 2.2, 1.25, 2.72]}],
               "pin": [{"net": "A", "x": 0.46, "y": 1.065}, {"net": "Y", "x": 1.595, "y": 1.4}]}
-    drawn = draw.render("NECK", HD272, TABLE, recipe)
-    assert len(drawn.on("npc")) == 1
-    out = compact(retarget(drawn, HD272, T12, TABLE), T12, TABLE, pins=["A", "Y"]).layout
+    assert len(draw.render("NECK", HD272, TABLE, recipe).on("npc")) == 1
+    out = from_recipe(recipe, pins=["A", "Y"])
     pieces = out.on("npc")
     assert all(min(piece.width, piece.height) >= TABLE.um("npc.1") - 1e-9 for piece in pieces)
     assert all(gap >= TABLE.um("npc.2") - 1e-9 for gap in npc_gaps(out))

@@ -304,26 +304,6 @@ def test_step_wave_left_from_an_earlier_step_is_not_read(tmp_path):
 
 # DESCRIPTION
 
-@pytest.mark.parametrize("old, new, message", [
-    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CK", next_state = "D" }', "must be an input"),
-    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK", next_state = "!D" }', "must be the data input"),
-    ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK" }', "needs clocked_on and next_state"),
-    ('function = { Q = "IQ" }', 'function = { Q = "IQX" }', "no input"),
-    ("steps = 8", "steps = 9", "steps"),
-    ("pushout = 0.1", "pushout = 1.0", "pushout"),
-    ("window_ns = [-0.4, 0.6]", "window_ns = [0.6, -0.4]", "rising window_ns"),
-    ("ramp_share = 0.25", "ramp_share = -0.25", "ramp_share"),
-    ("constraint_slews_ns = [0.01, 0.15, 1.5]", "constraint_slews_ns = [0.01, 0.2, 1.5]", "constraint_slews_ns"),
-    ("span_ns = 0.1", "", "needs 'span_ns'"),
-])
-def test_garbled_register_description_fails(tmp_path, old, new, message):
-    text = (ROOT / "cells" / "characterise.toml").read_text()
-    assert old in text
-    (tmp_path / "characterise.toml").write_text(text.replace(old, new))
-    with pytest.raises(cells.CellError, match=message):
-        cells.load(["DFF_X1"], path=tmp_path / "characterise.toml")
-
-
 def test_register_states_carry_the_output():
     _, found = cells.load(["DFF_X1"])
     states = found["DFF_X1"].states()
