@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# A Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SHELL := /bin/bash
 SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
 
@@ -33,7 +35,7 @@ block: build/block/ripple8.gds
 build/block/ripple8.gds: build/.cells block/ripple8.v block/flow.tcl block/merge.py
 	mkdir -p build/block
 	$(TIMED) openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }
-	$(TIMED) $(PYTHON) block/merge.py
+	$(TIMED) $(KLAYOUT_PYTHON) block/merge.py
 
 # Regenerate the rule table from the kit's tech files
 rules: build/.deps
