@@ -32,7 +32,7 @@ build/.lib: build/.extracted cells/characterise.toml signoff/ebb12.toml signoff/
 # Routed counter block
 block: build/block/ripple8.gds
 
-build/block/ripple8.gds: build/.cells block/ripple8.v block/flow.tcl block/merge.py
+build/block/ripple8.gds: build/.cells block/ripple8.v block/flow.tcl block/merge.py templates/t12.toml
 	mkdir -p build/block
 	$(TIMED) openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }
 	$(TIMED) $(KLAYOUT_PYTHON) block/merge.py

@@ -1,5 +1,4 @@
 set_thread_count 2
-file mkdir build/block
 
 # LIBRARY AND NETLIST
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -17,14 +16,23 @@ initialize_floorplan -site ebb12 -die_area {0 0 40.48 32.64} -core_area {4.14 4.
 make_tracks
 
 # VDDB TRACKS
-# Block met2 on each row's VDDB track, 0.28 wide at mid-height, so that routing
-# stays clear of the line that retention blocks draw there.
+# Block met2 on each row's VDDB track, as the t12 template places it, so that
+# routing stays clear of the line that retention blocks draw there.
+set template [open templates/t12.toml]
+set text [read $template]
+close $template
+if {![regexp {\[vddb\]([^\[]*)} $text -> vddb]
+    || ![regexp {(?n)^width = ([0-9.]+)} $vddb -> width]
+    || ![regexp {(?n)^y = ([0-9.]+)} $vddb -> centre]} {
+  error "templates/t12.toml gives no VDDB track width and y"
+}
 set block [ord::get_db_block]
 set met2 [[ord::get_db_tech] findLayer met2]
-set half_width [ord::microns_to_dbu 0.14]
+set half_width [ord::microns_to_dbu [expr {$width / 2}]]
+set offset [ord::microns_to_dbu $centre]
 foreach row [$block getRows] {
   set box [$row getBBox]
-  set middle [expr {([$box yMin] + [$box yMax]) / 2}]
+  set middle [expr {[$row getOrient] eq "MX" ? [$box yMax] - $offset : [$box yMin] + $offset}]
   odb::dbObstruction_create $block $met2 [$box xMin] [expr {$middle - $half_width}] \
     [$box xMax] [expr {$middle + $half_width}]
 }

@@ -47,18 +47,8 @@ def nets(layout: Layout):
 
 # ANTENNA AREAS
 
-def area(rects):
-    """Area of the union of rects, in um2."""
-    polygons = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects], [], "or", precision=1e-4)
-    return sum(polygon.area() for polygon in polygons)
-
-
-def overlap_area(first, second):
-    if not first or not second:
-        return 0.0
-    polygons = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in first],
-                             [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in second], "and", precision=1e-4)
-    return sum(polygon.area() for polygon in polygons)
+def shapes(rects):
+    return [gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)) for rect in rects]
 
 
 def antenna_areas(layout: Layout, metal):
@@ -78,11 +68,11 @@ def antenna_areas(layout: Layout, metal):
             regions.append(cut)
         else:
             gate_groups |= {root[index] for index, poly in enumerate(polys) if poly.overlaps(cut)}
-    gates = overlap_area([poly for index, poly in enumerate(polys) if root[index] in gate_groups], layout.on("diff"))
+    contacted = [poly for index, poly in enumerate(polys) if root[index] in gate_groups]
+    gates = sum(piece.area() for piece in gdstk.boolean(shapes(contacted), shapes(layout.on("diff")), "and", precision=1e-4))
 
     # Source and drain regions: diffusion less every gate, in connected pieces
-    pieces = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in layout.on("diff")],
-                           [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in polys], "not", precision=1e-4)
+    pieces = gdstk.boolean(shapes(layout.on("diff")), shapes(polys), "not", precision=1e-4)
     touched = [piece for piece in pieces
                if any(piece.contain(((cut.x0 + cut.x1) / 2, (cut.y0 + cut.y1) / 2)) for cut in regions)]
     return gates, sum(piece.area() for piece in touched)
