@@ -2,11 +2,11 @@ PYTHON ?= python3
 # A Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SHELL := /bin/bash
-SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
+SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml ebb/recipes/parts/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
 
 TIMED = TIMEFORMAT='--- %R s' && time
 
-.PHONY: all deps rules views block test clean
+.PHONY: all deps rules views block rows test clean
 
 all: build/.lib
 

@@ -9,31 +9,32 @@ from .retarget import lef, mag
 from .retarget.compact import CompactionError, compact
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1", "DFF_X1")
+CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1", "DFF_X1", "RETDFF2P_X1")
 
 
 def views(name):
     ports = lef.subckt_ports(ROOT / "cells" / f"{name}.spice", name)
     directions = lef.verilog_directions(ROOT / "cells" / f"{name}.v")
-    kind = draw.load_recipe(name).get("class", "CORE")
-    return ports, directions, kind
+    recipe = draw.load_recipe(name)
+    probes = {probe["net"] for probe in recipe.get("probe", [])}
+    return ports, directions, recipe.get("class", "CORE"), probes, recipe.get("island", False)
 
 
 def build_cell(name, out, source, target, table):
-    ports, directions, kind = views(name)
+    ports, directions, kind, probes, island = views(name)
 
     # Source cell in hd272
     drawn = draw.render(name, source, table)
     source_gds = out / "hd272" / "gds" / f"{name}.gds"
     write_gds(drawn, source_gds)
-    lef.write(out / "hd272" / "lef" / f"{name}.lef", drawn, source.site, ports, directions, kind)
+    lef.write(out / "hd272" / "lef" / f"{name}.lef", drawn, source.site, ports, directions, kind, probes)
 
     # Target cell in t12, read back from the source GDS and compacted
-    stretched = retarget(read_gds(source_gds, name), source, target, table)
-    result = compact(stretched, target, table, pins=[port for port in ports if port not in lef.SUPPLIES])
+    stretched = retarget(read_gds(source_gds, name), source, target, table, island)
+    result = compact(stretched, target, table, pins=[port for port in ports if port not in lef.SUPPLIES], island=island)
     moved = result.layout
     write_gds(moved, out / "gds" / f"{name}.gds")
-    lef.write(out / "lef" / f"{name}.lef", moved, target.site, ports, directions, kind)
+    lef.write(out / "lef" / f"{name}.lef", moved, target.site, ports, directions, kind, probes)
     return drawn, stretched, result
 
 

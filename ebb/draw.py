@@ -3,8 +3,10 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import gdstk
+
 from . import rules
-from .geometry import GRID, TOLERANCE, Label, Layout, LayoutError, Rect, snap
+from .geometry import GRID, TOLERANCE, Label, Layout, LayoutError, Rect, polygons, region_rects, snap
 from .template import Template
 
 RECIPES = Path(__file__).resolve().parent / "recipes"
@@ -33,12 +35,29 @@ class Drawing:
         return rect
 
 
-def load_recipe(name):
-    path = RECIPES / f"{name}.toml"
+LISTS = ("device", "poly_contact", "tap", "wire", "mcon", "pin", "probe")
+
+
+def read_toml(path):
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise RecipeError(f"no recipe {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RecipeError(f"{path}: {error}") from None
+
+
+def load_recipe(name):
+    """A cell's recipe, with the entries of every part that it names added to its own."""
+    recipe = read_toml(RECIPES / f"{name}.toml")
+    for part in recipe.get("parts", []):
+        entries = read_toml(RECIPES / "parts" / f"{part}.toml")
+        unknown = sorted(set(entries) - set(LISTS))
+        if unknown:
+            raise RecipeError(f"part {part}: only lists of {', '.join(LISTS)} may stand in a part, not {', '.join(unknown)}")
+        for key in LISTS:
+            recipe[key] = entries.get(key, []) + recipe.get(key, [])
+    return recipe
 
 
 # DEVICES
@@ -75,11 +94,17 @@ def draw_device(drawing, table, template, device):
     with one diffusion net more than it has gates. A shared contact sits
     midway between its two gates, and an empty net draws no contact.
     """
-    band, _ = MODELS[device["model"]]
+    band = device.get("band", MODELS[device["model"]][0])
+    if band == "island" and MODELS[device["model"]][0] != "pmos":
+        raise RecipeError(f"{device['name']}: only pfets stand in the island")
     low, high = template.band(band)
     width, length = device["w"], device.get("l", table.um("poly.1a"))
     label = device["name"] if isinstance(device["name"], str) else "/".join(device["name"])
-    bottom, top = (low, low + width) if band == "nmos" else (high - width, high)
+    if band == "island":
+        bottom = snap((low + high - width) / 2)
+        top = bottom + width
+    else:
+        bottom, top = (low, low + width) if band == "nmos" else (high - width, high)
     if bottom < low - TOLERANCE or top > high + TOLERANCE:
         raise RecipeError(f"{label}: W = {width} does not fit the {band} band [{low}, {high}]")
 
@@ -153,7 +178,8 @@ def metal_contact(drawing, table, x, y, net):
 
 # RAILS
 
-def rails(drawing, table, template, width, sites):
+def rails(drawing, table, template, width, sites, vddb=False):
+    """The supply rails, and the VDDB line over the full width of a cell that has VDDB."""
     half_li, half_m1 = template.rails["li1_width"] / 2, template.rails["met1_width"] / 2
     size = table.um("ct.1")
     for y, net in ((0.0, "VSS"), (template.height, "VDD")):
@@ -163,6 +189,16 @@ def rails(drawing, table, template, width, sites):
             x = template.rails["mcon_x0"] + index * template.rails["mcon_pitch"]
             drawing.add("mcon", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
         drawing.labels.append(Label(net, "met1", template.rails["mcon_x0"], y))
+    if vddb:
+        low, high = template.vddb_track()
+        drawing.add(template.vddb["layer"], 0, low, width, high, "VDDB")
+        drawing.labels.append(Label("VDDB", template.vddb["layer"], template.rails["mcon_x0"], template.vddb["y"]))
+
+
+def is_vddb_line(rect, template, width):
+    low, high = template.vddb_track()
+    return (rect.layer == template.vddb["layer"] and rect.x0 <= TOLERANCE and rect.x1 >= width - TOLERANCE
+            and abs(rect.y0 - low) < TOLERANCE and abs(rect.y1 - high) < TOLERANCE)
 
 
 # DERIVED LAYERS
@@ -212,30 +248,112 @@ def gates_of(rects):
     return found
 
 
-def implants(rects, template, table, width):
-    """Implant stripes of the template, turned over round each tap."""
+def merged(pieces, space):
+    """Pieces of one layer, with any two closer than space joined into their bounding box."""
+    pieces = list(pieces)
+    while pair := next(((a, b) for a in pieces for b in pieces if a is not b and gap(a, b) < space - TOLERANCE), None):
+        a, b = pair
+        pieces = [piece for piece in pieces if piece is not a and piece is not b]
+        pieces.append(Rect(a.layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
+    return pieces
+
+
+def implants(rects, template, table, width, island=()):
+    """Implant stripes of the template, turned over round each tap and round the island's pfets.
+
+    The implants are worked as regions, and a part of one narrower than its
+    width rule is dropped, or stops the build where it covers diffusion.
+    """
     enclosure = table.um("nsd.5a")
     least = max(table.um("nsdm.2"), table.um("psdm.2"))
-    found = {layer: [Rect(layer, 0, low, width, high)] for layer, (low, high) in template.implant.items()}
+    found = {layer: polygons([Rect(layer, 0, low, width, high)]) for layer, (low, high) in template.implant.items()}
+
+    def turn(own, other, cut):
+        found[other] = gdstk.boolean(found[other], polygons([cut]), "not", precision=1e-4)
+        found[own] = gdstk.boolean(found[own], polygons([cut]), "or", precision=1e-4)
+
     for tap in (rect for rect in rects if rect.layer == "tap"):
-        band = template.band_of(tap.y0, tap.y1)
+        band = "island" if tap in island else template.band_of(tap.y0, tap.y1)
         if band is None:
             raise LayoutError(f"tap {tap.where()} lies in no device band")
         own, other = ("psdm", "nsdm") if band == "nmos" else ("nsdm", "psdm")
-        cut = to_edges(tap.grown(enclosure), width, least)
-        found[other] = [piece for rect in found[other] for piece in minus(rect, cut)]
-        found[own] = [piece for rect in found[own] for piece in minus(rect, cut)] + [Rect(own, cut.x0, snap(cut.y0), cut.x1, snap(cut.y1))]
+        turn(own, other, to_edges(tap.grown(enclosure), width, least))
 
-    # Slivers left by a turn-over are dropped, unless they cover diffusion
-    actives = [rect for rect in rects if rect.layer in ("diff", "tap")]
+    # Island pfets take psdm out of the nsdm stripe, joined to the row psdm where closer than psdm.1 to it
+    row_psdm = template.implant["psdm"][0]
+    pieces = []
+    for diff in (rect for rect in island if rect.layer == "diff"):
+        piece = replace(diff.grown(enclosure), layer="psdm", net="")
+        if row_psdm - piece.y1 < table.um("psdm.1") - TOLERANCE:
+            piece = replace(piece, y1=row_psdm)
+        pieces.append(piece)
+    for piece in merged(pieces, table.um("psdm.1")):
+        turn("psdm", "nsdm", piece)
+
+    # Parts narrower than the width rule are dropped, unless they cover diffusion
+    actives = polygons([rect for rect in rects if rect.layer in ("diff", "tap")])
+    reach = least / 2 - GRID / 5
     out = []
-    for rect in found["nsdm"] + found["psdm"]:
-        if rect.width < least - TOLERANCE or rect.height < least - TOLERANCE:
-            if any(rect.overlaps(active) for active in actives):
-                raise LayoutError(f"implant sliver {rect.where()} covers diffusion")
-            continue
-        out.append(Rect(rect.layer, rect.x0, snap(rect.y0), rect.x1, snap(rect.y1)))
+    for layer in ("nsdm", "psdm"):
+        region = found[layer]
+        opened = gdstk.offset(gdstk.offset(region, -reach, join="miter", use_union=True), reach, join="miter", use_union=True)
+        slivers = gdstk.boolean(region, opened, "not", precision=1e-4)
+        for sliver in slivers:
+            if gdstk.boolean(sliver, actives, "and", precision=1e-4):
+                (x0, y0), (x1, y1) = sliver.bounding_box()
+                raise LayoutError(f"implant sliver {layer} ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) covers diffusion")
+        region = gdstk.boolean(region, slivers, "not", precision=1e-4)
+
+        # Parts closer than the spacing rule would need a bridge that may cover the other implant's diffusion
+        space = table.um(f"{layer}.1")
+        reach = space / 2 - GRID / 5
+        closed = gdstk.offset(gdstk.offset(region, reach, join="miter", use_union=True), -reach, join="miter", use_union=True)
+        gaps = gdstk.boolean(closed, region, "not", precision=1e-4)
+        if gaps:
+            (x0, y0), (x1, y1) = gaps[0].bounding_box()
+            raise LayoutError(f"{layer} parts are closer than {layer}.1 ({space}) between ({x0:.3f}, {y0:.3f}) and ({x1:.3f}, {y1:.3f})")
+        out += region_rects(region, layer)
     return out
+
+
+def island_well(island, template, table, width):
+    """The nwell island round the island's devices, from the template's island y range."""
+    low, high = template.island["y"]
+    enclosure = {"diff": table.um("difftap.8"), "tap": table.um("difftap.10")}
+    for active in island:
+        if active.y0 < low + enclosure[active.layer] - TOLERANCE or active.y1 > high - enclosure[active.layer] + TOLERANCE:
+            raise LayoutError(f"the island {active.where()} is not {enclosure[active.layer]} um inside the island y range [{low}, {high}]")
+    well = Rect("nwell", snap(min(a.x0 - enclosure[a.layer] for a in island)), low,
+                snap(max(a.x1 + enclosure[a.layer] for a in island)), high)
+    if well.width < table.um("nwell.1") - TOLERANCE:
+        raise LayoutError(f"the nwell island {well.where()} is narrower than nwell.1 ({table.um('nwell.1')})")
+    inset = template.island["inset"]
+    if well.x0 < inset - TOLERANCE or well.x1 > width - inset + TOLERANCE:
+        raise LayoutError(f"the nwell island {well.where()} is less than {inset} um inside a side edge of the cell")
+    return well
+
+
+def row_wells(rects, template, table, width, well):
+    """The row nwell, cut nwell.2a round the island where it comes closer.
+
+    A piece left beside the cut that holds no pfet would carry no tap, so it
+    is dropped, and a neighbour's overhang then meets no nwell of this cell.
+    """
+    low, high = template.nwell["row"]
+    overhang = template.nwell["overhang"]
+    row = Rect("nwell", snap(-overhang), low, snap(width + overhang), high)
+    space = table.um("nwell.2a")
+    if well is None or low - well.y1 >= space - TOLERANCE:
+        return [row]
+    cut = Rect("nwell", snap(well.x0 - space), low, snap(well.x1 + space), high)
+    pfets = [rect for rect in rects if rect.layer in ("diff", "tap") and template.band_of(rect.y0, rect.y1) == "pmos"]
+    pieces = []
+    for piece in minus(row, cut):
+        if any(piece.overlaps(pfet) for pfet in pfets):
+            if piece.width < table.um("nwell.1") - TOLERANCE:
+                raise LayoutError(f"the row nwell beside the island cut, {piece.where()}, is narrower than nwell.1")
+            pieces.append(piece)
+    return pieces
 
 
 def threshold_markers(layer, marked, unmarked, table, width, spacing_key, space_key):
@@ -244,11 +362,7 @@ def threshold_markers(layer, marked, unmarked, table, width, spacing_key, space_
     # enclosure of its own gate plus its clearance to the other, half each.
     enclosure, space = table.um(spacing_key) / 2, table.um(space_key)
     markers = [Rect(layer, gate.x0, gate.y0, gate.x1, gate.y1).grown(enclosure) for gate in marked]
-    while pair := next(((a, b) for a in markers for b in markers if a is not b and gap(a, b) < space - TOLERANCE), None):
-        a, b = pair
-        markers = [marker for marker in markers if marker is not a and marker is not b]
-        markers.append(Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
-    markers = [to_edges(marker, width, space) for marker in markers]
+    markers = [to_edges(marker, width, space) for marker in merged(markers, space)]
     for gate in unmarked:
         for marker in markers:
             if gap(marker, gate) < enclosure - TOLERANCE:
@@ -256,20 +370,20 @@ def threshold_markers(layer, marked, unmarked, table, width, spacing_key, space_
     return [Rect(layer, snap(m.x0), snap(m.y0), snap(m.x1), snap(m.y1)) for m in markers]
 
 
-def derive(rects, template, table, width, thresholds):
+def derive(rects, template, table, width, thresholds, island=()):
     """Wells, implants, threshold markers, npc and the outline, redrawn for this template.
 
-    thresholds maps each gate rectangle to "lvtn", "hvtp" or "".
+    thresholds maps each gate rectangle to "lvtn", "hvtp" or "". island
+    holds the diffusions and taps of the nwell island, if the cell has one.
     """
     height = template.height
     out = [Rect("areaid.standardc", 0, 0, width, height), Rect("prBoundary", 0, 0, width, height)]
 
-    # Row nwell
-    low, high = template.nwell["row"]
-    overhang = template.nwell["overhang"]
-    out.append(Rect("nwell", snap(-overhang), low, snap(width + overhang), high))
+    # Wells
+    well = island_well(island, template, table, width) if island else None
+    out += row_wells(rects, template, table, width, well) + ([well] if well else [])
 
-    out += implants(rects, template, table, width)
+    out += implants(rects, template, table, width, island)
 
     # Threshold markers
     if template.hvtp["strip"]:
@@ -293,11 +407,7 @@ def derive(rects, template, table, width, thresholds):
     cuts = [rect for rect in rects if rect.layer == "licon1"]
     pieces = [replace(cut.grown(grow), layer="npc", net="") for cut in cuts
               if any(poly.contains(cut) for poly in polys) and not any(active.overlaps(cut) for active in actives)]
-    while pair := next(((a, b) for a in pieces for b in pieces if a is not b and gap(a, b) < space - TOLERANCE), None):
-        a, b = pair
-        pieces = [piece for piece in pieces if piece is not a and piece is not b]
-        pieces.append(Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
-    pieces = [to_edges(piece, width, space) for piece in pieces]
+    pieces = [to_edges(piece, width, space) for piece in merged(pieces, space)]
 
     # A merged piece may reach a contact on diffusion, which licon.4 forbids
     clearance = table.um("licon.4")
@@ -318,46 +428,93 @@ def threshold_map(rects, markers):
 
 # CELLS
 
+def merge_diffusions(drawing):
+    """Join diffusions of one band whose ends overlap, as where a chain goes on past a shared contact."""
+    diffs = [rect for rect in drawing.rects if rect.layer == "diff"]
+    joined = []
+    for rect in diffs:
+        for index, other in enumerate(joined):
+            if (abs(rect.y0 - other.y0) < TOLERANCE and abs(rect.y1 - other.y1) < TOLERANCE
+                    and rect.x0 < other.x1 and other.x0 < rect.x1):
+                joined[index] = replace(other, x0=min(rect.x0, other.x0), x1=max(rect.x1, other.x1))
+                break
+        else:
+            joined.append(rect)
+    drawing.rects = [rect for rect in drawing.rects if rect.layer != "diff"] + joined
+
+
 def render(name, template, table=None, recipe=None):
     """Draw a cell from its recipe in the given template."""
     table = table or rules.load()
     recipe = recipe or load_recipe(name)
+    island = recipe.get("island", False)
+    if island:
+        template = template.island_cell()
     sites = recipe["sites"]
     width = snap(sites * template.site_width)
     drawing = Drawing()
 
-    gates, thresholds = {}, {}
+    gates, thresholds, island_nets = {}, {}, set()
     for device in recipe.get("device", []):
         if device["model"] not in MODELS:
             raise RecipeError(f"{name}: unknown model {device['model']}")
+        if device.get("band") == "island" and not island:
+            raise RecipeError(f"{name}: {device['name']} stands in the island of a cell without one")
         for gate in draw_device(drawing, table, template, device):
             gates.setdefault(gate.net, []).append(gate)
             thresholds[gate.net] = MODELS[device["model"]][1]
+            if device.get("band") == "island":
+                island_nets.add(gate.net)
+    island_gates = [gate for device in island_nets for gate in gates[device]]
+    merge_diffusions(drawing)
     for contact in recipe.get("poly_contact", []):
         y = contact["y"] if isinstance(contact["y"], (int, float)) else template.bands[contact["y"]]
         poly_contact(drawing, table, contact | {"y": y}, [gate for device in contact["gates"] for gate in gates[device]])
+    island_taps = []
     for tap in recipe.get("tap", []):
         low, high = tap["y"]
         x0, x1 = tap["x"]
-        drawing.add("tap", x0, low, x1, high, tap["net"])
+        rect = drawing.add("tap", x0, low, x1, high, tap["net"])
+        if tap.get("band") == "island":
+            island_taps.append(rect)
         contact_column(drawing, table, template, (x0 + x1) / 2, low, high, tap["net"], "licon.7")
     for wire in recipe.get("wire", []):
         drawing.add(wire["layer"], *wire["rect"], wire["net"])
     for contact in recipe.get("mcon", []):
         y = contact["y"] if isinstance(contact["y"], (int, float)) else template.bands[contact["y"]]
         metal_contact(drawing, table, contact["x"], y, contact["net"])
-    rails(drawing, table, template, width, sites)
-    for pin in recipe.get("pin", []):
+    rails(drawing, table, template, width, sites, vddb=island)
+    for pin in recipe.get("pin", []) + recipe.get("probe", []):
         drawing.labels.append(Label(pin["net"], pin.get("layer", "li1"), pin["x"], pin["y"]))
 
     marked = {}
     for gate in gates_of(drawing.rects):
         owner = next(device for device, polys in gates.items() if any(poly.contains(gate) for poly in polys))
         marked[gate] = thresholds[owner]
-    rects = drawing.rects + derive(drawing.rects, template, table, width, marked)
+    actives = [rect for rect in drawing.rects if rect.layer == "diff"
+               and any(rect.overlaps(gate) for gate in island_gates)] + island_taps
+    rects = drawing.rects + derive(drawing.rects, template, table, width, marked, actives)
     layout = Layout(name, width, template.height, rects, drawing.labels)
+    if island and template.island.get("rows", 1) == 2:
+        layout = with_lower_row(layout, template, table, sites)
     check_grid(layout)
     return layout
+
+
+def with_lower_row(layout, template, table, sites):
+    """The cell over an empty flipped row that shares its VSS rail, so that no other island comes within nwell.2a across it."""
+    height, width = template.height, layout.width
+    drawing = Drawing()
+    rails(drawing, table, template, width, sites)
+    below = [rect for rect in drawing.rects if rect.net == "VDD"]
+    below += [rect for rect in derive([], template, table, width, {}) if rect.layer not in ("areaid.standardc", "prBoundary")]
+    below = [replace(rect, y0=-rect.y1, y1=-rect.y0) for rect in below]
+    labels = [replace(label, y=-label.y) for label in drawing.labels if label.text == "VDD"]
+    upper = [rect for rect in layout.rects if rect.layer not in ("areaid.standardc", "prBoundary")]
+    rects = [replace(rect, y0=snap(rect.y0 + height), y1=snap(rect.y1 + height)) for rect in upper + below]
+    rects += [Rect("areaid.standardc", 0, 0, width, 2 * height), Rect("prBoundary", 0, 0, width, 2 * height)]
+    labels = [replace(label, y=snap(label.y + height)) for label in layout.labels + labels]
+    return Layout(layout.name, width, 2 * height, rects, labels)
 
 
 def check_grid(layout):

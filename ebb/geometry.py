@@ -108,6 +108,50 @@ class Layout:
         return [rect for rect in self.rects if rect.layer in layers]
 
 
+# REGIONS
+
+def polygons(rects):
+    return [gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)) for rect in rects]
+
+
+def crossings(polygon, y):
+    """The x intervals of a rectilinear polygon along the line at height y, by the even-odd rule."""
+    points = polygon.points
+    xs = []
+    for (x0, y0), (x1, y1) in zip(points, list(points[1:]) + [points[0]]):
+        if abs(x0 - x1) < 1e-9 and min(y0, y1) < y < max(y0, y1):
+            xs.append(x0)
+        elif abs(x0 - x1) > 1e-9 and abs(y0 - y1) > 1e-9:
+            raise LayoutError(f"a polygon edge from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) is not rectilinear")
+    xs.sort()
+    return list(zip(xs[0::2], xs[1::2]))
+
+
+def region_rects(region, layer):
+    """Rectangles that tile a rectilinear region, each as tall as the region allows."""
+    heights = sorted({snap(y) for polygon in region for _, y in polygon.points})
+    slabs = []
+    for low, high in zip(heights, heights[1:]):
+        middle = (low + high) / 2
+        spans = sorted(span for polygon in region for span in crossings(polygon, middle))
+        joined = []
+        for x0, x1 in spans:
+            if joined and x0 <= joined[-1][1] + 1e-9:
+                joined[-1] = (joined[-1][0], max(joined[-1][1], x1))
+            else:
+                joined.append((x0, x1))
+        slabs += [Rect(layer, snap(x0), low, snap(x1), high) for x0, x1 in joined if snap(x1) > snap(x0)]
+    slabs.sort(key=lambda rect: (rect.x0, rect.x1, rect.y0))
+    merged = []
+    for rect in slabs:
+        last = merged[-1] if merged else None
+        if last and (last.x0, last.x1) == (rect.x0, rect.x1) and abs(last.y1 - rect.y0) < TOLERANCE:
+            merged[-1] = replace(last, y1=rect.y1)
+        else:
+            merged.append(rect)
+    return merged
+
+
 def write_gds(layout, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(layout.name)

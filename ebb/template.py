@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .geometry import TOLERANCE
@@ -32,8 +32,15 @@ class Template:
         low, high = self.bands[name]
         return float(low), float(high)
 
+    def island_cell(self):
+        """This row as an island cell sees it, with the island band and the lower band that moves with it."""
+        island = self.island
+        bands = self.bands | {"island": island["band"], "nmos": island.get("nmos", self.bands["nmos"])}
+        implant = self.implant | {"nsdm": island.get("nsdm", self.implant["nsdm"])}
+        return replace(self, bands=bands, implant=implant)
+
     def band_of(self, bottom, top):
-        """The device band that holds [bottom, top], or None."""
+        """The nmos or pmos band that holds [bottom, top], or None. Island devices are known by their nwell."""
         for name in ("nmos", "pmos"):
             low, high = self.band(name)
             if bottom >= low - TOLERANCE and top <= high + TOLERANCE:

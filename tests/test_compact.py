@@ -186,13 +186,19 @@ def test_lvt_gate_keeps_lvtn_9_to_an_hvt_gate():
     assert out["poly", "S"].x0 - out["poly", "L"].x1 == pytest.approx(TABLE.um("lvtn.9"))
 
 
+def island_row(width, *rects, well=(0.32, 1.18)):
+    """A t12 island cell: the rects, with the nwell island drawn over the span well."""
+    low, high = T12.island["y"]
+    return row(width, Rect("nwell", well[0], low, well[1], high), *rects)
+
+
 def test_island_diffusion_stays_the_inset_inside_each_edge():
-    layout = row(2.30, Rect("diff", 0.50, 0.80, 1.00, 1.30, "P"))
+    layout = island_row(2.30, Rect("diff", 0.50, 0.815, 1.00, 1.295, "P"))
     result = compact(layout, T12, TABLE, island=True)
     inset = T12.island["inset"] + TABLE.um("difftap.8")
     diff = shapes(result.layout)["diff", "P"]
     assert diff.x0 >= inset - 1e-9 and result.layout.width - diff.x1 >= inset - 1e-9
-    assert result.least_width == pytest.approx(2 * inset + TABLE.um("difftap.1"))
+    assert result.least_width == pytest.approx(2 * inset + TABLE.um("nwell.1") - 2 * TABLE.um("difftap.8"))
 
 
 def test_pad_does_not_run_on_to_the_cell_edge():
@@ -342,9 +348,9 @@ def test_contact_on_nothing_fails():
 
 def compacted(name):
     drawn = draw.render(name, HD272, TABLE)
-    stretched = retarget(drawn, HD272, T12, TABLE)
-    ports, _, _ = build.views(name)
-    return stretched, compact(stretched, T12, TABLE, pins=[port for port in ports if port not in lef.SUPPLIES])
+    ports, _, _, _, island = build.views(name)
+    stretched = retarget(drawn, HD272, T12, TABLE, island)
+    return stretched, compact(stretched, T12, TABLE, pins=[port for port in ports if port not in lef.SUPPLIES], island=island)
 
 
 @pytest.mark.parametrize("name", ["INV_X1", "FILL_X1", "TAP_X1"])
@@ -361,10 +367,11 @@ def test_built_cell_is_on_grid_sites_and_tracks(name):
     for rect in layout.rects:
         for value in (rect.x0, rect.x1):
             assert value == pytest.approx(steps(value) * GRID, abs=1e-9)
-    pins = [label for label in layout.labels if label.layer == "li1"]
+    ports = build.views(name)[0]
+    pins = [label for label in layout.labels if label.layer == "li1" and label.text in ports]
     for label in pins:
         assert (steps(label.x) - steps(0.23)) % steps(0.46) == 0
-    source = sorted((label for label in stretched.labels if label.layer == "li1"), key=lambda label: label.x)
+    source = sorted((label for label in stretched.labels if label.layer == "li1" and label.text in ports), key=lambda label: label.x)
     placed = {label.text: label.x for label in pins}
     assert [placed[label.text] for label in source] == sorted(placed[label.text] for label in source)
 

@@ -66,19 +66,57 @@ def test_tap_between_the_bands_stops():
 
 # ENCLOSURES AND MAPS
 
-def test_via_that_leaves_its_met1_pad_stops():
-    # Met2 and via follow the VDDB track, met1 follows the device bands, so a
-    # via low in the row moves off a met1 pad that stays put.
-    with pytest.raises(RetargetError, match="met1 .* no longer encloses"):
-        moved(cell(Rect("met1", 0.5, 0.445, 0.8, 0.705, "pad"), Rect("via", 0.575, 0.5, 0.725, 0.65, "pad"),
-                   Rect("met2", 0.5, 0.445, 0.8, 0.705, "pad")))
+def test_via_landing_without_an_mcon_moves_with_its_via():
+    # Met2 and via follow the rails and the VDDB track, and so does met1 that
+    # lands only vias, so its enclosure of the via holds.
+    out = moved(cell(Rect("met1", 0.5, 0.445, 0.8, 0.705, "pad"), Rect("via", 0.575, 0.5, 0.725, 0.65, "cut"),
+                     Rect("met2", 0.5, 0.445, 0.8, 0.705, "top")))
+    pad, cut = out["met1", "pad"], out["via", "cut"]
+    assert cut.y0 - pad.y0 == pytest.approx(0.055) and pad.y1 - cut.y1 == pytest.approx(0.055)
 
 
-def test_via_on_the_vddb_track_that_shrinks_its_enclosure_stops():
-    # The via stays inside its met1 pad but keeps only 0.045 of its 0.055 below.
+def test_via_landing_that_closes_on_other_met1_stops():
+    # The landing follows the met2 map up by 0.2 um, the wire above it the device map, so they would touch.
+    with pytest.raises(RetargetError, match="closer than m1.2"):
+        moved(cell(Rect("met1", 0.5, 0.40, 0.8, 0.66, "pad"), Rect("via", 0.575, 0.455, 0.725, 0.605, "cut"),
+                   Rect("met2", 0.5, 0.40, 0.8, 0.66, "top"),
+                   Rect("li1", 0.5, 0.83, 0.8, 1.0, "wire"), Rect("mcon", 0.565, 0.83, 0.735, 1.0, "wire"),
+                   Rect("met1", 0.5, 0.80, 0.8, 1.03, "wire")))
+
+
+def test_via_landing_of_two_pieces_moves_as_one():
+    out = moved(cell(Rect("met1", 0.5, 1.23, 0.8, 1.49, "pad"), Rect("met1", 0.8, 1.28, 1.2, 1.44, "arm"),
+                     Rect("via", 0.575, 1.285, 0.725, 1.435, "cut"), Rect("met2", 0.5, 1.22, 0.8, 1.50, "top")))
+    shift = T12.vddb["y"] - HD272.vddb["y"]
+    assert (out["met1", "pad"].y0, out["met1", "arm"].y0) == pytest.approx((1.23 + shift, 1.28 + shift))
+
+
+def test_via_landing_on_the_vddb_track_moves_with_the_track():
+    out = moved(cell(Rect("met1", 0.5, 1.23, 0.8, 1.49, "pad"), Rect("via", 0.575, 1.285, 0.725, 1.435, "cut"),
+                     Rect("met2", 0.5, 1.22, 0.8, 1.50, "top")))
+    shift = T12.vddb["y"] - HD272.vddb["y"]
+    assert out["met1", "pad"].y0 == pytest.approx(1.23 + shift) and out["via", "cut"].y0 == pytest.approx(1.285 + shift)
+
+
+def test_landing_of_an_mcon_and_a_via_that_shrinks_its_enclosure_stops():
+    # The mcon holds the landing to the device map and the via follows the
+    # VDDB track, so the via keeps only 0.045 of its 0.055 below.
     with pytest.raises(RetargetError, match=r"met1 .* no longer encloses .*by 0.045 below"):
-        moved(cell(Rect("met1", 0.5, 1.23, 0.8, 1.49, "pad"), Rect("via", 0.575, 1.285, 0.725, 1.435, "pad"),
+        moved(cell(Rect("li1", 0.5, 1.28, 0.8, 1.45, "pad"), Rect("mcon", 0.565, 1.28, 0.735, 1.45, "pad"),
+                   Rect("met1", 0.5, 1.23, 0.8, 1.49, "pad"), Rect("via", 0.575, 1.285, 0.725, 1.435, "pad"),
                    Rect("met2", 0.5, 1.22, 0.8, 1.50, "pad")))
+
+
+def test_met1_strip_from_an_mcon_to_a_via_on_the_track_keeps_both():
+    # The island cells reach the VDDB track this way: the strip stretches with
+    # the device map and its top stays above the via.
+    layout = cell(Rect("li1", 0.5, 0.755, 0.67, 0.925, "low"), Rect("mcon", 0.5, 0.755, 0.67, 0.925, "low"),
+                  Rect("met1", 0.44, 0.725, 0.73, 1.52, "strip"), Rect("via", 0.51, 1.285, 0.66, 1.435, "cut"),
+                  Rect("met2", 0.0, 1.22, 1.38, 1.50, "VDDB"))
+    out = retarget(layout, HD272, T12, TABLE)
+    strip = next(rect for rect in out.rects if rect.net == "strip")
+    via = next(rect for rect in out.rects if rect.layer == "via")
+    assert strip.contains(via) and via.y0 == pytest.approx(1.285 + T12.vddb["y"] - HD272.vddb["y"])
 
 
 @pytest.mark.parametrize("points", [((1.0, 1.0), (1.0, 2.0)), ((1.0, 1.0), (2.0, 1.5))])

@@ -49,10 +49,11 @@ def test_t12_row_nwell_encloses_the_pmos_band(t12):
 
 
 def test_hd272_single_row_island_cannot_abut_kit_cells():
-    # A kit cell flipped across the VDD rail brings its nwell down to 2 * 2.72 - 2.91.
+    # A kit cell flipped across the VDD rail brings its nwell down to 2 * 2.72 - 2.91,
+    # while an island half a spacing off the VSS rail ends no lower than 0.635 + 0.84.
     hd272 = template.load("hd272")
     kit_nwell = 2 * hd272.height - hd272.nwell["row"][1]
-    lowest_top = hd272.island["inset"] + hd272.island["min_height"]
+    lowest_top = SPACING / 2 + rules.load().um("nwell.1")
     assert kit_nwell - lowest_top < SPACING
 
 

@@ -1,2 +1,2 @@
 from .core import RetargetError, retarget
-from .ymap import YMap, device_map, metal2_map
+from .ymap import YMap, device_map, island_map, metal2_map

@@ -6,6 +6,7 @@ import networkx as nx
 from .. import draw
 from ..geometry import CUTS, DERIVED, GRID, TOLERANCE, Layout, Rect, components, snap
 from ..template import Template
+from .core import island_actives
 
 # Positions and weights are whole grid steps. An arc (tail, head, weight)
 # holds x[head] - x[tail] >= weight; an upper bound is an arc with the
@@ -181,7 +182,7 @@ class Shapes:
     polygon: list    # index of the merged polygon of one spacing group that holds each shape
 
 
-def classify(rects, template):
+def classify(rects, template, island=()):
     gates = {i for i, rect in enumerate(rects) if rect.layer == "poly"
              and any(other.layer == "diff" and rect.overlaps(other) for other in rects)}
     contacts, band = {}, {}
@@ -192,7 +193,8 @@ def classify(rects, template):
             if not contacts[i]:
                 raise CompactionError(f"the {rect.where()} lies on no diffusion, tap or poly")
         if rect.layer in ACTIVE or contacts.get(i) in ACTIVE:
-            band[i] = template.band_of(rect.y0, rect.y1)
+            inside = any(active.contains(rect) for active in island)
+            band[i] = "island" if inside else template.band_of(rect.y0, rect.y1)
 
     # Merged polygons, by touching shapes of one spacing group
     polygon = components(len(rects), lambda i, j: SPACING[rects[i].layer] == SPACING[rects[j].layer]
@@ -311,11 +313,12 @@ def pair_arcs(graph, table, shapes, first, second):
             keep_order(graph, table, first, second, a, b, WIDTH.get(a.layer))
             return
         spacing(graph, first, second, a, b, steps(table.um(SPACING[a.layer])), SPACING[a.layer])
-        if layers == {"diff", "tap"}:
-            band_a, band_b = shapes.band.get(first), shapes.band.get(second)
-            if band_a and band_a == band_b:
-                # The tap's implant turns over round it and must leave the diffusion its own enclosure
-                spacing(graph, first, second, a, b, 2 * steps(table.um("nsd.5a")), "nsd.5a twice beside a tap")
+        band_a, band_b = shapes.band.get(first), shapes.band.get(second)
+        if layers == {"diff", "tap"} and band_a and band_a == band_b:
+            # The tap's implant turns over round it and must leave the diffusion its own enclosure
+            spacing(graph, first, second, a, b, 2 * steps(table.um("nsd.5a")), "nsd.5a twice beside a tap")
+        elif layers == {"tap"} and band_a and band_a == band_b:
+            implant_spacing(graph, table, first, second, a, b)
         return
 
     # Contacts, gates and poly beside diffusion and taps
@@ -339,13 +342,22 @@ def pair_arcs(graph, table, shapes, first, second):
     elif found := pair(contact_on("poly"), lambda i: rects[i].layer in ACTIVE):
         # Magic holds a poly contact further from p+ diffusion and p+ taps
         active = rects[found[1]]
-        p_type = (active.layer == "diff") == (shapes.band.get(found[1]) == "pmos")
+        p_type = (active.layer == "diff") == (shapes.band.get(found[1]) in ("pmos", "island"))
         rule = "licon.9 + psdm.5a" if p_type else "licon.14"
         spacing(graph, first, second, a, b, steps(max(table.um("licon.14"), table.um(rule))), rule)
     elif pair(layer("poly"), layer("diff")):
         spacing(graph, first, second, a, b, steps(table.um("poly.4")), "poly.4")
     elif pair(layer("poly"), layer("tap")):
         spacing(graph, first, second, a, b, steps(table.um("poly.5")), "poly.5")
+
+
+def implant_spacing(graph, table, first, second, a, b):
+    """Two actives with turned-over implants of one kind hold those implants psdm.1 apart, unless they already meet."""
+    grow = table.um("nsd.5a")
+    grown_a, grown_b = a.grown(grow), b.grown(grow)
+    if not grown_a.touches(grown_b):
+        spacing(graph, first, second, grown_a, grown_b, steps(table.um("psdm.1")), "psdm.1 between turned-over implants",
+                extra=2 * steps(grow))
 
 
 def npc_arcs(graph, table, shapes):
@@ -393,16 +405,43 @@ def threshold_arcs(graph, table, shapes, thresholds):
 
 
 def island_arcs(graph, table, shapes, template):
-    """An island's nwell stays the template's inset inside each side edge."""
+    """The nwell island round the island's actives: its inset from each side edge,
+    its width, and its spacing to every other active. No poly contact of an
+    island cell comes within npc.2 of a side edge, because its npc would meet
+    a neighbour's at another height."""
     low, high = template.island["y"]
     inset = steps(template.island["inset"])
-    for index, rect in enumerate(shapes.rects):
-        if rect.layer not in ACTIVE or rect.y1 <= low + TOLERANCE or rect.y0 >= high - TOLERANCE:
-            continue
-        rule = "difftap.8" if rect.layer == "diff" else "difftap.10"
+    enclosure = {"diff": "difftap.8", "tap": "difftap.10"}
+    inside = sorted(i for i, band in shapes.band.items() if band == "island" and shapes.rects[i].layer in ACTIVE)
+    if not inside:
+        raise CompactionError("an island cell with no diffusion or tap in its island")
+    for index in inside:
+        rect = shapes.rects[index]
+        rule = enclosure[rect.layer]
         x0, x1 = edges(index)
         graph.at_least(LEFT, x0, inset + steps(table.um(rule)), f"island inset and {rule}")
         graph.at_least(x1, RIGHT, inset + steps(table.um(rule)), f"island inset and {rule}")
+
+        # Other actives keep difftap.9 from the well, and p-taps keep their psdm clear of the island pfets'
+        well = Rect("nwell", rect.x0 - table.um(rule), low, rect.x1 + table.um(rule), high)
+        for other, active in enumerate(shapes.rects):
+            if active.layer in ACTIVE and shapes.band.get(other) != "island":
+                spacing(graph, index, other, well, active, steps(table.um("difftap.9")), f"difftap.9 to the island ({rule})",
+                        extra=steps(table.um(rule)))
+                if rect.layer == "diff" and active.layer == "tap" and shapes.band.get(other) == "nmos":
+                    implant_spacing(graph, table, index, other, rect, active)
+
+    first = min(inside, key=lambda i: shapes.rects[i].x0)
+    last = max(inside, key=lambda i: shapes.rects[i].x1)
+    least = steps(table.um("nwell.1")) - steps(table.um(enclosure[shapes.rects[first].layer])) - steps(table.um(enclosure[shapes.rects[last].layer]))
+    graph.at_least(("x0", first), ("x1", last), least, "nwell.1 of the island")
+
+    clearance = steps(table.um("npc.2")) + steps(table.um("npc.enclosure"))
+    for index, kind in shapes.contacts.items():
+        if kind == "poly":
+            x0, x1 = edges(index)
+            graph.at_least(LEFT, x0, clearance, "npc.2 to a neighbour's npc at the side edge of an island cell")
+            graph.at_least(x1, RIGHT, clearance, "npc.2 to a neighbour's npc at the side edge of an island cell")
 
 
 def label_arcs(graph, table, rects, labels, pins):
@@ -491,14 +530,16 @@ def is_rail(rect, layout):
     return any(rect.y0 < y < rect.y1 for y in (0.0, layout.height))
 
 
-def split_rails(layout):
-    rails = [rect for rect in layout.rects if is_rail(rect, layout)]
+def split_rails(layout, template):
+    """The shapes and labels of a cell less its rails and VDDB line, and whether it has that line."""
+    vddb = [rect for rect in layout.rects if draw.is_vddb_line(rect, template, layout.width)]
+    rails = [rect for rect in layout.rects if is_rail(rect, layout)] + vddb
     met1 = [rect for rect in rails if rect.layer == "met1"]
     rail_cuts = [rect for rect in layout.rects if rect.layer == "mcon" and any(rail.contains(rect) for rail in met1)]
     kept = [rect for rect in layout.rects if rect.layer not in DERIVED and rect not in rails and rect not in rail_cuts]
     labels = [label for label in layout.labels
-              if not (label.layer == "met1" and any(rail.holds(label.x, label.y) for rail in met1))]
-    return kept, labels
+              if not any(rail.layer == label.layer and rail.holds(label.x, label.y) for rail in met1 + vddb)]
+    return kept, labels, bool(vddb)
 
 
 @dataclass
@@ -511,12 +552,15 @@ class Placement:
     least: int
     critical: list
     thresholds: dict
+    island: list
+    vddb: bool
 
 
 def place(layout: Layout, template: Template, table, pins=(), island=False):
     """The least placement of a cell mapped to template, with its pins on tracks and its width in whole sites."""
-    rects, labels = split_rails(layout)
-    shapes = classify(rects, template)
+    rects, labels, vddb = split_rails(layout, template)
+    inside = island_actives(layout.rects, template) if island else []
+    shapes = classify(rects, template, inside)
     markers = [rect for rect in layout.rects if rect.layer in ("lvtn", "hvtp")]
     by_gate = draw.threshold_map(rects, markers)
     thresholds = {(p, d): by_gate.get(intersection(rects[p], rects[d]), "")
@@ -530,11 +574,17 @@ def place(layout: Layout, template: Template, table, pins=(), island=False):
     site = position(template.site_width)
     sites = max(1, math.ceil(least / site))
     graph.equal(LEFT, RIGHT, sites * site, "whole sites")
-    return Placement(graph, rects, labels, graph.solve(), sites, least, critical, thresholds)
+    island_indices = [i for i, band in shapes.band.items() if band == "island" and rects[i].layer in ACTIVE]
+    return Placement(graph, rects, labels, graph.solve(), sites, least, critical, thresholds, island_indices, vddb)
 
 
 def compact(layout: Layout, template: Template, table, pins=(), island=False):
-    """Compact a cell mapped to template in x, and redraw its rails and derived layers for the new width."""
+    """Compact a cell mapped to template in x, and redraw its rails and derived layers for the new width.
+
+    An island cell is compacted in the island cell's bands of the template.
+    """
+    if island:
+        template = template.island_cell()
     placement = place(layout, template, table, pins, island)
     graph, rects = placement.graph, placement.rects
 
@@ -549,10 +599,10 @@ def compact(layout: Layout, template: Template, table, pins=(), island=False):
     moved = [replace(rect, x0=snap(x[("x0", i)] * GRID), x1=snap(x[("x1", i)] * GRID)) for i, rect in enumerate(rects)]
     labels = [replace(label, x=snap(x[("label", i)] * GRID)) for i, label in enumerate(placement.labels)]
     drawing = draw.Drawing()
-    draw.rails(drawing, table, template, width, placement.sites)
+    draw.rails(drawing, table, template, width, placement.sites, placement.vddb)
     thresholds = {intersection(moved[p], moved[d]): kind for (p, d), kind in placement.thresholds.items()}
     out = moved + drawing.rects
-    out += draw.derive(out, template, table, width, thresholds)
+    out += draw.derive(out, template, table, width, thresholds, [moved[i] for i in placement.island])
     result = Layout(layout.name, width, layout.height, out, labels + drawing.labels)
     return Result(result, layout.width, placement.least * GRID, placement.critical)
 

@@ -92,9 +92,16 @@ def rect_lines(rects, indent):
     return lines
 
 
-def macro(layout: Layout, site, ports, directions, kind="CORE"):
-    """LEF text of one cell. ports is the schematic's order; directions maps signal ports to INPUT or OUTPUT."""
+def macro(layout: Layout, site, ports, directions, kind="CORE", probes=()):
+    """LEF text of one cell. ports is the schematic's order; directions maps signal ports to INPUT or OUTPUT.
+
+    probes are inner nets labelled for benches, whose metal is an obstruction.
+    """
     found, loose = nets(layout)
+    for probe in probes:
+        if probe in ports:
+            raise LefError(f"{layout.name}: {probe} is a port, not an inner net")
+        loose += found.pop(probe, [])
     lines = [f"MACRO {layout.name}", f"  CLASS {kind} ;", f"  FOREIGN {layout.name} 0 0 ;", "  ORIGIN 0 0 ;",
              f"  SIZE {number(layout.width)} BY {number(layout.height)} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port in ports:
@@ -125,9 +132,9 @@ def header():
     return 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
 
-def write(path: Path, layout, site, ports, directions, kind="CORE"):
+def write(path: Path, layout, site, ports, directions, kind="CORE", probes=()):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header() + macro(layout, site, ports, directions, kind) + "\nEND LIBRARY\n")
+    path.write_text(header() + macro(layout, site, ports, directions, kind, probes) + "\nEND LIBRARY\n")
 
 
 def write_site(path: Path, template):

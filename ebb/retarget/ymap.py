@@ -38,6 +38,25 @@ def device_map(source: Template, target: Template):
     return YMap(((nmos_s[1], nmos_t[1]), (pmos_s[0], pmos_t[0])))
 
 
+def island_map(source: Template, target: Template):
+    """The device map of an island cell. Its lower band, from the nmos band to
+    the island top, moves up with the island as one rigid group, and the rails
+    keep their place."""
+    shift = target.island["y"][0] - source.island["y"][0]
+    nmos_s, nmos_t = source.band("nmos"), target.island_cell().band("nmos")
+    if abs(target.island["y"][1] - source.island["y"][1] - shift) > TOLERANCE:
+        raise ValueError("the island must keep its height")
+    if abs(nmos_t[0] - nmos_s[0] - shift) > TOLERANCE or abs(nmos_t[1] - nmos_s[1] - shift) > TOLERANCE:
+        raise ValueError("the nmos band of an island cell must move with its island")
+    pmos_s, pmos_t = source.band("pmos"), target.band("pmos")
+    if abs((pmos_t[0] - pmos_s[0]) - (target.height - source.height)) > TOLERANCE:
+        raise ValueError("the pmos band must keep its distance from the VDD rail")
+    rail = source.rails["met1_width"] / 2
+    low = min(nmos_s[0], source.island["y"][0])
+    high = max(nmos_s[1], source.island["y"][1])
+    return YMap(((rail, rail), (low, low + shift), (high, high + shift), (pmos_s[0], pmos_t[0])))
+
+
 def metal2_map(source: Template, target: Template):
     """Met2 and via follow the rails and the VDDB track."""
     rail_s, rail_t = source.rails["met1_width"] / 2, target.rails["met1_width"] / 2
