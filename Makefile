@@ -37,6 +37,12 @@ build/block/ripple8.gds: build/.cells block/ripple8.v block/flow.tcl block/merge
 	$(TIMED) openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }
 	$(TIMED) $(KLAYOUT_PYTHON) block/merge.py
 
+# hd272 island cells in rows beside kit cells, for signoff/ebbhd_rows.toml
+rows: build/hd272/rows/ISLAND_ROWS.gds
+
+build/hd272/rows/ISLAND_ROWS.gds: build/.cells
+	$(PYTHON) -m ebb.rows
+
 # Regenerate the rule table from the kit's tech files
 rules: build/.deps
 	$(PYTHON) -m ebb.rules
@@ -49,9 +55,10 @@ views: build/.lib
 	cp build/compaction.md doc/compaction.md
 	$(PYTHON) -m ebb.characterise.results --out doc/results.md
 
-test: build/.lib build/block/ripple8.gds
+test: build/.lib build/block/ripple8.gds build/hd272/rows/ISLAND_ROWS.gds
 	$(TIMED) $(PYTHON) -m pytest -q
 	$(TIMED) signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
+	$(TIMED) signoff run signoff/ebbhd_rows.toml --only drc
 	$(TIMED) signoff run signoff/ebb12.toml
 
 clean:
