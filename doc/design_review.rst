@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the faults found while the first cells were built, the fourth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the fifth a fresh review of the characteriser, the sixth a fresh review of the compactor, and the seventh a fresh review of the changes that DFF_X1 and the counter block brought.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, and the ninth the faults found while the first island cell was built.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -21,7 +21,7 @@ Review of the plan
      - An island at y 0.20 to 1.04 is 0.40 from its mirror across a shared VSS rail, against 1.27 for nwell.2a.
      - high
      - Every island stays 0.635 inside each edge of its cell (t12 y 0.635 to 1.475), and E_nw is 2.745.
-     - ``tests/test_templates.py`` mirrors the island across both rails and side edges and fails at 0.40 and just past each limit. signoff abutment on RETDFF2P_X1 and ISOCLAMP_X1: not yet run.
+     - ``tests/test_templates.py`` mirrors the island across both rails and side edges and fails at 0.40 and just past each limit. signoff abutment on RETDFF2P_X1 in t12 passes (``rows_4.08um``), and ``ISLAND_ROWS`` of ``signoff/ebbhd_rows.toml`` passes drc in hd272. ISOCLAMP_X1 is not drawn yet.
    * - R2
      - RETDFF1P_X1 with its write stage open while NRET is low takes the dying slave's value, so Q returns the complement.
      - high
@@ -41,7 +41,7 @@ Review of the plan
      - A gate contact at y 1.325 to 1.495 anchored to two different band edges comes out inverted.
      - high
      - One monotone y map for each layer class, devices moved rigidly, cuts moved by their centre, and an error on an inverted shape, a changed cut or a lost enclosure.
-     - ``tests/test_retarget.py`` maps that contact stack and keeps its order and enclosures, and stops on a via that leaves its met1 pad. signoff drc and lvs on DFF_X1: not yet run.
+     - ``tests/test_retarget.py`` maps that contact stack and keeps its order and enclosures, and stops on a via whose landing also holds an mcon and loses its enclosure. signoff drc and lvs pass on DFF_X1 and RETDFF2P_X1 in both rows.
    * - R6
      - A balloon whose pfet sources moved to VDD can re-form the saved value, so Q passes.
      - high
@@ -51,12 +51,12 @@ Review of the plan
      - A longest path with only lower bounds stretches a rigid gate, and networkx's topological sort fails on the first cycle.
      - high
      - Lower and upper bounds solved by Bellman-Ford or CP-SAT, pins on fixed tracks, a positive cycle reported with its rules.
-     - Compactor tests: not yet run.
+     - ``tests/test_compact.py`` (a gate beside a pushed landing pad keeps its length, a rigid shape solves, a three-arc positive cycle names its rules, pins on tracks in source order).
    * - R8
      - Characterisation with a process per point takes hours.
      - high
      - One ngspice session per cell and corner, 3 by 3 constraint tables, counts printed and tested.
-     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session. In CI held to two cores, extraction takes 3 s and characterisation 21 s (6 sessions, 100 transients). Constraint tables: not yet run.
+     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session. ``tests/test_sequential.py`` holds each setup and hold search to its window, starts each from its neighbour's result and fails just past a window. DFF_X1's 3 by 3 constraint tables take about 350 transients a corner in one session.
    * - R9
      - D changing 150 ps before the edge is inside the setup window at ss.
      - medium
@@ -94,7 +94,7 @@ Second reading of the plan
      - A kit cell flipped across the VDD rail brings its nwell down to 2.53 in an hd272 row, while an island must reach at least 1.475, so the gap is at most 1.055 against 1.27. No single-row hd272 island cell can abut kit cells.
      - high
      - hd272 island cells are two rows high about their VSS rail, with the island at 0.42 to 1.26 in the upper row and no devices in the lower one. Written into ``templates/hd272.toml`` and ``doc/templates.md``.
-     - ``tests/test_templates.py`` shows the shortfall from the template's own numbers. No island cell is drawn yet.
+     - ``tests/test_templates.py`` shows the shortfall from the template's own numbers. RETDFF2P_X1 is drawn two rows high in hd272, and ``ISLAND_ROWS`` of ``signoff/ebbhd_rows.toml`` passes drc.
    * - S2
      - EDFF_X1's shadow latch is open for the whole high phase, so a counter bit that changes a few ns after the CLK rise raises ERR although it is on time for the next edge.
      - high
@@ -105,6 +105,41 @@ Second reading of the plan
      - high
      - The slave's storage nodes are labelled, and the bench biases them a few hundred mV towards the complement while VDD is 0, releases them as VDD rises, then checks Q.
      - Not yet run. RETDFF1P_X1 is not built.
+
+Second round: islands in the source row
+---------------------------------------
+
+A second reading of the plan against the built templates found four faults in the two-row hd272 island cell. All four were accepted before the first island cell was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A neighbour's nwell, 0.19 into the cell from y = 1.305, lies 0.447 from an island at an inset of 0.635, against 1.27 for nwell.2a. At an inset of 1.46 the cell's own row nwell beside the island is a 0.38 finger.
+     - high
+     - The hd272 island stays 1.92 inside each side edge, so each side keeps a 0.84 piece of row nwell 1.27 from the island. A piece that holds no pfet is dropped, which leaves the neighbour's overhang 1.73 away.
+     - ``tests/test_island.py`` (the least inset at each edge clears the overhang and the own piece, 0.005 under it stops), and ``ISLAND_ROWS`` drc.
+   * - I2
+     - A lower row of rails alone lets a kit cell beside it and one in the row below meet at the corner with touching hvtp and a 0.537 nwell neck.
+     - high
+     - The lower row is an empty flipped row with its row nwell, hvtp strip and implant stripes.
+     - ``tests/test_island.py`` (the lower row's nwell and psdm are the kit's flipped edges, its hvtp strip and nwell span the cell), and ``ISLAND_ROWS`` drc with kit cells beside and below.
+   * - I3
+     - An island cell's gate rows map 0.335 lower than other cells', so an npc piece pushed to a side edge meets a neighbour's in a 0.035 overlap (npc.1).
+     - medium
+     - In island cells the compactor keeps every poly contact npc.2 and its npc grow from both side edges, so no npc piece is pushed there.
+     - ``tests/test_island.py`` (an island cell's npc against a neighbour's pushed npc in each contact row, and RETDFF2P_X1's npc off both edges), and signoff abutment of RETDFF2P_X1 in t12.
+   * - I4
+     - The island psdm under the row psdm at 1.355 leaves a gap of 0.21 (0.15 at W 0.48) against psdm.1, and the nsdm stripe covers the island pfet.
+     - medium
+     - The island psdm is joined to the row psdm over the pfets' x range, and the nsdm stripe is cut round it.
+     - ``tests/test_island.py`` at W 0.42 and 0.48 in hd272, and the t12 island psdm kept psdm.1 from the row psdm.
 
 Faults found while building
 ---------------------------
@@ -169,8 +204,8 @@ Review of the template changes
    * - F1
      - The planned two-row hd272 island at 0.42 to 1.26 lies 0.045 under its own row nwell (from 1.305), and the y map would carry it to 0.42 to 2.01 in t12, not to the t12 island at 0.635 to 1.475.
      - high
-     - In hd272 the row nwell is cut over the island's x range and 1.27 beyond it. The island gets a band of its own in both templates with its own rigid shift, so the y map will depend on x inside island cells.
-     - Not yet run. No island cell is drawn, and the case stays on the pending list.
+     - In hd272 the row nwell is cut over the island's x range and 1.27 beyond it. The whole lower band of an island cell, its nfets included, moves up with the island, so the y map stays a function of y alone.
+     - ``tests/test_island.py`` maps a shape in the rigid lower band and one that crosses into the upper band, in both orders, and RETDFF2P_X1 passes drc and lvs in both rows. The y map stays a function of y alone, because the whole lower band of an island cell moves with the island.
    * - F2
      - Implants turned over across the whole cell width round a tap take nsdm away from an nfet beside the tap.
      - high
@@ -194,8 +229,8 @@ Review of the template changes
    * - F6
      - A via on the VDDB track follows the met2 map while its met1 landing follows the device map, so its enclosure shrinks from 0.055 to 0.045 and the retargeter passed it.
      - medium
-     - The retargeter stops when any enclosure in y shrinks. Moving a via's met1 landing with the met2 map comes with the first cell that uses the VDDB track, and stays on the pending list until then.
-     - ``tests/test_retarget.py`` (that via stops with its enclosure named).
+     - The retargeter stops when any enclosure in y shrinks, and met1 that lands only vias moves with them in the met2 map.
+     - Met1 that lands only vias now follows the met2 map. ``tests/test_retarget.py`` (a landing low in the row and one on the VDDB track follow their via, a landing that also holds an mcon still stops with its enclosure named, and a strip from an mcon to a via on the track keeps both).
    * - F7
      - 4.08 - (3.71 + 0.18) evaluates under 0.19 in floating point, so an hvtp marker 0.19 from the VDD edge was pushed to it.
      - low
@@ -374,3 +409,86 @@ One fresh reviewer read the changes that came with DFF_X1 and the counter block:
      - npc pieces that touch or overlap are merged too, under the licon.4 stop of N1.
      - ``tests/test_compact.py`` (one input contacted in n_gate_row and gate_row).
 
+
+Faults found while building the first island cell
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - An island tap turned over 0.03 um lower than the island pfet's psdm split the nsdm stripe into a 0.03 um rectangle between the two cuts. The build stopped on it as a sliver over the nfets, although the nsdm there is 0.7 um high.
+     - medium
+     - Implants are worked as regions, and a sliver is what an opening at nsdm.2 or psdm.2 takes away. The earlier cells give the same implant regions as before.
+     - ``tests/test_island.py`` (that case passes, a neck over diffusion stops, a neck over no diffusion is dropped).
+   * - H2
+     - RETDFF2P_X1 is 36.8 um wide in hd272, so register and restore devices in its middle lie more than 15 um from the taps of its neighbours (LU.2 and LU.3 in Magic).
+     - high
+     - A VSS tap and a VDD tap between the restore and write stages.
+     - ``ISLAND_ROWS`` drc. The lone t12 cell is clean of LU.2 and LU.3 in Magic.
+   * - H3
+     - A flipped island cell right above an unflipped one puts both island rows against one VDD rail. Where their nwell cuts lie 0.22 um apart in x, the two rows' nwell faces itself across the gap (nwell.2a, hvi.5).
+     - medium
+     - None in hd272. A strip of row nwell over the cut can be 0.38 high at most, 1.27 over the island, and two such strips across the rail make 0.76 against nwell.1. t12 needs no cut.
+     - ``ISLAND_MISSES`` of ``signoff/ebbhd_rows.toml``, a listed miss in ``signoff/pending``.
+   * - H4
+     - Two RETDFF2P_X1 that meet at their left edges in hd272 leave register devices more than 15 um from any tap.
+     - low
+     - None. A second tap pair in the shared register would be paid for in t12 area, where the cell is 21.6 um wide and its own taps reach every device.
+     - ``ISLAND_MISSES``, a listed miss in ``signoff/pending``.
+   * - H5
+     - signoff's drc and abutment lay a cell two rows high with VSS on its bottom edge, where the hd272 island cell has VDD, so rails and wells fail at every edge.
+     - high
+     - A ``tool:`` row in ``signoff/pending`` for each, and ``ISLAND_ROWS``, laid as a placer lays it, stands in.
+     - ``signoff run signoff/ebbhd_rows.toml --only drc``.
+   * - H6
+     - With the data device of each write stack next to the balloon, S and SB moving on every clock edge coupled 30 to 40 mV into BAL and BAL_N in a schematic simulation.
+     - low
+     - The SAVE device of each stack sits next to the balloon.
+     - The ret2p bench: not yet run.
+
+Review of the island-cell changes
+---------------------------------
+
+One fresh reviewer read the changes that came with RETDFF2P_X1: the island templates and the island cell's bands, the two-row hd272 cell, the island map and the reading of its upper row, met1 landings that follow the met2 map, the island arcs of the compactor, implants worked as regions, recipe parts and joined diffusions, the relaid DFF_X1 and the hd272 rows of ``ebb/rows.py``. Each case was a small recipe or layout judged by the kit's KLayout deck, or a run of signoff. The reviewer also simulated the schematic through a save, a power-down and a restore of both values at tt and ss, and read R3 and R4 against it. The reviewer did not look at pex, characterisation, the ret2p bench, the fault patches, Magic DRC of the t12 variants, the routed block or OpenROAD placement of the two-row LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A via landing without an mcon, 0.14 um under met1 of another net, moves up with the met2 map while the other met1 follows the device map, so the two touch and the retargeter says nothing.
+     - medium
+     - The retargeter stops when met1 of two groups comes closer than m1.2, and closer than in the source.
+     - ``tests/test_retarget.py`` (that case stops).
+   * - V2
+     - A VSS tap beside an island pfet compacts to 0.52 um from it, where only difftap.9 holds it, and their turned-over psdm comes 0.27 apart (psdm.1). Two p-taps 0.36 apart gave psdm 0.11 apart with no error.
+     - medium
+     - The compactor holds psdm.1 between the turned-over implants of an island pfet and a p-tap, and of two taps of one band. The generator stops on parts of one implant closer than its spacing.
+     - ``tests/test_island.py`` (that case keeps psdm.1 after compaction and fails without the arc, and the two p-taps stop).
+   * - V3
+     - The committed LEF, Liberty, Verilog and width table were those of the 22-site DFF_X1, and RETDFF2P_X1's LEF was not committed, so the rebuilt check and a pytest test failed.
+     - high
+     - The views were rebuilt and copied with ``make views``.
+     - signoff rebuilt, and ``tests/test_draw.py`` (the width table is current).
+   * - V4
+     - ``ISLAND_ROWS`` put only taps or the island cell itself beside the island cell. A kit dfxtp_1 between a tap and its register side leaves register devices more than 15 um from a tap (LU.2 in Magic).
+     - low
+     - Kit and own cells now stand right against the island cell in ``ISLAND_ROWS``, a narrow one on its register side, and the dfxtp_1 case joins ``ISLAND_MISSES``.
+     - ``tests/test_island.py`` (which cells stand beside it), ``signoff run signoff/ebbhd_rows.toml --only drc``.
+   * - V5
+     - README, ``doc/templates.md`` and this table still spoke of DFF_X1 at 22 sites and of island cells not drawn yet.
+     - low
+     - All three were brought up to date with the runs of this change.
+     - Read in the documents.

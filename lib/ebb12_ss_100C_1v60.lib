@@ -2,7 +2,7 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 8de22debd4aa */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ad3b0348ae09 */
 library (ebb12_ss_100C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
@@ -321,8 +321,8 @@ library (ebb12_ss_100C_1v60) {
     }
   }
   cell (DFF_X1) {
-    area : 41.2896;
-    cell_leakage_power : 1.74782;
+    area : 43.1664;
+    cell_leakage_power : 1.74781;
     leakage_power () {
       when : "!CLK & !D & !Q";
       value : 2.60991;
@@ -341,19 +341,19 @@ library (ebb12_ss_100C_1v60) {
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 2.508;
+      value : 2.50795;
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.806177;
+      value : 0.806178;
     }
     leakage_power () {
       when : "CLK & D & !Q";
-      value : 2.88913;
+      value : 2.88909;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.788741;
+      value : 0.788743;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -370,20 +370,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00193804;
-      rise_capacitance : 0.0019389;
-      fall_capacitance : 0.00193717;
+      capacitance : 0.00193922;
+      rise_capacitance : 0.00194027;
+      fall_capacitance : 0.00193816;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0146624, 0.0146407, 0.0143723, 0.0140859, 0.0145993");
+          values ("0.0140442, 0.0140133, 0.0137446, 0.0134666, 0.0139956");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0225593, 0.0223811, 0.0221222, 0.0219007, 0.0225386");
+          values ("0.0219848, 0.0218158, 0.0215534, 0.0213458, 0.0219873");
         }
       }
       timing () {
@@ -391,19 +391,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.219792, 0.253711, 2.5");
+          values ("0.219792, 0.251237, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.399479, 0.408716, 2.5");
+          values ("0.399479, 0.403906, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00178807;
-      rise_capacitance : 0.00178866;
-      fall_capacitance : 0.00178749;
+      capacitance : 0.00194244;
+      rise_capacitance : 0.00194275;
+      fall_capacitance : 0.00194212;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -411,22 +411,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0110221, 0.0109418, 0.0108467, 0.010865, 0.0115974");
+          values ("0.0108892, 0.0107983, 0.0106926, 0.0106955, 0.0114182");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0168176, 0.016707, 0.0166369, 0.0166311, 0.017516");
+          values ("0.0171862, 0.0170592, 0.0170286, 0.0169606, 0.0179543");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000363899, 0.000232303, 0.000110915, 0.00030532, 0.00140319");
+          values ("0.000390117, 0.000245951, 0.000108195, 0.000289964, 0.00137611");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0048579, 0.00467287, 0.00460342, 0.00482654, 0.00582922");
+          values ("0.00505589, 0.00485077, 0.00476943, 0.00498565, 0.0059814");
         }
       }
       timing () {
@@ -436,18 +436,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.174219, 0.223698, 0.451432", \
-            "0.111133, 0.160612, 0.388346", \
-            "-0.0234375, 0.0235677, 0.225423" \
+            "0.178125, 0.227604, 0.455339", \
+            "0.115039, 0.165755, 0.39349", \
+            "-0.0195313, 0.026237, 0.233268" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.127344, 0.186719, 0.637012", \
-            "0.0766276, 0.136003, 0.58112", \
-            "-0.145931, -0.087793, 0.341797" \
+            "0.139062, 0.194727, 0.650195", \
+            "0.0858724, 0.14401, 0.594303", \
+            "-0.13151, -0.0746094, 0.35498" \
           );
         }
       }
@@ -458,18 +458,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.05625, -0.105729, -0.286882", \
-            "-0.0166667, -0.0661458, -0.247298", \
-            "0.0764974, 0.0282552, -0.147721" \
+            "-0.05625, -0.106966, -0.288118", \
+            "-0.0179036, -0.0673828, -0.248535", \
+            "0.0752604, 0.0270182, -0.154134" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.00546875, -0.0648438, -0.396094", \
-            "0.0402995, -0.0178385, -0.35944", \
-            "0.252507, 0.189421, -0.172884" \
+            "-0.0132813, -0.0701823, -0.401432", \
+            "0.032487, -0.0244141, -0.366016", \
+            "0.234342, 0.174967, -0.187337" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.40587, 0.424835, 0.484459, 0.685048, 1.31864", \
-            "0.417377, 0.436355, 0.495972, 0.696548, 1.33014", \
-            "0.458837, 0.477866, 0.537536, 0.738049, 1.37161", \
-            "0.560984, 0.580004, 0.639684, 0.840285, 1.47376", \
-            "0.712143, 0.731208, 0.7909, 0.991533, 1.62506" \
+            "0.398845, 0.418226, 0.478128, 0.679356, 1.31368", \
+            "0.41034, 0.42974, 0.489641, 0.690852, 1.32517", \
+            "0.45169, 0.471143, 0.531103, 0.732256, 1.36655", \
+            "0.552605, 0.572046, 0.632003, 0.833163, 1.46748", \
+            "0.701288, 0.720767, 0.780754, 0.981944, 1.61625" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0416744, 0.0590987, 0.132419, 0.423383, 1.3609", \
-            "0.0417851, 0.059221, 0.132437, 0.423385, 1.3609", \
-            "0.0418522, 0.0593369, 0.132683, 0.423412, 1.36093", \
-            "0.0418626, 0.0593522, 0.132615, 0.423685, 1.36099", \
-            "0.0420015, 0.0594669, 0.132626, 0.423643, 1.36097" \
+            "0.0390061, 0.0565258, 0.129775, 0.420813, 1.35834", \
+            "0.0391247, 0.0566206, 0.129802, 0.420813, 1.35834", \
+            "0.0391716, 0.0567866, 0.129983, 0.420861, 1.35836", \
+            "0.0391889, 0.056796, 0.130037, 0.421067, 1.3584", \
+            "0.0393297, 0.0568886, 0.130092, 0.421041, 1.35843" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.521964, 0.540881, 0.593542, 0.732451, 1.13145", \
-            "0.533442, 0.552356, 0.605021, 0.743929, 1.14293", \
-            "0.574849, 0.593765, 0.646556, 0.785446, 1.18442", \
-            "0.677499, 0.696392, 0.74921, 0.888252, 1.28714", \
-            "0.828833, 0.847786, 0.900566, 1.03959, 1.43851" \
+            "0.50087, 0.520108, 0.572586, 0.710406, 1.10874", \
+            "0.512317, 0.531561, 0.584051, 0.721866, 1.1202", \
+            "0.553706, 0.572949, 0.625547, 0.763344, 1.16162", \
+            "0.655146, 0.674393, 0.727021, 0.864955, 1.26316", \
+            "0.803762, 0.82303, 0.875657, 1.01359, 1.41178" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0394953, 0.0530059, 0.0977004, 0.253112, 0.7768", \
-            "0.0395661, 0.05311, 0.0977606, 0.253127, 0.776803", \
-            "0.0396117, 0.0532171, 0.0980849, 0.253263, 0.776847", \
-            "0.0396248, 0.0532355, 0.0981738, 0.253763, 0.776991", \
-            "0.0396632, 0.0532425, 0.098163, 0.253762, 0.776999" \
+            "0.0367903, 0.0505351, 0.0952705, 0.250761, 0.774845", \
+            "0.0368691, 0.050647, 0.0953291, 0.250776, 0.774849", \
+            "0.0368955, 0.0507184, 0.0956514, 0.250944, 0.774886", \
+            "0.0368993, 0.0507047, 0.0957181, 0.251403, 0.775057", \
+            "0.0369209, 0.0507279, 0.0957615, 0.251407, 0.775037" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0150452, 0.0151818, 0.015389, 0.0154522, 0.0151436", \
-            "0.0150546, 0.0151862, 0.0153896, 0.015456, 0.01514", \
-            "0.0150406, 0.0151539, 0.0153496, 0.0154294, 0.0150958", \
-            "0.0150007, 0.0150751, 0.0152251, 0.01535, 0.014995", \
-            "0.0149437, 0.0149929, 0.0151258, 0.0152878, 0.0150836" \
+            "0.0142694, 0.0144057, 0.0146316, 0.0148679, 0.0149931", \
+            "0.0142797, 0.01441, 0.0146332, 0.0148685, 0.014994", \
+            "0.0142599, 0.0143746, 0.0145873, 0.0148313, 0.0149567", \
+            "0.0142173, 0.0142933, 0.0144631, 0.0147196, 0.0148501", \
+            "0.0141737, 0.0142282, 0.0143828, 0.0146381, 0.014769" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0179553, 0.0180672, 0.0183936, 0.0188017, 0.0191104", \
-            "0.0178527, 0.0179846, 0.0182945, 0.0186969, 0.0189746", \
-            "0.0178271, 0.0179512, 0.0182582, 0.0186552, 0.0189349", \
-            "0.0179403, 0.0180515, 0.0183557, 0.0187425, 0.0190227", \
-            "0.0182095, 0.0183092, 0.0185952, 0.0189717, 0.0192494" \
+            "0.0174662, 0.017583, 0.0178395, 0.0181012, 0.0183123", \
+            "0.0173743, 0.017482, 0.0177469, 0.0180036, 0.0181472", \
+            "0.0173412, 0.0174479, 0.0177094, 0.0179608, 0.0180998", \
+            "0.0174504, 0.0175502, 0.0178117, 0.018053, 0.0181915", \
+            "0.0177106, 0.0178, 0.0180452, 0.018283, 0.0184221" \
           );
         }
       }

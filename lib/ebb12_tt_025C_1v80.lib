@@ -2,7 +2,7 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 8de22debd4aa */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ad3b0348ae09 */
 library (ebb12_tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
@@ -321,23 +321,23 @@ library (ebb12_tt_025C_1v80) {
     }
   }
   cell (DFF_X1) {
-    area : 41.2896;
-    cell_leakage_power : 0.249774;
+    area : 43.1664;
+    cell_leakage_power : 0.249775;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 0.398086;
+      value : 0.398087;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 0.0988494;
+      value : 0.0988497;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 0.422937;
+      value : 0.422938;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 0.0792265;
+      value : 0.0792269;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
@@ -345,7 +345,7 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.092107;
+      value : 0.0921071;
     }
     leakage_power () {
       when : "CLK & D & !Q";
@@ -353,7 +353,7 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.0934575;
+      value : 0.0934574;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -370,20 +370,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0019737;
-      rise_capacitance : 0.00197468;
-      fall_capacitance : 0.00197272;
+      capacitance : 0.00197446;
+      rise_capacitance : 0.0019767;
+      fall_capacitance : 0.00197222;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0182913, 0.0182115, 0.0178285, 0.0179877, 0.0205452");
+          values ("0.0175104, 0.0174239, 0.0170482, 0.0172202, 0.0198093");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0286645, 0.0283303, 0.0280341, 0.0282723, 0.0312979");
+          values ("0.027939, 0.0276047, 0.0273104, 0.0276063, 0.0306172");
         }
       }
       timing () {
@@ -395,15 +395,15 @@ library (ebb12_tt_025C_1v80) {
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.258854, 0.291797, 2.5");
+          values ("0.258854, 0.289185, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018228;
-      rise_capacitance : 0.00182274;
-      fall_capacitance : 0.00182285;
+      capacitance : 0.00197745;
+      rise_capacitance : 0.00197743;
+      fall_capacitance : 0.00197747;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -411,22 +411,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0135424, 0.0134457, 0.0133879, 0.0139217, 0.0167918");
+          values ("0.0133792, 0.0132718, 0.0131996, 0.0137189, 0.0165883");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0207838, 0.0206071, 0.020597, 0.0211917, 0.024409");
+          values ("0.021244, 0.0210418, 0.0209851, 0.0216032, 0.024827");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000282759, 0.000116209, 0.00011881, 0.00106447, 0.00469968");
+          values ("0.000314386, 0.000130501, 0.000111559, 0.00103961, 0.00465696");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00575391, 0.00554892, 0.00567617, 0.00665065, 0.0101247");
+          values ("0.00598666, 0.00575685, 0.00587308, 0.00683968, 0.0102954");
         }
       }
       timing () {
@@ -436,18 +436,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.111719, 0.145117, 0.186523", \
-            "0.0610026, 0.096875, 0.138281", \
-            "0.0920573, 0.121745, 0.142448" \
+            "0.111719, 0.148828, 0.190234", \
+            "0.0634766, 0.100586, 0.141992", \
+            "0.0945313, 0.125456, 0.146159" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0804687, 0.136133, 0.524316", \
-            "0.0421224, 0.101497, 0.489681", \
-            "0.00589193, 0.062793, 0.445801" \
+            "0.084375, 0.141276, 0.534635", \
+            "0.0485026, 0.106641, 0.494824", \
+            "0.0174479, 0.073112, 0.45612" \
           );
         }
       }
@@ -458,18 +458,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0289063, -0.0647786, -0.0699544", \
-            "-0.00664063, -0.0400391, -0.0400391", \
-            "-0.0583984, -0.0893229, -0.0893229" \
+            "-0.0289063, -0.0660156, -0.0711914", \
+            "-0.0078776, -0.041276, -0.041276", \
+            "-0.0596354, -0.0917969, -0.0969727" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0132813, -0.0714193, -0.387142", \
-            "0.0201172, -0.0367839, -0.362858", \
-            "0.0615234, 0.00338542, -0.327865" \
+            "-0.0171875, -0.0753255, -0.391048", \
+            "0.014974, -0.0419271, -0.368001", \
+            "0.0512044, -0.00693359, -0.333008" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.2543, 0.267451, 0.311102, 0.463398, 0.945095", \
-            "0.264006, 0.27719, 0.320829, 0.473105, 0.954797", \
-            "0.295809, 0.308989, 0.352643, 0.504929, 0.986602", \
-            "0.341849, 0.355023, 0.398711, 0.551068, 1.0327", \
-            "0.356729, 0.36995, 0.413605, 0.565976, 1.04766" \
+            "0.249729, 0.263139, 0.306984, 0.459747, 0.941951", \
+            "0.25942, 0.272858, 0.316696, 0.469435, 0.951633", \
+            "0.290918, 0.30438, 0.348226, 0.500957, 0.983157", \
+            "0.335692, 0.349158, 0.393013, 0.545781, 1.02797", \
+            "0.348842, 0.362348, 0.406205, 0.559022, 1.04117" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0281644, 0.041358, 0.0987222, 0.323389, 1.04276", \
-            "0.0282389, 0.0414451, 0.098748, 0.323392, 1.04276", \
-            "0.0282553, 0.041476, 0.0988864, 0.323429, 1.04279", \
-            "0.0282773, 0.0414864, 0.0988739, 0.323747, 1.04287", \
-            "0.0284433, 0.0416069, 0.0989077, 0.323783, 1.04287" \
+            "0.0262965, 0.0394924, 0.0968284, 0.321482, 1.04083", \
+            "0.026382, 0.0395953, 0.096854, 0.321485, 1.04084", \
+            "0.0263679, 0.039623, 0.0969742, 0.321567, 1.04086", \
+            "0.0263958, 0.0396633, 0.0968937, 0.321881, 1.04094", \
+            "0.0265609, 0.0397943, 0.0970329, 0.321667, 1.04094" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.324726, 0.337685, 0.373219, 0.464031, 0.719079", \
-            "0.334364, 0.347338, 0.382879, 0.473687, 0.728729", \
-            "0.366222, 0.379219, 0.414787, 0.505662, 0.760633", \
-            "0.411599, 0.42456, 0.460148, 0.551095, 0.806081", \
-            "0.425098, 0.438091, 0.47367, 0.564589, 0.819608" \
+            "0.311383, 0.324574, 0.359962, 0.450022, 0.70463", \
+            "0.321006, 0.3342, 0.369594, 0.459658, 0.714251", \
+            "0.352635, 0.365839, 0.401299, 0.491425, 0.745937", \
+            "0.396799, 0.410008, 0.445424, 0.535621, 0.790155", \
+            "0.40827, 0.421487, 0.456932, 0.547111, 0.801658" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0262819, 0.0352675, 0.0639522, 0.160777, 0.487173", \
-            "0.0263262, 0.0353424, 0.0640373, 0.160795, 0.487178", \
-            "0.0263461, 0.0353889, 0.064159, 0.161172, 0.487254", \
-            "0.0263272, 0.0353556, 0.064208, 0.161155, 0.487534", \
-            "0.0263858, 0.0354113, 0.0642277, 0.161197, 0.487455" \
+            "0.0244886, 0.0336498, 0.0623823, 0.159218, 0.485904", \
+            "0.0245434, 0.0337078, 0.0624602, 0.159243, 0.485908", \
+            "0.024542, 0.0337526, 0.0625558, 0.159621, 0.485963", \
+            "0.0245423, 0.0337367, 0.0625489, 0.159539, 0.486276", \
+            "0.0245705, 0.0337724, 0.0625941, 0.159614, 0.486303" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0187285, 0.01878, 0.0189633, 0.0191442, 0.0188675", \
-            "0.0187296, 0.0187809, 0.0189646, 0.0191455, 0.0188681", \
-            "0.0186393, 0.0186828, 0.0188477, 0.0190548, 0.0187795", \
-            "0.0185313, 0.0185706, 0.0187131, 0.0189297, 0.0187212", \
-            "0.018489, 0.0185232, 0.0186566, 0.0188847, 0.0188629" \
+            "0.0177686, 0.0178235, 0.0180344, 0.0183527, 0.0185339", \
+            "0.0177701, 0.0178268, 0.0180367, 0.0183522, 0.0185333", \
+            "0.017674, 0.0177218, 0.0179125, 0.018251, 0.0184367", \
+            "0.0175757, 0.0176215, 0.0177913, 0.0181229, 0.0183216", \
+            "0.0175668, 0.0176086, 0.0177688, 0.01809, 0.0182917" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.022517, 0.0225891, 0.0233582, 0.0233446, 0.0236099", \
-            "0.0224083, 0.0224794, 0.0228075, 0.0232344, 0.0234996", \
-            "0.0223828, 0.0224601, 0.0227839, 0.0232069, 0.0234694", \
-            "0.0225554, 0.0226307, 0.0229569, 0.0233773, 0.0236361", \
-            "0.0229445, 0.0230172, 0.0233325, 0.0237406, 0.0240011" \
+            "0.0218774, 0.0220384, 0.0222753, 0.0225709, 0.0227928", \
+            "0.021774, 0.0218154, 0.0220635, 0.0223167, 0.0224423", \
+            "0.0217378, 0.0217987, 0.0220525, 0.0222898, 0.0224184", \
+            "0.0219152, 0.0219748, 0.0222339, 0.0224674, 0.0225895", \
+            "0.022295, 0.0223514, 0.0226025, 0.0228308, 0.0229509" \
           );
         }
       }

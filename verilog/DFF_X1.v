@@ -10,12 +10,12 @@ module DFF_X1 (CLK, D, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3526:0.3526:0.5375, 0.4148:0.4148:0.6466);
-    $hold(posedge CLK, negedge D, -0.0368:-0.0368:-0.0178);
-    $hold(posedge CLK, posedge D, -0.0400:-0.0400:-0.0661);
-    $width(negedge CLK, 0.2918:0.2918:0.4087);
-    $width(posedge CLK, 0.2500:0.2500:0.2537);
-    $setup(negedge D, posedge CLK, 0.1015:0.1015:0.1360);
-    $setup(posedge D, posedge CLK, 0.0969:0.0969:0.1606);
+    (posedge CLK => (Q +: D)) = (0.3482:0.3482:0.5311, 0.4013:0.4013:0.6255);
+    $hold(posedge CLK, negedge D, -0.0419:-0.0419:-0.0244);
+    $hold(posedge CLK, posedge D, -0.0413:-0.0413:-0.0674);
+    $width(negedge CLK, 0.2892:0.2892:0.4039);
+    $width(posedge CLK, 0.2500:0.2500:0.2512);
+    $setup(negedge D, posedge CLK, 0.1066:0.1066:0.1440);
+    $setup(posedge D, posedge CLK, 0.1006:0.1006:0.1658);
   endspecify
 endmodule

@@ -8,13 +8,36 @@ The y map keeps x, so the mapped cell (the naive stretch) is as wide as its sour
 
 `doc/compaction.md` gives each cell's widths and the rules on its longest path. A cell that compacts wider than its naive stretch is a miss, listed there and in `signoff/pending`.
 
+Recipes may share parts. `ebb/recipes/parts/register.toml` holds the master-slave register less its slave keeper, and every flip-flop names it in `parts` and draws its own keeper between the slave pass gate and the SB inverter. Chains that end on one contact at one x are drawn as one diffusion.
+
+## Island cells
+
+A cell with VDDB has an nwell island for its hvt pfets, tied to VDDB by its own tap, and a met2 VDDB line over its full width on the VDDB track, which carries the VDDB pin. In hd272 such a cell is two rows high about its VSS rail, an empty flipped row under the row that holds the devices, and the retargeter keeps the upper row only. The island cell's lower band moves up 0.215 with its island in t12. `doc/templates.md` gives the edges and the two placements that the hd272 form does not pass.
+
+RETDFF2P_X1 is DFF_X1's register with a balloon latch, the Dual Control Balloon of Low Power System-On-Chip Design, Chapter 13 (Retention Register Design).
+
+| Pin | Function |
+|---|---|
+| CLK, D, Q | as DFF_X1 |
+| SAVE | while high, the balloon takes the slave's value. Related to VDDB |
+| RESTORE | while high, the restore stage drives the slave from the balloon, and the slave keeper lets go. Related to VDD |
+| VDDB | supply of the balloon, its write stage and its island, which stays up while VDD is off |
+
+The write stage is two nfet stacks on VDDB, each with its SAVE device next to the balloon, so that S and SB moving on every clock edge reach BAL and BAL_N only through an off gate. The balloon latch has its hvt pfets in the island and nfet_01v8 beneath. The restore stage is a three-state inverter on VDD from BAL_N onto S, so no VDDB stage drives a VDD node, and BAL_N reaches the VDD domain only at gates. BAL and BAL_N are labelled in the top cell for benches, and are obstructions in the LEF.
+
+These rules hold for the cell, and the cell is not checked outside them:
+
+- CLK must be low while RESTORE is high, because the restore stage and the slave pass gate would fight. signoff's logic check leaves that state out (`legal = "!(CLK & RESTORE)"` in `signoff/ebb12.toml`), and nothing else drives it. SAVE with CLK high only lets the balloon follow the slave, and the logic check takes it.
+- SAVE must be held low from the always-on domain while VDD is off and while it ramps, because the SAVE devices alone guard the balloon while S and SB are undefined.
+- The logic check holds VDDB at VDD and never powers VDD down. The power-down sequence is the ret2p bench's, which is not built yet.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
 make         # installs the Python packages, draws, retargets, extracts and characterises every cell into build/
-make test    # routes the counter block, runs pytest, then signoff on the source cells and on the library
+make test    # routes the counter block, lays the hd272 island rows, runs pytest, then signoff on the source cells, the rows and the library
 ```
 
 `make views` copies rebuilt LEF, Liberty, Verilog and the width and results tables into `lef/`, `lib/`, `verilog/` and `doc/` for committing, and `make rules` regenerates `rules/sky130A.csv` from the kit.
@@ -65,6 +88,8 @@ No Liberty is read, because no step is timing-driven, so the block's timing is n
 
 The library is judged by the `signoff` command, configured in `signoff/ebb12.toml` (which includes the locked `signoff/ebb12.limits.toml`) and `signoff/ebbhd.toml` for the source cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every cell, specification row and fault is built, the run ends in SIGNOFF OPEN, and each open item is listed with its reason in `signoff/pending`, which CI prints.
 
+signoff's drc and abutment lay a cell two rows high with VSS on its bottom edge, where an hd272 island cell has VDD, so those items of the hd272 island cells are open with reasons that start with "tool:". `python3 -m ebb.rows` (`make rows`) lays the island cells in rows as a placer lays them, and `signoff run signoff/ebbhd_rows.toml --only drc` stands in: `ISLAND_ROWS` holds each island cell in all four turns directly beside kit and own cells and itself, with one-row cells above and below, and must pass. `ISLAND_MISSES` holds the placements that the hd272 form fails, which stay on the pending list.
+
 The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes signoff's drc fail on BUF_X2 in the fault's own run. signoff does not yet count it as caught, because its drc holds errors for the cells that are not drawn, so the item stays open with a reason that starts with "tool:". A second fault entry with the same patch runs our own spacing test of the built cells, which stands in until then.
 
 ## Status
@@ -77,8 +102,9 @@ The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes sign
 | TAP_X1 | yes | pass (hd272 and t12) | none needed |
 | FILL_X1 | yes | pass (hd272 and t12) | none needed |
 | DFF_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
+| RETDFF2P_X1 | yes | pass in t12. In hd272 lvs and lef pass, and `ISLAND_ROWS` stands in for drc and abutment | the Verilog items of logic pass at both corners. Liberty comes with the ret2p bench |
 
-The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted. TIE_X1 comes down from 5 to 4 sites and DFF_X1 from 46 source sites to 22 (41.29 um2, 2.06 times sky130_fd_sc_hd__dfxtp_1), and the others keep the width of their source.
+The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 45 source sites to 23 (43.17 um2, 2.16 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 80 to 47 (88.21 um2), and the others keep the width of their source. DFF_X1 took one site more when its clock inverters moved to its left edge, which frees the gate rows right of the keeper for RESTORE and RN in the retention cells. RETDFF2P_X1 is 24 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
 
 ## Layout of the repository
 
@@ -86,13 +112,14 @@ The counter block passes signoff's routed check (DRC in KLayout and Magic, and L
 |---|---|
 | `ebb/rules.py`, `rules/sky130A.csv` | Rule table read from the kit's Magic tech file and KLayout deck (the CSV is generated) |
 | `templates/`, `ebb/template.py` | The hd272 and t12 row templates |
-| `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers and one recipe a cell |
+| `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers, one recipe a cell and the parts they share (`ebb/recipes/parts/`) |
 | `ebb/retarget/` | y map, retargeter, compactor, LEF writer and Magic export |
 | `ebb/build.py` | Builds every cell into `build/` |
+| `ebb/rows.py` | Rows of hd272 island cells beside kit cells, for `signoff/ebbhd_rows.toml` |
 | `ebb/characterise/` | ngspice sessions, measurement, and the Liberty, Verilog and results writers |
 | `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and timed Verilog (generated), compared with the rebuilt views by signoff |
 | `block/` | The counter block, its OpenROAD script and the GDS merge |
-| `signoff/` | signoff configurations, the locked limits and the pending list |
+| `signoff/` | signoff configurations (`ebb12.toml` for the library, `ebbhd.toml` for the source cells, `ebbhd_rows.toml` for the hd272 island rows), the locked limits and the pending list |
 | `tests/`, `tests/faults/` | pytest tests and fault patches (each patch says in its first lines that it is a deliberate test bug) |
 | `doc/` | Templates, cell widths, results against the kit and the design review |

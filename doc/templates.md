@@ -23,7 +23,10 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 | psdm | 1.355 to 2.91 | 2.795 to 4.27 |
 | hvtp strip | 2.53 to 2.91 over the whole width | none |
 | VDDB track | met2, 0.28 wide, centred on 1.36 | met2, 0.28 wide, centred on 2.04 |
-| Island | two-row cells only (not drawn yet) | 0.635 to 1.475, 0.635 inside each side edge |
+| Island (nwell) | 0.42 to 1.26 in the upper row of a two-row cell, 1.92 inside each side edge | 0.635 to 1.475, 0.635 inside each side edge |
+| Island devices | 0.60 to 1.08 | 0.815 to 1.295 |
+| nmos band of an island cell | 0.37 to 0.885 | 0.585 to 1.1 |
+| nsdm of an island cell | -0.19 to 1.015 | -0.19 to 1.225 |
 | areaid.standardc, prBoundary | the cell outline | the cell outline |
 
 ## Why the edges lie where they do
@@ -41,15 +44,33 @@ All values are in um, with y measured from the VSS rail centre at the bottom edg
 
 ## Islands
 
-An island is the VDDB nwell that holds the shadow pfets. It must clear every other nwell by 1.27 (nwell.2a), including those of a copy of its own cell mirrored across either rail or side edge. In t12 the island lies 0.635 inside every edge of its cell, so two islands across a shared edge are 1.27 apart, and its top at 1.475 is 1.27 under E_nw. The template test mirrors the island across both rails and both side edges and fails when any gap drops below 1.27, as it does for the island of the first plan at 0.20 to 1.04.
+An island is the VDDB nwell that holds the shadow pfets and their VDDB tap. It must clear every other nwell by 1.27 (nwell.2a), including those of a copy of its own cell mirrored across either rail or side edge. In t12 the island lies 0.635 inside every edge of its cell, so two islands across a shared edge are 1.27 apart, and its top at 1.475 is 1.27 under E_nw, so the row nwell runs unbroken over it. The template test mirrors the island across both rails and both side edges and fails when any gap drops below 1.27, as it does for the island of the first plan at 0.20 to 1.04.
 
-An hd272 island in a single row cannot abut kit cells. A kit cell flipped across the VDD rail brings its nwell down to 2 x 2.72 - 2.91 = 2.53, while the island top must be at least 0.635 + 0.84 = 1.475, which leaves 1.055 against the 1.27 that nwell.2a needs. hd272 island cells will therefore be two rows high about their VSS rail, with the island in the upper row at 0.42 to 1.26 and no devices in the lower row. The upper row's nwell must then be cut over the island's x range and 1.27 beyond it, and the island needs a band of its own in both templates, so inside an island cell the y map will depend on x. This is written into `templates/hd272.toml` and stays on the pending list until the first island cell is drawn.
+An hd272 island in a single row cannot abut kit cells. A kit cell flipped across the VDD rail brings its nwell down to 2 x 2.72 - 2.91 = 2.53, while the island top must be at least 0.635 + 0.84 = 1.475, which leaves 1.055 against the 1.27 that nwell.2a needs. hd272 island cells are therefore two rows high about their VSS rail:
+
+- The lower row is an empty flipped row, with its rails, row nwell, hvtp strip and implant stripes, so its corners meet kit cells as the kit's own rows do and no other island comes within 1.27 across the shared VSS rail.
+- The upper row holds every device. The island sits at 0.42 to 1.26, 1.27 under the nwell of a kit cell flipped across the VDD rail.
+- The row nwell is cut over the island's x range and 1.27 beyond it. A piece left beside the cut that holds no pfet or tap is dropped, because it would carry no tap. The inset of 1.92 keeps a neighbour's 0.19 overhang, and a 0.84 piece of the cell's own row nwell where there is one, 1.27 from the island.
+- The island psdm is joined to the row psdm at 1.355 over the pfets' x range, and the nsdm stripe is cut round it.
+- The generator stops on an island narrower than nwell.1 or closer to a side edge than the inset.
+
+The retargeter maps the upper row and drops the lower one, which holds only its rails and wells. In an island cell the lower band, from the nmos band to the island top (0.37 to 1.26 in hd272), moves up by 0.215 as one rigid group, so the island lands on 0.635 to 1.475 and the nfets on 0.585 to 1.1. The map keeps the rails in place and stretches from the rail to the nmos band and from the island top to the pmos band. The island cell's poly contact rows then map to 1.28 and 1.375 against 1.425 and 1.71 in other cells, so the compactor keeps every poly contact of an island cell npc.2 and its npc grow from the side edges, and its npc never reaches a neighbour's at another height.
+
+Within a cell, island actives are known by the island nwell, not by their y, because the nmos band of an island cell overlaps the island's height. The compactor holds each island active the inset and its nwell enclosure from the side edges, every other active difftap.9 from the well, and the island at least nwell.1 wide.
+
+A cell with an island carries the VDDB line on met2 over its full width on the VDDB track, with the VDDB pin on it. Met1 that lands only vias follows the met2 map. Met1 that joins an mcon to a via stretches with the device map, and the retargeter stops if the via's enclosure shrinks.
+
+## Known faults of the two-row hd272 form
+
+Two placements of hd272 island cells fail DRC, and both are kept in `ISLAND_MISSES` of `signoff/ebbhd_rows.toml` as listed misses. t12 has neither, because its island needs no cut and its cells are narrower.
+
+- Two island rows that meet across a VDD rail, with their nwell cuts less than 1.27 apart in x, leave nwell of the two rows facing each other across the gap (nwell.2a, hvi.5). Island rows meet so only where a flipped island cell stands right above an unflipped one.
+- RETDFF2P_X1 is 36.8 um wide in hd272. Its row taps at 24.95 keep every device right of about 10 um within 15 um of a tap, so a tap must stand within about 5 um of its register side. A wider cell there, such as the kit's dfxtp_1, or a second island cell meeting it at that side, leaves register devices more than 15 um from any tap (LU.2, LU.3).
 
 ## Runs that prove the edges
 
-The edges above are proven by these runs on the cells built so far (INV_X1, BUF_X2, TIE_X1, TAP_X1, FILL_X1 and DFF_X1):
+The edges above are proven by these runs on the cells built so far (INV_X1, BUF_X2, TIE_X1, TAP_X1, FILL_X1, DFF_X1 and RETDFF2P_X1):
 
-- `signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef` passes drc and abutment with the kit's nand2_1, dfxtp_1 and fill_1 in every flip.
-- `signoff run signoff/ebb12.toml` passes drc and abutment for the t12 cells.
-
-No cell with an island or a VDDB track exists yet, so those edges are written down but not yet proven by DRC.
+- `signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef` passes drc and abutment for the one-row hd272 cells with the kit's nand2_1, dfxtp_1 and fill_1 in every flip, and lvs and lef for all of them. It cannot lay the two-row island cell (see `signoff/pending`).
+- `signoff run signoff/ebbhd_rows.toml --only drc` passes on `ISLAND_ROWS`, where `python3 -m ebb.rows` lays RETDFF2P_X1 in all four turns directly beside nand2_1, dfxtp_1, fill_1, INV_X1 and FILL_X1, and beside itself where their cuts meet, with taps beyond its neighbours and one-row cells across both VDD rails.
+- `signoff run signoff/ebb12.toml` passes drc and abutment for every t12 cell, RETDFF2P_X1 included.
