@@ -452,6 +452,11 @@ Faults found while building the first island cell
      - low
      - The SAVE device of each stack sits next to the balloon.
      - The ret2p bench: not yet run.
+   * - H7
+     - The register part's chains are drawn before a cell's keeper. The keeper joined the master chain, but the SB inverter's piece stayed a second rectangle over it, a diffusion in two pieces whose edges the compactor keeps in order (K8).
+     - low
+     - Joining repeats in drawing order until no two diffusions of one band overlap.
+     - ``tests/test_island.py`` (a chain drawn last joins the two it bridges). Every built cell draws one rectangle a diffusion.
 
 Review of the island-cell changes
 ---------------------------------
@@ -488,7 +493,7 @@ One fresh reviewer read the changes that came with RETDFF2P_X1: the island templ
      - Kit and own cells now stand right against the island cell in ``ISLAND_ROWS``, a narrow one on its register side, and the dfxtp_1 case joins ``ISLAND_MISSES``.
      - ``tests/test_island.py`` (which cells stand beside it), ``signoff run signoff/ebbhd_rows.toml --only drc``.
    * - V5
-     - README, ``doc/templates.md`` and this table still spoke of DFF_X1 at 22 sites and of island cells not drawn yet.
+     - README, ``doc/templates.md`` and this table still spoke of DFF_X1's 46 source sites and of island cells not drawn yet.
      - low
      - All three were brought up to date with the runs of this change.
      - Read in the documents.

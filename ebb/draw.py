@@ -292,11 +292,11 @@ def implants(rects, template, table, width, island=()):
 
     # Parts narrower than the width rule are dropped, unless they cover diffusion
     actives = polygons([rect for rect in rects if rect.layer in ("diff", "tap")])
-    reach = least / 2 - GRID / 5
+    narrow = least / 2 - GRID / 5
     out = []
     for layer in ("nsdm", "psdm"):
         region = found[layer]
-        opened = gdstk.offset(gdstk.offset(region, -reach, join="miter", use_union=True), reach, join="miter", use_union=True)
+        opened = gdstk.offset(gdstk.offset(region, -narrow, join="miter", use_union=True), narrow, join="miter", use_union=True)
         slivers = gdstk.boolean(region, opened, "not", precision=1e-4)
         for sliver in slivers:
             if gdstk.boolean(sliver, actives, "and", precision=1e-4):
@@ -306,8 +306,8 @@ def implants(rects, template, table, width, island=()):
 
         # Parts closer than the spacing rule would need a bridge that may cover the other implant's diffusion
         space = table.um(f"{layer}.1")
-        reach = space / 2 - GRID / 5
-        closed = gdstk.offset(gdstk.offset(region, reach, join="miter", use_union=True), -reach, join="miter", use_union=True)
+        near = space / 2 - GRID / 5
+        closed = gdstk.offset(gdstk.offset(region, near, join="miter", use_union=True), -near, join="miter", use_union=True)
         gaps = gdstk.boolean(closed, region, "not", precision=1e-4)
         if gaps:
             (x0, y0), (x1, y1) = gaps[0].bounding_box()
@@ -430,16 +430,21 @@ def threshold_map(rects, markers):
 
 def merge_diffusions(drawing):
     """Join diffusions of one band whose ends overlap, as where a chain goes on past a shared contact."""
-    diffs = [rect for rect in drawing.rects if rect.layer == "diff"]
-    joined = []
-    for rect in diffs:
-        for index, other in enumerate(joined):
-            if (abs(rect.y0 - other.y0) < TOLERANCE and abs(rect.y1 - other.y1) < TOLERANCE
-                    and rect.x0 < other.x1 and other.x0 < rect.x1):
-                joined[index] = replace(other, x0=min(rect.x0, other.x0), x1=max(rect.x1, other.x1))
-                break
-        else:
-            joined.append(rect)
+    def meet(a, b):
+        return abs(a.y0 - b.y0) < TOLERANCE and abs(a.y1 - b.y1) < TOLERANCE and a.x0 < b.x1 and b.x0 < a.x1
+
+    # Passes in drawing order keep the order of the shapes, which the compactor's ties follow
+    joined, changed = [rect for rect in drawing.rects if rect.layer == "diff"], True
+    while changed:
+        changed, out = False, []
+        for rect in joined:
+            index = next((index for index, other in enumerate(out) if meet(rect, other)), None)
+            if index is None:
+                out.append(rect)
+            else:
+                out[index] = replace(out[index], x0=min(rect.x0, out[index].x0), x1=max(rect.x1, out[index].x1))
+                changed = True
+        joined = out
     drawing.rects = [rect for rect in drawing.rects if rect.layer != "diff"] + joined
 
 

@@ -24,6 +24,12 @@ def test_every_cell_draws_and_retargets(tmp_path, name):
             assert abs(value / GRID - round(value / GRID)) < 1e-6, rect.where()
 
 
+@pytest.mark.parametrize("name", build.CELLS)
+def test_every_cell_draws_each_diffusion_as_one_rectangle(name):
+    diffs = draw.render(name, HD272, TABLE).on("diff")
+    assert not [(a.where(), b.where()) for i, a in enumerate(diffs) for b in diffs[i + 1:] if a.touches(b)]
+
+
 def test_pfet_at_the_band_height_draws():
     low, high = HD272.band("pmos")
     [gate] = draw.draw_device(draw.Drawing(), TABLE, HD272, device(round(high - low, 3)))

@@ -370,6 +370,14 @@ def test_chains_that_share_an_end_contact_are_one_diffusion():
     assert len([rect for rect in drawing.rects if rect.layer == "licon1" and rect.net == "X"]) == 1
 
 
+def test_chain_drawn_last_joins_the_two_it_bridges():
+    drawing = draw.Drawing()
+    for x0, x1 in ((0.3, 1.0), (2.0, 3.0), (0.9, 2.1)):
+        drawing.add("diff", x0, 0.37, x1, 0.79)
+    draw.merge_diffusions(drawing)
+    assert [(rect.x0, rect.x1) for rect in drawing.rects if rect.layer == "diff"] == [(0.3, 3.0)]
+
+
 def test_island_device_that_is_no_pfet_stops():
     with pytest.raises(draw.RecipeError, match="only pfets"):
         draw.draw_device(draw.Drawing(), TABLE, HD272.island_cell(),
