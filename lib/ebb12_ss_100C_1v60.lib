@@ -2,7 +2,7 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ad3b0348ae09 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
 library (ebb12_ss_100C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
@@ -321,39 +321,39 @@ library (ebb12_ss_100C_1v60) {
     }
   }
   cell (DFF_X1) {
-    area : 43.1664;
-    cell_leakage_power : 1.74781;
+    area : 41.2896;
+    cell_leakage_power : 1.7481;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 2.60991;
+      value : 2.61032;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 0.837184;
+      value : 0.837598;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 2.85736;
+      value : 2.85752;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 0.68606;
+      value : 0.686221;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 2.50795;
+      value : 2.50836;
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.806178;
+      value : 0.806591;
     }
     leakage_power () {
       when : "CLK & D & !Q";
-      value : 2.88909;
+      value : 2.88925;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.788743;
+      value : 0.788903;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -370,20 +370,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00193922;
-      rise_capacitance : 0.00194027;
-      fall_capacitance : 0.00193816;
+      capacitance : 0.00191892;
+      rise_capacitance : 0.00192049;
+      fall_capacitance : 0.00191735;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0140442, 0.0140133, 0.0137446, 0.0134666, 0.0139956");
+          values ("0.0140259, 0.0140245, 0.0137572, 0.013482, 0.0140127");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0219848, 0.0218158, 0.0215534, 0.0213458, 0.0219873");
+          values ("0.0219667, 0.02179, 0.0215316, 0.021311, 0.0219689");
         }
       }
       timing () {
@@ -401,9 +401,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00194244;
-      rise_capacitance : 0.00194275;
-      fall_capacitance : 0.00194212;
+      capacitance : 0.00202863;
+      rise_capacitance : 0.00202883;
+      fall_capacitance : 0.00202842;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -411,22 +411,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0108892, 0.0107983, 0.0106926, 0.0106955, 0.0114182");
+          values ("0.010901, 0.0108087, 0.0106978, 0.0106945, 0.0114074");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0171862, 0.0170592, 0.0170286, 0.0169606, 0.0179543");
+          values ("0.0174331, 0.0173021, 0.0171871, 0.0171939, 0.0180744");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000390117, 0.000245951, 0.000108195, 0.000289964, 0.00137611");
+          values ("0.000431226, 0.000285143, 0.000139481, 0.000310074, 0.00138299");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00505589, 0.00485077, 0.00476943, 0.00498565, 0.0059814");
+          values ("0.00527903, 0.00506704, 0.00497631, 0.00518434, 0.00616811");
         }
       }
       timing () {
@@ -436,18 +436,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.178125, 0.227604, 0.455339", \
-            "0.115039, 0.165755, 0.39349", \
-            "-0.0195313, 0.026237, 0.233268" \
+            "0.182031, 0.229036, 0.461947", \
+            "0.116471, 0.167187, 0.400098", \
+            "-0.018099, 0.0276693, 0.234701" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139062, 0.194727, 0.650195", \
-            "0.0858724, 0.14401, 0.594303", \
-            "-0.13151, -0.0746094, 0.35498" \
+            "0.139062, 0.198437, 0.653906", \
+            "0.0883464, 0.147721, 0.598014", \
+            "-0.129036, -0.0708984, 0.363867" \
           );
         }
       }
@@ -458,18 +458,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.05625, -0.106966, -0.288118", \
-            "-0.0179036, -0.0673828, -0.248535", \
-            "0.0752604, 0.0270182, -0.154134" \
+            "-0.05625, -0.108203, -0.294531", \
+            "-0.0191406, -0.0698568, -0.251009", \
+            "0.0740234, 0.0257813, -0.160547" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0132813, -0.0701823, -0.401432", \
-            "0.032487, -0.0244141, -0.366016", \
-            "0.234342, 0.174967, -0.187337" \
+            "-0.0132813, -0.0726563, -0.403906", \
+            "0.028776, -0.028125, -0.369727", \
+            "0.230632, 0.17002, -0.192285" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.398845, 0.418226, 0.478128, 0.679356, 1.31368", \
-            "0.41034, 0.42974, 0.489641, 0.690852, 1.32517", \
-            "0.45169, 0.471143, 0.531103, 0.732256, 1.36655", \
-            "0.552605, 0.572046, 0.632003, 0.833163, 1.46748", \
-            "0.701288, 0.720767, 0.780754, 0.981944, 1.61625" \
+            "0.399967, 0.419359, 0.47932, 0.680624, 1.31496", \
+            "0.411471, 0.430877, 0.490837, 0.692125, 1.32646", \
+            "0.452838, 0.472281, 0.532289, 0.733522, 1.36785", \
+            "0.553727, 0.573175, 0.633201, 0.834495, 1.46874", \
+            "0.702409, 0.721899, 0.781945, 0.983247, 1.61752" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0390061, 0.0565258, 0.129775, 0.420813, 1.35834", \
-            "0.0391247, 0.0566206, 0.129802, 0.420813, 1.35834", \
-            "0.0391716, 0.0567866, 0.129983, 0.420861, 1.35836", \
-            "0.0391889, 0.056796, 0.130037, 0.421067, 1.3584", \
-            "0.0393297, 0.0568886, 0.130092, 0.421041, 1.35843" \
+            "0.03933, 0.0568307, 0.130077, 0.421086, 1.35857", \
+            "0.0394486, 0.0569363, 0.130098, 0.421088, 1.35858", \
+            "0.0395028, 0.0570719, 0.130335, 0.421112, 1.35859", \
+            "0.0395134, 0.0570751, 0.130306, 0.421355, 1.35866", \
+            "0.0396564, 0.0571821, 0.130359, 0.421401, 1.35866" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.50087, 0.520108, 0.572586, 0.710406, 1.10874", \
-            "0.512317, 0.531561, 0.584051, 0.721866, 1.1202", \
-            "0.553706, 0.572949, 0.625547, 0.763344, 1.16162", \
-            "0.655146, 0.674393, 0.727021, 0.864955, 1.26316", \
-            "0.803762, 0.82303, 0.875657, 1.01359, 1.41178" \
+            "0.501775, 0.520966, 0.573395, 0.711184, 1.10953", \
+            "0.513233, 0.532427, 0.584861, 0.72265, 1.12099", \
+            "0.554618, 0.573807, 0.626382, 0.764137, 1.16241", \
+            "0.656021, 0.675216, 0.727821, 0.865732, 1.2639", \
+            "0.80462, 0.82385, 0.876458, 1.01435, 1.41255" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0367903, 0.0505351, 0.0952705, 0.250761, 0.774845", \
-            "0.0368691, 0.050647, 0.0953291, 0.250776, 0.774849", \
-            "0.0368955, 0.0507184, 0.0956514, 0.250944, 0.774886", \
-            "0.0368993, 0.0507047, 0.0957181, 0.251403, 0.775057", \
-            "0.0369209, 0.0507279, 0.0957615, 0.251407, 0.775037" \
+            "0.0370478, 0.0507482, 0.0954616, 0.251013, 0.775159", \
+            "0.0371306, 0.050859, 0.0955131, 0.251027, 0.775163", \
+            "0.0371512, 0.0509358, 0.095837, 0.251152, 0.775195", \
+            "0.0371659, 0.0509485, 0.0959002, 0.251658, 0.775338", \
+            "0.0371919, 0.0509605, 0.0959412, 0.251665, 0.775344" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0142694, 0.0144057, 0.0146316, 0.0148679, 0.0149931", \
-            "0.0142797, 0.01441, 0.0146332, 0.0148685, 0.014994", \
-            "0.0142599, 0.0143746, 0.0145873, 0.0148313, 0.0149567", \
-            "0.0142173, 0.0142933, 0.0144631, 0.0147196, 0.0148501", \
-            "0.0141737, 0.0142282, 0.0143828, 0.0146381, 0.014769" \
+            "0.0144119, 0.0145517, 0.014785, 0.0150269, 0.0151531", \
+            "0.0144202, 0.0145554, 0.0147851, 0.0150279, 0.0151551", \
+            "0.0144027, 0.0145202, 0.0147407, 0.0149877, 0.0151172", \
+            "0.0143619, 0.0144398, 0.0146175, 0.0148782, 0.0150122", \
+            "0.0143169, 0.014374, 0.0145346, 0.0147978, 0.0149303" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0174662, 0.017583, 0.0178395, 0.0181012, 0.0183123", \
-            "0.0173743, 0.017482, 0.0177469, 0.0180036, 0.0181472", \
-            "0.0173412, 0.0174479, 0.0177094, 0.0179608, 0.0180998", \
-            "0.0174504, 0.0175502, 0.0178117, 0.018053, 0.0181915", \
-            "0.0177106, 0.0178, 0.0180452, 0.018283, 0.0184221" \
+            "0.0175244, 0.0176229, 0.0179064, 0.0181049, 0.0183898", \
+            "0.0173774, 0.0174874, 0.0177567, 0.018016, 0.0181576", \
+            "0.0173438, 0.0174526, 0.0177209, 0.0179759, 0.0181143", \
+            "0.0174522, 0.0175545, 0.017821, 0.0180667, 0.0182061", \
+            "0.0177124, 0.0178046, 0.0180572, 0.0182972, 0.0184364" \
           );
         }
       }

@@ -2,7 +2,7 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ad3b0348ae09 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
 library (ebb12_tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
@@ -321,23 +321,23 @@ library (ebb12_tt_025C_1v80) {
     }
   }
   cell (DFF_X1) {
-    area : 43.1664;
+    area : 41.2896;
     cell_leakage_power : 0.249775;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 0.398087;
+      value : 0.398086;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 0.0988497;
+      value : 0.0988511;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 0.422938;
+      value : 0.422937;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 0.0792269;
+      value : 0.0792278;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
@@ -345,7 +345,7 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.0921071;
+      value : 0.0921089;
     }
     leakage_power () {
       when : "CLK & D & !Q";
@@ -353,7 +353,7 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.0934574;
+      value : 0.0934587;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -370,20 +370,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00197446;
-      rise_capacitance : 0.0019767;
-      fall_capacitance : 0.00197222;
+      capacitance : 0.00195375;
+      rise_capacitance : 0.00195457;
+      fall_capacitance : 0.00195293;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0175104, 0.0174239, 0.0170482, 0.0172202, 0.0198093");
+          values ("0.0175141, 0.0174441, 0.0170647, 0.0172404, 0.0198314");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.027939, 0.0276047, 0.0273104, 0.0276063, 0.0306172");
+          values ("0.0279204, 0.0275765, 0.0272847, 0.0275517, 0.0305953");
         }
       }
       timing () {
@@ -401,9 +401,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00197745;
-      rise_capacitance : 0.00197743;
-      fall_capacitance : 0.00197747;
+      capacitance : 0.00206366;
+      rise_capacitance : 0.00206317;
+      fall_capacitance : 0.00206416;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -411,22 +411,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0133792, 0.0132718, 0.0131996, 0.0137189, 0.0165883");
+          values ("0.013388, 0.0132763, 0.0131942, 0.0137042, 0.0165587");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.021244, 0.0210418, 0.0209851, 0.0216032, 0.024827");
+          values ("0.0215311, 0.0213195, 0.0212891, 0.0218644, 0.0253914");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000314386, 0.000130501, 0.000111559, 0.00103961, 0.00465696");
+          values ("0.000357076, 0.00017057, 0.000138785, 0.0010476, 0.00464264");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00598666, 0.00575685, 0.00587308, 0.00683968, 0.0102954");
+          values ("0.00623466, 0.00599166, 0.00609745, 0.0070521, 0.0104832");
         }
       }
       timing () {
@@ -436,18 +436,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.111719, 0.148828, 0.190234", \
-            "0.0634766, 0.100586, 0.141992", \
-            "0.0945313, 0.125456, 0.146159" \
+            "0.115625, 0.149023, 0.19043", \
+            "0.0649089, 0.100781, 0.142187", \
+            "0.0959635, 0.125651, 0.15153" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.084375, 0.141276, 0.534635", \
-            "0.0485026, 0.106641, 0.494824", \
-            "0.0174479, 0.073112, 0.45612" \
+            "0.0882812, 0.142708, 0.536068", \
+            "0.0511719, 0.108073, 0.501432", \
+            "0.0201172, 0.0757812, 0.463965" \
           );
         }
       }
@@ -459,7 +459,7 @@ library (ebb12_tt_025C_1v80) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "-0.0289063, -0.0660156, -0.0711914", \
-            "-0.0078776, -0.041276, -0.041276", \
+            "-0.0078776, -0.042513, -0.042513", \
             "-0.0596354, -0.0917969, -0.0969727" \
           );
         }
@@ -467,9 +467,9 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0171875, -0.0753255, -0.391048", \
-            "0.014974, -0.0419271, -0.368001", \
-            "0.0512044, -0.00693359, -0.333008" \
+            "-0.0210938, -0.0767578, -0.39248", \
+            "0.0135417, -0.0433594, -0.374609", \
+            "0.0497721, -0.00960286, -0.340853" \
           );
         }
       }
@@ -488,44 +488,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.249729, 0.263139, 0.306984, 0.459747, 0.941951", \
-            "0.25942, 0.272858, 0.316696, 0.469435, 0.951633", \
-            "0.290918, 0.30438, 0.348226, 0.500957, 0.983157", \
-            "0.335692, 0.349158, 0.393013, 0.545781, 1.02797", \
-            "0.348842, 0.362348, 0.406205, 0.559022, 1.04117" \
+            "0.250445, 0.263861, 0.307741, 0.460556, 0.942778", \
+            "0.260136, 0.273584, 0.317454, 0.470245, 0.952463", \
+            "0.291646, 0.305093, 0.349001, 0.501786, 0.983979", \
+            "0.336413, 0.349885, 0.393785, 0.546656, 1.02879", \
+            "0.349588, 0.363079, 0.406986, 0.559821, 1.04203" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0262965, 0.0394924, 0.0968284, 0.321482, 1.04083", \
-            "0.026382, 0.0395953, 0.096854, 0.321485, 1.04084", \
-            "0.0263679, 0.039623, 0.0969742, 0.321567, 1.04086", \
-            "0.0263958, 0.0396633, 0.0968937, 0.321881, 1.04094", \
-            "0.0265609, 0.0397943, 0.0970329, 0.321667, 1.04094" \
+            "0.026514, 0.0396997, 0.0970278, 0.321663, 1.04099", \
+            "0.0265989, 0.0398099, 0.0970525, 0.321668, 1.041", \
+            "0.0265906, 0.0398418, 0.0971741, 0.321755, 1.04102", \
+            "0.0266209, 0.0398582, 0.0971143, 0.322027, 1.0411", \
+            "0.0267927, 0.0399941, 0.0972366, 0.322073, 1.04106" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.311383, 0.324574, 0.359962, 0.450022, 0.70463", \
-            "0.321006, 0.3342, 0.369594, 0.459658, 0.714251", \
-            "0.352635, 0.365839, 0.401299, 0.491425, 0.745937", \
-            "0.396799, 0.410008, 0.445424, 0.535621, 0.790155", \
-            "0.40827, 0.421487, 0.456932, 0.547111, 0.801658" \
+            "0.31195, 0.325107, 0.360448, 0.450468, 0.705077", \
+            "0.321578, 0.334738, 0.37009, 0.460106, 0.714706", \
+            "0.353207, 0.36637, 0.401789, 0.491862, 0.746392", \
+            "0.397342, 0.410518, 0.445901, 0.536059, 0.790571", \
+            "0.408797, 0.422007, 0.457399, 0.54754, 0.802069" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0244886, 0.0336498, 0.0623823, 0.159218, 0.485904", \
-            "0.0245434, 0.0337078, 0.0624602, 0.159243, 0.485908", \
-            "0.024542, 0.0337526, 0.0625558, 0.159621, 0.485963", \
-            "0.0245423, 0.0337367, 0.0625489, 0.159539, 0.486276", \
-            "0.0245705, 0.0337724, 0.0625941, 0.159614, 0.486303" \
+            "0.0246568, 0.0337848, 0.06249, 0.159358, 0.486099", \
+            "0.0247059, 0.0338371, 0.0625663, 0.159378, 0.486102", \
+            "0.0247049, 0.0338833, 0.0626635, 0.159764, 0.486173", \
+            "0.0247091, 0.0338586, 0.0626853, 0.159666, 0.48646", \
+            "0.0247314, 0.0338996, 0.0627219, 0.159676, 0.48646" \
           );
         }
       }
@@ -535,22 +535,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0177686, 0.0178235, 0.0180344, 0.0183527, 0.0185339", \
-            "0.0177701, 0.0178268, 0.0180367, 0.0183522, 0.0185333", \
-            "0.017674, 0.0177218, 0.0179125, 0.018251, 0.0184367", \
-            "0.0175757, 0.0176215, 0.0177913, 0.0181229, 0.0183216", \
-            "0.0175668, 0.0176086, 0.0177688, 0.01809, 0.0182917" \
+            "0.0179542, 0.0180102, 0.0182277, 0.0185539, 0.0187392", \
+            "0.0179552, 0.0180127, 0.018229, 0.0185535, 0.0187375", \
+            "0.0178594, 0.0179098, 0.0181069, 0.0184531, 0.0186426", \
+            "0.0177594, 0.0178069, 0.0179837, 0.0183222, 0.0185249", \
+            "0.0177484, 0.0177894, 0.0179559, 0.0182887, 0.0184965" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0218774, 0.0220384, 0.0222753, 0.0225709, 0.0227928", \
-            "0.021774, 0.0218154, 0.0220635, 0.0223167, 0.0224423", \
-            "0.0217378, 0.0217987, 0.0220525, 0.0222898, 0.0224184", \
-            "0.0219152, 0.0219748, 0.0222339, 0.0224674, 0.0225895", \
-            "0.022295, 0.0223514, 0.0226025, 0.0228308, 0.0229509" \
+            "0.0218949, 0.0219278, 0.0225723, 0.0225488, 0.022746", \
+            "0.0217618, 0.0218168, 0.0220708, 0.0223278, 0.0224562", \
+            "0.0217377, 0.0218009, 0.0220628, 0.0223036, 0.0224332", \
+            "0.0219148, 0.0219772, 0.0222415, 0.0224799, 0.0225988", \
+            "0.0222931, 0.0223534, 0.022611, 0.0228432, 0.0229636" \
           );
         }
       }

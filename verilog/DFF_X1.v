@@ -10,12 +10,12 @@ module DFF_X1 (CLK, D, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3482:0.3482:0.5311, 0.4013:0.4013:0.6255);
-    $hold(posedge CLK, negedge D, -0.0419:-0.0419:-0.0244);
-    $hold(posedge CLK, posedge D, -0.0413:-0.0413:-0.0674);
+    (posedge CLK => (Q +: D)) = (0.3490:0.3490:0.5323, 0.4018:0.4018:0.6264);
+    $hold(posedge CLK, negedge D, -0.0434:-0.0434:-0.0281);
+    $hold(posedge CLK, posedge D, -0.0425:-0.0425:-0.0699);
     $width(negedge CLK, 0.2892:0.2892:0.4039);
     $width(posedge CLK, 0.2500:0.2500:0.2512);
-    $setup(negedge D, posedge CLK, 0.1066:0.1066:0.1440);
-    $setup(posedge D, posedge CLK, 0.1006:0.1006:0.1658);
+    $setup(negedge D, posedge CLK, 0.1081:0.1081:0.1477);
+    $setup(posedge D, posedge CLK, 0.1008:0.1008:0.1672);
   endspecify
 endmodule

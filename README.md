@@ -104,7 +104,7 @@ The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes sign
 | DFF_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
 | RETDFF2P_X1 | yes | pass in t12. In hd272 lvs and lef pass, and `ISLAND_ROWS` stands in for drc and abutment | the Verilog items of logic pass at both corners. Liberty comes with the ret2p bench |
 
-The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 45 source sites to 23 (43.17 um2, 2.16 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 80 to 47 (88.21 um2), and the others keep the width of their source. DFF_X1 took one site more when its clock inverters moved to its left edge, which frees the gate rows right of the keeper for RESTORE and RN in the retention cells. RETDFF2P_X1 is 24 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
+The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 45 source sites to 22 (41.29 um2, 2.06 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 80 to 46 (86.33 um2), and the others keep the width of their source. DFF_X1's clock inverters stand at its left edge, which frees the gate rows right of the keeper for RESTORE and RN in the retention cells. RETDFF2P_X1 is 24 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
 
 ## Layout of the repository
 

@@ -16,7 +16,7 @@ right edge of the least placement, in path order, with repeats and zero-weight a
 | TIE_X1 | 2.30 | 6.2560 | 2.30 | 9.3840 | 1.610 | 1.84 | 7.5072 | difftap.3 halved at the cell edge, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source, licon.9 + psdm.5a, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3 halved at the cell edge |
 | TAP_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 | 0.460 | 0.46 | 1.8768 | one site |
 | FILL_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 | 0.460 | 0.46 | 1.8768 | one site |
-| DFF_X1 | 20.70 | 56.3040 | 20.70 | 84.4560 | 10.520 | 10.58 | 43.1664 | pin Q on an li1 track, label Q on its shape, li.3 halved at the cell edge |
-| RETDFF2P_X1 | 36.80 | 200.1920 | 36.80 | 150.1440 | 21.505 | 21.62 | 88.2096 | pin SAVE on an li1 track, label SAVE on its shape, li.3, li.1, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), overlap kept from the source, li.3, li.1, li.3, overlap kept from the source, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.9 to the island (difftap.8), licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, island inset and difftap.10 |
+| DFF_X1 | 20.70 | 56.3040 | 20.70 | 84.4560 | 10.110 | 10.12 | 41.2896 | pin D on an li1 track, label D on its shape, li.3, overlap kept from the source (at most li.1), li.3, li.1, li.3, li.1, li.3, overlap kept from the source, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source, li.3, licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in li1 (li.5), overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), licon.11, licon1 size, li.3, li.1, li.3, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3 halved at the cell edge |
+| RETDFF2P_X1 | 36.80 | 200.1920 | 36.80 | 150.1440 | 21.130 | 21.16 | 86.3328 | difftap.3 halved at the cell edge, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, li.3, overlap kept from the source (at most li.1), li.1, overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, li.1, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, gate length, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in li1 (li.5), overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), gate length, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source (at most poly.1a), licon.11, licon1 size, li.3, li.1, li.3, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, gate length, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, li.1, li.3, overlap kept from the source, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.9 to the island (difftap.8), licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, island inset and difftap.10 |
 
 No compacted cell is wider than its naive stretch.

@@ -27,9 +27,9 @@ energy of an edge that moves Q between the two tables in its own way.
 
 | Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | 43.17 | 348.2 | 401.3 | 100.6 | 106.6 | -41.3 | -41.9 | 44.36 | 39.97 |
+| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.17 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 |
-| ss_100C_1v60 | DFF_X1 | 43.17 | 531.1 | 625.5 | 165.8 | 144.0 | -67.4 | -24.4 | 35.30 | 32.30 |
+| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.29 | 32.46 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 |
 
 The ebb12 register figures come from these characterisation runs, each named by its netlist
@@ -37,5 +37,5 @@ and the first digits of the netlist's sha256, as the Liberty file records them.
 
 | Corner | Cell | Netlist | sha256 |
 |---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | ad3b0348ae09 |
-| ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | ad3b0348ae09 |
+| tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
+| ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
