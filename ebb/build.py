@@ -1,6 +1,7 @@
 import argparse
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from . import draw, rules, template
 from .geometry import LayoutError, read_gds, write_gds
@@ -12,12 +13,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("INV_X1", "BUF_X2", "TIE_X1", "TAP_X1", "FILL_X1", "DFF_X1", "RETDFF2P_X1")
 
 
+class Views(NamedTuple):
+    ports: list
+    directions: dict
+    kind: str
+    probes: set
+    island: bool
+
+
 def views(name):
     ports = lef.subckt_ports(ROOT / "cells" / f"{name}.spice", name)
     directions = lef.verilog_directions(ROOT / "cells" / f"{name}.v")
     recipe = draw.load_recipe(name)
     probes = {probe["net"] for probe in recipe.get("probe", [])}
-    return ports, directions, recipe.get("class", "CORE"), probes, recipe.get("island", False)
+    return Views(ports, directions, recipe.get("class", "CORE"), probes, recipe.get("island", False))
 
 
 def build_cell(name, out, source, target, table):

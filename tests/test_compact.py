@@ -348,9 +348,10 @@ def test_contact_on_nothing_fails():
 
 def compacted(name):
     drawn = draw.render(name, HD272, TABLE)
-    ports, _, _, _, island = build.views(name)
-    stretched = retarget(drawn, HD272, T12, TABLE, island)
-    return stretched, compact(stretched, T12, TABLE, pins=[port for port in ports if port not in lef.SUPPLIES], island=island)
+    views = build.views(name)
+    stretched = retarget(drawn, HD272, T12, TABLE, views.island)
+    pins = [port for port in views.ports if port not in lef.SUPPLIES]
+    return stretched, compact(stretched, T12, TABLE, pins=pins, island=views.island)
 
 
 @pytest.mark.parametrize("name", ["INV_X1", "FILL_X1", "TAP_X1"])
@@ -367,7 +368,7 @@ def test_built_cell_is_on_grid_sites_and_tracks(name):
     for rect in layout.rects:
         for value in (rect.x0, rect.x1):
             assert value == pytest.approx(steps(value) * GRID, abs=1e-9)
-    ports = build.views(name)[0]
+    ports = build.views(name).ports
     pins = [label for label in layout.labels if label.layer == "li1" and label.text in ports]
     for label in pins:
         assert (steps(label.x) - steps(0.23)) % steps(0.46) == 0

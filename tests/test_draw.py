@@ -17,7 +17,7 @@ def test_every_cell_draws_and_retargets(tmp_path, name):
     drawn = draw.render(name, HD272, TABLE)
     path = tmp_path / f"{name}.gds"
     write_gds(drawn, path)
-    moved = retarget(read_gds(path, name), HD272, T12, TABLE, build.views(name)[4])
+    moved = retarget(read_gds(path, name), HD272, T12, TABLE, build.views(name).island)
     assert moved.width == drawn.width and moved.height == T12.height
     for rect in moved.rects:
         for value in (rect.x0, rect.y0, rect.x1, rect.y1):
@@ -167,7 +167,7 @@ def test_npc_close_to_a_side_edge_is_pushed_to_it(x, edge):
     assert [rect.x0 for rect in layout.on("npc")] == [pytest.approx(edge)]
 
 
-@pytest.mark.parametrize("name", [name for name in build.CELLS if not build.views(name)[4]])
+@pytest.mark.parametrize("name", [name for name in build.CELLS if not build.views(name).island])
 def test_cells_without_vddb_leave_the_track_free(name):
     low, high = T12.vddb_track()
     space = TABLE.um("m2.2")

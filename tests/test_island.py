@@ -1,5 +1,3 @@
-import os
-
 import gdstk
 import pytest
 
@@ -83,19 +81,7 @@ def test_row_nwell_beside_the_island_is_cut_and_an_empty_piece_dropped():
 
 # DESIGN REVIEW I2: THE LOWER ROW AGAINST KIT CELLS BESIDE AND BELOW
 
-def kit_edges(name):
-    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
-    found = {}
-    for cell in gdstk.read_gds(path, filter={(64, 20), (78, 44), (93, 44), (94, 20)}).cells:
-        if cell.name == name:
-            for polygon in cell.polygons:
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                found.setdefault((polygon.layer, polygon.datatype), []).append((round(y0, 3), round(y1, 3)))
-    assert found, name
-    return found
-
-
-def test_lower_row_meets_kit_cells_as_a_flipped_kit_row():
+def test_lower_row_meets_kit_cells_as_a_flipped_kit_row(kit_edges):
     layout = draw.render("CASE", HD272, TABLE, island_recipe())
     height = HD272.height
     kit = kit_edges("sky130_fd_sc_hd__inv_1")

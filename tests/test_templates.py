@@ -1,6 +1,3 @@
-import os
-
-import gdstk
 import pytest
 
 from ebb import rules, template
@@ -130,23 +127,10 @@ def test_rails_and_track_are_wide_enough(row):
 
 # HD272 AGAINST THE KIT
 
-def kit_edges(name):
-    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
-    cell = gdstk.read_gds(path, filter={(64, 20), (93, 44), (94, 20)}).cells
-    found = {}
-    for one in cell:
-        if one.name == name:
-            for polygon in one.polygons:
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                found[(polygon.layer, polygon.datatype)] = (round(y0, 3), round(y1, 3))
-    assert found, f"{name} not found in {path}"
-    return found
-
-
 @pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"])
-def test_hd272_edges_are_the_kits(name):
+def test_hd272_edges_are_the_kits(name, kit_edges):
     hd272 = template.load("hd272")
     edges = kit_edges(name)
-    assert edges[64, 20] == tuple(hd272.nwell["row"])
-    assert edges[93, 44] == tuple(hd272.implant["nsdm"])
-    assert edges[94, 20] == tuple(hd272.implant["psdm"])
+    assert edges[64, 20] == [tuple(hd272.nwell["row"])]
+    assert edges[93, 44] == [tuple(hd272.implant["nsdm"])]
+    assert edges[94, 20] == [tuple(hd272.implant["psdm"])]
