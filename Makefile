@@ -53,7 +53,7 @@ views: build/.lib
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/compaction.md doc/compaction.md
-	$(PYTHON) -m ebb.characterise.results --out doc/results.md
+	$(PYTHON) -m ebb.characterise.results --signoff build/signoff/ebb12 --out doc/results.md
 
 test: build/.lib build/block/ripple8.gds build/hd272/rows/ISLAND_ROWS.gds
 	$(TIMED) $(PYTHON) -m pytest -q

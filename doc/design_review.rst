@@ -31,12 +31,12 @@ Review of the plan
      - The restore stage fights the slave keeper and pulls the node only to 0.11 V.
      - high
      - The slave keeper is disabled while the restore stage drives.
-     - ret2p bench, which clocks in the complement before RESTORE: not yet run.
+     - The ret2p bench clocks the complement in before RESTORE, and ret2p_restores_0 and ret2p_restores_1 pass at tt and ss in ``signoff run signoff/ebb12.toml``. The fault save_restore_swapped fails ret2p_restores_0 in the same run.
    * - R4
      - A restore stage on VDDB forward-biases the pfet drains of a dead VDD domain.
      - high
      - The restore stage is on VDD, and no VDDB stage drives a VDD node.
-     - VDDB sleep current rows: not yet run.
+     - ret2p_sleep_current passes at tt and ss (``doc/results.md`` gives the figures and names the run). ``tests/test_ret2p.py`` holds the cell's VDDB current with VDD off to the sum of its balloon and write devices, each alone, within 10% at tt.
    * - R5
      - A gate contact at y 1.325 to 1.495 anchored to two different band edges comes out inverted.
      - high
@@ -46,7 +46,7 @@ Review of the plan
      - A balloon whose pfet sources moved to VDD can re-form the saved value, so Q passes.
      - high
      - BAL and BAL_N are labelled, and BAL at the end of the hold is held to 0.9 of VDDB.
-     - ret2p fault run: not yet run.
+     - ret2p_balloon_holds passes at tt and ss, and the fault shadow_source_to_vdd fails it in ``signoff run signoff/ebb12.toml``. In a ``signoff sim`` of the fault's copy at tt, both restores still passed while the balloon held 0.2 of VDDB, as this case predicted.
    * - R7
      - A longest path with only lower bounds stretches a rigid gate, and networkx's topological sort fails on the first cycle.
      - high
@@ -66,7 +66,7 @@ Review of the plan
      - The default GMIN sets the VDDB leakage figure.
      - medium
      - GMIN of 1e-15 or lower, set once in ``[spice]``, and a sensitivity test.
-     - ``tests/test_characterise.py``: INV_X1 leakage with A low moves 0.2% when GMIN drops from 1e-15 to 1e-17, and matches a single off nfet_01v8_lvt (and A high a single off pfet_01v8) within 10%. VDDB sleep current: not yet run.
+     - ``tests/test_characterise.py``: INV_X1 leakage with A low moves 0.2% when GMIN drops from 1e-15 to 1e-17, and matches a single off nfet_01v8_lvt (and A high a single off pfet_01v8) within 10%. ``tests/test_ret2p.py``: the ret2p sleep figure moves under 5% when GMIN drops from 1e-15 to 1e-17, and a 2 ms hold reads within 0.1% of the bench's 5 ms hold.
    * - R11
      - A source nfet taller than its t12 band breaks diffusion-to-nwell spacing or silently changes W.
      - medium
@@ -451,7 +451,7 @@ Faults found while building the first island cell
      - With the data device of each write stack next to the balloon, S and SB moving on every clock edge coupled 30 to 40 mV into BAL and BAL_N in a schematic simulation.
      - low
      - The SAVE device of each stack sits next to the balloon.
-     - The ret2p bench: not yet run.
+     - The ret2p bench clocks the complement in while the balloon holds the saved value, and both restores pass at tt and ss.
    * - H7
      - The register part's chains are drawn before a cell's keeper. The keeper joined the master chain, but the SB inverter's piece stayed a second rectangle over it, a diffusion in two pieces whose edges the compactor keeps in order (K8).
      - low

@@ -3,6 +3,7 @@
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
 /* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
+/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 40c50f89bce1 */
 library (ebb12_ss_100C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
@@ -17,6 +18,7 @@ library (ebb12_ss_100C_1v60) {
   nom_voltage : 1.6;
   voltage_map (VDD, 1.6);
   voltage_map (VSS, 0);
+  voltage_map (VDDB, 1.6);
   operating_conditions (ss_100C_1v60) {
     process : 1;
     temperature : 100;
@@ -551,6 +553,371 @@ library (ebb12_ss_100C_1v60) {
             "0.0173438, 0.0174526, 0.0177209, 0.0179759, 0.0181143", \
             "0.0174522, 0.0175545, 0.017821, 0.0180667, 0.0182061", \
             "0.0177124, 0.0178046, 0.0180572, 0.0182972, 0.0184364" \
+          );
+        }
+      }
+    }
+  }
+  cell (RETDFF2P_X1) {
+    area : 86.3328;
+    cell_leakage_power : 1.84847;
+    leakage_power () {
+      when : "!CLK & !D & !SAVE & !RESTORE & !Q";
+      value : 2.78861;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !SAVE & !RESTORE & Q";
+      value : 0.859032;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SAVE & !RESTORE & !Q";
+      value : 3.0358;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SAVE & !RESTORE & Q";
+      value : 0.707657;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SAVE & !RESTORE & !Q";
+      value : 2.68934;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SAVE & !RESTORE & Q";
+      value : 0.82739;
+    }
+    leakage_power () {
+      when : "CLK & D & !SAVE & !RESTORE & !Q";
+      value : 3.07023;
+    }
+    leakage_power () {
+      when : "CLK & D & !SAVE & !RESTORE & Q";
+      value : 0.809705;
+    }
+    retention_cell : "ret2p";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (VDDB) {
+      pg_type : backup_power;
+      voltage_name : VDDB;
+    }
+    statetable ("CLK D SAVE RESTORE", "IQ BAL") {
+      table : "R H L L : - - : H N, \
+               R L L L : - - : L N, \
+               R H H L : - - : H H, \
+               R L H L : - - : L L, \
+               ~R - L L : - - : N N, \
+               ~R - H L : L - : L L, \
+               ~R - H L : H - : H H, \
+               L - L H : - L : L N, \
+               L - L H : - H : H N, \
+               L - H H : - L : L L, \
+               L - H H : - H : H H";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00189541;
+      rise_capacitance : 0.0018974;
+      fall_capacitance : 0.00189343;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0142757, 0.0143613, 0.0140662, 0.0137641, 0.0142388");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0208816, 0.0207166, 0.0204553, 0.0201999, 0.0209441");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.438542, 0.437305, 2.5");
+        }
+        fall_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.407292, 0.38562, 2.5");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00186429;
+      rise_capacitance : 0.00186482;
+      fall_capacitance : 0.00186376;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0108207, 0.0107375, 0.0106417, 0.0106693, 0.0114319");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0167787, 0.016662, 0.016648, 0.0165803, 0.017469");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000563882, 0.000430655, 0.000301959, 0.000485581, 0.00157199");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.00491112, 0.00471924, 0.00464186, 0.0048588, 0.00585129");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.139062, 0.188542, 0.416276", \
+            "0.0821615, 0.131641, 0.359375", \
+            "-0.0265299, 0.0204753, 0.222331" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.139062, 0.198437, 0.64873", \
+            "0.0883464, 0.146484, 0.591602", \
+            "-0.118685, -0.0605469, 0.363867" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0523438, -0.104297, -0.280273", \
+            "-0.0152344, -0.0659505, -0.241927", \
+            "0.0675781, 0.0205729, -0.160579" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0171875, -0.0765625, -0.418164", \
+            "0.0261068, -0.0307943, -0.377572", \
+            "0.222786, 0.160937, -0.201367" \
+          );
+        }
+      }
+    }
+    pin (SAVE) {
+      direction : input;
+      capacitance : 0.00161618;
+      rise_capacitance : 0.00162083;
+      fall_capacitance : 0.00161154;
+      max_transition : 1.5;
+      related_power_pin : VDDB;
+      related_ground_pin : VSS;
+      retention_pin (save, "0");
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("-0.000973577, -0.000935678, -0.000946183, -0.00097389, -0.00101398");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000927066, 0.000856522, 0.000970792, 0.000975129, 0.000979097");
+        }
+      }
+    }
+    pin (RESTORE) {
+      direction : input;
+      capacitance : 0.0042679;
+      rise_capacitance : 0.00430048;
+      fall_capacitance : 0.00423532;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      retention_pin (restore, "0");
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000173457, 0.000292438, 5.89516e-05, 3.78941e-05, 0.000886624");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0102392, 0.00993614, 0.00977534, 0.00970105, 0.0107441");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      power_down_function : "!VDD + VSS";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.600456, 0.623919, 0.689945, 0.893381, 1.52901", \
+            "0.61206, 0.635532, 0.701569, 0.90499, 1.54062", \
+            "0.653789, 0.677313, 0.743457, 0.946807, 1.58238", \
+            "0.751109, 0.77459, 0.840753, 1.04412, 1.67963", \
+            "0.89267, 0.916161, 0.982327, 1.18555, 1.82101" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0527829, 0.0703965, 0.139447, 0.423838, 1.36031", \
+            "0.052886, 0.0704897, 0.139487, 0.423839, 1.36031", \
+            "0.0530208, 0.0707213, 0.139854, 0.423898, 1.36033", \
+            "0.0530512, 0.0707248, 0.139865, 0.424114, 1.36039", \
+            "0.0530829, 0.0707944, 0.139895, 0.424092, 1.3604" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.618876, 0.641267, 0.701614, 0.850009, 1.25202", \
+            "0.630334, 0.652724, 0.713077, 0.861473, 1.26348", \
+            "0.671786, 0.694154, 0.754574, 0.903004, 1.30497", \
+            "0.770437, 0.792843, 0.853241, 1.00186, 1.40372", \
+            "0.91349, 0.935896, 0.996293, 1.14496, 1.54681" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0458663, 0.0616978, 0.109087, 0.262726, 0.778159", \
+            "0.0459659, 0.0617846, 0.109143, 0.262744, 0.778161", \
+            "0.0459701, 0.0618662, 0.109429, 0.262951, 0.778184", \
+            "0.0460034, 0.0618671, 0.10941, 0.263493, 0.778296", \
+            "0.0459954, 0.0619075, 0.10947, 0.263428, 0.778277" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0181584, 0.0196207, 0.0217107, 0.0222048, 0.0223756", \
+            "0.0182363, 0.0196815, 0.0217294, 0.0222151, 0.0223853", \
+            "0.0184964, 0.0198661, 0.0217514, 0.0222086, 0.0223803", \
+            "0.0197763, 0.0206707, 0.0218263, 0.0221981, 0.0223718", \
+            "0.0217709, 0.0218701, 0.0220513, 0.0222929, 0.0224678" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0259009, 0.0265327, 0.026802, 0.0269155, 0.0271583", \
+            "0.025631, 0.0261557, 0.026496, 0.0268166, 0.0270013", \
+            "0.0258053, 0.0261583, 0.0264818, 0.0267888, 0.0269739", \
+            "0.0261863, 0.0262935, 0.0265523, 0.0268484, 0.0270327", \
+            "0.026479, 0.0265285, 0.0267492, 0.0270328, 0.0272161" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.645141, 0.668656, 0.734359, 0.93761, 1.57364", \
+            "0.658699, 0.682218, 0.747932, 0.951162, 1.5872", \
+            "0.700077, 0.723666, 0.789479, 0.992669, 1.62865", \
+            "0.765476, 0.789064, 0.854858, 1.0581, 1.6941", \
+            "0.84768, 0.871183, 0.936896, 1.14011, 1.77617" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0528025, 0.0702732, 0.138842, 0.423637, 1.36025", \
+            "0.0529336, 0.0703754, 0.138886, 0.42364, 1.36025", \
+            "0.0530623, 0.0706961, 0.139227, 0.423678, 1.36027", \
+            "0.0530322, 0.0706259, 0.139215, 0.423953, 1.36034", \
+            "0.052901, 0.0704854, 0.139141, 0.424003, 1.36033" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.414844, 0.43704, 0.49723, 0.645591, 1.04741", \
+            "0.425815, 0.44801, 0.508208, 0.656612, 1.05848", \
+            "0.458787, 0.480936, 0.541195, 0.689566, 1.09141", \
+            "0.550023, 0.572135, 0.632448, 0.781091, 1.18279", \
+            "0.717841, 0.740233, 0.801143, 0.950581, 1.35202" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0454626, 0.0607634, 0.108507, 0.26276, 0.778176", \
+            "0.045537, 0.0608386, 0.108558, 0.262777, 0.778179", \
+            "0.0456308, 0.0609763, 0.108978, 0.263025, 0.778216", \
+            "0.0458128, 0.0611754, 0.109192, 0.263547, 0.778334", \
+            "0.0472466, 0.0626616, 0.110526, 0.264116, 0.777969" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESTORE";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0203498, 0.0218823, 0.0239322, 0.0250003, 0.0272997", \
+            "0.0199202, 0.0216223, 0.0234282, 0.0239325, 0.0243866", \
+            "0.0202833, 0.0217166, 0.0235111, 0.023911, 0.0243646", \
+            "0.0219819, 0.0227378, 0.0236231, 0.0239474, 0.0244189", \
+            "0.0236091, 0.0236517, 0.0237624, 0.0239898, 0.0243184" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0242737, 0.0247823, 0.0226321, 0.0236377, 0.0125817", \
+            "0.0253333, 0.0254214, 0.0254797, 0.0255372, 0.0254073", \
+            "0.0253705, 0.0254379, 0.0256326, 0.0257869, 0.0257697", \
+            "0.0251997, 0.0252358, 0.0254173, 0.0255744, 0.0255534", \
+            "0.025394, 0.0254075, 0.0255575, 0.0257431, 0.0257289" \
           );
         }
       }

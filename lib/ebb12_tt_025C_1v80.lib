@@ -3,6 +3,7 @@
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
 /* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
+/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 40c50f89bce1 */
 library (ebb12_tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
@@ -17,6 +18,7 @@ library (ebb12_tt_025C_1v80) {
   nom_voltage : 1.8;
   voltage_map (VDD, 1.8);
   voltage_map (VSS, 0);
+  voltage_map (VDDB, 1.8);
   operating_conditions (tt_025C_1v80) {
     process : 1;
     temperature : 25;
@@ -551,6 +553,371 @@ library (ebb12_tt_025C_1v80) {
             "0.0217377, 0.0218009, 0.0220628, 0.0223036, 0.0224332", \
             "0.0219148, 0.0219772, 0.0222415, 0.0224799, 0.0225988", \
             "0.0222931, 0.0223534, 0.022611, 0.0228432, 0.0229636" \
+          );
+        }
+      }
+    }
+  }
+  cell (RETDFF2P_X1) {
+    area : 86.3328;
+    cell_leakage_power : 0.263389;
+    leakage_power () {
+      when : "!CLK & !D & !SAVE & !RESTORE & !Q";
+      value : 0.419158;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !SAVE & !RESTORE & Q";
+      value : 0.104656;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SAVE & !RESTORE & !Q";
+      value : 0.444009;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SAVE & !RESTORE & Q";
+      value : 0.0850376;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SAVE & !RESTORE & !Q";
+      value : 0.405648;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SAVE & !RESTORE & Q";
+      value : 0.0982053;
+    }
+    leakage_power () {
+      when : "CLK & D & !SAVE & !RESTORE & !Q";
+      value : 0.451086;
+    }
+    leakage_power () {
+      when : "CLK & D & !SAVE & !RESTORE & Q";
+      value : 0.0993103;
+    }
+    retention_cell : "ret2p";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (VDDB) {
+      pg_type : backup_power;
+      voltage_name : VDDB;
+    }
+    statetable ("CLK D SAVE RESTORE", "IQ BAL") {
+      table : "R H L L : - - : H N, \
+               R L L L : - - : L N, \
+               R H H L : - - : H H, \
+               R L H L : - - : L L, \
+               ~R - L L : - - : N N, \
+               ~R - H L : L - : L L, \
+               ~R - H L : H - : H H, \
+               L - L H : - L : L N, \
+               L - L H : - H : H N, \
+               L - H H : - L : L L, \
+               L - H H : - H : H H";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00192959;
+      rise_capacitance : 0.00193144;
+      fall_capacitance : 0.00192773;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0178128, 0.0177262, 0.0173312, 0.0175112, 0.0201399");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0266023, 0.0262564, 0.0259848, 0.0263471, 0.029403");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.266667, 0.258203, 2.5");
+        }
+        fall_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.227604, 0.277214, 2.5");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0018995;
+      rise_capacitance : 0.00189972;
+      fall_capacitance : 0.00189928;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.013279, 0.0131779, 0.0131181, 0.0136631, 0.0165742");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0206888, 0.0204969, 0.0204336, 0.0210899, 0.0244493");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.000529478, 0.000357105, 0.000347422, 0.00127602, 0.00489119");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.00578809, 0.00556869, 0.00568741, 0.00665206, 0.0101028");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.06875, 0.103385, 0.144792", \
+            "0.0328776, 0.06875, 0.0998047", \
+            "0.0846354, 0.11556, 0.131087" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.084375, 0.141276, 0.52946", \
+            "0.0497396, 0.107878, 0.496061", \
+            "0.0238607, 0.0832357, 0.461068" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0289063, -0.0635417, -0.0635417", \
+            "-0.0078776, -0.041276, -0.0361003", \
+            "-0.0648112, -0.0969727, -0.102148" \
+          );
+        }
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.0210938, -0.0817057, -0.412956", \
+            "0.00983073, -0.0470703, -0.383496", \
+            "0.0357096, -0.0199544, -0.351204" \
+          );
+        }
+      }
+    }
+    pin (SAVE) {
+      direction : input;
+      capacitance : 0.00162087;
+      rise_capacitance : 0.00161192;
+      fall_capacitance : 0.00162982;
+      max_transition : 1.5;
+      related_power_pin : VDDB;
+      related_ground_pin : VSS;
+      retention_pin (save, "0");
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("-0.00138906, -0.00123699, -0.00123807, -0.00125261, -0.00127778");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.00118879, 0.001188, 0.00124643, 0.00124905, 0.00125065");
+        }
+      }
+    }
+    pin (RESTORE) {
+      direction : input;
+      capacitance : 0.00434616;
+      rise_capacitance : 0.00439317;
+      fall_capacitance : 0.00429914;
+      max_transition : 1.5;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      retention_pin (restore, "0");
+      internal_power () {
+        rise_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("-0.000889843, 0.000185151, -5.29107e-06, 0.000564296, 0.00372452");
+        }
+        fall_power (energy_input) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          values ("0.0126582, 0.0122064, 0.0122065, 0.0128541, 0.0161413");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      power_down_function : "!VDD + VSS";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.372552, 0.388448, 0.435195, 0.588427, 1.07125", \
+            "0.382247, 0.398153, 0.44491, 0.598126, 1.08094", \
+            "0.412919, 0.428837, 0.475636, 0.628844, 1.11163", \
+            "0.453521, 0.469445, 0.516249, 0.669502, 1.15224", \
+            "0.461121, 0.477057, 0.523843, 0.677098, 1.15979" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0350548, 0.0483011, 0.102076, 0.323252, 1.04226", \
+            "0.035158, 0.0484231, 0.102126, 0.323256, 1.04227", \
+            "0.0351749, 0.0485115, 0.102301, 0.323324, 1.04227", \
+            "0.0351823, 0.0485278, 0.102306, 0.323638, 1.04231", \
+            "0.0352087, 0.0485417, 0.10229, 0.323551, 1.04235" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.383124, 0.398475, 0.439422, 0.537458, 0.795517", \
+            "0.39274, 0.408084, 0.449042, 0.547079, 0.805133", \
+            "0.423807, 0.439153, 0.480107, 0.578264, 0.836271", \
+            "0.465115, 0.480458, 0.521443, 0.619682, 0.877659", \
+            "0.472638, 0.487989, 0.528986, 0.627232, 0.885197" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0307749, 0.0414008, 0.072206, 0.168527, 0.488876", \
+            "0.0308496, 0.0414692, 0.0722836, 0.168555, 0.488882", \
+            "0.0308247, 0.0414699, 0.0723819, 0.168971, 0.488938", \
+            "0.0308236, 0.0414671, 0.0723882, 0.168984, 0.489212", \
+            "0.0308426, 0.0414787, 0.0724198, 0.16898, 0.489217" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0267663, 0.0272413, 0.0277359, 0.0280207, 0.0282559", \
+            "0.0268182, 0.0272726, 0.027745, 0.0280264, 0.0282614", \
+            "0.0269069, 0.027268, 0.0276367, 0.0279371, 0.0281744", \
+            "0.0273123, 0.0274095, 0.0275354, 0.0278171, 0.0280668", \
+            "0.0275457, 0.0275113, 0.0275258, 0.0277989, 0.0280424" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0332981, 0.0333607, 0.0334814, 0.0340253, 0.0340309", \
+            "0.0331808, 0.0331481, 0.0333358, 0.0336186, 0.0337822", \
+            "0.0331497, 0.0331256, 0.0333204, 0.0335955, 0.0337599", \
+            "0.03326, 0.0332308, 0.0334317, 0.033699, 0.0338556", \
+            "0.0335641, 0.0335317, 0.0337174, 0.0339729, 0.0341273" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.408929, 0.424989, 0.471698, 0.624903, 1.10809", \
+            "0.41966, 0.435741, 0.482463, 0.63565, 1.11882", \
+            "0.441199, 0.45729, 0.504035, 0.657232, 1.14041", \
+            "0.453708, 0.469694, 0.51635, 0.669618, 1.15269", \
+            "0.415817, 0.431891, 0.478656, 0.631947, 1.11516" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0355084, 0.0486649, 0.10198, 0.323202, 1.04224", \
+            "0.0356229, 0.0487835, 0.102027, 0.323207, 1.04224", \
+            "0.0356268, 0.0488647, 0.102206, 0.323277, 1.04226", \
+            "0.0353353, 0.0485498, 0.101991, 0.323365, 1.04233", \
+            "0.0356276, 0.0488708, 0.10215, 0.323537, 1.04239" \
+          );
+        }
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.248554, 0.263523, 0.304128, 0.401979, 0.659861", \
+            "0.256265, 0.271232, 0.31185, 0.409713, 0.667613", \
+            "0.279047, 0.294002, 0.334667, 0.432594, 0.690426", \
+            "0.325724, 0.340781, 0.381569, 0.479558, 0.737451", \
+            "0.349159, 0.36462, 0.406184, 0.505284, 0.763142" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0302891, 0.0405812, 0.0717859, 0.168583, 0.488887", \
+            "0.0303585, 0.040649, 0.0718619, 0.168614, 0.488891", \
+            "0.0303765, 0.0407205, 0.0721075, 0.168908, 0.488972", \
+            "0.0307363, 0.0410545, 0.0722111, 0.168919, 0.489269", \
+            "0.0322753, 0.0426546, 0.0738916, 0.169855, 0.488943" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESTORE";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0314403, 0.0316567, 0.0328917, 0.0327244, 0.0340782", \
+            "0.0289454, 0.0294567, 0.0298285, 0.0301323, 0.0305882", \
+            "0.0290601, 0.0293414, 0.0295916, 0.0298738, 0.0303046", \
+            "0.0294928, 0.0295281, 0.0296023, 0.0298616, 0.0303345", \
+            "0.029578, 0.0295362, 0.0295382, 0.029791, 0.0301224" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0312538, 0.0310195, 0.0310105, 0.0288659, 0.0170284", \
+            "0.0321038, 0.0322918, 0.0322427, 0.0321104, 0.0319905", \
+            "0.0321856, 0.0321482, 0.0323001, 0.0323885, 0.0323342", \
+            "0.0320214, 0.0319747, 0.032128, 0.0322497, 0.0321631", \
+            "0.0334933, 0.033417, 0.0335255, 0.0336734, 0.033591" \
           );
         }
       }

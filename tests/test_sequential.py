@@ -113,7 +113,7 @@ def test_each_search_starts_from_its_neighbours_result(tmp_path):
 @pytest.mark.parametrize("needs", [{1: 80e-12, 0: 120e-12}, {1: 120e-12, 0: 80e-12}])
 def test_pulse_width_serves_both_levels_in_either_order(tmp_path, needs):
     session, grid = register(tmp_path)
-    session.pulse_run = lambda high, slew, width: (width, {("pulse", 1): 1, ("pulse", 0): 0})
+    session.pulse_run = lambda high, slew, width, side=None: (width, {("pulse", 1): 1, ("pulse", 0): 0})
     session.simulate = lambda pipe, stimulus, name: stimulus
     session.works = lambda waves, stimulus, name, level, reference: waves >= needs[level]
     widths = session.pulse(None, 1, references(grid))
@@ -481,6 +481,7 @@ def test_kit_comparison_names_the_run_and_needs_it(tmp_path):
 @pytest.mark.parametrize("named", [True, False])
 def test_kit_comparison_without_the_run_fails(tmp_path, monkeypatch, named):
     monkeypatch.setattr(results, "PAIRS", ())
+    monkeypatch.setattr(results, "REGISTERS", ("DFF_X1",))
     for corner in (CORNER, SLOW):
         register_library(tmp_path / "lib", corner, named=named).rename(tmp_path / "lib" / f"ebb12_{corner.name}.lib")
     if named:
@@ -498,6 +499,262 @@ def test_register_leakage_short_of_its_states_fails(tmp_path):
     found["leakage"] = found["leakage"][:-1]
     with pytest.raises(run.CharacteriseError, match="7 leakage figures for 8 states"):
         run.assemble(session, grid, found)
+
+
+# RETENTION
+
+def retention(tmp_path):
+    grid, found = cells.load(["RETDFF2P_X1"])
+    session = sequential.plan(found["RETDFF2P_X1"], CORNER, grid, tmp_path / "RETDFF2P_X1.spice", tmp_path, "gmin=1e-15")
+    return session, grid
+
+
+def fake_retention_results(session, grid):
+    """The register's made-up figures, and RESTORE to Q at 50 ps plus 1 ps per slew step, rise twice fall."""
+    found = fake_register_results(session, grid)
+    found["restore"], found["save"] = {}, {}
+    for i, j in np.ndindex(len(grid.slews), len(grid.loads)):
+        windows = {}
+        for level in (1, 0):
+            windows["restore", level] = measure.Edge(bool(level), (50 + i) * 1e-12 * (2 if level else 1), 20e-12, 40e-15, 1.8e-15)
+            windows["restore off", level] = measure.Held(4e-15, -1.8e-15)
+            windows["restore held", level] = measure.Held(6e-15 + level * 2e-15, 1.8e-15)
+            windows["restore held off", level] = measure.Held(2e-15, -1.8e-15)
+        found["restore"][i, j] = windows
+    for i in range(len(grid.slews)):
+        found["save"][i] = {(name, level): measure.Held((9 if "off" in name else 3 + level) * 1e-15, 0.9e-15 * (-1 if "off" in name else 1))
+                            for name in ("save", "save off", "save held", "save held off") for level in (0, 1)}
+    return found
+
+
+def test_retention_controls_stay_low_in_states_and_runs(tmp_path):
+    session, grid = retention(tmp_path)
+    cell = session.cell
+    assert cell.controls == ("SAVE", "RESTORE") and cell.data == "D" and cell.supplies == ("VDD", "VDDB")
+    assert len(session.states) == 8 and all(state["SAVE"] == state["RESTORE"] == 0 for state in session.states)
+    levels = session.clock_run(0.04e-9, 1e-15).levels(cell.inputs, 1.8)
+    assert {volts for _, volts in levels["SAVE"] + levels["RESTORE"]} == {0.0}
+    deck = "\n".join(session.circuit("/nokit"))
+    assert "vvddb vddb 0 1.8" in deck and "xdut clk d q save restore vdd vss vddb RETDFF2P_X1" in deck
+    assert "i(vvddb)" in session.probes()
+
+
+def test_restore_run_saves_the_level_and_restores_it_over_the_complement(tmp_path):
+    session, grid = retention(tmp_path)
+    stimulus = session.restore_run(0.15e-9, 2e-15)
+    events = sorted(stimulus.events, key=lambda event: event.at)
+    for level in (1, 0):
+        restore = stimulus.windows["restore", level][0]
+        before = [event for event in events if event.at < restore.at]
+        saves = [event for event in before if event.pin == "SAVE" and event.level == 0]
+        clocks = [event for event in before if event.pin == "CLK" and event.level == 1]
+        # the last save comes after a clock that stored level, and a later clock stores the complement
+        stored = {event.at: (1 - level if event.at > saves[-1].at else level) for event in clocks[-2:]}
+        data = {event.at: max((other for other in before if other.pin == "D" and other.at < event.at), key=lambda other: other.at,
+                              default=None) for event in clocks[-2:]}
+        for at, wanted in stored.items():
+            found = data[at].level if data[at] else stimulus.start["D"]
+            assert found == wanted
+        assert clocks[-1].at > saves[-1].at and clocks[-2].at < saves[-1].at
+        clock_level = [event.level for event in before if event.pin == "CLK"][-1]
+        assert clock_level == 0
+
+
+def test_save_run_turns_the_balloon_over_in_both_orders(tmp_path):
+    session, grid = retention(tmp_path)
+    stimulus = session.save_run(0.15e-9)
+    names = list(stimulus.windows)
+    assert names.index(("save", 1)) < names.index(("save", 0))
+    assert {name for name in stimulus.windows} == {(kind, level) for kind in ("save", "save off", "save held", "save held off") for level in (0, 1)}
+
+
+def test_restore_tables_leave_out_the_load_and_restore_edge(tmp_path):
+    session, grid = retention(tmp_path)
+    result = run.assemble(session, grid, fake_retention_results(session, grid))
+    restore = next(timing for timing in result.timing if timing.related == "RESTORE")
+    assert (restore.sense, restore.kind) == ("non_unate", "combinational")
+    loads = session.cell.loads(grid)
+    assert restore.delay["rise"][2, 1] == pytest.approx(104e-12) and restore.delay["fall"][2, 1] == pytest.approx(52e-12)
+    assert restore.energy["rise"][0, 1] == pytest.approx(40e-15 - loads[1] * 1.8 ** 2 - 8e-15)
+    assert restore.energy["fall"][0, 1] == pytest.approx(40e-15 - 6e-15)
+    (own,) = result.input_energy["RESTORE"]
+    assert own[1]["rise"][0] == pytest.approx(7e-15) and own[1]["fall"][0] == pytest.approx(3e-15)
+    (save,) = result.input_energy["SAVE"]
+    assert save[1]["rise"][0] == pytest.approx(3.5e-15) and save[1]["fall"][0] == pytest.approx(9e-15)
+    assert result.capacitance["SAVE"]["rise"] == pytest.approx(0.5e-15)
+    assert result.capacitance["RESTORE"]["fall"] == pytest.approx(1e-15)
+
+
+def test_restore_edge_against_the_balloon_fails(tmp_path):
+    session, grid = retention(tmp_path)
+    found = fake_retention_results(session, grid)
+    found["restore"][1, 1]["restore", 0] = replace(found["restore"][1, 1]["restore", 0], rising=True)
+    with pytest.raises(run.CharacteriseError, match="rose on restoring 0"):
+        run.assemble(session, grid, found)
+
+
+def test_retention_without_its_charge_fails(tmp_path):
+    session, grid = retention(tmp_path)
+    found = fake_retention_results(session, grid)
+    point = tuple(grid.capacitance_point)
+    for level in (0, 1):
+        for name in ("restore off", "restore held off"):
+            found["restore"][point][name, level] = measure.Held(1e-15, 0.0)
+    with pytest.raises(run.CharacteriseError, match="no fall capacitance for RESTORE"):
+        run.assemble(session, grid, found)
+
+
+def test_longest_sessions_start_first(tmp_path):
+    grid, found = cells.load(["INV_X1", "DFF_X1", "RETDFF2P_X1"])
+    started = []
+
+    def runner(session):
+        started.append(session.cell.name)
+        if session.cell.controls:
+            return fake_retention_results(session, grid)
+        if session.cell.sequential:
+            return fake_register_results(session, grid)
+        edges = [[measure.Edge((transient.arc.sense == "positive_unate") == (number == 0), 1e-11, 2e-11, 1e-15, 2e-15 * (1 - 2 * number))
+                  for number in (0, 1)] for transient in session.transients]
+        return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+
+    run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner)
+    assert started == ["RETDFF2P_X1"] * 2 + ["DFF_X1"] * 2 + ["INV_X1"] * 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_width_is_the_worst_side_state_in_either_order(tmp_path, order):
+    session, grid = retention(tmp_path)
+    widths = {(): np.array([1e-10, 3e-10, 2e-9]), (("SAVE", 1),): np.array([2e-10, 2e-10, 2.5e-9])}
+    sides = session.sides()[::order]
+    session.sides = lambda: sides
+    session.pulse_under = lambda pipe, high, references, side: widths[tuple(side.items())]
+    assert list(session.pulse(None, 1, {})) == pytest.approx([2e-10, 3e-10, 2.5e-9])
+    plain, _ = register(tmp_path / "plain")
+    assert plain.sides() == [{}]
+
+
+def retention_library(tmp_path, corner, scale=1.0):
+    session, grid = retention(tmp_path / corner.name)
+    found = fake_retention_results(session, grid)
+    for key in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)):
+        found[key] = found[key] * scale
+    path = tmp_path / f"{corner.name}.lib"
+    liberty.write(path, corner.name, corner, [run.assemble(session, grid, found)], {"RETDFF2P_X1": 86.3}, "a test")
+    return path
+
+
+def test_retention_liberty_carries_its_attributes_and_state_table(tmp_path):
+    path = retention_library(tmp_path, CORNER)
+    library = reader.read(path)
+    assert "  voltage_map (VDDB, 1.8);" in path.read_text().splitlines()
+    cell = library.one("cell", "RETDFF2P_X1")
+    assert cell.attributes["retention_cell"] == "ret2p" and not cell.all("ff")
+    assert cell.one("pg_pin", "VDDB").attributes["pg_type"] == "backup_power"
+    save, restore, output = (cell.one("pin", name) for name in ("SAVE", "RESTORE", "Q"))
+    assert save.attributes["retention_pin"] == "save, 0" and save.attributes["related_power_pin"] == "VDDB"
+    assert restore.attributes["retention_pin"] == "restore, 0" and restore.attributes["related_power_pin"] == "VDD"
+    assert output.attributes["power_down_function"] == "!VDD + VSS"
+    table = cell.one("statetable")
+    assert table.names == ["CLK D SAVE RESTORE", "IQ BAL"]
+    assert verilog.state_table(cell) == ("CLK", "D", "IQ")
+    kinds = {timing.attributes["related_pin"]: timing.attributes for timing in output.all("timing")}
+    assert kinds["RESTORE"]["timing_sense"] == "non_unate" and kinds["CLK"]["timing_type"] == "rising_edge"
+
+
+def test_retention_specify_has_the_clock_and_restore_paths(tmp_path):
+    libraries = [reader.read(retention_library(tmp_path, corner, scale)) for corner, scale in ((CORNER, 1), (SLOW, 2))]
+    text = verilog.model(ROOT / "cells" / "RETDFF2P_X1.v", *libraries, 0.15, 0.008, "a test")
+    assert "(posedge CLK => (Q +: D)) = (" in text and "(RESTORE => Q) = (" in text
+
+
+@pytest.mark.parametrize("rows, message", [
+    ('"R H L L : - - : H N, R L L L : - - : L"', "cannot read"),
+    ('"R H L L : - - : H N, L R L L : - - : L N"', "2 rising inputs"),
+    ('"R H H L : - - : L N, R L L L : - - : H N"', "no single input"),
+])
+def test_garbled_state_table_fails(rows, message):
+    cell = reader.parse('library (x) { cell (c) { statetable ("CLK D SAVE RESTORE", "IQ BAL") { table : ' + rows + '; } } }').one("cell", "c")
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.state_table(cell)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('class = "ret2p"', 'class = "ret2p", keep = "X"', "must be a table of"),
+    ('save = "SAVE"', 'save = "CLK"', "other than the clock"),
+    ('backup = "VDDB"', 'backup = "VDDX"', "no port VDDX"),
+    ('restore = "RESTORE"', 'restore = "SAVE"', "two distinct controls"),
+])
+def test_garbled_retention_description_fails(tmp_path, old, new, message):
+    text = (ROOT / "cells" / "characterise.toml").read_text()
+    assert old in text
+    (tmp_path / "characterise.toml").write_text(text.replace(old, new))
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(["RETDFF2P_X1"], tmp_path / "characterise.toml", ROOT / "cells")
+
+
+@pytest.mark.parametrize("text, picowatts", [('leakage_power_unit : "1nW";', 1e3), ('leakage_power_unit : "1pW";', 1)])
+def test_leakage_unit(text, picowatts):
+    assert results.leakage_unit(f"library (x) {{\n  {text}\n}}") == picowatts
+
+
+@pytest.mark.parametrize("text", ['leakage_power_unit : "1kW";', "", 'leakage_power_unit : "1nW";\n leakage_power_unit : "1nW";'])
+def test_leakage_unit_missing_or_garbled_fails(text):
+    with pytest.raises(reader.LibertyError, match="one leakage_power_unit"):
+        results.leakage_unit(f"library (x) {{\n  {text}\n}}")
+
+
+# SLEEP CURRENT
+
+def signoff_run(folder, rows, inputs=results.SLEEP_INPUTS):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist", *(",".join(row) for row in rows)]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    (folder / "report.json").write_text('{"inputs": {' + ", ".join(f'"{name}": "{index:064d}"' for index, name in enumerate(inputs)) + "}}")
+    return folder
+
+
+GOOD = [("ret2p_sleep_current", "tt_025C_1v80", "2.28824", "pA", "layout"), ("ret2p_sleep_current", "ss_100C_1v60", "4.13879", "pA", "layout"),
+        ("ret2p_restores_1", "tt_025C_1v80", "1.0", "of VDD", "layout")]
+
+
+def test_kit_comparison_sets_the_retention_register_beside_the_plain_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "PAIRS", ())
+    for corner in (CORNER, SLOW):
+        plain, grid = register(tmp_path / corner.name / "plain")
+        retained, _ = retention(tmp_path / corner.name / "retained")
+        made = [run.assemble(plain, grid, fake_register_results(plain, grid)), run.assemble(retained, grid, fake_retention_results(retained, grid))]
+        named = {name: (f"build/extracted/{name}.spice", "0123456789ab") for name in ("DFF_X1", "RETDFF2P_X1")}
+        liberty.write(tmp_path / "lib" / f"ebb12_{corner.name}.lib", corner.name, corner, made, {"DFF_X1": 40.0, "RETDFF2P_X1": 60.0}, "a test", named)
+    text = results.table(tmp_path)
+    for corner in (CORNER, SLOW):
+        assert f"| {corner.name} | RETDFF2P_X1 | 60.00 |" in text and f"| {corner.name} | DFF_X1 | 40.00 |" in text
+    assert "| RETDFF2P_X1 | 60.00 | 50% | 200% |" in text
+
+
+def test_sleep_current_comes_from_the_run_by_corner(tmp_path):
+    for order in (1, -1):
+        found, named = results.sleep(signoff_run(tmp_path / str(order), GOOD[::order]))
+        assert found == {"tt_025C_1v80": 2.28824, "ss_100C_1v60": 4.13879}
+        assert [name for name, _ in named] == list(results.SLEEP_INPUTS)
+    assert "| ss_100C_1v60 | 4.14 |" in results.sleep_table(tmp_path / "1")
+
+
+@pytest.mark.parametrize("rows, inputs, message", [
+    (GOOD[:1], results.SLEEP_INPUTS, "no ret2p_sleep_current at ss_100C_1v60"),
+    ([GOOD[0], GOOD[1][:2] + ("failed", "pA", "layout")], results.SLEEP_INPUTS, "no number"),
+    ([GOOD[0], GOOD[1][:3] + ("nA", "layout")], results.SLEEP_INPUTS, "not one figure in pA"),
+    (GOOD + GOOD[:1], results.SLEEP_INPUTS, "not one figure in pA"),
+    (GOOD, results.SLEEP_INPUTS[1:], "does not name benches/ret2p.sp"),
+])
+def test_sleep_current_missing_or_garbled_fails(tmp_path, rows, inputs, message):
+    with pytest.raises(reader.LibertyError, match=message):
+        results.sleep(signoff_run(tmp_path, rows, inputs))
+
+
+def test_sleep_current_without_a_run_fails(tmp_path):
+    with pytest.raises(reader.LibertyError, match="values.csv is missing"):
+        results.sleep(tmp_path)
 
 
 # PIPE

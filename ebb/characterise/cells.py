@@ -55,15 +55,28 @@ class Cell:
     drive: int
     clock: str = ""   # clocked_on of the ff group, rising edge
     next_state: str = ""
+    save: str = ""    # retention controls, active high
+    restore: str = ""
+    backup: tuple = ()   # supplies that stay up while VDD is off
+    retention: str = ""  # the Liberty retention_cell class
 
     @property
     def sequential(self):
         return bool(self.clock)
 
     @property
+    def controls(self):
+        """The retention inputs, which stay low through every table but their own."""
+        return tuple(pin for pin in (self.save, self.restore) if pin)
+
+    @property
+    def supplies(self):
+        return ("VDD", *self.backup)
+
+    @property
     def data(self):
         """The input that next_state reads."""
-        return next(pin for pin in self.inputs if pin != self.clock)
+        return next(pin for pin in self.inputs if pin != self.clock and pin not in self.controls)
 
     def loads(self, grid):
         return tuple(load * self.drive for load in grid.loads)
@@ -80,8 +93,12 @@ class Cell:
         return evaluate(self.next_state, levels)
 
     def states(self):
-        """Every input vector, as {input: level}, and for a register each stored level too, as {..., output: level}."""
-        vectors = [dict(zip(self.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(self.inputs))]
+        """Every input vector, as {input: level}, and for a register each stored level too, as {..., output: level}.
+
+        Retention controls stay low, since these are the states of a cell in use with VDD up.
+        """
+        moving = [pin for pin in self.inputs if pin not in self.controls]
+        vectors = [dict(zip(moving, levels)) | dict.fromkeys(self.controls, 0) for levels in itertools.product((0, 1), repeat=len(moving))]
         if not self.sequential:
             return vectors
         return [vector | {pin: self.stored(pin, stored) for pin in self.outputs} for vector in vectors for stored in (0, 1)]
@@ -207,8 +224,12 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
             directions = {port: way.lower() for port, way in lef.verilog_directions(Path(cells_folder) / f"{name}.v").items()}
         except (OSError, lef.LefError) as error:
             raise CellError(f"{name}: {error}") from None
-        signals = [port for port in ports if port not in SUPPLIES]
-        if missing := [port for port in SUPPLIES if port not in ports]:
+        retention = entries[name].get("retention", {})
+        if not isinstance(retention, dict) or set(retention) - {"save", "restore", "backup", "class"}:
+            raise CellError(f"{name}: retention must be a table of save, restore, backup and class")
+        backup = tuple(retention.get("backup", "").split())
+        signals = [port for port in ports if port not in SUPPLIES + backup]
+        if missing := [port for port in SUPPLIES + backup if port not in ports]:
             raise CellError(f"{name} has no port {', '.join(missing)}")
         inputs = tuple(port for port in signals if directions.get(port) == "input")
         outputs = tuple(port for port in signals if directions.get(port) == "output")
@@ -223,9 +244,12 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         register = entries[name].get("ff", {})
         if not isinstance(register, dict):
             raise CellError(f"{name}: ff must be a table of clocked_on and next_state")
-        cell = Cell(name, tuple(ports), inputs, outputs, functions, drive, register.get("clocked_on", ""), register.get("next_state", ""))
+        cell = Cell(name, tuple(ports), inputs, outputs, functions, drive, register.get("clocked_on", ""), register.get("next_state", ""),
+                    retention.get("save", ""), retention.get("restore", ""), backup, retention.get("class", ""))
         if register:
             check_register(cell, grid, path)
+        if retention:
+            check_retention(cell)
         for output in outputs:
             cell.value(output, dict.fromkeys(inputs, 0) | (dict(zip(STORED, (0, 1))) if cell.sequential else {}))
         found[name] = cell
@@ -259,8 +283,8 @@ def check_register(cell, grid, path):
         raise CellError(f"{name}: ff needs clocked_on and next_state")
     if cell.clock not in cell.inputs:
         raise CellError(f"{name}: clocked_on {cell.clock!r} must be an input, on its rising edge")
-    if len(cell.inputs) != 2 or len(cell.outputs) != 1:
-        raise CellError(f"{name}: a register needs exactly a clock, one data input and one output")
+    if len(cell.inputs) - len(cell.controls) != 2 or len(cell.outputs) != 1:
+        raise CellError(f"{name}: a register needs exactly a clock, one data input and one output, besides its retention controls")
     for level in (0, 1):
         if cell.captured({cell.data: level}) != level:
             raise CellError(f"{name}: next_state {cell.next_state!r} must be the data input {cell.data}")
@@ -269,3 +293,16 @@ def check_register(cell, grid, path):
         raise CellError(f"{name}: {output} must follow IQ or IQN")
     if len(grid.constraint_slews) < 2 or grid.search is None:
         raise CellError(f"{path}: a register needs [grid] constraint_slews_ns and [search]")
+
+
+def check_retention(cell):
+    """A retention register has a save and a restore input, a backup supply and a class name."""
+    name = cell.name
+    if not cell.sequential:
+        raise CellError(f"{name}: retention needs an ff")
+    for role in ("save", "restore"):
+        pin = getattr(cell, role)
+        if pin not in cell.inputs or pin == cell.clock:
+            raise CellError(f"{name}: retention {role} {pin!r} must be an input other than the clock")
+    if cell.save == cell.restore or not cell.backup or not cell.retention:
+        raise CellError(f"{name}: retention needs two distinct controls, a backup supply and a class")

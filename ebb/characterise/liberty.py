@@ -19,7 +19,7 @@ def when(state):
     return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def header(name, corner, slews, loads):
+def header(name, corner, slews, loads, backup=()):
     lines = [
         f"library ({name}) {{",
         '  technology (cmos);',
@@ -35,6 +35,7 @@ def header(name, corner, slews, loads):
         f"  nom_voltage : {number(corner.vdd)};",
         f'  voltage_map (VDD, {number(corner.vdd)});',
         '  voltage_map (VSS, 0);',
+        *(f"  voltage_map ({port}, {number(corner.vdd)});" for port in backup),
         f"  operating_conditions ({corner.name}) {{",
         f"    process : 1;",
         f"    temperature : {number(corner.temp)};",
@@ -96,6 +97,17 @@ def table(kind, template, result, values, scale, first=None, second=None, second
     return lines + ["          );", "        }"]
 
 
+def state_table(cell):
+    """A retention register as a state table of IQ and the balloon BAL, since OpenSTA cannot read an ff whose clear and
+    preset name a latch's state. SAVE copies IQ into BAL, and RESTORE copies BAL into IQ while the clock is low."""
+    clock, data, save, restore = cell.clock, cell.data, cell.save, cell.restore
+    rows = ["R H L L : - - : H N", "R L L L : - - : L N", "R H H L : - - : H H", "R L H L : - - : L L",
+            "~R - L L : - - : N N", "~R - H L : L - : L L", "~R - H L : H - : H H",
+            "L - L H : - L : L N", "L - L H : - H : H N", "L - H H : - L : L L", "L - H H : - H : H H"]
+    table = ", \\\n".join(("" if at == 0 else " " * 15) + row for at, row in enumerate(rows))
+    return [f'    statetable ("{clock} {data} {save} {restore}", "IQ BAL") {{', f'      table : "{table}";', "    }"]
+
+
 def cell_group(result, area):
     cell = result.cell
     template = f"x{cell.drive}"
@@ -105,10 +117,15 @@ def cell_group(result, area):
     if cell.inputs:
         for state, watts in result.leakage:
             lines += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {number(watts / POWER)};", "    }"]
+    lines += [f'    retention_cell : "{cell.retention}";'] * bool(cell.retention)
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    for port in cell.backup:
+        lines += [f"    pg_pin ({port}) {{", "      pg_type : backup_power;", f"      voltage_name : {port};", "    }"]
 
-    if cell.sequential:
+    if cell.retention:
+        lines += state_table(cell)
+    elif cell.sequential:
         lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.clock}";', f'      next_state : "{cell.next_state}";', "    }"]
 
     # INPUTS
@@ -120,7 +137,8 @@ def cell_group(result, area):
                   f"      rise_capacitance : {number(rise / CAPACITANCE)};",
                   f"      fall_capacitance : {number(fall / CAPACITANCE)};",
                   f"      max_transition : {number(max(result.slews) / TIME)};",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+                  f"      related_power_pin : {cell.backup[0] if pin == cell.save else 'VDD'};", "      related_ground_pin : VSS;"]
+        lines += [f'      retention_pin ({role}, "0");' for role, name in (("save", cell.save), ("restore", cell.restore)) if pin == name]
         for state, energies in result.input_energy.get(pin, []):
             lines += ["      internal_power () {"] + [f'        when : "{state}";'] * bool(state)
             lines += table("rise_power", "energy_input", result, energies["rise"], ENERGY)
@@ -141,6 +159,7 @@ def cell_group(result, area):
     for pin in cell.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{cell.functions[pin]}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        lines += ['      power_down_function : "!VDD + VSS";'] * bool(cell.retention)
         timings = [timing for timing in result.timing if timing.pin == pin]
         if timings:
             lines.append(f"      max_capacitance : {number(max(result.loads) / CAPACITANCE)};")
@@ -168,7 +187,8 @@ def write(path, name, corner, results, areas, generator, sources=None):
     constraint_slews = next((constraint.slews for result in results for constraint in result.constraints), ())
     lines = [f"/* Written by {generator}; do not edit. */"]
     lines += [f"/* {cell} from {netlist}, sha256 {digest} */" for cell, (netlist, digest) in (sources or {}).items()]
-    lines += [*header(name, corner, slews, list(drives.values())[0]),
+    backup = sorted({port for result in results for port in result.cell.backup})
+    lines += [*header(name, corner, slews, list(drives.values())[0], backup),
              *templates(slews, drives, constraint_slews)]
     for result in results:
         lines += cell_group(result, areas[result.cell.name])

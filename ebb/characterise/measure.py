@@ -94,6 +94,11 @@ def integral(time, current, start, end):
     return float(np.trapezoid(i - standing, t))
 
 
+def names(supply):
+    """A supply's current probe, or several whose sum is taken."""
+    return (supply,) if isinstance(supply, str) else tuple(supply)
+
+
 def rose(waves, output, vdd, start, end):
     """Whether output went from low to high between start and end."""
     volts = waves[output]
@@ -117,7 +122,7 @@ def edge(waves, output, source, supply, vdd, middle, start, end):
     if None in times:
         raise MeasureError(f"{output} does not cross every threshold between {start:.4g} and {end:.4g} s")
     half, low, high = times
-    delivered = -integral(waves["time"], waves[supply], start, end)
+    delivered = -sum(integral(waves["time"], waves[name], start, end) for name in names(supply))
     taken = -integral(waves["time"], waves[source], start, end)
     return Edge(rising, half - middle, abs(high - low), vdd * delivered, taken)
 
@@ -132,6 +137,6 @@ def held(waves, output, source, supply, vdd, start, end):
     inside = (time >= start) & (time <= end)
     if np.abs(volts[inside] - first).max(initial=abs(last - first)) >= 0.5 * vdd:
         raise MeasureError(f"{output} moved by half its swing or more between {start:.4g} and {end:.4g} s, where it must hold")
-    delivered = -integral(time, waves[supply], start, end)
+    delivered = -sum(integral(time, waves[name], start, end) for name in names(supply))
     taken = -integral(time, waves[source], start, end)
     return Held(vdd * delivered, taken)

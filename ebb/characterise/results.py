@@ -1,4 +1,6 @@
 import argparse
+import csv
+import json
 import os
 import re
 import sys
@@ -9,11 +11,15 @@ from . import reader
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130_fd_sc_hd"
 PAIRS = (("INV_X1", "inv_1", "A", "Y"), ("BUF_X2", "buf_2", "A", "X"))
-REGISTERS = (("DFF_X1", "dfxtp_1", "CLK", "D", "Q"),)
+REGISTERS = ("DFF_X1", "RETDFF2P_X1")
+KIT_REGISTER = "dfxtp_1"
+CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
 SOURCE = re.compile(r"(?m)^/\* (\S+) from (\S+), sha256 (\w+) \*/$")
 SLEW, LOAD = 0.15, 0.008          # ns, pF
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 GENERATOR = "python3 -m ebb.characterise.results"
+SLEEP_ROW, SLEEP_CELL = "ret2p_sleep_current", "RETDFF2P_X1"
+SLEEP_INPUTS = ("benches/ret2p.sp", "build/gds/RETDFF2P_X1.gds", "cells/RETDFF2P_X1.spice")
 
 
 def kit_cell(path, name):
@@ -51,6 +57,14 @@ def only(groups, what):
     if len(groups) != 1:
         raise reader.LibertyError(f"expected one {what}, found {len(groups)}")
     return groups[0]
+
+
+def leakage_unit(text):
+    """pW in one leakage_power_unit of a Liberty text."""
+    found = re.findall(r'(?m)^\s*leakage_power_unit\s*:\s*"?(\d+)(m|u|n|p)W"?\s*;', text)
+    if len(found) != 1:
+        raise reader.LibertyError("expected one leakage_power_unit in mW, uW, nW or pW")
+    return int(found[0][0]) * {"m": 1e9, "u": 1e6, "n": 1e3, "p": 1}[found[0][1]]
 
 
 def register_figures(cell, clock, data, output):
@@ -116,28 +130,85 @@ def table(build):
         "",
         f"Setup and hold are read at a clock and a data slew of {SLEW * 1000:g} ps. CLK energy is the clock pin's rise_power",
         "plus fall_power, and Q energy is rise_power plus fall_power of Q from CLK. Each library splits the",
-        "energy of an edge that moves Q between the two tables in its own way.",
+        "energy of an edge that moves Q between the two tables in its own way. Leakage is cell_leakage_power, the mean",
+        "over the listed states, with VDD up and, for RETDFF2P_X1, SAVE and RESTORE low. The kit's figures come from",
+        "its own characterisation, not from our extraction, so they are a guide and not a like-for-like comparison.",
         "",
         "| Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) "
-        "| Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) | Leakage (pW) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    runs = []
+    runs, areas = [], {}
     for corner in CORNERS:
-        path = Path(build) / "lib" / f"ebb12_{corner}.lib"
+        path, kit_path = Path(build) / "lib" / f"ebb12_{corner}.lib", kit / f"{KIT}__{corner}.lib"
         ours, made = reader.read(path), sources(path)
-        for name, kit_name, clock, data, output in REGISTERS:
+        shown = []
+        for name in REGISTERS:
             if name not in made:
                 raise reader.LibertyError(f"{path} does not name the netlist of {name}")
             runs.append(f"| {corner} | {name} | `{made[name][0]}` | {made[name][1]} |")
-            theirs = kit_cell(kit / f"{KIT}__{corner}.lib", f"{KIT}__{kit_name}")
-            for shown, cell in ((name, ours.one("cell", name)), (f"{KIT}__{kit_name}", theirs)):
-                area, *times, clock_energy, output_energy = register_figures(cell, clock, data, output)
-                lines.append(f"| {corner} | {shown} | {area:.2f} | " + " | ".join(f"{time:.1f}" for time in times)
-                             + f" | {clock_energy:.2f} | {output_energy:.2f} |")
+            shown.append((name, ours.one("cell", name), leakage_unit(path.read_text())))
+        try:
+            kit_unit = leakage_unit(kit_path.read_text())
+        except FileNotFoundError:
+            raise reader.LibertyError(f"no kit library {kit_path}") from None
+        shown.append((f"{KIT}__{KIT_REGISTER}", kit_cell(kit_path, f"{KIT}__{KIT_REGISTER}"), kit_unit))
+        for name, cell, unit in shown:
+            area, *times, clock_energy, output_energy = register_figures(cell, CLOCK, DATA, OUTPUT)
+            leakage = cell.number("cell_leakage_power") * unit
+            areas[name] = area
+            lines.append(f"| {corner} | {name} | {area:.2f} | " + " | ".join(f"{time:.1f}" for time in times)
+                         + f" | {clock_energy:.2f} | {output_energy:.2f} | {leakage:.1f} |")
+    # AREA OVERHEAD
+    plain, kit_name = REGISTERS[0], f"{KIT}__{KIT_REGISTER}"
+    if retained := REGISTERS[1:]:
+        lines += ["", "## Area of retention", "",
+                  "The retention registers against the plain register and the kit's. The reference on retention registers puts",
+                  "the overhead at about 20% to 50%, and that figure is only compared here, never a pass mark.", "",
+                  f"| Cell | Area (um2) | Over {plain} | Over {kit_name} |", "|---|---|---|---|"]
+        lines += [f"| {name} | {areas[name]:.2f} | {100 * (areas[name] / areas[plain] - 1):.0f}% | {100 * (areas[name] / areas[kit_name] - 1):.0f}% |"
+                  for name in retained]
     lines += ["", "The ebb12 register figures come from these characterisation runs, each named by its netlist",
               "and the first digits of the netlist's sha256, as the Liberty file records them.", "",
               "| Corner | Cell | Netlist | sha256 |", "|---|---|---|---|", *runs]
+    return "\n".join(lines) + "\n"
+
+
+def sleep(folder):
+    """({corner: pA} of the sleep row, [(input, sha256 digits)]) from a signoff run's spec/values.csv and report.json."""
+    folder = Path(folder)
+    try:
+        with open(folder / "spec" / "values.csv", newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row.get("row") == SLEEP_ROW]
+        inputs = json.loads((folder / "report.json").read_text())["inputs"]
+    except FileNotFoundError as error:
+        raise reader.LibertyError(f"no signoff run with the ret2p bench: {error.filename} is missing") from None
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise reader.LibertyError(f"{folder / 'report.json'} has no inputs") from None
+    found = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise reader.LibertyError(f"{SLEEP_ROW} at {row.get('where')} reads {row.get('value')!r}, which is no number") from None
+        if row.get("unit") != "pA" or row.get("where") in found:
+            raise reader.LibertyError(f"{SLEEP_ROW} at {row.get('where')} is not one figure in pA")
+        found[row["where"]] = value
+    if missing := [corner for corner in CORNERS if corner not in found]:
+        raise reader.LibertyError(f"the signoff run has no {SLEEP_ROW} at {', '.join(missing)}")
+    if absent := [name for name in SLEEP_INPUTS if name not in inputs]:
+        raise reader.LibertyError(f"the signoff run does not name {', '.join(absent)}")
+    return found, [(name, inputs[name][:12]) for name in SLEEP_INPUTS]
+
+
+def sleep_table(folder):
+    found, named = sleep(folder)
+    lines = ["", "## Sleep current", "",
+             f"VDDB current of {SLEEP_CELL} while VDD is off, the worse of a saved 0 and a saved 1, from the ret2p bench of",
+             f"`signoff run signoff/ebb12.toml` (row {SLEEP_ROW}) on the extracted netlist. The limit is 100 pA.", "",
+             "| Corner | VDDB sleep current (pA) |", "|---|---|", *(f"| {corner} | {found[corner]:.3g} |" for corner in CORNERS),
+             "", "That run read these inputs, named by the first digits of their sha256.", "",
+             "| Input | sha256 |", "|---|---|", *(f"| `{name}` | {digest} |" for name, digest in named)]
     return "\n".join(lines) + "\n"
 
 
@@ -145,9 +216,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Tabulate ebb12 cells against the kit's.")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "results.md")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "ebb12",
+                        help="the folder of a whole signoff run, for the ret2p bench's sleep current")
     options = parser.parse_args(argv)
     try:
-        text = table(options.build)
+        text = table(options.build) + sleep_table(options.signoff)
     except reader.LibertyError as error:
         sys.exit(f"ebb.characterise.results: {error}")
     options.out.parent.mkdir(parents=True, exist_ok=True)

@@ -125,8 +125,10 @@ def assemble(session, grid, found):
 
 def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None):
     """{(cell name, corner name): Result}, with one session per cell and corner."""
+    # The longest sessions start first, so that none is left running alone at the end.
+    ordered = sorted(cells, key=lambda cell: (not cell.controls, not cell.sequential))
     sessions = [plan(cell, corner, grid, netlists / f"{cell.name}.spice", Path(out) / corner.name / cell.name, options)
-                for corner in corners for cell in cells]
+                for cell in ordered for corner in corners]
     runner = runner or (lambda session: session.run())
     jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(sessions)))
     seconds = {}

@@ -80,6 +80,11 @@ class Stimulus:
     def stop(self):
         return self.time
 
+    def level(self, pin):
+        """The pin's level after its last edge so far."""
+        edges = [event for event in self.events if event.pin == pin]
+        return max(edges, key=lambda event: event.at).level if edges else self.start[pin]
+
     def loads(self, outputs):
         return dict.fromkeys(outputs, self.load)
 
@@ -155,7 +160,11 @@ class Register(Session):
         return SETTLE + SETTLE_OHMS * load / self.cell.drive
 
     def stimulus(self, start, load, slews):
-        return Stimulus(dict(start), load, step_for(slews))
+        return Stimulus(self.quiet(start), load, step_for(slews))
+
+    def quiet(self, start):
+        """Start levels with the retention controls low."""
+        return dict.fromkeys(self.cell.controls, 0) | dict(start)
 
     def preset(self, stimulus, store):
         """A fast clock pulse that stores a level; data must stand at it already."""
@@ -193,7 +202,7 @@ class Register(Session):
     def leakage_run(self):
         """Every state of self.states in turn, each held for HOLD, by the shortest walk of single input edges."""
         cell, fast, light = self.cell, self.grid.slews[0], self.cell.loads(self.grid)[0]
-        stimulus = Stimulus({cell.clock: 0, cell.data: 0}, light, HOLD_STEP)
+        stimulus = Stimulus(self.quiet({cell.clock: 0, cell.data: 0}), light, HOLD_STEP)
         self.preset(stimulus, 0)
 
         def key(levels, stored):
@@ -255,10 +264,10 @@ class Register(Session):
                       self.switch_settle(stimulus.load), "race", measured=0)
         return stimulus, cell.stored(self.output, 1 - level)
 
-    def pulse_run(self, high, slew, width):
-        """A clock pulse of width (high, or low) that must store each level in turn."""
+    def pulse_run(self, high, slew, width, side=None):
+        """A clock pulse of width (high, or low) that must store each level in turn, with side levels on other inputs."""
         cell, fast = self.cell, self.grid.slews[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, self.cell.loads(self.grid)[0], [slew])
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 0} | (side or {}), self.cell.loads(self.grid)[0], [slew])
         self.preset(stimulus, 0)
         if not high:
             stimulus.edge(cell.clock, 1, fast, SETTLE)
@@ -269,6 +278,46 @@ class Register(Session):
             stimulus.race(first, second, width, self.switch_settle(stimulus.load), ("pulse", level), measured=0 if high else 1)
             expected[("pulse", level)] = cell.stored(self.output, level)
         return stimulus, expected
+
+    def strobe(self, stimulus, pin, settle=SETTLE):
+        fast = self.grid.slews[0]
+        stimulus.edge(pin, 1, fast, settle)
+        stimulus.edge(pin, 0, fast, SETTLE)
+
+    def store(self, stimulus, level):
+        """Data takes level where it is not there yet, and a fast clock pulse stores it."""
+        cell = self.cell
+        if stimulus.level(cell.data) != level:
+            stimulus.edge(cell.data, level, self.grid.slews[0], SETTLE)
+        self.strobe(stimulus, cell.clock, self.switch_settle(stimulus.load))
+
+    def restore_run(self, slew, load):
+        """For each level the balloon saves it, the register takes the other, and RESTORE brings it back, then rises once more with nothing to change."""
+        cell = self.cell
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, load, [slew])
+        for level in (1, 0):
+            self.store(stimulus, level)
+            self.strobe(stimulus, cell.save)
+            self.store(stimulus, 1 - level)
+            stimulus.edge(cell.restore, 1, slew, self.switch_settle(load), ("restore", level))
+            stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore off", level))
+            stimulus.edge(cell.restore, 1, slew, SETTLE, ("restore held", level))
+            stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore held off", level))
+        return stimulus
+
+    def save_run(self, slew):
+        """SAVE edges that turn the balloon over, and the same edges once more with the balloon already at the level."""
+        cell = self.cell
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, self.cell.loads(self.grid)[0], [slew])
+        self.store(stimulus, 0)
+        self.strobe(stimulus, cell.save)
+        for level in (1, 0):
+            self.store(stimulus, level)
+            stimulus.edge(cell.save, 1, slew, SETTLE, ("save", level))
+            stimulus.edge(cell.save, 0, slew, SETTLE, ("save off", level))
+            stimulus.edge(cell.save, 1, slew, SETTLE, ("save held", level))
+            stimulus.edge(cell.save, 0, slew, SETTLE, ("save held off", level))
+        return stimulus
 
     # SIMULATION
 
@@ -291,7 +340,7 @@ class Register(Session):
         event, start, end = stimulus.windows[name]
         source = f"i(v{self.node(event.pin)})"
         try:
-            edge = measure.edge(waves, f"v({self.node(self.output)})", source, "i(vvdd)", self.corner.vdd, event.at, start, end)
+            edge = measure.edge(waves, f"v({self.node(self.output)})", source, self.supply, self.corner.vdd, event.at, start, end)
         except measure.MeasureError as error:
             raise SessionError(f"{self.where}: {name}: {error}") from None
         if edge.rising != bool(level):
@@ -301,7 +350,7 @@ class Register(Session):
     def held(self, waves, stimulus, name):
         event, start, end = stimulus.windows[name]
         try:
-            return measure.held(waves, f"v({self.node(self.output)})", f"i(v{self.node(event.pin)})", "i(vvdd)",
+            return measure.held(waves, f"v({self.node(self.output)})", f"i(v{self.node(event.pin)})", self.supply,
                                 self.corner.vdd, start, end)
         except measure.MeasureError as error:
             raise SessionError(f"{self.where}: {name}: {error}") from None
@@ -347,8 +396,15 @@ class Register(Session):
             table[index] = self.search(what, works, low, high)
         return table
 
+    def sides(self):
+        """Side levels under which a pulse width is searched. SAVE high loads the slave with the balloon's write stage."""
+        return [{}] + [{self.cell.save: 1}] * bool(self.cell.save)
+
     def pulse(self, pipe, high, references):
-        """The least clock pulse (high, or low) that stores either level, by clock slew; never shorter than its ramp."""
+        """The least clock pulse (high, or low) that stores either level, by clock slew, in the worst side state; never shorter than its ramp."""
+        return np.max([self.pulse_under(pipe, high, references, side) for side in self.sides()], axis=0)
+
+    def pulse_under(self, pipe, high, references, side):
         slews, search = self.grid.constraint_slews, self.grid.search
         widths = []
         for at, slew in enumerate(slews):
@@ -360,11 +416,12 @@ class Register(Session):
                 low, top = widths[-1] - half, max(widths[-1], floor) + half
 
             def works(width):
-                stimulus, expected = self.pulse_run(high, slew, width)
+                stimulus, expected = self.pulse_run(high, slew, width, side)
                 waves = self.simulate(pipe, stimulus, "step.txt")
                 return all(self.works(waves, stimulus, name, level, references[slew, level]) for name, level in expected.items())
 
-            what = f"{'high' if high else 'low'} pulse width at clock slew {slew * 1e12:.4g} ps"
+            held = "".join(f", {pin} at {level}" for pin, level in side.items())
+            what = f"{'high' if high else 'low'} pulse width at clock slew {slew * 1e12:.4g} ps{held}"
             widths.append(self.search(what, works, max(low, floor), top, floor=low <= floor))
         return np.array(widths)
 
@@ -404,6 +461,25 @@ class Register(Session):
             waves = self.simulate(pipe, stimulus, f"data{i}.txt")
             found["data"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
 
+        # RETENTION
+        if cell.restore:
+            found["restore"] = {}
+            for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(loads)):
+                stimulus = self.restore_run(slew, load)
+                waves = self.simulate(pipe, stimulus, f"restore{i}{j}.txt")
+                windows = {}
+                for level in (1, 0):
+                    windows["restore", level] = self.switched(waves, stimulus, ("restore", level), cell.stored(self.output, level))
+                    for name in ("restore off", "restore held", "restore held off"):
+                        windows[name, level] = self.held(waves, stimulus, (name, level))
+                found["restore"][i, j] = windows
+        if cell.save:
+            found["save"] = {}
+            for i, slew in enumerate(grid.slews):
+                stimulus = self.save_run(slew)
+                waves = self.simulate(pipe, stimulus, f"save{i}.txt")
+                found["save"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
+
         # LEAKAGE
         stimulus = self.leakage_run()
         waves = self.simulate(pipe, stimulus, "leakage.txt")
@@ -432,7 +508,7 @@ class Register(Session):
             level = float(np.interp(end, time, waves[f"v({self.node(self.output)})"]))
             if abs(level - state[self.output] * vdd) > measure.SETTLED * vdd:
                 raise SessionError(f"{self.where}: {self.output} is at {level:.3g} V in the leakage state {state}")
-            power = -vdd * waves["i(vvdd)"] - sum(state[pin] * vdd * waves[f"i(v{self.node(pin)})"] for pin in cell.inputs)
+            power = -vdd * sum(waves[probe] for probe in self.supply) - sum(state[pin] * vdd * waves[f"i(v{self.node(pin)})"] for pin in cell.inputs)
             value = float(np.interp(end, time, power))
             if value < -ABSTOL * vdd:
                 raise SessionError(f"{self.where}: the cell gives {value:.3g} W back in the leakage state {state}")
@@ -488,6 +564,47 @@ def assemble(session, grid, found):
             if not farads > 0:
                 raise run.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
 
+    timings, inputs = [timing], {cell.clock: [("", clock)], cell.data: data}
+    if cell.restore:
+        restore = run.Timing(cell.restore, output, "non_unate")
+        for table in (restore.delay, restore.transition, restore.energy):
+            table.update({edge: np.full(shape, np.nan) for edge in run.EDGES})
+        for (i, j), windows in found["restore"].items():
+            for level in (0, 1):
+                edge, name = windows["restore", level], "rise" if cell.stored(output, level) else "fall"
+                if edge.rising != (name == "rise"):
+                    raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on restoring {level}")
+                restore.delay[name][i, j] = edge.delay
+                restore.transition[name][i, j] = edge.slew
+                # RESTORE's own energy is in its pin's tables, so the same edge with nothing to restore is taken off.
+                restore.energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["restore held", level].energy
+        for table in (*restore.delay.values(), *restore.transition.values(), *restore.energy.values()):
+            if np.isnan(table).any():
+                raise run.CharacteriseError(f"{cell.name}: the tables of {cell.restore} to {output} have holes")
+        timings.append(restore)
+        light = [found["restore"][i, 0] for i in range(len(grid.slews))]
+        falls = ("restore off", "restore held off")
+        inputs[cell.restore] = [("", {"rise": np.array([np.mean([windows["restore held", level].energy for level in (0, 1)]) for windows in light]),
+                                      "fall": np.array([np.mean([windows[name, level].energy for name in falls for level in (0, 1)])
+                                                        for windows in light])})]
+        at = found["restore"][tuple(grid.capacitance_point)]
+        capacitance[cell.restore] = {
+            "rise": np.mean([abs(at[name, level].input_charge) for name in ("restore", "restore held") for level in (0, 1)]) / vdd,
+            "fall": np.mean([abs(at[name, level].input_charge) for name in falls for level in (0, 1)]) / vdd}
+    if cell.save:
+        # A save that turns the balloon over draws more than these edges, which have the balloon at Q's level already.
+        held = {"rise": "save held", "fall": "save held off"}
+        inputs[cell.save] = [("", {edge: np.array([np.mean([found["save"][i][name, level].energy for level in (0, 1)])
+                                                   for i in range(len(grid.slews))]) for edge, name in held.items()})]
+        rises, falls = ("save", "save held"), ("save off", "save held off")
+        at = found["save"][grid.capacitance_point[0]]
+        capacitance[cell.save] = {edge: np.mean([abs(at[name, level].input_charge) for name in names for level in (0, 1)]) / vdd
+                                  for edge, names in (("rise", rises), ("fall", falls))}
+    for pin in cell.controls:
+        for edge, farads in capacitance[pin].items():
+            if not farads > 0:
+                raise run.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
+
     # CONSTRAINTS
     slews = grid.constraint_slews
     constraints = [run.Constraint(cell.clock, cell.data, f"{kind}_rising", slews, slews,
@@ -499,6 +616,5 @@ def assemble(session, grid, found):
         for edge, values in constraint.values.items():
             if np.shape(values) != (len(slews),) * (2 if constraint.constrained else 1) or np.isnan(values).any():
                 raise run.CharacteriseError(f"{cell.name}: the {constraint.kind} {edge} table of {constraint.pin} has holes")
-    return run.Result(cell, session.corner, grid.slews, loads, [timing], capacitance,
-                      list(zip(session.states, found["leakage"])), constraints,
-                      {cell.clock: [("", clock)], cell.data: data})
+    return run.Result(cell, session.corner, grid.slews, loads, timings, capacitance,
+                      list(zip(session.states, found["leakage"])), constraints, inputs)

@@ -107,7 +107,7 @@ class Session:
                  f".temp {self.corner.temp}",
                  f'.include "{self.netlist}"',
                  f"xdut {' '.join(map(self.node, cell.ports))} {cell.name}",
-                 f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+                 *(f"v{self.node(port)} {self.node(port)} 0 {vdd}" for port in cell.supplies), "vvss vss 0 0"]
         lines += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
         lines += [f".param load_{self.node(pin)}=1f" for pin in cell.outputs]
         lines += [f"c{self.node(pin)} {self.node(pin)} 0 {{load_{self.node(pin)}}}" for pin in cell.outputs]
@@ -150,15 +150,21 @@ class Session:
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    @property
+    def supply(self):
+        """The current probes of the supplies, whose sum is the energy drawn."""
+        return tuple(f"i(v{self.node(port)})" for port in self.cell.supplies)
+
     def probes(self):
         cell = self.cell
         return ([f"v({self.node(pin)})" for pin in cell.inputs + cell.outputs]
-                + ["i(vvdd)"] + [f"i(v{self.node(pin)})" for pin in cell.inputs])
+                + list(self.supply) + [f"i(v{self.node(pin)})" for pin in cell.inputs])
 
     def leakage_terms(self, index, state):
         """Power drawn from every source, and each output's level."""
         vdd = self.corner.vdd
-        power = f"-{vdd} * i(vvdd)" + "".join(f" - {state[pin] * vdd} * i(v{self.node(pin)})" for pin in self.cell.inputs)
+        power = " - ".join(f"{vdd} * {probe}" for probe in self.supply)
+        power = f"-{power}" + "".join(f" - {state[pin] * vdd} * i(v{self.node(pin)})" for pin in self.cell.inputs)
         return {f"leak{index}": power} | {f"out{index}_{self.node(pin)}": f"v({self.node(pin)})" for pin in self.cell.outputs}
 
     def run(self, ngspice="ngspice", minutes=30):
@@ -199,7 +205,7 @@ class Session:
                 source = f"i(v{self.node(run.arc.related)})"
                 pair = []
                 for number, window in enumerate(run.windows()):
-                    edge = measure.edge(waves, f"v({self.node(run.arc.pin)})", source, "i(vvdd)", vdd, *window)
+                    edge = measure.edge(waves, f"v({self.node(run.arc.pin)})", source, self.supply, vdd, *window)
                     rising_input = (number == 0) != bool(run.start_level)
                     if (edge.input_charge > 0) != rising_input:
                         raise measure.MeasureError(f"{run.arc.related} took {edge.input_charge:.3g} C on its "

@@ -53,9 +53,32 @@ def checks(library, cell, slew):
     return found
 
 
+def state_table(group):
+    """(clocked_on, next_state, first node) of a state table that stores on one input's rising edge."""
+    table = group.one("statetable")
+    inputs, nodes = (names.split() for names in table.names[:2])
+    rows = [row.replace("\\", " ").replace(":", " ").split() for row in table.attributes.get("table", "").split(",")]
+    if not rows or any(len(row) != len(inputs) + 2 * len(nodes) for row in rows):
+        raise VerilogError(f"{group.name}: cannot read its state table")
+    clocks = {inputs[at] for row in rows for at, word in enumerate(row[:len(inputs)]) if word == "R"}
+    if len(clocks) != 1:
+        raise VerilogError(f"{group.name}: its state table stores on {len(clocks)} rising inputs, not one")
+    (clock,) = clocks
+    taken = [row for row in rows if row[inputs.index(clock)] == "R"]
+    data = [name for at, name in enumerate(inputs)
+            if all(row[at] in "LH" and row[at] == row[len(inputs) + len(nodes)] for row in taken)]
+    if len(data) != 1:
+        raise VerilogError(f"{group.name}: no single input of its state table is what {nodes[0]} takes at {clock} rising")
+    return clock, data[0], nodes[0]
+
+
 def register(library, cell):
-    """(clocked_on, next_state, {output: "+" or "-"}) of the cell's ff group, or None."""
+    """(clocked_on, next_state, {output: "+" or "-"}) of the cell's ff group or state table, or None."""
     group = cell_group(library, cell)
+    if group and group.all("statetable"):
+        clock, data, node = state_table(group)
+        senses = {pin.name: "+" for pin in group.all("pin") if pin.attributes.get("function", "").strip() == node}
+        return clock, data, senses
     if not group or not group.all("ff"):
         return None
     ff = group.one("ff")

@@ -29,7 +29,9 @@ These rules hold for the cell, and the cell is not checked outside them:
 
 - CLK must be low while RESTORE is high, because the restore stage and the slave pass gate would fight. signoff's logic check leaves that state out (`legal = "!(CLK & RESTORE)"` in `signoff/ebb12.toml`), and nothing else drives it. SAVE with CLK high only lets the balloon follow the slave, and the logic check takes it.
 - SAVE must be held low from the always-on domain while VDD is off and while it ramps, because the SAVE devices alone guard the balloon while S and SB are undefined.
-- The logic check holds VDDB at VDD and never powers VDD down. The power-down sequence is the ret2p bench's, which is not built yet.
+- The logic check holds VDDB at VDD and never powers VDD down. The power-down sequence is the ret2p bench's.
+
+The ret2p bench (`benches/ret2p.sp`) runs that sequence on the extracted netlist at both corners, with VDDB held at VDD. For a 0 and then a 1 it clocks the value in, pulses SAVE, ramps VDD to 0 in 1 us, holds, ramps VDD back, clocks in the complement, pulses RESTORE with CLK low and reads Q. CLK, D, SAVE and RESTORE are low while VDD is off. The VDDB current is averaged over the last fifth of the hold and the higher balloon node is read at its end, and `benches/ret2p.py` gives the specification the worse of the two saved values. The hold is 5 ms, because the nodes inside the write stacks, which the VDD ramp leaves off their DC levels, move only by leakage. `tests/test_ret2p.py` runs the bench at tt with a 2 ms hold, which must read within 0.1% of the 5 ms figure. It also holds the sleep current to the sum of the balloon and write devices, each alone, and to a GMIN a hundred times lower. The deck integrates by Gear, because trapezoidal steps of tens of ns on the VDD ramp turned the balloon over on waking in one run.
 
 ## Set-up and use
 
@@ -48,7 +50,7 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 
 `signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its points with `alterparam` (the load) and `alter` (the input ramps). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`.
 
-A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each step of a setup, hold or pulse width search needs the answer of the step before. Its commands are kept in `session.commands` for replay. DFF_X1 takes about 350 transients and 2.5 minutes of one core per corner.
+A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each step of a setup, hold or pulse width search needs the answer of the step before. Its commands are kept in `session.commands` for replay. DFF_X1 takes about 350 transients a corner, and RETDFF2P_X1 about 410, of which 25 carry its RESTORE to Q tables. With every core busy, `make` gave them 200 s and 470 s a session.
 
 | Setting | Value |
 |---|---|
@@ -61,13 +63,17 @@ A combinational cell's session is one batch deck. A register's session is fed th
 | Constraint tables | setup and hold by CLK slew and D slew, pulse width by CLK slew, each of 10 ps, 150 ps and 1.5 ns. Times run from 50% to 50% |
 | Search | bisection of 8 steps. The first entry of each table is searched in -0.4 to 0.6 ns (pulse width, 1 ns above its floor), and every other entry about its neighbour's result, within 0.1 ns plus a quarter of the change of each ramp. The passing end of the last step is written, and an answer outside its window stops the run |
 | Capacitance | charge that the input's source gives over its edges at 40 ps and the lightest load, over the swing, averaged over the edges |
-| Energy | from VDD over each edge, less the standing current, with the load's CV2 taken off the rising edge |
+| Energy | from VDD (and VDDB, where the cell has it) over each edge, less the standing current, with the load's CV2 taken off the rising edge |
 | Register energy | CLK: its edges with Q held, averaged over D. Q from CLK: the edge that moves Q, less the same CLK edge with Q held. D: its edges while CLK is low and while it is high, each with its `when` |
 | Leakage | operating point in every input state, power from every source |
 | Register leakage | power from every source in each of the 8 states of CLK, D and Q, reached by a transient and held for 1 ms, so that the nodes between stacked off devices reach their DC levels |
+| Retention controls | SAVE and RESTORE are low in every table but their own, and in the leakage states. VDDB is held at VDD |
+| RESTORE to Q | with CLK low, the balloon saves a level, the register takes its complement, and RESTORE rises and brings the level back (`combinational`, `non_unate`). Its energy is less the same RESTORE edge with nothing to restore |
+| SAVE and RESTORE energy | their edges with Q held and the balloon at Q's level already. A save that turns the balloon over draws more, which no `when` can name |
+| Retention pulse width | the larger of the searches with SAVE low and with SAVE high, since the balloon's write stage loads the slave |
 | GMIN | `[spice] options` of `signoff/ebb12.toml` (1e-15) |
 
-The grid, the search settings and each cell's Liberty function (with an `ff` group for a register) are in `cells/characterise.toml`. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.
+The grid, the search settings and each cell's Liberty function (with an `ff` group for a register, and a `retention` table for a retention register) are in `cells/characterise.toml`. A retention register's Liberty holds its state in a `statetable` of IQ and the balloon BAL, with `retention_cell`, a VDDB `pg_pin` of `pg_type : backup_power`, `retention_pin` on SAVE and RESTORE and `power_down_function` on Q. `doc/opensta_attributes.md` says why that form, and what OpenSTA and Yosys make of each attribute. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.
 
 ## Counter block
 
@@ -102,7 +108,7 @@ The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes sign
 | TAP_X1 | yes | pass (hd272 and t12) | none needed |
 | FILL_X1 | yes | pass (hd272 and t12) | none needed |
 | DFF_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
-| RETDFF2P_X1 | yes | pass in t12. In hd272 lvs and lef pass, and `ISLAND_ROWS` stands in for drc and abutment | the Verilog items of logic pass at both corners. Liberty comes with the ret2p bench |
+| RETDFF2P_X1 | yes | pass in t12. In hd272 lvs and lef pass, and `ISLAND_ROWS` stands in for drc and abutment | logic, liberty and arcs pass at both corners, and the four ret2p rows pass
 
 The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 45 source sites to 22 (41.29 um2, 2.06 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 80 to 46 (86.33 um2), and the others keep the width of their source. DFF_X1's clock inverters stand at its left edge, which frees the gate rows right of the keeper for RESTORE and RN in the retention cells. RETDFF2P_X1 is 24 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
 

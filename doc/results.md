@@ -23,14 +23,27 @@ which leaves out the load's CV2 in both libraries, however each splits it betwee
 
 Setup and hold are read at a clock and a data slew of 150 ps. CLK energy is the clock pin's rise_power
 plus fall_power, and Q energy is rise_power plus fall_power of Q from CLK. Each library splits the
-energy of an edge that moves Q between the two tables in its own way.
+energy of an edge that moves Q between the two tables in its own way. Leakage is cell_leakage_power, the mean
+over the listed states, with VDD up and, for RETDFF2P_X1, SAVE and RESTORE low. The kit's figures come from
+its own characterisation, not from our extraction, so they are a guide and not a like-for-like comparison.
 
-| Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.17 |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 |
-| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.29 | 32.46 |
-| ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 |
+| Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.17 | 249.8 |
+| tt_025C_1v80 | RETDFF2P_X1 | 86.33 | 475.6 | 480.1 | 68.8 | 107.9 | -41.3 | -47.1 | 43.32 | 60.96 | 263.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 | 8.4 |
+| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.29 | 32.46 | 1748.1 |
+| ss_100C_1v60 | RETDFF2P_X1 | 86.33 | 743.5 | 754.6 | 131.6 | 146.5 | -66.0 | -30.8 | 34.52 | 48.23 | 1848.5 |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 | 14652.0 |
+
+## Area of retention
+
+The retention registers against the plain register and the kit's. The reference on retention registers puts
+the overhead at about 20% to 50%, and that figure is only compared here, never a pass mark.
+
+| Cell | Area (um2) | Over DFF_X1 | Over sky130_fd_sc_hd__dfxtp_1 |
+|---|---|---|---|
+| RETDFF2P_X1 | 86.33 | 109% | 331% |
 
 The ebb12 register figures come from these characterisation runs, each named by its netlist
 and the first digits of the netlist's sha256, as the Liberty file records them.
@@ -38,4 +51,24 @@ and the first digits of the netlist's sha256, as the Liberty file records them.
 | Corner | Cell | Netlist | sha256 |
 |---|---|---|---|
 | tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
+| tt_025C_1v80 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | 40c50f89bce1 |
 | ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
+| ss_100C_1v60 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | 40c50f89bce1 |
+
+## Sleep current
+
+VDDB current of RETDFF2P_X1 while VDD is off, the worse of a saved 0 and a saved 1, from the ret2p bench of
+`signoff run signoff/ebb12.toml` (row ret2p_sleep_current) on the extracted netlist. The limit is 100 pA.
+
+| Corner | VDDB sleep current (pA) |
+|---|---|
+| tt_025C_1v80 | 2.29 |
+| ss_100C_1v60 | 4.14 |
+
+That run read these inputs, named by the first digits of their sha256.
+
+| Input | sha256 |
+|---|---|
+| `benches/ret2p.sp` | faa2d315fca4 |
+| `build/gds/RETDFF2P_X1.gds` | 046f2bc45680 |
+| `cells/RETDFF2P_X1.spice` | e5167087b5e5 |
