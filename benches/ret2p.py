@@ -6,7 +6,10 @@ from pathlib import Path
 
 # Each spec figure is the worse of the two saved values
 WORSE = {"vddb_sleep_pa": (max, "sleep0_pa", "sleep1_pa"), "bal_hold_frac": (min, "hold0_frac", "hold1_frac")}
-NAMES = [name for _, *pair in WORSE.values() for name in pair]
+
+# Q just before RESTORE holds the complement of the saved value, or the run proves nothing
+COMPLEMENT = {"before0_frac": (0.9, None), "before1_frac": (None, 0.1)}
+NAMES = [name for _, *pair in WORSE.values() for name in pair] + list(COMPLEMENT)
 
 
 def read(text):
@@ -24,6 +27,9 @@ def read(text):
         found[name] = value
     if missing := [name for name in NAMES if name not in found]:
         raise ValueError(f"the deck printed no {', '.join(missing)}")
+    for name, (least, most) in COMPLEMENT.items():
+        if least is not None and found[name] < least or most is not None and found[name] > most:
+            raise ValueError(f"Q before RESTORE is {found[name]:.3g} of VDD ({name}), so the complement never reached it")
     return {figure: pick(found[first], found[second]) for figure, (pick, first, second) in WORSE.items()}
 
 

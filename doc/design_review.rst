@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, and the ninth the faults found while the first island cell was built.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, the ninth the faults found while the first island cell was built, the tenth a fresh review of the island-cell changes, and the eleventh a fresh review of the retention characterisation, Liberty and bench.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -457,6 +457,11 @@ Faults found while building the first island cell
      - low
      - Joining repeats in drawing order until no two diffusions of one band overlap.
      - ``tests/test_island.py`` (a chain drawn last joins the two it bridges). Every built cell draws one rectangle a diffusion.
+   * - H8
+     - With SAVE low, CLK to Q rise of RETDFF2P_X1 depends on the balloon's level, because BAL_N turns on the restore stage's device on S and so loads the slave. At tt, 10 ps and 8 fF it is 457.7 ps with a 0 saved and 435.2 ps with a 1, and the clock runs had left the balloon as it powered up. signoff's arcs check failed the table by 5.1% at tt and 5.9% at ss.
+     - medium
+     - Every run starts with the balloon at 0 by an ``.ic``, the clock runs with SAVE low are made once more with the balloon saved at 1, and the slower sets delay and slew.
+     - ``tests/test_sequential.py`` (the slower balloon in either order, and the save before the clock runs). signoff arcs on RETDFF2P_X1.
 
 Review of the island-cell changes
 ---------------------------------
@@ -497,3 +502,78 @@ One fresh reviewer read the changes that came with RETDFF2P_X1: the island templ
      - low
      - All three were brought up to date with the runs of this change.
      - Read in the documents.
+
+Review of the retention characterisation and bench
+--------------------------------------------------
+
+One fresh reviewer read the changes that characterise RETDFF2P_X1 and describe it in Liberty, the ret2p bench with its figure reader, the two fault patches and their tests, and ``doc/opensta_attributes.md``. Each case was an ngspice run of the extracted cell with the kit's models at the configured GMIN, a run of OpenSTA on the written Liberty, or a run of the bench on a patched copy. The reviewer did not look at layout or extraction, the hd272 form, setup and hold with SAVE high, CLK falling to RESTORE rising, VDDB at another voltage than VDD, mismatch, other corners or the counter block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - SAVE and RESTORE rising at one instant race in the extracted cell. At tt a saved 1 was lost against a 0 clocked in, while a saved 0 won, and the state table said that IQ takes the balloon.
+     - medium
+     - The state table keeps IQ and BAL where they agree and gives both as unknown where they differ, and the README forbids the two rising together.
+     - ``tests/test_sequential.py`` checks every row of the written table against a behavioural model of the cell, over 64 steps.
+   * - E2
+     - A single ``combinational`` ``non_unate`` arc from RESTORE let OpenSTA time a falling RESTORE to Q (0.504 and 0.335 ns at tt), which never moves Q.
+     - medium
+     - A ``combinational_rise`` arc of sense ``positive_unate`` for Q rising and a ``combinational_fall`` arc of sense ``negative_unate`` for Q falling, and the Verilog path joins the two.
+     - ``tests/test_sequential.py`` (the two arcs and their tables, the specify path, and a path with one edge only, which fails). signoff liberty and arcs on RETDFF2P_X1.
+   * - E3
+     - SAVE may be high while the register is clocked, and then the balloon follows Q. CLK to Q rise was 5.1% slower (476.1 to 500.5 ps at tt) and each rise and fall cost 97 fJ more, and the tables had SAVE low only.
+     - medium
+     - CLK to Q and its energy are characterised at both levels of SAVE, as two arcs with ``when`` SAVE and ``when`` !SAVE. The kit comparison takes the arc with SAVE low.
+     - ``tests/test_sequential.py`` (two arcs of their own tables and energies, and the comparison's choice). signoff arcs on RETDFF2P_X1.
+   * - E4
+     - The library has no pulse width check on SAVE or RESTORE and no recovery from RESTORE to CLK. At 150 ps edges SAVE needed 345 ps at tt and 626 ps at ss, longer than CLK's own least pulse, so a 400 ps SAVE at ss loses the save unseen.
+     - medium
+     - None yet. The README asks for pulses of 5 ns, as the ret2p bench drives them, and the missing checks are a row in ``signoff/pending``.
+     - The ret2p bench, with 5 ns pulses at tt and ss.
+   * - E5
+     - The standing current of an energy window was read at its end, where the next edge begins. The point after it already carried 106 uA, so the 10 ps row of RESTORE to Q fall energy read 17.0 fJ against 31 to 33.5 fJ elsewhere.
+     - medium
+     - The standing current is the mean over the window's last tenth, short of its last hundredth. Every cell's energy tables change with it.
+     - ``tests/test_characterise.py`` (a window whose last point lies 0.03 fs short of its end, with the next edge's current just past it).
+   * - E6
+     - SAVE's tables give about 0 fJ, while a save that turns the balloon over draws 43.7 fJ at tt and 37.3 fJ at ss (150 ps edges).
+     - medium
+     - signoff's arcs check measures SAVE with the balloon at Q's level, so the tables keep that definition. The characteriser prints the energy of a turning save for each corner, and the README says that the tables leave it out.
+     - ``tests/test_sequential.py`` (the printed figure from made-up windows). In the characterisation of this change the characteriser printed 44.9 fJ at tt and 35 fJ at ss, within 7% of the reviewer's own runs.
+   * - E7
+     - The ss sleep current reads 4.1 pA extracted against 0.8 pA in the schematic study, unexplained, and the VDDB island's junction to the substrate is in no netlist.
+     - medium
+     - The difference is the junctions of the balloon and write devices, whose areas the extraction gives. The combined models have no nwell diode, so the kit's ps2nw parasitic model bounds the island's junction.
+     - ``tests/test_ret2p.py`` holds the sleep current to single devices at tt and ss, and puts the island's junction under 1 pA at ss.
+   * - E8
+     - Leakage and energy sum VDD and VDDB with no ``related_pg_pin``, so a tool cannot split them.
+     - low
+     - Said in the README and in ``doc/opensta_attributes.md``. The VDDB current with VDD off is in ``doc/results.md``.
+     - Read in the documents.
+   * - E9
+     - The bench never checked that the complement reached Q before RESTORE. With the wake-up clock pulses removed, all four rows still passed.
+     - low
+     - The bench reads Q 1 ns before each RESTORE, and its figure reader stops the run unless Q holds the complement.
+     - ``tests/test_ret2p.py`` (Q at 0.9 and 0.8999 of VDD, and at 0.1 and 0.1001).
+   * - E10
+     - The balloon figure was the higher of BAL and BAL_N, so a balloon that turned over in its sleep still read 1.0.
+     - low
+     - The bench reads the node that holds the saved value high, BAL_N for a 0 and BAL for a 1.
+     - The fault shadow_source_to_vdd still fails ret2p_balloon_holds in ``signoff run signoff/ebb12.toml``.
+   * - E11
+     - The 1 us VDD up-ramp got about six time points, and S read 0.767 V at its end. Gear integration hid the unresolved wake-up.
+     - low
+     - The ramps are drawn in ten steps, whose corners bound the time step.
+     - ``tests/test_ret2p.py`` runs the bench with trapezoidal steps and with Gear, whose figures must agree within 1%.
+   * - E12
+     - The save_restore_swapped fault judged ret2p_restores_0 only, though both restore rows fail.
+     - low
+     - A second entry, save_restore_swapped_saved_1, judges ret2p_restores_1.
+     - ``signoff run signoff/ebb12.toml``, faults.

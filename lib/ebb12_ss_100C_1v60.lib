@@ -167,11 +167,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00494228, 0.00506279, 0.00516536, 0.00520464, 0.00521479", \
-            "0.00472619, 0.00484214, 0.00503304, 0.00515495, 0.00519629", \
-            "0.00478403, 0.00478782, 0.00485985, 0.00503646, 0.00514347", \
-            "0.00557286, 0.00543224, 0.0051921, 0.00504131, 0.0050891", \
-            "0.00847197, 0.00806678, 0.0072714, 0.00626529, 0.00555559" \
+            "0.00494228, 0.00506279, 0.00516536, 0.00520449, 0.00521349", \
+            "0.00472619, 0.00484214, 0.00503304, 0.00515482, 0.00519504", \
+            "0.00478403, 0.00478782, 0.00485985, 0.00503638, 0.0051424", \
+            "0.00557286, 0.00543224, 0.0051921, 0.00504129, 0.00508845", \
+            "0.00847197, 0.00806678, 0.0072714, 0.00626529, 0.00555543" \
           );
         }
         fall_power (energy_x1) {
@@ -181,7 +181,7 @@ library (ebb12_ss_100C_1v60) {
             "-0.000372003, -0.000280785, -0.000208405, -0.00018238, -0.000176335", \
             "-0.000639448, -0.000493835, -0.000308695, -0.000214327, -0.000185961", \
             "-0.00076485, -0.000697026, -0.000496208, -0.0002982, -0.000215902", \
-            "-0.000146531, -0.000295322, -0.000428967, -0.000358149, -0.00025134", \
+            "-0.000146519, -0.000295305, -0.000428837, -0.000357985, -0.000247408", \
             "0.00267189, 0.00215399, 0.00116681, 0.000322514, 2.40069e-06" \
           );
         }
@@ -277,11 +277,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.00780824, 0.00812329, 0.00860728, 0.00882682, 0.00888008", \
-            "0.00757279, 0.00786893, 0.00834657, 0.00859337, 0.00864838", \
-            "0.00721759, 0.00738448, 0.00779379, 0.00817572, 0.00831225", \
-            "0.00756701, 0.00760048, 0.00781187, 0.00821909, 0.00847593", \
-            "0.0101954, 0.0100585, 0.00998217, 0.0102454, 0.0105344" \
+            "0.00780824, 0.00812329, 0.00860727, 0.00882648, 0.00887735", \
+            "0.00757279, 0.00786893, 0.00834657, 0.00859304, 0.00864568", \
+            "0.00721759, 0.00738448, 0.00779379, 0.00817543, 0.00830965", \
+            "0.00756703, 0.0076005, 0.0078119, 0.00821907, 0.00847435", \
+            "0.0101954, 0.0100585, 0.00998217, 0.0102454, 0.0105335" \
           );
         }
         fall_power (energy_x2) {
@@ -289,7 +289,7 @@ library (ebb12_ss_100C_1v60) {
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
             "0.0139845, 0.0143431, 0.014853, 0.0150857, 0.0151494", \
-            "0.0137084, 0.0140522, 0.0145616, 0.0148063, 0.0148731", \
+            "0.0137083, 0.0140522, 0.0145616, 0.0148063, 0.0148731", \
             "0.0134118, 0.0136679, 0.0141586, 0.0145152, 0.0146387", \
             "0.0140117, 0.0140579, 0.0143917, 0.0148299, 0.0150596", \
             "0.0171224, 0.016806, 0.0167722, 0.0170949, 0.0173864" \
@@ -372,20 +372,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00191892;
-      rise_capacitance : 0.00192049;
-      fall_capacitance : 0.00191735;
+      capacitance : 0.00191699;
+      rise_capacitance : 0.00191795;
+      fall_capacitance : 0.00191604;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0140259, 0.0140245, 0.0137572, 0.013482, 0.0140127");
+          values ("0.0141091, 0.0140351, 0.013763, 0.0134847, 0.0140116");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0219667, 0.02179, 0.0215316, 0.021311, 0.0219689");
+          values ("0.021934, 0.0217728, 0.0215164, 0.0213463, 0.0219586");
         }
       }
       timing () {
@@ -403,9 +403,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00202863;
+      capacitance : 0.00202831;
       rise_capacitance : 0.00202883;
-      fall_capacitance : 0.00202842;
+      fall_capacitance : 0.00202779;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.010901, 0.0108087, 0.0106978, 0.0106945, 0.0114074");
+          values ("0.0109005, 0.0108082, 0.0106971, 0.010693, 0.0114049");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0174331, 0.0173021, 0.0171871, 0.0171939, 0.0180744");
+          values ("0.0174006, 0.0172698, 0.0171255, 0.0171698, 0.0179965");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000431226, 0.000285143, 0.000139481, 0.000310074, 0.00138299");
+          values ("0.000430011, 0.000283898, 0.000138158, 0.000308579, 0.0013812");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00527903, 0.00506704, 0.00497631, 0.00518434, 0.00616811");
+          values ("0.00527878, 0.00506678, 0.00497602, 0.00518396, 0.00616766");
         }
       }
       timing () {
@@ -537,22 +537,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0144119, 0.0145517, 0.014785, 0.0150269, 0.0151531", \
-            "0.0144202, 0.0145554, 0.0147851, 0.0150279, 0.0151551", \
-            "0.0144027, 0.0145202, 0.0147407, 0.0149877, 0.0151172", \
-            "0.0143619, 0.0144398, 0.0146175, 0.0148782, 0.0150122", \
-            "0.0143169, 0.014374, 0.0145346, 0.0147978, 0.0149303" \
+            "0.0143337, 0.0145106, 0.0147711, 0.0150141, 0.0151393", \
+            "0.0143415, 0.0145143, 0.014771, 0.0150149, 0.0151411", \
+            "0.0143253, 0.0144801, 0.0147264, 0.0149747, 0.0151034", \
+            "0.014314, 0.0144144, 0.0146072, 0.0148696, 0.0150037", \
+            "0.0143064, 0.0143653, 0.0145285, 0.014794, 0.0149268" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0175244, 0.0176229, 0.0179064, 0.0181049, 0.0183898", \
-            "0.0173774, 0.0174874, 0.0177567, 0.018016, 0.0181576", \
-            "0.0173438, 0.0174526, 0.0177209, 0.0179759, 0.0181143", \
-            "0.0174522, 0.0175545, 0.017821, 0.0180667, 0.0182061", \
-            "0.0177124, 0.0178046, 0.0180572, 0.0182972, 0.0184364" \
+            "0.0173302, 0.0174663, 0.0177447, 0.0180061, 0.0181461", \
+            "0.0173295, 0.0174613, 0.0177397, 0.0179999, 0.0181409", \
+            "0.0173097, 0.0174349, 0.017712, 0.0179692, 0.0181077", \
+            "0.0174287, 0.017538, 0.017812, 0.0180609, 0.0182016", \
+            "0.0176959, 0.0177902, 0.0180472, 0.0182912, 0.0184317" \
           );
         }
       }
@@ -560,38 +560,38 @@ library (ebb12_ss_100C_1v60) {
   }
   cell (RETDFF2P_X1) {
     area : 86.3328;
-    cell_leakage_power : 1.84847;
+    cell_leakage_power : 1.79991;
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 2.78861;
+      value : 2.68256;
     }
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.859032;
+      value : 0.867958;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & !Q";
-      value : 3.0358;
+      value : 2.92976;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.707657;
+      value : 0.716584;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 2.68934;
+      value : 2.5833;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.82739;
+      value : 0.836317;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & !Q";
-      value : 3.07023;
+      value : 2.96418;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.809705;
+      value : 0.818632;
     }
     retention_cell : "ret2p";
     pg_pin (VDD) {
@@ -616,26 +616,28 @@ library (ebb12_ss_100C_1v60) {
                ~R - H L : H - : H H, \
                L - L H : - L : L N, \
                L - L H : - H : H N, \
-               L - H H : - L : L L, \
-               L - H H : - H : H H";
+               L - H H : L L : N N, \
+               L - H H : H H : N N, \
+               L - H H : L H : X X, \
+               L - H H : H L : X X";
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00189541;
-      rise_capacitance : 0.0018974;
-      fall_capacitance : 0.00189343;
+      capacitance : 0.00189282;
+      rise_capacitance : 0.00189345;
+      fall_capacitance : 0.0018922;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0142757, 0.0143613, 0.0140662, 0.0137641, 0.0142388");
+          values ("0.0144001, 0.0143211, 0.0140265, 0.013737, 0.0142291");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0208816, 0.0207166, 0.0204553, 0.0201999, 0.0209441");
+          values ("0.0208429, 0.0206808, 0.0204159, 0.0202078, 0.0209116");
         }
       }
       timing () {
@@ -643,19 +645,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.438542, 0.437305, 2.5");
+          values ("0.415104, 0.418815, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.407292, 0.38562, 2.5");
+          values ("0.352604, 0.37843, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00186429;
-      rise_capacitance : 0.00186482;
-      fall_capacitance : 0.00186376;
+      capacitance : 0.00186411;
+      rise_capacitance : 0.00186493;
+      fall_capacitance : 0.00186329;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -663,22 +665,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0108207, 0.0107375, 0.0106417, 0.0106693, 0.0114319");
+          values ("0.0108179, 0.0107343, 0.0106386, 0.0106622, 0.011414");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0167787, 0.016662, 0.016648, 0.0165803, 0.017469");
+          values ("0.016754, 0.0166368, 0.016507, 0.0165597, 0.0173884");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000563882, 0.000430655, 0.000301959, 0.000485581, 0.00157199");
+          values ("0.000562446, 0.000429123, 0.000299963, 0.00048447, 0.00156862");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00491112, 0.00471924, 0.00464186, 0.0048588, 0.00585129");
+          values ("0.00491172, 0.00471843, 0.00464131, 0.00485756, 0.00584966");
         }
       }
       timing () {
@@ -688,18 +690,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139062, 0.188542, 0.416276", \
-            "0.0821615, 0.131641, 0.359375", \
-            "-0.0265299, 0.0204753, 0.222331" \
+            "0.119531, 0.16901, 0.396745", \
+            "0.0663411, 0.117057, 0.339616", \
+            "-0.0319987, 0.0137695, 0.210449" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139062, 0.198437, 0.64873", \
-            "0.0883464, 0.146484, 0.591602", \
-            "-0.118685, -0.0605469, 0.363867" \
+            "0.135156, 0.192057, 0.64235", \
+            "0.0819661, 0.141341, 0.586458", \
+            "-0.125065, -0.0644531, 0.359961" \
           );
         }
       }
@@ -710,27 +712,27 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0523438, -0.104297, -0.280273", \
-            "-0.0152344, -0.0659505, -0.241927", \
-            "0.0675781, 0.0205729, -0.160579" \
+            "-0.0523438, -0.104297, -0.285449", \
+            "-0.0164714, -0.0659505, -0.241927", \
+            "0.0715169, 0.0220378, -0.159115" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0171875, -0.0765625, -0.418164", \
-            "0.0261068, -0.0307943, -0.377572", \
-            "0.222786, 0.160937, -0.201367" \
+            "-0.025, -0.083138, -0.440267", \
+            "0.0195312, -0.0373698, -0.399674", \
+            "0.216211, 0.154362, -0.213118" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00161618;
-      rise_capacitance : 0.00162083;
-      fall_capacitance : 0.00161154;
+      capacitance : 0.00162221;
+      rise_capacitance : 0.0016328;
+      fall_capacitance : 0.00161163;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -738,19 +740,19 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.000973577, -0.000935678, -0.000946183, -0.00097389, -0.00101398");
+          values ("-0.000928971, -0.000933824, -0.000947808, -0.000976494, -0.0010203");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000927066, 0.000856522, 0.000970792, 0.000975129, 0.000979097");
+          values ("0.000967402, 0.000967147, 0.00096864, 0.000972306, 0.000974694");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.0042679;
-      rise_capacitance : 0.00430048;
-      fall_capacitance : 0.00423532;
+      capacitance : 0.00426626;
+      rise_capacitance : 0.00429739;
+      fall_capacitance : 0.00423513;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -758,11 +760,11 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000173457, 0.000292438, 5.89516e-05, 3.78941e-05, 0.000886624");
+          values ("0.000494435, 0.000325301, 6.26615e-05, 3.6283e-05, 0.00088704");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0102392, 0.00993614, 0.00977534, 0.00970105, 0.0107441");
+          values ("0.0102296, 0.00992597, 0.00966697, 0.00968689, 0.0104457");
         }
       }
     }
@@ -777,122 +779,178 @@ library (ebb12_ss_100C_1v60) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
+        when : "!SAVE";
         cell_rise (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.600456, 0.623919, 0.689945, 0.893381, 1.52901", \
-            "0.61206, 0.635532, 0.701569, 0.90499, 1.54062", \
-            "0.653789, 0.677313, 0.743457, 0.946807, 1.58238", \
-            "0.751109, 0.77459, 0.840753, 1.04412, 1.67963", \
-            "0.89267, 0.916161, 0.982327, 1.18555, 1.82101" \
+            "0.635893, 0.658867, 0.724101, 0.926848, 1.56164", \
+            "0.647469, 0.670457, 0.735704, 0.938438, 1.57323", \
+            "0.689345, 0.712363, 0.777721, 0.980408, 1.61517", \
+            "0.78695, 0.809963, 0.87532, 1.07807, 1.71282", \
+            "0.928664, 0.951711, 1.01703, 1.21977, 1.85452" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0527829, 0.0703965, 0.139447, 0.423838, 1.36031", \
-            "0.052886, 0.0704897, 0.139487, 0.423839, 1.36031", \
-            "0.0530208, 0.0707213, 0.139854, 0.423898, 1.36033", \
-            "0.0530512, 0.0707248, 0.139865, 0.424114, 1.36039", \
-            "0.0530829, 0.0707944, 0.139895, 0.424092, 1.3604" \
+            "0.0527849, 0.0703976, 0.139448, 0.423839, 1.36031", \
+            "0.0528929, 0.0704952, 0.139485, 0.42384, 1.36031", \
+            "0.0530099, 0.0707245, 0.139858, 0.423906, 1.36032", \
+            "0.0530519, 0.0707259, 0.13986, 0.424026, 1.36035", \
+            "0.0530836, 0.0707959, 0.139882, 0.424132, 1.3604" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.618876, 0.641267, 0.701614, 0.850009, 1.25202", \
-            "0.630334, 0.652724, 0.713077, 0.861473, 1.26348", \
-            "0.671786, 0.694154, 0.754574, 0.903004, 1.30497", \
-            "0.770437, 0.792843, 0.853241, 1.00186, 1.40372", \
-            "0.91349, 0.935896, 0.996293, 1.14496, 1.54681" \
+            "0.624319, 0.64685, 0.707503, 0.856339, 1.25879", \
+            "0.635795, 0.658321, 0.718977, 0.867813, 1.27025", \
+            "0.677239, 0.699764, 0.760444, 0.909308, 1.31167", \
+            "0.776024, 0.798526, 0.859205, 1.00823, 1.41046", \
+            "0.919203, 0.941718, 1.0024, 1.15136, 1.55347" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0458663, 0.0616978, 0.109087, 0.262726, 0.778159", \
-            "0.0459659, 0.0617846, 0.109143, 0.262744, 0.778161", \
-            "0.0459701, 0.0618662, 0.109429, 0.262951, 0.778184", \
-            "0.0460034, 0.0618671, 0.10941, 0.263493, 0.778296", \
-            "0.0459954, 0.0619075, 0.10947, 0.263428, 0.778277" \
+            "0.046339, 0.062182, 0.10953, 0.262976, 0.778207", \
+            "0.046411, 0.0622575, 0.109574, 0.262994, 0.778208", \
+            "0.0464842, 0.06235, 0.109894, 0.263178, 0.778243", \
+            "0.0464778, 0.0623626, 0.109893, 0.263719, 0.778372", \
+            "0.0464736, 0.0623745, 0.109915, 0.263642, 0.778303" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
+        when : "!SAVE";
         rise_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0181584, 0.0196207, 0.0217107, 0.0222048, 0.0223756", \
-            "0.0182363, 0.0196815, 0.0217294, 0.0222151, 0.0223853", \
-            "0.0184964, 0.0198661, 0.0217514, 0.0222086, 0.0223803", \
-            "0.0197763, 0.0206707, 0.0218263, 0.0221981, 0.0223718", \
-            "0.0217709, 0.0218701, 0.0220513, 0.0222929, 0.0224678" \
+            "0.0174822, 0.0190848, 0.0213952, 0.0219631, 0.0221608", \
+            "0.0175237, 0.0191235, 0.0214091, 0.0219706, 0.0221694", \
+            "0.0176668, 0.0192338, 0.0214181, 0.0219607, 0.0221604", \
+            "0.0188302, 0.0199767, 0.0214786, 0.0219384, 0.0221435", \
+            "0.0212565, 0.0214372, 0.0217324, 0.022023, 0.0222308" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0259009, 0.0265327, 0.026802, 0.0269155, 0.0271583", \
-            "0.025631, 0.0261557, 0.026496, 0.0268166, 0.0270013", \
-            "0.0258053, 0.0261583, 0.0264818, 0.0267888, 0.0269739", \
-            "0.0261863, 0.0262935, 0.0265523, 0.0268484, 0.0270327", \
-            "0.026479, 0.0265285, 0.0267492, 0.0270328, 0.0272161" \
+            "0.0253866, 0.0264483, 0.0270091, 0.0273014, 0.027468", \
+            "0.0254793, 0.0264731, 0.0270095, 0.0273014, 0.0274684", \
+            "0.025783, 0.0265452, 0.0270023, 0.0272912, 0.0274572", \
+            "0.0265541, 0.0267897, 0.0270795, 0.0273571, 0.0275204", \
+            "0.0270227, 0.0270688, 0.027281, 0.0275482, 0.0277118" \
           );
         }
       }
       timing () {
-        related_pin : "RESTORE";
+        related_pin : "CLK";
         timing_sense : non_unate;
-        timing_type : combinational;
+        timing_type : rising_edge;
+        when : "SAVE";
         cell_rise (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.645141, 0.668656, 0.734359, 0.93761, 1.57364", \
-            "0.658699, 0.682218, 0.747932, 0.951162, 1.5872", \
-            "0.700077, 0.723666, 0.789479, 0.992669, 1.62865", \
-            "0.765476, 0.789064, 0.854858, 1.0581, 1.6941", \
-            "0.84768, 0.871183, 0.936896, 1.14011, 1.77617" \
+            "0.639772, 0.663077, 0.728772, 0.93148, 1.56685", \
+            "0.651354, 0.674669, 0.740376, 0.943073, 1.57843", \
+            "0.693238, 0.716589, 0.782411, 0.98505, 1.62037", \
+            "0.790896, 0.814234, 0.880045, 1.08271, 1.71802", \
+            "0.932653, 0.955997, 1.02181, 1.22447, 1.85971" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0528025, 0.0702732, 0.138842, 0.423637, 1.36025", \
-            "0.0529336, 0.0703754, 0.138886, 0.42364, 1.36025", \
-            "0.0530623, 0.0706961, 0.139227, 0.423678, 1.36027", \
-            "0.0530322, 0.0706259, 0.139215, 0.423953, 1.36034", \
-            "0.052901, 0.0704854, 0.139141, 0.424003, 1.36033" \
+            "0.052437, 0.0700319, 0.139143, 0.423449, 1.36091", \
+            "0.0525379, 0.0701306, 0.139183, 0.423454, 1.36091", \
+            "0.0526531, 0.0703441, 0.139528, 0.423515, 1.36093", \
+            "0.0526643, 0.0703382, 0.139532, 0.423665, 1.36097", \
+            "0.0526771, 0.0703714, 0.139528, 0.423657, 1.36099" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.414844, 0.43704, 0.49723, 0.645591, 1.04741", \
-            "0.425815, 0.44801, 0.508208, 0.656612, 1.05848", \
-            "0.458787, 0.480936, 0.541195, 0.689566, 1.09141", \
-            "0.550023, 0.572135, 0.632448, 0.781091, 1.18279", \
-            "0.717841, 0.740233, 0.801143, 0.950581, 1.35202" \
+            "0.619673, 0.642238, 0.702814, 0.851626, 1.25387", \
+            "0.631129, 0.653695, 0.714282, 0.863094, 1.26533", \
+            "0.672584, 0.695142, 0.755775, 0.904629, 1.30683", \
+            "0.771262, 0.793827, 0.854453, 1.00336, 1.40553", \
+            "0.914332, 0.936939, 0.997612, 1.14647, 1.54864" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0454626, 0.0607634, 0.108507, 0.26276, 0.778176", \
-            "0.045537, 0.0608386, 0.108558, 0.262777, 0.778179", \
-            "0.0456308, 0.0609763, 0.108978, 0.263025, 0.778216", \
-            "0.0458128, 0.0611754, 0.109192, 0.263547, 0.778334", \
-            "0.0472466, 0.0626616, 0.110526, 0.264116, 0.777969" \
+            "0.0464569, 0.0621915, 0.109452, 0.263303, 0.777461", \
+            "0.0465397, 0.0622683, 0.109514, 0.263322, 0.777466", \
+            "0.0465794, 0.0623859, 0.109799, 0.26351, 0.777496", \
+            "0.0465754, 0.0623982, 0.109753, 0.263843, 0.777613", \
+            "0.0466245, 0.0624438, 0.109834, 0.263624, 0.777599" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "SAVE";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "-0.0190629, -0.012775, 0.0622841, 0.0673293, 0.0675693", \
+            "-0.0212209, -0.0136323, 0.0626138, 0.0673355, 0.067576", \
+            "-0.0287108, -0.0153017, 0.0635989, 0.0673185, 0.0675581", \
+            "-0.0306852, -0.00156553, 0.0656224, 0.0672778, 0.0675227", \
+            "0.062424, 0.0652931, 0.0669282, 0.0674098, 0.0676483" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "-0.0178741, -0.00353957, 0.0604453, 0.0686138, 0.0687216", \
+            "-0.0193835, -0.00388797, 0.0609019, 0.0686127, 0.06872", \
+            "-0.0238069, -0.00392221, 0.0624401, 0.068581, 0.0686891", \
+            "-0.0176768, 0.00645419, 0.0663828, 0.0686271, 0.0687294", \
+            "0.0601749, 0.0657308, 0.0684897, 0.0688151, 0.0689178" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.645241, 0.668754, 0.734457, 0.937708, 1.57374", \
+            "0.658769, 0.682289, 0.748005, 0.951238, 1.58727", \
+            "0.700081, 0.723678, 0.789467, 0.992676, 1.62867", \
+            "0.7654, 0.788973, 0.85476, 1.05798, 1.69401", \
+            "0.847564, 0.87105, 0.936739, 1.14003, 1.77607" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0528015, 0.0702761, 0.13884, 0.423637, 1.36025", \
+            "0.0529227, 0.070371, 0.138881, 0.42364, 1.36025", \
+            "0.0530628, 0.0706831, 0.139179, 0.423681, 1.36026", \
+            "0.0530333, 0.0706038, 0.139155, 0.423876, 1.36032", \
+            "0.0529045, 0.0704867, 0.139187, 0.424014, 1.36033" \
           );
         }
       }
@@ -902,22 +960,52 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0203498, 0.0218823, 0.0239322, 0.0250003, 0.0272997", \
-            "0.0199202, 0.0216223, 0.0234282, 0.0239325, 0.0243866", \
-            "0.0202833, 0.0217166, 0.0235111, 0.023911, 0.0243646", \
-            "0.0219819, 0.0227378, 0.0236231, 0.0239474, 0.0244189", \
-            "0.0236091, 0.0236517, 0.0237624, 0.0239898, 0.0243184" \
+            "0.0188381, 0.0206612, 0.0231933, 0.0237458, 0.0242312", \
+            "0.0189352, 0.0207706, 0.023295, 0.0238414, 0.0243321", \
+            "0.0192321, 0.0210257, 0.0234167, 0.0239385, 0.0244391", \
+            "0.0210737, 0.0221885, 0.0235773, 0.0239717, 0.0244628", \
+            "0.023483, 0.0235857, 0.0237675, 0.0240045, 0.0243611" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.414844, 0.43704, 0.49723, 0.645589, 1.04741", \
+            "0.425819, 0.448003, 0.508204, 0.656608, 1.05848", \
+            "0.458788, 0.480977, 0.541175, 0.689575, 1.09141", \
+            "0.550023, 0.572132, 0.632398, 0.781101, 1.18279", \
+            "0.717839, 0.740233, 0.801131, 0.950583, 1.35202" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0454632, 0.0607642, 0.108507, 0.26276, 0.778176", \
+            "0.0455624, 0.0608394, 0.108558, 0.262777, 0.778179", \
+            "0.0456182, 0.0609871, 0.108916, 0.263, 0.778221", \
+            "0.0458115, 0.0611737, 0.10917, 0.263508, 0.778334", \
+            "0.0472611, 0.0626624, 0.110507, 0.264132, 0.777912" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESTORE";
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0242737, 0.0247823, 0.0226321, 0.0236377, 0.0125817", \
-            "0.0253333, 0.0254214, 0.0254797, 0.0255372, 0.0254073", \
-            "0.0253705, 0.0254379, 0.0256326, 0.0257869, 0.0257697", \
-            "0.0251997, 0.0252358, 0.0254173, 0.0255744, 0.0255534", \
-            "0.025394, 0.0254075, 0.0255575, 0.0257431, 0.0257289" \
+            "0.0253063, 0.0254539, 0.0256824, 0.0258452, 0.0258302", \
+            "0.0253075, 0.025447, 0.0256707, 0.0258324, 0.0258164", \
+            "0.0253198, 0.025425, 0.0256306, 0.0257863, 0.0257709", \
+            "0.0251842, 0.0252287, 0.0254139, 0.0255735, 0.0255525", \
+            "0.0253858, 0.0253992, 0.0255538, 0.0257431, 0.0257301" \
           );
         }
       }

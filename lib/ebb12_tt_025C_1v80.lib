@@ -167,10 +167,10 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00597557, 0.00617853, 0.00640381, 0.00650851, 0.0065399", \
-            "0.00580613, 0.00589494, 0.0061443, 0.00638977, 0.00649576", \
-            "0.00634319, 0.00624568, 0.00611262, 0.00622454, 0.0063944", \
-            "0.00894822, 0.0085689, 0.00782806, 0.0069464, 0.00654777", \
+            "0.00597557, 0.00617853, 0.00640381, 0.00650851, 0.00653987", \
+            "0.00580613, 0.00589494, 0.0061443, 0.00638977, 0.00649574", \
+            "0.00634319, 0.00624568, 0.00611262, 0.00622454, 0.00639439", \
+            "0.00894822, 0.0085689, 0.00782806, 0.0069464, 0.00654776", \
             "0.0175552, 0.0166443, 0.0147196, 0.0119689, 0.00919158" \
           );
         }
@@ -181,7 +181,7 @@ library (ebb12_tt_025C_1v80) {
             "-0.000674837, -0.000542917, -0.000429551, -0.000386726, -0.000374368", \
             "-0.000976516, -0.000814292, -0.000571969, -0.000436202, -0.00039066", \
             "-0.000810414, -0.000855296, -0.000736829, -0.000526942, -0.000423311", \
-            "0.00155601, 0.000971268, 8.47083e-05, -0.000302073, -0.000355995", \
+            "0.00155602, 0.000971341, 8.47959e-05, -0.000301938, -0.000353331", \
             "0.0100826, 0.00883828, 0.00591016, 0.00246796, 0.000819542" \
           );
         }
@@ -280,7 +280,7 @@ library (ebb12_tt_025C_1v80) {
             "0.00944317, 0.00982088, 0.0105233, 0.0109156, 0.0110251", \
             "0.00911597, 0.00943738, 0.0100857, 0.0105571, 0.0107054", \
             "0.00899502, 0.00909238, 0.0094749, 0.0100999, 0.0104033", \
-            "0.0108837, 0.0107579, 0.0107398, 0.0112087, 0.0116528", \
+            "0.0108838, 0.010758, 0.0107399, 0.0112088, 0.0116534", \
             "0.0195059, 0.0190518, 0.0184812, 0.0184416, 0.0187583" \
           );
         }
@@ -372,20 +372,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00195375;
-      rise_capacitance : 0.00195457;
-      fall_capacitance : 0.00195293;
+      capacitance : 0.00195213;
+      rise_capacitance : 0.00195243;
+      fall_capacitance : 0.00195183;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0175141, 0.0174441, 0.0170647, 0.0172404, 0.0198314");
+          values ("0.017579, 0.0174495, 0.0170646, 0.0172397, 0.0198307");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0279204, 0.0275765, 0.0272847, 0.0275517, 0.0305953");
+          values ("0.0278963, 0.0275724, 0.0272816, 0.0276768, 0.0305889");
         }
       }
       timing () {
@@ -403,9 +403,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00206366;
+      capacitance : 0.00206364;
       rise_capacitance : 0.00206317;
-      fall_capacitance : 0.00206416;
+      fall_capacitance : 0.00206412;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.013388, 0.0132763, 0.0131942, 0.0137042, 0.0165587");
+          values ("0.0133874, 0.0132756, 0.0131936, 0.0137031, 0.016557");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0215311, 0.0213195, 0.0212891, 0.0218644, 0.0253914");
+          values ("0.0215285, 0.021317, 0.0211936, 0.0218633, 0.0249827");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000357076, 0.00017057, 0.000138785, 0.0010476, 0.00464264");
+          values ("0.000356333, 0.0001698, 0.000137934, 0.00104655, 0.0046413");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00623466, 0.00599166, 0.00609745, 0.0070521, 0.0104832");
+          values ("0.0062344, 0.0059914, 0.00609717, 0.00705178, 0.0104829");
         }
       }
       timing () {
@@ -537,22 +537,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0179542, 0.0180102, 0.0182277, 0.0185539, 0.0187392", \
-            "0.0179552, 0.0180127, 0.018229, 0.0185535, 0.0187375", \
-            "0.0178594, 0.0179098, 0.0181069, 0.0184531, 0.0186426", \
-            "0.0177594, 0.0178069, 0.0179837, 0.0183222, 0.0185249", \
-            "0.0177484, 0.0177894, 0.0179559, 0.0182887, 0.0184965" \
+            "0.0179451, 0.0180051, 0.0182244, 0.0185507, 0.0187359", \
+            "0.0179462, 0.0180076, 0.0182256, 0.0185503, 0.0187343", \
+            "0.0178514, 0.017905, 0.0181036, 0.0184501, 0.0186397", \
+            "0.0177541, 0.0178026, 0.0179804, 0.01832, 0.0185235", \
+            "0.0177427, 0.0177841, 0.0179516, 0.0182858, 0.018494" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0218949, 0.0219278, 0.0225723, 0.0225488, 0.022746", \
-            "0.0217618, 0.0218168, 0.0220708, 0.0223278, 0.0224562", \
-            "0.0217377, 0.0218009, 0.0220628, 0.0223036, 0.0224332", \
-            "0.0219148, 0.0219772, 0.0222415, 0.0224799, 0.0225988", \
-            "0.0222931, 0.0223534, 0.022611, 0.0228432, 0.0229636" \
+            "0.0217595, 0.0218163, 0.0220739, 0.0223303, 0.0224595", \
+            "0.0217452, 0.0218024, 0.0220588, 0.0223144, 0.022444", \
+            "0.021731, 0.0217955, 0.0220591, 0.0223007, 0.0224301", \
+            "0.0219076, 0.0219711, 0.0222374, 0.0224773, 0.0226", \
+            "0.0222856, 0.0223464, 0.0226056, 0.0228393, 0.0229601" \
           );
         }
       }
@@ -560,38 +560,38 @@ library (ebb12_tt_025C_1v80) {
   }
   cell (RETDFF2P_X1) {
     area : 86.3328;
-    cell_leakage_power : 0.263389;
+    cell_leakage_power : 0.258346;
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.419158;
+      value : 0.407999;
     }
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.104656;
+      value : 0.105745;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.444009;
+      value : 0.432831;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.0850376;
+      value : 0.0861227;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.405648;
+      value : 0.394475;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.0982053;
+      value : 0.0992971;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.451086;
+      value : 0.439911;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.0993103;
+      value : 0.100384;
     }
     retention_cell : "ret2p";
     pg_pin (VDD) {
@@ -616,26 +616,28 @@ library (ebb12_tt_025C_1v80) {
                ~R - H L : H - : H H, \
                L - L H : - L : L N, \
                L - L H : - H : H N, \
-               L - H H : - L : L L, \
-               L - H H : - H : H H";
+               L - H H : L L : N N, \
+               L - H H : H H : N N, \
+               L - H H : L H : X X, \
+               L - H H : H L : X X";
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00192959;
-      rise_capacitance : 0.00193144;
-      fall_capacitance : 0.00192773;
+      capacitance : 0.00192788;
+      rise_capacitance : 0.00192807;
+      fall_capacitance : 0.00192769;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0178128, 0.0177262, 0.0173312, 0.0175112, 0.0201399");
+          values ("0.0178517, 0.0177118, 0.0173116, 0.0174985, 0.0201358");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0266023, 0.0262564, 0.0259848, 0.0263471, 0.029403");
+          values ("0.0265739, 0.0262594, 0.0259866, 0.026418, 0.0293881");
         }
       }
       timing () {
@@ -643,7 +645,7 @@ library (ebb12_tt_025C_1v80) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.266667, 0.258203, 2.5");
+          values ("0.251042, 0.25, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
@@ -653,9 +655,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018995;
-      rise_capacitance : 0.00189972;
-      fall_capacitance : 0.00189928;
+      capacitance : 0.00189946;
+      rise_capacitance : 0.00189977;
+      fall_capacitance : 0.00189915;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -663,22 +665,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.013279, 0.0131779, 0.0131181, 0.0136631, 0.0165742");
+          values ("0.0132754, 0.0131729, 0.0131121, 0.0136543, 0.0165559");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0206888, 0.0204969, 0.0204336, 0.0210899, 0.0244493");
+          values ("0.0206853, 0.0204932, 0.0203915, 0.0210852, 0.0242125");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000529478, 0.000357105, 0.000347422, 0.00127602, 0.00489119");
+          values ("0.000527784, 0.000356783, 0.000345735, 0.00127374, 0.0048886");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00578809, 0.00556869, 0.00568741, 0.00665206, 0.0101028");
+          values ("0.00578723, 0.00556761, 0.00568702, 0.00665087, 0.0101018");
         }
       }
       timing () {
@@ -688,18 +690,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.06875, 0.103385, 0.144792", \
-            "0.0328776, 0.06875, 0.0998047", \
-            "0.0846354, 0.11556, 0.131087" \
+            "0.0570312, 0.0916667, 0.127897", \
+            "0.0273437, 0.0619792, 0.0878581", \
+            "0.0842773, 0.111491, 0.127018" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.084375, 0.141276, 0.52946", \
-            "0.0497396, 0.107878, 0.496061", \
-            "0.0238607, 0.0832357, 0.461068" \
+            "0.084375, 0.140039, 0.528223", \
+            "0.0485026, 0.106641, 0.494824", \
+            "0.0226237, 0.0819987, 0.459831" \
           );
         }
       }
@@ -711,7 +713,7 @@ library (ebb12_tt_025C_1v80) {
           index_2 ("0.01, 0.15, 1.5");
           values ( \
             "-0.0289063, -0.0635417, -0.0635417", \
-            "-0.0078776, -0.041276, -0.0361003", \
+            "-0.0078776, -0.041276, -0.041276", \
             "-0.0648112, -0.0969727, -0.102148" \
           );
         }
@@ -719,18 +721,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0210938, -0.0817057, -0.412956", \
-            "0.00983073, -0.0470703, -0.383496", \
-            "0.0357096, -0.0199544, -0.351204" \
+            "-0.0289063, -0.0870443, -0.428646", \
+            "0.00572917, -0.0511719, -0.397949", \
+            "0.0316081, -0.0265299, -0.362956" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00162087;
-      rise_capacitance : 0.00161192;
-      fall_capacitance : 0.00162982;
+      capacitance : 0.0016189;
+      rise_capacitance : 0.0016082;
+      fall_capacitance : 0.0016296;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -738,19 +740,19 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00138906, -0.00123699, -0.00123807, -0.00125261, -0.00127778");
+          values ("-0.00122945, -0.00123149, -0.00123829, -0.00125382, -0.00128137");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00118879, 0.001188, 0.00124643, 0.00124905, 0.00125065");
+          values ("0.00124334, 0.00124275, 0.00124439, 0.00124708, 0.00124777");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00434616;
-      rise_capacitance : 0.00439317;
-      fall_capacitance : 0.00429914;
+      capacitance : 0.00431942;
+      rise_capacitance : 0.00434011;
+      fall_capacitance : 0.00429873;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -758,11 +760,11 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.000889843, 0.000185151, -5.29107e-06, 0.000564296, 0.00372452");
+          values ("0.000452467, 0.000218964, -3.17935e-06, 0.000563939, 0.0037218");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0126582, 0.0122064, 0.0122065, 0.0128541, 0.0161413");
+          values ("0.0126511, 0.0121985, 0.0120889, 0.0128407, 0.0158694");
         }
       }
     }
@@ -777,122 +779,178 @@ library (ebb12_tt_025C_1v80) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
+        when : "!SAVE";
         cell_rise (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.372552, 0.388448, 0.435195, 0.588427, 1.07125", \
-            "0.382247, 0.398153, 0.44491, 0.598126, 1.08094", \
-            "0.412919, 0.428837, 0.475636, 0.628844, 1.11163", \
-            "0.453521, 0.469445, 0.516249, 0.669502, 1.15224", \
-            "0.461121, 0.477057, 0.523843, 0.677098, 1.15979" \
+            "0.394209, 0.40994, 0.456423, 0.609439, 1.09195", \
+            "0.403916, 0.419657, 0.46615, 0.619151, 1.10166", \
+            "0.43495, 0.45072, 0.49725, 0.650253, 1.13272", \
+            "0.476184, 0.49194, 0.538483, 0.691515, 1.17398", \
+            "0.484361, 0.500114, 0.546654, 0.69971, 1.18214" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350548, 0.0483011, 0.102076, 0.323252, 1.04226", \
-            "0.035158, 0.0484231, 0.102126, 0.323256, 1.04227", \
-            "0.0351749, 0.0485115, 0.102301, 0.323324, 1.04227", \
-            "0.0351823, 0.0485278, 0.102306, 0.323638, 1.04231", \
-            "0.0352087, 0.0485417, 0.10229, 0.323551, 1.04235" \
+            "0.0350539, 0.048304, 0.102074, 0.323252, 1.04226", \
+            "0.03517, 0.048437, 0.102126, 0.323253, 1.04227", \
+            "0.0351828, 0.048504, 0.10228, 0.323316, 1.04227", \
+            "0.0351858, 0.048528, 0.102313, 0.323634, 1.04231", \
+            "0.0352057, 0.0485499, 0.102287, 0.323618, 1.04235" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.383124, 0.398475, 0.439422, 0.537458, 0.795517", \
-            "0.39274, 0.408084, 0.449042, 0.547079, 0.805133", \
-            "0.423807, 0.439153, 0.480107, 0.578264, 0.836271", \
-            "0.465115, 0.480458, 0.521443, 0.619682, 0.877659", \
-            "0.472638, 0.487989, 0.528986, 0.627232, 0.885197" \
+            "0.386241, 0.40166, 0.442751, 0.54099, 0.799237", \
+            "0.395858, 0.411274, 0.452367, 0.550611, 0.808852", \
+            "0.42689, 0.442317, 0.483414, 0.58175, 0.839946", \
+            "0.468214, 0.483622, 0.524726, 0.623143, 0.881293", \
+            "0.475756, 0.491168, 0.532266, 0.630642, 0.888756" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0307749, 0.0414008, 0.072206, 0.168527, 0.488876", \
-            "0.0308496, 0.0414692, 0.0722836, 0.168555, 0.488882", \
-            "0.0308247, 0.0414699, 0.0723819, 0.168971, 0.488938", \
-            "0.0308236, 0.0414671, 0.0723882, 0.168984, 0.489212", \
-            "0.0308426, 0.0414787, 0.0724198, 0.16898, 0.489217" \
+            "0.031033, 0.0416591, 0.0724348, 0.16865, 0.488902", \
+            "0.0310918, 0.0417251, 0.0724958, 0.168674, 0.488907", \
+            "0.031074, 0.0417167, 0.0726067, 0.169037, 0.488966", \
+            "0.0310782, 0.041721, 0.0726211, 0.169108, 0.489294", \
+            "0.0310896, 0.0417384, 0.0726316, 0.169103, 0.489291" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
+        when : "!SAVE";
         rise_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0267663, 0.0272413, 0.0277359, 0.0280207, 0.0282559", \
-            "0.0268182, 0.0272726, 0.027745, 0.0280264, 0.0282614", \
-            "0.0269069, 0.027268, 0.0276367, 0.0279371, 0.0281744", \
-            "0.0273123, 0.0274095, 0.0275354, 0.0278171, 0.0280668", \
-            "0.0275457, 0.0275113, 0.0275258, 0.0277989, 0.0280424" \
+            "0.0262535, 0.0267808, 0.0273434, 0.0276564, 0.0279125", \
+            "0.0262943, 0.0268061, 0.0273505, 0.027661, 0.0279171", \
+            "0.0263577, 0.0267904, 0.0272418, 0.0275711, 0.0278296", \
+            "0.026795, 0.0269461, 0.0271316, 0.0274437, 0.0277172", \
+            "0.0271092, 0.0270831, 0.0271173, 0.0274096, 0.0276756" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0332981, 0.0333607, 0.0334814, 0.0340253, 0.0340309", \
-            "0.0331808, 0.0331481, 0.0333358, 0.0336186, 0.0337822", \
-            "0.0331497, 0.0331256, 0.0333204, 0.0335955, 0.0337599", \
-            "0.03326, 0.0332308, 0.0334317, 0.033699, 0.0338556", \
-            "0.0335641, 0.0335317, 0.0337174, 0.0339729, 0.0341273" \
+            "0.0339092, 0.0338853, 0.0340621, 0.0343304, 0.0344814", \
+            "0.0338995, 0.0338737, 0.0340496, 0.034318, 0.0344683", \
+            "0.0338916, 0.0338665, 0.0340485, 0.0343071, 0.0344567", \
+            "0.0340102, 0.0339763, 0.0341662, 0.034418, 0.0345575", \
+            "0.0343188, 0.034279, 0.0344545, 0.0346962, 0.0348334" \
           );
         }
       }
       timing () {
-        related_pin : "RESTORE";
+        related_pin : "CLK";
         timing_sense : non_unate;
-        timing_type : combinational;
+        timing_type : rising_edge;
+        when : "SAVE";
         cell_rise (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.408929, 0.424989, 0.471698, 0.624903, 1.10809", \
-            "0.41966, 0.435741, 0.482463, 0.63565, 1.11882", \
-            "0.441199, 0.45729, 0.504035, 0.657232, 1.14041", \
-            "0.453708, 0.469694, 0.51635, 0.669618, 1.15269", \
-            "0.415817, 0.431891, 0.478656, 0.631947, 1.11516" \
+            "0.396923, 0.412851, 0.459554, 0.61243, 1.09539", \
+            "0.406627, 0.42257, 0.469285, 0.622146, 1.1051", \
+            "0.437687, 0.453631, 0.500385, 0.653221, 1.13618", \
+            "0.47892, 0.494868, 0.541621, 0.694469, 1.17742", \
+            "0.487132, 0.503071, 0.54983, 0.702651, 1.18563" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0355084, 0.0486649, 0.10198, 0.323202, 1.04224", \
-            "0.0356229, 0.0487835, 0.102027, 0.323207, 1.04224", \
-            "0.0356268, 0.0488647, 0.102206, 0.323277, 1.04226", \
-            "0.0353353, 0.0485498, 0.101991, 0.323365, 1.04233", \
-            "0.0356276, 0.0488708, 0.10215, 0.323537, 1.04239" \
+            "0.0352111, 0.0484453, 0.102069, 0.323242, 1.04266", \
+            "0.0353304, 0.0485748, 0.102121, 0.323247, 1.04266", \
+            "0.0353311, 0.0486452, 0.102291, 0.323303, 1.04267", \
+            "0.0353501, 0.0486479, 0.102264, 0.323314, 1.04276", \
+            "0.0353458, 0.048646, 0.102309, 0.323305, 1.04272" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.248554, 0.263523, 0.304128, 0.401979, 0.659861", \
-            "0.256265, 0.271232, 0.31185, 0.409713, 0.667613", \
-            "0.279047, 0.294002, 0.334667, 0.432594, 0.690426", \
-            "0.325724, 0.340781, 0.381569, 0.479558, 0.737451", \
-            "0.349159, 0.36462, 0.406184, 0.505284, 0.763142" \
+            "0.383694, 0.399146, 0.440234, 0.538621, 0.796576", \
+            "0.393305, 0.408757, 0.449854, 0.548246, 0.806195", \
+            "0.424374, 0.439825, 0.480958, 0.57935, 0.837285", \
+            "0.46567, 0.481126, 0.522272, 0.620673, 0.878616", \
+            "0.473237, 0.488695, 0.529832, 0.628243, 0.886173" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0302891, 0.0405812, 0.0717859, 0.168583, 0.488887", \
-            "0.0303585, 0.040649, 0.0718619, 0.168614, 0.488891", \
-            "0.0303765, 0.0407205, 0.0721075, 0.168908, 0.488972", \
-            "0.0307363, 0.0410545, 0.0722111, 0.168919, 0.489269", \
-            "0.0322753, 0.0426546, 0.0738916, 0.169855, 0.488943" \
+            "0.0311907, 0.0417238, 0.0724703, 0.16899, 0.488493", \
+            "0.0312407, 0.0417811, 0.0725485, 0.169015, 0.488501", \
+            "0.0312307, 0.0417926, 0.0726214, 0.169229, 0.488584", \
+            "0.0312402, 0.0417978, 0.0726188, 0.16929, 0.488789", \
+            "0.0312754, 0.0418293, 0.0726288, 0.169211, 0.488784" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "SAVE";
+        rise_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0724618, 0.0759805, 0.0777051, 0.0781432, 0.0784253", \
+            "0.0729369, 0.0760664, 0.0777136, 0.0781467, 0.0784303", \
+            "0.0742623, 0.0762544, 0.0776185, 0.0780424, 0.0783269", \
+            "0.0764329, 0.0769779, 0.0775714, 0.0779273, 0.0782258", \
+            "0.0774809, 0.0774802, 0.0775903, 0.0778962, 0.0781823" \
+          );
+        }
+        fall_power (energy_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0712414, 0.0787149, 0.0804897, 0.0806922, 0.0807885", \
+            "0.0722069, 0.0788846, 0.0804781, 0.0806805, 0.0807761", \
+            "0.0753934, 0.0794356, 0.0804762, 0.0806641, 0.0807586", \
+            "0.0799512, 0.0802838, 0.080586, 0.0807715, 0.0808554", \
+            "0.0806979, 0.0807029, 0.0808883, 0.0810477, 0.0811287" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.408973, 0.425033, 0.471744, 0.624947, 1.10813", \
+            "0.419677, 0.435754, 0.482475, 0.635665, 1.11884", \
+            "0.441132, 0.457233, 0.503993, 0.65718, 1.14036", \
+            "0.453582, 0.469578, 0.516226, 0.669421, 1.15259", \
+            "0.415822, 0.431917, 0.478646, 0.631886, 1.11515" \
+          );
+        }
+        rise_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0355065, 0.0486631, 0.101983, 0.323202, 1.04224", \
+            "0.0356247, 0.0488026, 0.102028, 0.323208, 1.04224", \
+            "0.0356489, 0.0488636, 0.102208, 0.323277, 1.04226", \
+            "0.0353409, 0.0485488, 0.102061, 0.323581, 1.04233", \
+            "0.0356172, 0.0488469, 0.102211, 0.323616, 1.04237" \
           );
         }
       }
@@ -902,22 +960,52 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0314403, 0.0316567, 0.0328917, 0.0327244, 0.0340782", \
-            "0.0289454, 0.0294567, 0.0298285, 0.0301323, 0.0305882", \
-            "0.0290601, 0.0293414, 0.0295916, 0.0298738, 0.0303046", \
-            "0.0294928, 0.0295281, 0.0296023, 0.0298616, 0.0303345", \
-            "0.029578, 0.0295362, 0.0295382, 0.029791, 0.0301224" \
+            "0.0284512, 0.0290365, 0.0295953, 0.029872, 0.030428", \
+            "0.028567, 0.0291373, 0.0296774, 0.0299524, 0.0305091", \
+            "0.0287747, 0.029216, 0.0296317, 0.029923, 0.0304717", \
+            "0.029394, 0.0295022, 0.0296258, 0.0298924, 0.0303897", \
+            "0.0296128, 0.0295693, 0.029574, 0.0298249, 0.0301674" \
           );
         }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.248555, 0.263525, 0.304128, 0.40198, 0.659861", \
+            "0.256267, 0.271238, 0.31185, 0.409711, 0.667616", \
+            "0.279024, 0.294002, 0.334664, 0.432597, 0.690421", \
+            "0.325726, 0.340772, 0.381569, 0.479554, 0.737456", \
+            "0.349159, 0.364601, 0.406184, 0.505293, 0.763136" \
+          );
+        }
+        fall_transition (delay_x1) {
+          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
+          values ( \
+            "0.0302926, 0.0405816, 0.0717872, 0.168582, 0.488887", \
+            "0.0303507, 0.040657, 0.0718432, 0.168615, 0.488891", \
+            "0.0303671, 0.0407202, 0.0720874, 0.168987, 0.48896", \
+            "0.0307324, 0.0410559, 0.0722112, 0.168915, 0.489302", \
+            "0.0322753, 0.0426509, 0.0738916, 0.169935, 0.488945" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESTORE";
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0312538, 0.0310195, 0.0310105, 0.0288659, 0.0170284", \
-            "0.0321038, 0.0322918, 0.0322427, 0.0321104, 0.0319905", \
-            "0.0321856, 0.0321482, 0.0323001, 0.0323885, 0.0323342", \
-            "0.0320214, 0.0319747, 0.032128, 0.0322497, 0.0321631", \
-            "0.0334933, 0.033417, 0.0335255, 0.0336734, 0.033591" \
+            "0.0324479, 0.0324096, 0.0325607, 0.0326579, 0.0326061", \
+            "0.0324105, 0.0323714, 0.0325223, 0.0326174, 0.0325667", \
+            "0.0321828, 0.0321485, 0.0323001, 0.0323889, 0.0323337", \
+            "0.03202, 0.0319702, 0.0321267, 0.0322489, 0.0321637", \
+            "0.0334874, 0.0334107, 0.0335241, 0.0336755, 0.0335939" \
           );
         }
       }

@@ -80,6 +80,24 @@ def synthetic_session(tmp_path, start_level=0):
     return session, grid
 
 
+@pytest.mark.parametrize("after", [1e-15, 4.5e-15])
+def test_integral_leaves_out_an_edge_that_starts_at_the_window_end(after):
+    """A window of 1 nA standing current and a 1 fC pulse inside it, then 100 uA from the next edge just past its end.
+    The last point inside lies 0.03 fs short of the end, as ngspice wrote it in a RESTORE run."""
+    time = np.concatenate([np.linspace(0, 10e-9 - 3e-17, 1001), [10e-9 + after]])
+    current = np.full(len(time), 1e-9)
+    current[100:110] += 1e-15 / (9 * 1e-11)
+    current[-1] = 100e-6
+    charge = measure.integral(time, current, 0.0, 10e-9)
+    assert charge == pytest.approx(1e-15, rel=0.02)
+
+
+def test_integral_with_its_standing_current_in_either_direction():
+    time = np.linspace(0, 10e-9, 1001)
+    for standing in (1e-9, -1e-9):
+        assert measure.integral(time, np.full(len(time), standing), 0.0, 10e-9) == pytest.approx(0.0, abs=1e-24)
+
+
 # FUNCTIONS AND ARCS
 
 def test_evaluate_reads_liberty_operators():

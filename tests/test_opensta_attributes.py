@@ -258,7 +258,7 @@ def test_signoff_wants_no_warning_and_checks_every_vector(printed):
 def test_statetable_has_no_supply_and_no_row_for_restore_with_clock_high():
     inputs, rows = statetable()
     assert inputs == ["CLK", "D", "SAVE", "RESTORE"]
-    assert len(rows) == 11
+    assert len(rows) == 13
     for clock, data, save, restore in rows:
         if restore in ("H", "-"):
             assert clock == "L", f"a row has RESTORE {restore} with CLK {clock}"
@@ -291,9 +291,11 @@ def state_rows(text):
 
 def test_library_writes_the_form_of_the_note():
     case = state_rows((CASES / "retention_c.lib").read_text())
-    assert len(case) == 11
+    assert len(case) == 13
     for path in sorted((ROOT / "lib").glob("ebb12_*.lib")):
         text = path.read_text()
         cell = text[text.index("cell (RETDFF2P_X1)"):]
         assert state_rows(text) == case, path.name
         assert "ff (" not in cell[:cell.index("pin (")] and 'retention_cell : "ret2p";' in cell
+        restore = re.findall(r'related_pin : "RESTORE";\s*timing_sense : (\w+);\s*timing_type : (\w+);', cell)
+        assert sorted(restore) == [("negative_unate", "combinational_fall"), ("positive_unate", "combinational_rise")], path.name

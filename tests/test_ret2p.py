@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import gdstk
+
 from ebb.characterise import config, measure
 from ebb.characterise.session import FAILED, SPICEINIT
 
@@ -13,8 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 READER = ROOT / "benches" / "ret2p.py"
 DECK = ROOT / "benches" / "ret2p.sp"
 NETLIST = ROOT / "build" / "extracted" / "RETDFF2P_X1.spice"
+LAYOUT = ROOT / "build" / "gds" / "RETDFF2P_X1.gds"
+NWELL = (64, 20)
 TYPICAL = next(corner for corner in config.corners() if corner.process == "tt")
-PRINTED = {"sleep0_pa": 2.5, "sleep1_pa": 3.5, "hold0_frac": 0.99, "hold1_frac": 0.95}
+PRINTED = {"sleep0_pa": 2.5, "sleep1_pa": 3.5, "hold0_frac": 0.99, "hold1_frac": 0.95, "before0_frac": 1.0, "before1_frac": 1e-6}
 
 
 # FIGURE READER
@@ -57,18 +61,26 @@ def test_worse_saved_value_wins_in_either_order(tmp_path, order):
     pairs = [(2.5, 3.5), (0.99, 0.95)]
     if order:
         pairs = [pair[::-1] for pair in pairs]
-    figures = {"sleep0_pa": pairs[0][0], "sleep1_pa": pairs[0][1], "hold0_frac": pairs[1][0], "hold1_frac": pairs[1][1]}
+    figures = PRINTED | {"sleep0_pa": pairs[0][0], "sleep1_pa": pairs[0][1], "hold0_frac": pairs[1][0], "hold1_frac": pairs[1][1]}
     done = read_figures(tmp_path, ["ret2p run", *printed_lines(figures), "Total elapsed time (seconds) = 0.6"])
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["vddb_sleep_pa = 3.5", "bal_hold_frac = 0.95"]
 
 
+@pytest.mark.parametrize("name, value, passes", [("before0_frac", 0.9, True), ("before0_frac", 0.8999, False),
+                                                  ("before1_frac", 0.1, True), ("before1_frac", 0.1001, False)])
+def test_complement_must_reach_q_before_restore(tmp_path, name, value, passes):
+    done = read_figures(tmp_path, printed_lines(PRINTED | {name: value}))
+    assert (done.returncode == 0) == passes, done.stderr
+    assert passes or f"({name}), so the complement never reached it" in done.stderr and not done.stdout
+
+
 # NGSPICE AT THE TYPICAL CORNER
 
-def header(title, options):
+def header(title, options, corner=TYPICAL):
     assert NETLIST.exists(), f"no extracted netlist {NETLIST}; run signoff extract first"
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return [f"* {title}", f'.lib "{models}" {TYPICAL.process}', f".option {options}", f".temp {TYPICAL.temp:g}"]
+    return [f"* {title}", f'.lib "{models}" {corner.process}', f".option {options}", f".temp {corner.temp:g}"]
 
 
 def start_spice(folder, lines):
@@ -86,9 +98,11 @@ def finish_spice(process):
     return text
 
 
-def bench_figures(folder, gmin, hold=None):
+def bench_figures(folder, gmin, hold=None, method=None):
     options = re.sub(r"(?i)gmin\s*=\s*\S+", f"gmin={gmin:g}", config.spice_options())
     body = DECK.read_text().splitlines()[1:]
+    if method:
+        body = [re.sub(r"(?i)^\.option method=\w+$", f".option method={method}", line) for line in body]
     lines = header("ret2p", options) + [f".param vdd={TYPICAL.vdd:g}", f'.include "{NETLIST}"', *body]
     # The last .param wins, as in signoff's own runs.
     lines += [f".param hold={hold}"] * bool(hold)
@@ -108,6 +122,22 @@ def test_hold_is_long_enough_for_the_sleep_figure_to_settle(tmp_path):
     figures = [sleep_figure(tmp_path / hold, process) for hold, process in zip(holds, runs)]
     assert re.search(r"(?m)^\.param hold=5m ", DECK.read_text())
     assert abs(figures[1] / figures[0] - 1) < 0.001, figures
+
+
+def printed_figures(process):
+    found = dict(re.findall(r"(?m)^(\w+_(?:frac|pa))\s+=\s+(\S+)\s*$", finish_spice(process)))
+    names = ["q0_frac", "q1_frac", "hold0_frac", "hold1_frac", "before0_frac", "before1_frac", "sleep0_pa", "sleep1_pa"]
+    assert sorted(found) == sorted(names), found
+    return {name: float(found[name]) for name in names}
+
+
+def test_gear_and_trapezoidal_steps_agree(tmp_path):
+    assert re.search(r"(?m)^\.option method=gear$", DECK.read_text())
+    methods = ("gear", "trap")
+    runs = [bench_figures(tmp_path / method, config.gmin(), method=method) for method in methods]
+    gear, trap = (printed_figures(process) for process in runs)
+    for name in gear:
+        assert gear[name] == pytest.approx(trap[name], rel=0.01, abs=1e-3), (name, gear, trap)
 
 
 def test_sleep_figure_settles_at_the_configured_gmin(tmp_path):
@@ -131,14 +161,15 @@ def balloon_devices():
     return balloon + below, stacks
 
 
-def test_sleep_current_against_single_devices(tmp_path):
+@pytest.mark.parametrize("corner", config.corners(), ids=lambda corner: corner.name)
+def test_sleep_current_against_single_devices(tmp_path, corner):
     """The cell's VDDB current at its operating point with VDD off, against the sum of its balloon and write devices,
     each alone at its sleep levels. A write stack's middle node is left free, as in the cell."""
-    vdd = TYPICAL.vdd
+    vdd = corner.vdd
     devices, stacks = balloon_devices()
 
     # CELL
-    cell = header("RETDFF2P_X1 asleep", config.spice_options()) + [f'.include "{NETLIST}"']
+    cell = header("RETDFF2P_X1 asleep", config.spice_options(), corner) + [f'.include "{NETLIST}"']
     for saved in (0, 1):
         cell += [f"xsave{saved} 0 0 q{saved} 0 0 0 0 vddb{saved} RETDFF2P_X1", f"vvddb{saved} vddb{saved} 0 {vdd:g}",
                  f".nodeset v(xsave{saved}.bal)={saved * vdd:g} v(xsave{saved}.bal_n)={(1 - saved) * vdd:g}"]
@@ -149,7 +180,7 @@ def test_sleep_current_against_single_devices(tmp_path):
     cell.append(".endc")
 
     # SINGLE DEVICES
-    single, fed = header("balloon devices alone", config.spice_options()), []
+    single, fed = header("balloon devices alone", config.spice_options(), corner), []
     for saved in (0, 1):
         levels = {"vddb": vdd, "vss": 0.0, "save": 0.0, "s": 0.0, "sb": 0.0, "bal": saved * vdd, "bal_n": (1 - saved) * vdd}
         for index, (name, nets, model) in enumerate(devices):
@@ -172,3 +203,34 @@ def test_sleep_current_against_single_devices(tmp_path):
         alone = {name: parts[f"i{high}"] for value, name, high in fed if value == saved}
         ratio = asleep[f"cell{saved}"] / sum(alone.values())
         assert 0.9 < ratio < 1.1, f"saved {saved}: cell {asleep[f'cell{saved}']:.4g} pA, devices alone {alone}"
+
+
+def island():
+    """(area um2, perimeter um) of the VDDB island: the nwell that touches neither rail's edge of the cell."""
+    assert LAYOUT.exists(), f"no layout {LAYOUT}; run python3 -m ebb.build first"
+    cell = next(cell for cell in gdstk.read_gds(LAYOUT).cells if cell.name == "RETDFF2P_X1")
+    (_, bottom), (_, top) = cell.bounding_box()
+    inside = [polygon for polygon in cell.get_polygons(layer=NWELL[0], datatype=NWELL[1])
+              if bottom < polygon.bounding_box()[0][1] and polygon.bounding_box()[1][1] < top - 1.0]
+    assert len(inside) == 1, [polygon.bounding_box() for polygon in inside]
+    return inside[0].area(), inside[0].perimeter()
+
+
+def test_island_junction_is_small_beside_the_sleep_current(tmp_path):
+    """The combined models and the extraction give no diode from the VDDB island to the substrate, so the kit's own
+    ps2nw parasitic model stands in, read with its area once in square metres and once in square microns."""
+    area, perimeter = island()
+    assert 1.5 < area < 3 and 5 < perimeter < 8
+    parasitics = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/parasitics"
+    model = parasitics / "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+    assert model.exists(), model
+    slow = next(corner for corner in config.corners() if corner.process == "ss")
+    lines = ["* island junction", ".param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=1"
+             " sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult=1", f'.include "{model}"',
+             ".option gmin=1e-20", f".temp {slow.temp:g}",
+             f"d1 0 n1 sky130_fd_pr__model__parasitic__diode_ps2nw area={area * 1e-12:g} pj={perimeter * 1e-6:g}",
+             f"d2 0 n2 sky130_fd_pr__model__parasitic__diode_ps2nw area={area:g} pj={perimeter:g}",
+             f"v1 n1 0 {slow.vdd:g}", f"v2 n2 0 {slow.vdd:g}",
+             ".control", "op", "let metres = -1e12 * i(v1)", "print metres", "let microns = -1e12 * i(v2)", "print microns", ".endc"]
+    found = measure.read_prints(finish_spice(start_spice(tmp_path, lines)), ["metres", "microns"])
+    assert 0 <= found["metres"] <= found["microns"] < 1.0, found

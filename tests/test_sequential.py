@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import subprocess
@@ -512,6 +513,12 @@ def retention(tmp_path):
 def fake_retention_results(session, grid):
     """The register's made-up figures, and RESTORE to Q at 50 ps plus 1 ps per slew step, rise twice fall."""
     found = fake_register_results(session, grid)
+    # With SAVE high, Q is 10% slower and its edges cost 50 fJ more
+    found["clock saving"] = {at: {key: replace(window, delay=window.delay * 1.1, energy=window.energy + 50e-15) if key[0] == "switch" else window
+                                  for key, window in windows.items()} for at, windows in found["clock"].items()}
+    # With the balloon at 1, Q falls 20% slower and draws 4 fJ more on each edge
+    found["clock balloon 1"] = {at: {key: replace(window, delay=window.delay * (1.2 if key == ("switch", 0) else 1), energy=window.energy + 4e-15)
+                                     if key[0] == "switch" else window for key, window in windows.items()} for at, windows in found["clock"].items()}
     found["restore"], found["save"] = {}, {}
     for i, j in np.ndindex(len(grid.slews), len(grid.loads)):
         windows = {}
@@ -536,7 +543,39 @@ def test_retention_controls_stay_low_in_states_and_runs(tmp_path):
     assert {volts for _, volts in levels["SAVE"] + levels["RESTORE"]} == {0.0}
     deck = "\n".join(session.circuit("/nokit"))
     assert "vvddb vddb 0 1.8" in deck and "xdut clk d q save restore vdd vss vddb RETDFF2P_X1" in deck
+    assert ".ic v(xdut.bal)=0" in deck.splitlines()
+    plain, _ = register(tmp_path / "plain")
+    assert ".ic" not in "\n".join(plain.circuit("/nokit"))
     assert "i(vvddb)" in session.probes()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clock_arc_takes_the_slower_balloon_in_either_order(tmp_path, order):
+    session, grid = retention(tmp_path)
+    found = fake_retention_results(session, grid)
+    if order < 0:
+        found["clock"], found["clock balloon 1"] = found["clock balloon 1"], found["clock"]
+    result = run.assemble(session, grid, found)
+    plain = next(timing for timing in result.timing if timing.when == "!SAVE")
+    assert plain.delay["rise"][1, 2] == pytest.approx(2 * 121e-12) and plain.delay["fall"][1, 2] == pytest.approx(1.2 * 121e-12)
+    loads = session.cell.loads(grid)
+    assert plain.energy["rise"][0, 1] == pytest.approx(31e-15 + 2e-15 - loads[1] * 1.8 ** 2 - 9e-15)
+
+
+def test_clock_runs_save_the_balloon_first(tmp_path):
+    session, grid = retention(tmp_path)
+    assert [key for key, _, _ in session.clock_grids()] == ["clock", "clock balloon 1", "clock saving"]
+    stimulus = session.clock_run(0.04e-9, 1e-15, {}, 1)
+    events = sorted(stimulus.events, key=lambda event: event.at)
+    save = [event for event in events if event.pin == "SAVE" and event.level == 1][-1]
+    before = [event for event in events if event.pin == "D" and event.at < save.at]
+    assert before[-1].level == 1
+    switch = stimulus.windows["switch", 1][0]
+    stored = [event for event in events if event.pin == "CLK" and event.level == 1 and save.at < event.at < switch.at]
+    data = [event for event in events if event.pin == "D" and save.at < event.at < stored[0].at]
+    assert len(stored) == 1 and data[-1].level == 0
+    plain, _ = register(tmp_path / "plain")
+    assert plain.clock_grids() == [("clock", {}, None)]
 
 
 def test_restore_run_saves_the_level_and_restores_it_over_the_complement(tmp_path):
@@ -571,16 +610,18 @@ def test_save_run_turns_the_balloon_over_in_both_orders(tmp_path):
 def test_restore_tables_leave_out_the_load_and_restore_edge(tmp_path):
     session, grid = retention(tmp_path)
     result = run.assemble(session, grid, fake_retention_results(session, grid))
-    restore = next(timing for timing in result.timing if timing.related == "RESTORE")
-    assert (restore.sense, restore.kind) == ("non_unate", "combinational")
+    rise, fall = (timing for timing in result.timing if timing.related == "RESTORE")
+    assert (rise.sense, rise.kind, list(rise.delay)) == ("positive_unate", "combinational_rise", ["rise"])
+    assert (fall.sense, fall.kind, list(fall.delay)) == ("negative_unate", "combinational_fall", ["fall"])
     loads = session.cell.loads(grid)
-    assert restore.delay["rise"][2, 1] == pytest.approx(104e-12) and restore.delay["fall"][2, 1] == pytest.approx(52e-12)
-    assert restore.energy["rise"][0, 1] == pytest.approx(40e-15 - loads[1] * 1.8 ** 2 - 8e-15)
-    assert restore.energy["fall"][0, 1] == pytest.approx(40e-15 - 6e-15)
+    assert rise.delay["rise"][2, 1] == pytest.approx(104e-12) and fall.delay["fall"][2, 1] == pytest.approx(52e-12)
+    assert rise.energy["rise"][0, 1] == pytest.approx(40e-15 - loads[1] * 1.8 ** 2 - 8e-15)
+    assert fall.energy["fall"][0, 1] == pytest.approx(40e-15 - 6e-15)
     (own,) = result.input_energy["RESTORE"]
     assert own[1]["rise"][0] == pytest.approx(7e-15) and own[1]["fall"][0] == pytest.approx(3e-15)
     (save,) = result.input_energy["SAVE"]
     assert save[1]["rise"][0] == pytest.approx(3.5e-15) and save[1]["fall"][0] == pytest.approx(9e-15)
+    assert result.notes == ["a save that turns the balloon over draws 12.5 fJ, rise plus fall at 150 ps, which SAVE's tables leave out"]
     assert result.capacitance["SAVE"]["rise"] == pytest.approx(0.5e-15)
     assert result.capacitance["RESTORE"]["fall"] == pytest.approx(1e-15)
 
@@ -658,14 +699,71 @@ def test_retention_liberty_carries_its_attributes_and_state_table(tmp_path):
     table = cell.one("statetable")
     assert table.names == ["CLK D SAVE RESTORE", "IQ BAL"]
     assert verilog.state_table(cell) == ("CLK", "D", "IQ")
-    kinds = {timing.attributes["related_pin"]: timing.attributes for timing in output.all("timing")}
-    assert kinds["RESTORE"]["timing_sense"] == "non_unate" and kinds["CLK"]["timing_type"] == "rising_edge"
+    kinds = {(timing.attributes["related_pin"], timing.attributes["timing_type"]): timing for timing in output.all("timing")}
+    assert set(kinds) == {("CLK", "rising_edge"), ("RESTORE", "combinational_rise"), ("RESTORE", "combinational_fall")}
+    clocked = {timing.attributes["when"]: timing for timing in output.all("timing") if timing.attributes["related_pin"] == "CLK"}
+    assert set(clocked) == {"!SAVE", "SAVE"}
+    assert reader.at(clocked["SAVE"].one("cell_rise"), 0.15, 0.008) == pytest.approx(1.1 * reader.at(clocked["!SAVE"].one("cell_rise"), 0.15, 0.008))
+    powers = {group.attributes.get("when"): group for group in output.all("internal_power") if group.attributes["related_pin"] == "CLK"}
+    assert reader.at(powers["SAVE"].one("rise_power"), 0.15, 0.008) == pytest.approx(reader.at(powers["!SAVE"].one("rise_power"), 0.15, 0.008) + 0.048)
+    rise, fall = kinds["RESTORE", "combinational_rise"], kinds["RESTORE", "combinational_fall"]
+    assert rise.attributes["timing_sense"] == "positive_unate" and fall.attributes["timing_sense"] == "negative_unate"
+    assert [group.kind for group in rise.groups] == ["cell_rise", "rise_transition"]
+    assert [group.kind for group in fall.groups] == ["cell_fall", "fall_transition"]
 
 
 def test_retention_specify_has_the_clock_and_restore_paths(tmp_path):
     libraries = [reader.read(retention_library(tmp_path, corner, scale)) for corner, scale in ((CORNER, 1), (SLOW, 2))]
     text = verilog.model(ROOT / "cells" / "RETDFF2P_X1.v", *libraries, 0.15, 0.008, "a test")
-    assert "(posedge CLK => (Q +: D)) = (" in text and "(RESTORE => Q) = (" in text
+    assert "(posedge CLK => (Q +: D)) = (" in text
+    assert re.search(r"\(RESTORE => Q\) = \(0\.10\d+:0\.10\d+:0\.10\d+, 0\.05\d+:0\.05\d+:0\.05\d+\);", text)
+
+
+def test_specify_path_with_one_edge_only_fails(tmp_path):
+    libraries = [reader.read(retention_library(tmp_path, corner)) for corner in (CORNER, SLOW)]
+    for library in libraries:
+        output = library.one("cell", "RETDFF2P_X1").one("pin", "Q")
+        output.groups = [group for group in output.groups if group.attributes.get("timing_type") != "combinational_fall"]
+    with pytest.raises(verilog.VerilogError, match="from RESTORE to Q has a delay for one edge only"):
+        verilog.model(ROOT / "cells" / "RETDFF2P_X1.v", *libraries, 0.15, 0.008, "a test")
+
+
+def balloon_register(clock, data, save, restore, stored, balloon):
+    """What the cell does after one step, clock being "R" for a rising edge or its level; None where it races or is not allowed."""
+    if restore and clock != 0:
+        return None
+    if clock == "R":
+        stored = data
+    elif restore and save:
+        return (stored, balloon) if stored == balloon else ("X", "X")
+    elif restore:
+        stored = balloon
+    return stored, stored if save else balloon
+
+
+def test_state_table_rows_agree_with_the_balloon_register(tmp_path):
+    session, _ = retention(tmp_path)
+    lines = liberty.state_table(session.cell)
+    table = re.search(r'table : "(.*)";', "\n".join(lines), re.S)[1]
+    rows = [row.replace("\\", " ").replace(":", " ").split() for row in table.split(",")]
+
+    def fits(word, value):
+        return word == "-" or {"L": 0, "H": 1, "R": "R"}.get(word) == value or word == "~R" and value != "R"
+
+    checked = 0
+    for clock, data, save, restore, stored, balloon in itertools.product(("R", 0, 1), (0, 1), (0, 1), (0, 1), (0, 1), (0, 1)):
+        wanted = balloon_register(clock, data, save, restore, stored, balloon)
+        matched = [row for row in rows if all(fits(word, value) for word, value in zip(row, (clock, data, save, restore, stored, balloon)))]
+        if wanted is None:
+            assert not matched, (clock, data, save, restore, stored, balloon)
+            continue
+        assert len(matched) == 1, (clock, data, save, restore, stored, balloon, matched)
+        now = {"N": None, "L": 0, "H": 1, "X": "X"}
+        written = tuple(stored if now[word] is None and at == 0 else balloon if now[word] is None else now[word]
+                        for at, word in enumerate(matched[0][6:]))
+        assert written == wanted, (clock, data, save, restore, stored, balloon, matched[0])
+        checked += 1
+    assert checked == 64   # of 96 steps, those with RESTORE high and CLK high or rising are left out
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -684,6 +782,7 @@ def test_garbled_state_table_fails(rows, message):
     ('save = "SAVE"', 'save = "CLK"', "other than the clock"),
     ('backup = "VDDB"', 'backup = "VDDX"', "no port VDDX"),
     ('restore = "RESTORE"', 'restore = "SAVE"', "two distinct controls"),
+    (', balloon = "BAL"', "", "a balloon net"),
 ])
 def test_garbled_retention_description_fails(tmp_path, old, new, message):
     text = (ROOT / "cells" / "characterise.toml").read_text()
@@ -730,6 +829,18 @@ def test_kit_comparison_sets_the_retention_register_beside_the_plain_one(tmp_pat
     for corner in (CORNER, SLOW):
         assert f"| {corner.name} | RETDFF2P_X1 | 60.00 |" in text and f"| {corner.name} | DFF_X1 | 40.00 |" in text
     assert "| RETDFF2P_X1 | 60.00 | 50% | 200% |" in text
+    # the arc with SAVE low, 10% faster than the one with SAVE high, its fall taken with the slower balloon
+    assert "| tt_025C_1v80 | RETDFF2P_X1 | 60.00 | 244.0 | 146.4 |" in text
+
+
+@pytest.mark.parametrize("when, quiet", [("!SAVE", True), ("SAVE", False), ("!SAVE & !RESTORE", True), ("1", True), ("CLK | !D", True)])
+def test_quiet_arc_is_the_one_with_its_pins_low(when, quiet):
+    assert results.quiet(reader.Group("timing", [], {"when": when})) == quiet
+
+
+def test_quiet_arc_with_a_garbled_when_fails():
+    with pytest.raises(reader.LibertyError, match="cannot read"):
+        results.quiet(reader.Group("timing", [], {"when": "SAVE &"}))
 
 
 def test_sleep_current_comes_from_the_run_by_corner(tmp_path):

@@ -22,13 +22,13 @@ module RETDFF2P_X1 (CLK, D, Q, SAVE, RESTORE);
       Q = balloon;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4756:0.4756:0.7435, 0.4801:0.4801:0.7546);
+    (posedge CLK => (Q +: D)) = (0.5004:0.5004:0.7824, 0.4834:0.4834:0.7604);
     (RESTORE => Q) = (0.5040:0.5040:0.7895, 0.3347:0.3347:0.5412);
-    $hold(posedge CLK, negedge D, -0.0471:-0.0471:-0.0308);
+    $hold(posedge CLK, negedge D, -0.0512:-0.0512:-0.0374);
     $hold(posedge CLK, posedge D, -0.0413:-0.0413:-0.0660);
-    $width(negedge CLK, 0.2772:0.2772:0.3856);
-    $width(posedge CLK, 0.2582:0.2582:0.4373);
-    $setup(negedge D, posedge CLK, 0.1079:0.1079:0.1465);
-    $setup(posedge D, posedge CLK, 0.0688:0.0688:0.1316);
+    $width(negedge CLK, 0.2772:0.2772:0.3784);
+    $width(posedge CLK, 0.2500:0.2500:0.4188);
+    $setup(negedge D, posedge CLK, 0.1066:0.1066:0.1413);
+    $setup(posedge D, posedge CLK, 0.0620:0.0620:0.1171);
   endspecify
 endmodule

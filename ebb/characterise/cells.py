@@ -59,6 +59,7 @@ class Cell:
     restore: str = ""
     backup: tuple = ()   # supplies that stay up while VDD is off
     retention: str = ""  # the Liberty retention_cell class
+    balloon: str = ""    # the labelled net that holds Q's value
 
     @property
     def sequential(self):
@@ -225,8 +226,8 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         except (OSError, lef.LefError) as error:
             raise CellError(f"{name}: {error}") from None
         retention = entries[name].get("retention", {})
-        if not isinstance(retention, dict) or set(retention) - {"save", "restore", "backup", "class"}:
-            raise CellError(f"{name}: retention must be a table of save, restore, backup and class")
+        if not isinstance(retention, dict) or set(retention) - {"save", "restore", "backup", "class", "balloon"}:
+            raise CellError(f"{name}: retention must be a table of save, restore, backup, class and balloon")
         backup = tuple(retention.get("backup", "").split())
         signals = [port for port in ports if port not in SUPPLIES + backup]
         if missing := [port for port in SUPPLIES + backup if port not in ports]:
@@ -245,7 +246,8 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         if not isinstance(register, dict):
             raise CellError(f"{name}: ff must be a table of clocked_on and next_state")
         cell = Cell(name, tuple(ports), inputs, outputs, functions, drive, register.get("clocked_on", ""), register.get("next_state", ""),
-                    retention.get("save", ""), retention.get("restore", ""), backup, retention.get("class", ""))
+                    retention.get("save", ""), retention.get("restore", ""), backup, retention.get("class", ""),
+                    retention.get("balloon", ""))
         if register:
             check_register(cell, grid, path)
         if retention:
@@ -304,5 +306,5 @@ def check_retention(cell):
         pin = getattr(cell, role)
         if pin not in cell.inputs or pin == cell.clock:
             raise CellError(f"{name}: retention {role} {pin!r} must be an input other than the clock")
-    if cell.save == cell.restore or not cell.backup or not cell.retention:
-        raise CellError(f"{name}: retention needs two distinct controls, a backup supply and a class")
+    if cell.save == cell.restore or not cell.backup or not cell.retention or not cell.balloon:
+        raise CellError(f"{name}: retention needs two distinct controls, a backup supply, a class and a balloon net")

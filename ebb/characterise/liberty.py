@@ -99,11 +99,16 @@ def table(kind, template, result, values, scale, first=None, second=None, second
 
 def state_table(cell):
     """A retention register as a state table of IQ and the balloon BAL, since OpenSTA cannot read an ff whose clear and
-    preset name a latch's state. SAVE copies IQ into BAL, and RESTORE copies BAL into IQ while the clock is low."""
+    preset name a latch's state. SAVE copies IQ into BAL, and RESTORE copies BAL into IQ while the clock is low.
+
+    SAVE and RESTORE high together keep IQ and BAL where they agree already. Where they differ, the two
+    controls rose together and the cell races, so both are unknown.
+    """
     clock, data, save, restore = cell.clock, cell.data, cell.save, cell.restore
     rows = ["R H L L : - - : H N", "R L L L : - - : L N", "R H H L : - - : H H", "R L H L : - - : L L",
             "~R - L L : - - : N N", "~R - H L : L - : L L", "~R - H L : H - : H H",
-            "L - L H : - L : L N", "L - L H : - H : H N", "L - H H : - L : L L", "L - H H : - H : H H"]
+            "L - L H : - L : L N", "L - L H : - H : H N",
+            "L - H H : L L : N N", "L - H H : H H : N N", "L - H H : L H : X X", "L - H H : H L : X X"]
     table = ", \\\n".join(("" if at == 0 else " " * 15) + row for at, row in enumerate(rows))
     return [f'    statetable ("{clock} {data} {save} {restore}", "IQ BAL") {{', f'      table : "{table}";', "    }"]
 
@@ -167,14 +172,15 @@ def cell_group(result, area):
             lines += ["      timing () {", f'        related_pin : "{timing.related}";',
                       f"        timing_sense : {timing.sense};", f"        timing_type : {timing.kind};"]
             lines += [f'        when : "{timing.when}";'] * bool(timing.when)
-            lines += table("cell_rise", f"delay_{template}", result, timing.delay["rise"], TIME)
-            lines += table("rise_transition", f"delay_{template}", result, timing.transition["rise"], TIME)
-            lines += table("cell_fall", f"delay_{template}", result, timing.delay["fall"], TIME)
-            lines += table("fall_transition", f"delay_{template}", result, timing.transition["fall"], TIME)
+            # A combinational_rise or combinational_fall arc has the tables of its own edge only.
+            edges = [edge for edge in ("rise", "fall") if edge in timing.delay]
+            for edge in edges:
+                lines += table(f"cell_{edge}", f"delay_{template}", result, timing.delay[edge], TIME)
+                lines += table(f"{edge}_transition", f"delay_{template}", result, timing.transition[edge], TIME)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{timing.related}";']
             lines += [f'        when : "{timing.when}";'] * bool(timing.when)
-            lines += table("rise_power", f"energy_{template}", result, timing.energy["rise"], ENERGY)
-            lines += table("fall_power", f"energy_{template}", result, timing.energy["fall"], ENERGY)
+            for edge in edges:
+                lines += table(f"{edge}_power", f"energy_{template}", result, timing.energy[edge], ENERGY)
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]

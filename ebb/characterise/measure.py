@@ -85,12 +85,18 @@ def crossing(time, volts, level, rising, start, end):
 
 
 def integral(time, current, start, end):
-    """The charge of current over [start, end], less the current that stands at end."""
+    """The charge of current over [start, end], less the current that stands at its end.
+
+    The standing current is the mean over the window's last tenth, short of its last hundredth, because the
+    next edge may begin at end itself and the point after it already carries that edge's current.
+    """
     inside = (time >= start) & (time <= end)
     t, i = time[inside], current[inside]
     if len(t) < 2:
         raise MeasureError(f"no time points between {start:.4g} and {end:.4g} s")
-    standing = float(np.interp(end, time, current))
+    span = end - start
+    tail = np.linspace(end - span / 10, end - span / 100, 91)
+    standing = float(np.mean(np.interp(tail, time, current)))
     return float(np.trapezoid(i - standing, t))
 
 

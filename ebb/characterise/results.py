@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import reader
+from .cells import CellError, evaluate
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130_fd_sc_hd"
@@ -67,15 +68,25 @@ def leakage_unit(text):
     return int(found[0][0]) * {"m": 1e9, "u": 1e6, "n": 1e3, "p": 1}[found[0][1]]
 
 
+def quiet(group):
+    """Whether a group's when holds with every pin it names low, as a retention register's SAVE is in use."""
+    when = group.attributes.get("when", "1")
+    try:
+        return bool(evaluate(when, dict.fromkeys(re.findall(r"[A-Za-z_]\w*", when), 0)))
+    except CellError as error:
+        raise reader.LibertyError(str(error)) from None
+
+
 def register_figures(cell, clock, data, output):
     """(area um2, CLK to Q rise and fall ps, setup and hold for data rising and falling ps, CLK and Q energy fJ) at SLEW and LOAD.
 
     CLK energy is the clock pin's rise_power plus fall_power, and Q energy is Q's rise_power plus fall_power from CLK.
+    Where an arc is split by its when, the figures are those with every pin it names low.
     """
     pin = cell.one("pin", output)
     where = f"{cell.name}: "
     timing = only([group for group in pin.all("timing") if group.attributes.get("related_pin") == clock
-                   and group.attributes.get("timing_type") == "rising_edge"], where + f"rising_edge timing from {clock}")
+                   and group.attributes.get("timing_type") == "rising_edge" and quiet(group)], where + f"rising_edge timing from {clock}")
     rise, fall = (1000 * reader.at(timing.one(kind), SLEW, LOAD) for kind in ("cell_rise", "cell_fall"))
     constraints = []
     for kind in ("setup_rising", "hold_rising"):
@@ -84,7 +95,7 @@ def register_figures(cell, clock, data, output):
         constraints += [1000 * reader.at(group.one(f"{edge}_constraint"), SLEW, SLEW) for edge in ("rise", "fall")]
     clock_power = only(cell.one("pin", clock).all("internal_power"), where + f"internal_power of {clock}")
     clock_energy = 1000 * sum(reader.at(clock_power.one(kind), SLEW) for kind in ("rise_power", "fall_power"))
-    output_power = only([group for group in pin.all("internal_power") if group.attributes.get("related_pin") == clock],
+    output_power = only([group for group in pin.all("internal_power") if group.attributes.get("related_pin") == clock and quiet(group)],
                         where + f"internal_power of {output} from {clock}")
     output_energy = 1000 * sum(reader.at(output_power.one(kind), SLEW, LOAD) for kind in ("rise_power", "fall_power"))
     return (cell.number("area"), rise, fall, *constraints, clock_energy, output_energy)

@@ -52,6 +52,7 @@ class Result:
     leakage: list          # [(state, watts)]
     constraints: list = field(default_factory=list)
     input_energy: dict = field(default_factory=dict)   # {input: [(when, {"rise": array, "fall": array} by slew)]}
+    notes: list = field(default_factory=list)          # figures that no table carries
 
 
 def plan(cell, corner, grid, netlist, folder, options):
@@ -145,6 +146,9 @@ def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner
     transients = sum(len(session.transients) + getattr(session, "simulated", 0) for session in sessions)
     points = sum(len(session.states) for session in sessions if not session.cell.sequential)
     print(f"characterise: {len(sessions)} ngspice sessions, {transients} transients, {points} operating points, {jobs} workers")
+    for (cell, corner), result in results.items():
+        for note in result.notes:
+            print(f"characterise: {cell} at {corner}: {note}")
     for (cell, corner), taken in sorted(seconds.items(), key=lambda item: -item[1]):
         print(f"characterise: {cell} at {corner} took {taken:.0f} s")
     return results

@@ -1,5 +1,5 @@
 import itertools
-from collections import deque
+from collections import defaultdict, deque
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -174,11 +174,19 @@ class Register(Session):
         stimulus.edge(cell.clock, 1, fast, self.switch_settle(stimulus.load))
         stimulus.edge(cell.clock, 0, fast, SETTLE)
 
-    def clock_run(self, slew, load):
-        """The output takes each level on a clock edge, and then the clock rises again with nothing to change."""
+    def clock_run(self, slew, load, side=None, balloon=None):
+        """The output takes each level on a clock edge, and then the clock rises again with nothing to change.
+
+        A retention register's balloon starts at 0, and is saved at 1 first where balloon is 1, since the restore stage
+        loads the slave through a device that the balloon turns on.
+        """
         cell, fast = self.cell, self.grid.slews[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, load, [slew])
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 0} | (side or {}), load, [slew])
         self.preset(stimulus, 0)
+        if balloon:
+            self.store(stimulus, balloon)
+            self.strobe(stimulus, cell.save)
+            self.store(stimulus, 0)
         for level in (1, 0):
             stimulus.edge(cell.data, level, fast, SETTLE)
             stimulus.edge(cell.clock, 1, slew, self.switch_settle(load), ("switch", level))
@@ -292,7 +300,8 @@ class Register(Session):
         self.strobe(stimulus, cell.clock, self.switch_settle(stimulus.load))
 
     def restore_run(self, slew, load):
-        """For each level the balloon saves it, the register takes the other, and RESTORE brings it back, then rises once more with nothing to change."""
+        """For each level the balloon saves it, the register takes the other, and RESTORE brings it back. RESTORE then
+        rises once more with nothing to change."""
         cell = self.cell
         stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, load, [slew])
         for level in (1, 0):
@@ -396,6 +405,12 @@ class Register(Session):
             table[index] = self.search(what, works, low, high)
         return table
 
+    def clock_grids(self):
+        """(found key, side levels, balloon level) of each grid of clock runs."""
+        if not self.cell.save:
+            return [("clock", {}, None)]
+        return [("clock", {}, 0), ("clock balloon 1", {}, 1), ("clock saving", {self.cell.save: 1}, None)]
+
     def sides(self):
         """Side levels under which a pulse width is searched. SAVE high loads the slave with the balloon's write stage."""
         return [{}] + [{self.cell.save: 1}] * bool(self.cell.save)
@@ -439,21 +454,30 @@ class Register(Session):
         finally:
             pipe.close()
 
-    def measure_all(self, pipe):
+    def grid_runs(self, pipe, build, prefix, switch, quiet):
+        """{(slew index, load index): windows} of runs over the table grid, in which the output switches in the windows
+        named switch and holds in those named quiet, for each level."""
         cell, grid = self.cell, self.grid
-        loads = cell.loads(grid)
-        found = {"clock": {}, "data": {}}
-
-        # CLOCK TO OUTPUT
-        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(loads)):
-            stimulus = self.clock_run(slew, load)
-            waves = self.simulate(pipe, stimulus, f"clock{i}{j}.txt")
+        found = {}
+        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(cell.loads(grid))):
+            stimulus = build(slew, load)
+            waves = self.simulate(pipe, stimulus, f"{prefix}{i}{j}.txt")
             windows = {}
             for level in (1, 0):
-                windows["switch", level] = self.switched(waves, stimulus, ("switch", level), cell.stored(self.output, level))
-                for name in ("fall", "hold", "after hold"):
+                windows[switch, level] = self.switched(waves, stimulus, (switch, level), cell.stored(self.output, level))
+                for name in quiet:
                     windows[name, level] = self.held(waves, stimulus, (name, level))
-            found["clock"][i, j] = windows
+            found[i, j] = windows
+        return found
+
+    def measure_all(self, pipe):
+        cell, grid = self.cell, self.grid
+        found = {"data": {}}
+
+        # CLOCK TO OUTPUT
+        for number, (key, side, balloon) in enumerate(self.clock_grids()):
+            found[key] = self.grid_runs(pipe, lambda slew, load: self.clock_run(slew, load, side, balloon), f"clock{number or ''}",
+                                        "switch", ("fall", "hold", "after hold"))
 
         # DATA
         for i, slew in enumerate(grid.slews):
@@ -463,16 +487,7 @@ class Register(Session):
 
         # RETENTION
         if cell.restore:
-            found["restore"] = {}
-            for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(loads)):
-                stimulus = self.restore_run(slew, load)
-                waves = self.simulate(pipe, stimulus, f"restore{i}{j}.txt")
-                windows = {}
-                for level in (1, 0):
-                    windows["restore", level] = self.switched(waves, stimulus, ("restore", level), cell.stored(self.output, level))
-                    for name in ("restore off", "restore held", "restore held off"):
-                        windows[name, level] = self.held(waves, stimulus, (name, level))
-                found["restore"][i, j] = windows
+            found["restore"] = self.grid_runs(pipe, self.restore_run, "restore", "restore", ("restore off", "restore held", "restore held off"))
         if cell.save:
             found["save"] = {}
             for i, slew in enumerate(grid.slews):
@@ -529,22 +544,33 @@ def assemble(session, grid, found):
         raise run.CharacteriseError(f"{cell.name}: {len(found['leakage'])} leakage figures for {len(session.states)} states")
     loads, output = cell.loads(grid), cell.outputs[0]
     shape = (len(grid.slews), len(loads))
-    timing = run.Timing(cell.clock, output, "non_unate", kind="rising_edge")
-    for table in (timing.delay, timing.transition, timing.energy):
-        table.update({edge: np.full(shape, np.nan) for edge in run.EDGES})
-    for (i, j), windows in found["clock"].items():
-        for level in (0, 1):
-            edge = windows["switch", level]
-            name = "rise" if cell.stored(output, level) else "fall"
-            if edge.rising != (name == "rise"):
-                raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on storing {level}")
-            timing.delay[name][i, j] = edge.delay
-            timing.transition[name][i, j] = edge.slew
-            # The clock's own energy is in its pin's tables, so the same edge with nothing to store is taken off.
-            timing.energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["hold", level].energy
-    for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
-        if np.isnan(table).any():
-            raise run.CharacteriseError(f"{cell.name}: the tables of {cell.clock} to {output} have holes")
+    # With SAVE high the balloon follows Q, which slows Q and costs energy, so a retention register has an arc for each
+    # level of SAVE. With SAVE low the slower balloon level sets delay and slew, and energy is the mean over the two.
+    grids = ([("", [found["clock"]])] if not cell.save else
+             [(f"!{cell.save}", [found["clock"], found["clock balloon 1"]]), (cell.save, [found["clock saving"]])])
+    timings = []
+    for when, variants in grids:
+        timing = run.Timing(cell.clock, output, "non_unate", when, kind="rising_edge")
+        for table in (timing.delay, timing.transition, timing.energy):
+            table.update({edge: np.full(shape, np.nan) for edge in run.EDGES})
+        energies = defaultdict(list)
+        for windows_at in variants:
+            for (i, j), windows in windows_at.items():
+                for level in (0, 1):
+                    edge = windows["switch", level]
+                    name = "rise" if cell.stored(output, level) else "fall"
+                    if edge.rising != (name == "rise"):
+                        raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on storing {level}")
+                    timing.delay[name][i, j] = np.fmax(timing.delay[name][i, j], edge.delay)
+                    timing.transition[name][i, j] = np.fmax(timing.transition[name][i, j], edge.slew)
+                    # The clock's own energy is in its pin's tables, so the same edge with nothing to store is taken off.
+                    energies[name, i, j].append(edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["hold", level].energy)
+        for (name, i, j), values in energies.items():
+            timing.energy[name][i, j] = np.mean(values)
+        for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
+            if np.isnan(table).any():
+                raise run.CharacteriseError(f"{cell.name}: the tables of {cell.clock} to {output}{' when ' * bool(when)}{when} have holes")
+        timings.append(timing)
 
     # INPUT ENERGY AND CAPACITANCE
     light = [found["clock"][i, 0] for i in range(len(grid.slews))]
@@ -564,24 +590,28 @@ def assemble(session, grid, found):
             if not farads > 0:
                 raise run.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
 
-    timings, inputs = [timing], {cell.clock: [("", clock)], cell.data: data}
+    inputs, notes = {cell.clock: [("", clock)], cell.data: data}, []
     if cell.restore:
-        restore = run.Timing(cell.restore, output, "non_unate")
-        for table in (restore.delay, restore.transition, restore.energy):
-            table.update({edge: np.full(shape, np.nan) for edge in run.EDGES})
+        # One arc for each edge of Q, so that a falling RESTORE, which never moves Q, times no path.
+        arcs = {"rise": run.Timing(cell.restore, output, "positive_unate", kind="combinational_rise"),
+                "fall": run.Timing(cell.restore, output, "negative_unate", kind="combinational_fall")}
+        for name, arc in arcs.items():
+            for table in (arc.delay, arc.transition, arc.energy):
+                table[name] = np.full(shape, np.nan)
         for (i, j), windows in found["restore"].items():
             for level in (0, 1):
                 edge, name = windows["restore", level], "rise" if cell.stored(output, level) else "fall"
                 if edge.rising != (name == "rise"):
                     raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on restoring {level}")
-                restore.delay[name][i, j] = edge.delay
-                restore.transition[name][i, j] = edge.slew
+                arcs[name].delay[name][i, j] = edge.delay
+                arcs[name].transition[name][i, j] = edge.slew
                 # RESTORE's own energy is in its pin's tables, so the same edge with nothing to restore is taken off.
-                restore.energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["restore held", level].energy
-        for table in (*restore.delay.values(), *restore.transition.values(), *restore.energy.values()):
-            if np.isnan(table).any():
-                raise run.CharacteriseError(f"{cell.name}: the tables of {cell.restore} to {output} have holes")
-        timings.append(restore)
+                arcs[name].energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["restore held", level].energy
+        for arc in arcs.values():
+            for table in (*arc.delay.values(), *arc.transition.values(), *arc.energy.values()):
+                if np.isnan(table).any():
+                    raise run.CharacteriseError(f"{cell.name}: the tables of {cell.restore} to {output} have holes")
+        timings += arcs.values()
         light = [found["restore"][i, 0] for i in range(len(grid.slews))]
         falls = ("restore off", "restore held off")
         inputs[cell.restore] = [("", {"rise": np.array([np.mean([windows["restore held", level].energy for level in (0, 1)]) for windows in light]),
@@ -597,6 +627,10 @@ def assemble(session, grid, found):
         inputs[cell.save] = [("", {edge: np.array([np.mean([found["save"][i][name, level].energy for level in (0, 1)])
                                                    for i in range(len(grid.slews))]) for edge, name in held.items()})]
         rises, falls = ("save", "save held"), ("save off", "save held off")
+        at = grid.slews.index(min(grid.slews, key=lambda slew: abs(slew - 0.15e-9)))
+        turned = np.mean([sum(found["save"][at][name, level].energy for name in ("save", "save off")) for level in (0, 1)])
+        notes.append(f"a save that turns the balloon over draws {turned * 1e15:.3g} fJ, rise plus fall at "
+                     f"{grid.slews[at] * 1e12:.4g} ps, which SAVE's tables leave out")
         at = found["save"][grid.capacitance_point[0]]
         capacitance[cell.save] = {edge: np.mean([abs(at[name, level].input_charge) for name in names for level in (0, 1)]) / vdd
                                   for edge, names in (("rise", rises), ("fall", falls))}
@@ -617,4 +651,4 @@ def assemble(session, grid, found):
             if np.shape(values) != (len(slews),) * (2 if constraint.constrained else 1) or np.isnan(values).any():
                 raise run.CharacteriseError(f"{cell.name}: the {constraint.kind} {edge} table of {constraint.pin} has holes")
     return run.Result(cell, session.corner, grid.slews, loads, timings, capacitance,
-                      list(zip(session.states, found["leakage"])), constraints, inputs)
+                      list(zip(session.states, found["leakage"])), constraints, inputs, notes)

@@ -111,6 +111,8 @@ class Session:
         lines += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
         lines += [f".param load_{self.node(pin)}=1f" for pin in cell.outputs]
         lines += [f"c{self.node(pin)} {self.node(pin)} 0 {{load_{self.node(pin)}}}" for pin in cell.outputs]
+        # A retention register's balloon starts every run at 0, since its level changes the load on the slave.
+        lines += [f".ic v(xdut.{self.node(cell.balloon)})=0"] * bool(cell.balloon)
         return lines + [f".option noinit {OPTIONS}"]
 
     def load_lines(self, loads):

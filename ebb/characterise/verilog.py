@@ -27,11 +27,15 @@ def delays(library, cell, slew, load):
             kind = timing.attributes.get("timing_type", "combinational")
             if kind in CHECKS:
                 continue
-            rise, fall = (reader.at(timing.one(table), slew, load) for table in ("cell_rise", "cell_fall"))
-            key = (timing.attributes["related_pin"], pin.name, kind)
-            earlier = found.get(key, (rise, fall))
-            found[key] = (max(rise, earlier[0]), max(fall, earlier[1]))
-    return found
+            # combinational_rise and combinational_fall each give one edge of a combinational path
+            edges = {"combinational_rise": ("rise",), "combinational_fall": ("fall",)}.get(kind, ("rise", "fall"))
+            key = (timing.attributes["related_pin"], pin.name, "combinational" if kind.startswith("combinational") else kind)
+            earlier = found.setdefault(key, {})
+            for edge in edges:
+                earlier[edge] = max(reader.at(timing.one(f"cell_{edge}"), slew, load), earlier.get(edge, -float("inf")))
+    if halves := [key for key, edges in found.items() if len(edges) != 2]:
+        raise VerilogError(f"{cell}: the path from {halves[0][0]} to {halves[0][1]} has a delay for one edge only")
+    return {key: (edges["rise"], edges["fall"]) for key, edges in found.items()}
 
 
 def checks(library, cell, slew):

@@ -35,8 +35,10 @@ library (retention_c) {
                ~R - H L : H - : H H, \
                L - L H : - L : L N, \
                L - L H : - H : H N, \
-               L - H H : - L : L L, \
-               L - H H : - H : H H";
+               L - H H : L L : N N, \
+               L - H H : H H : N N, \
+               L - H H : L H : X X, \
+               L - H H : H L : X X";
     }
     pin (CLK) {
       direction : input;

@@ -29,9 +29,15 @@ These rules hold for the cell, and the cell is not checked outside them:
 
 - CLK must be low while RESTORE is high, because the restore stage and the slave pass gate would fight. signoff's logic check leaves that state out (`legal = "!(CLK & RESTORE)"` in `signoff/ebb12.toml`), and nothing else drives it. SAVE with CLK high only lets the balloon follow the slave, and the logic check takes it.
 - SAVE must be held low from the always-on domain while VDD is off and while it ramps, because the SAVE devices alone guard the balloon while S and SB are undefined.
+- SAVE and RESTORE pulses must be at least 5 ns wide, as the ret2p bench drives them. The library gives no pulse width check on them (`signoff/pending`).
+- SAVE and RESTORE must not rise together. Raised one after the other they leave the register and the balloon as they are, but together they race, and the Liberty state table gives both as unknown.
 - The logic check holds VDDB at VDD and never powers VDD down. The power-down sequence is the ret2p bench's.
 
-The ret2p bench (`benches/ret2p.sp`) runs that sequence on the extracted netlist at both corners, with VDDB held at VDD. For a 0 and then a 1 it clocks the value in, pulses SAVE, ramps VDD to 0 in 1 us, holds, ramps VDD back, clocks in the complement, pulses RESTORE with CLK low and reads Q. CLK, D, SAVE and RESTORE are low while VDD is off. The VDDB current is averaged over the last fifth of the hold and the higher balloon node is read at its end, and `benches/ret2p.py` gives the specification the worse of the two saved values. The hold is 5 ms, because the nodes inside the write stacks, which the VDD ramp leaves off their DC levels, move only by leakage. `tests/test_ret2p.py` runs the bench at tt with a 2 ms hold, which must read within 0.1% of the 5 ms figure. It also holds the sleep current to the sum of the balloon and write devices, each alone, and to a GMIN a hundred times lower. The deck integrates by Gear, because trapezoidal steps of tens of ns on the VDD ramp turned the balloon over on waking in one run.
+The ret2p bench (`benches/ret2p.sp`) runs that sequence on the extracted netlist at both corners, with VDDB held at VDD. For a 0 and then a 1 it clocks the value in, pulses SAVE, ramps VDD to 0 in 1 us, holds, ramps VDD back, clocks in the complement, pulses RESTORE with CLK low and reads Q. CLK, D, SAVE and RESTORE are low while VDD is off. The VDDB current is averaged over the last fifth of the hold, and the balloon node that holds the saved value high (BAL_N for a 0, BAL for a 1) is read at its end, so a balloon that turned over in its sleep fails. `benches/ret2p.py` gives the specification the worse of the two saved values, and stops the run unless Q held the complement just before RESTORE.
+
+The hold is 5 ms, because the nodes inside the write stacks, which the VDD ramp leaves off their DC levels, move only by leakage. `tests/test_ret2p.py` runs the bench at tt with a 2 ms hold, which must read within 0.1% of the 5 ms figure, and with trapezoidal steps in place of Gear, which must agree within 1%. The VDD ramps are drawn in ten steps, whose corners bound the time step while the register wakes. The same file holds the sleep current to the sum of the balloon and write devices, each alone, at both corners, and to a GMIN a hundred times lower.
+
+The sleep current is set by the junctions of the balloon and write devices' diffusions, whose areas the extraction gives and a schematic lacks. The kit's combined models have no diode from an nwell to the substrate, and the extraction gives none, so the island's own junction is not in the figure. The kit's ps2nw parasitic model puts it under 1 pA at ss (`tests/test_ret2p.py`).
 
 ## Set-up and use
 
@@ -63,14 +69,14 @@ A combinational cell's session is one batch deck. A register's session is fed th
 | Constraint tables | setup and hold by CLK slew and D slew, pulse width by CLK slew, each of 10 ps, 150 ps and 1.5 ns. Times run from 50% to 50% |
 | Search | bisection of 8 steps. The first entry of each table is searched in -0.4 to 0.6 ns (pulse width, 1 ns above its floor), and every other entry about its neighbour's result, within 0.1 ns plus a quarter of the change of each ramp. The passing end of the last step is written, and an answer outside its window stops the run |
 | Capacitance | charge that the input's source gives over its edges at 40 ps and the lightest load, over the swing, averaged over the edges |
-| Energy | from VDD (and VDDB, where the cell has it) over each edge, less the standing current, with the load's CV2 taken off the rising edge |
+| Energy | from VDD (and VDDB, where the cell has it) over each edge, less the standing current over the last tenth of its window, with the load's CV2 taken off the rising edge. The tables sum the supplies and give no `related_pg_pin` |
 | Register energy | CLK: its edges with Q held, averaged over D. Q from CLK: the edge that moves Q, less the same CLK edge with Q held. D: its edges while CLK is low and while it is high, each with its `when` |
 | Leakage | operating point in every input state, power from every source |
 | Register leakage | power from every source in each of the 8 states of CLK, D and Q, reached by a transient and held for 1 ms, so that the nodes between stacked off devices reach their DC levels |
-| Retention controls | SAVE and RESTORE are low in every table but their own, and in the leakage states. VDDB is held at VDD |
-| RESTORE to Q | with CLK low, the balloon saves a level, the register takes its complement, and RESTORE rises and brings the level back (`combinational`, `non_unate`). Its energy is less the same RESTORE edge with nothing to restore |
-| SAVE and RESTORE energy | their edges with Q held and the balloon at Q's level already. A save that turns the balloon over draws more, which no `when` can name |
-| Retention pulse width | the larger of the searches with SAVE low and with SAVE high, since the balloon's write stage loads the slave |
+| Retention controls | SAVE and RESTORE are low in every table but their own, and in the leakage states. VDDB is held at VDD. Each run starts with the balloon at 0 (an `.ic` on BAL, named by `balloon` in `cells/characterise.toml`), since its level changes the load on the slave |
+| RESTORE to Q | with CLK low, the balloon saves a level, the register takes its complement, and RESTORE rises and brings the level back. Q rising is a `combinational_rise` arc and Q falling a `combinational_fall` arc, so that a falling RESTORE times no path. Its energy is less the same RESTORE edge with nothing to restore |
+| SAVE and RESTORE energy | their edges with Q held and the balloon at Q's level already, as signoff's arcs check measures them. A save that turns the balloon over draws more, which no `when` can name, and the characteriser prints that energy for each corner |
+| Retention CLK tables | CLK to Q and its energy twice, with `when` SAVE low and SAVE high, since the balloon follows Q while SAVE is high. With SAVE low, the clock runs are made with the balloon at 0 and saved at 1, because the balloon turns on a restore device that loads the slave. The slower sets delay and slew, and energy is the mean. The CLK pulse width is the larger of the searches at the two levels of SAVE |
 | GMIN | `[spice] options` of `signoff/ebb12.toml` (1e-15) |
 
 The grid, the search settings and each cell's Liberty function (with an `ff` group for a register, and a `retention` table for a retention register) are in `cells/characterise.toml`. A retention register's Liberty holds its state in a `statetable` of IQ and the balloon BAL, with `retention_cell`, a VDDB `pg_pin` of `pg_type : backup_power`, `retention_pin` on SAVE and RESTORE and `power_down_function` on Q. `doc/opensta_attributes.md` says why that form, and what OpenSTA and Yosys make of each attribute. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.

@@ -100,8 +100,9 @@ signoff help models | grep -E '^- \*\*(logic|liberty)\*\*'
 ## What form C leaves out
 
 - The power-down. The table has no VDD among its inputs and assumes that VDD is up. IQ is lost while VDD is off, and only power_down_function on Q hints at that, which both tools drop.
-- The order of the controls. CLK must be low while RESTORE is high, and SAVE must be held low while VDD is off or ramping. The table simply has no row with RESTORE high and CLK high or rising, and no Liberty group in the library carries either rule, so a tool that reads it has nothing to check a design against. signoff's logic check leaves CLK and RESTORE both high out as well.
-- Timing on the controls. RESTORE to Q is a combinational arc of sense non_unate, which OpenSTA times as a path only. The library gives no setup, hold, recovery, removal or pulse width check on SAVE or RESTORE. Its only checks are the setup and hold of D and the pulse width of CLK. The command below lists the library's setup, hold, recovery, removal, pulse width, nochange and skew checks by pin, so a check on SAVE or RESTORE would show there.
+- The order of the controls. CLK must be low while RESTORE is high, and SAVE must be held low while VDD is off or ramping. SAVE and RESTORE must not rise together, and where IQ and BAL differ with both high the table gives both as unknown (X). The table simply has no row with RESTORE high and CLK high or rising, and no Liberty group in the library carries either rule, so a tool that reads it has nothing to check a design against. signoff's logic check leaves CLK and RESTORE both high out as well.
+- Timing on the controls. RESTORE to Q is a `combinational_rise` arc for Q rising and a `combinational_fall` arc for Q falling, which OpenSTA times as paths from a rising RESTORE only. The library gives no setup, hold, recovery, removal or pulse width check on SAVE or RESTORE. Its only checks are the setup and hold of D and the pulse width of CLK. The command below lists the library's setup, hold, recovery, removal, pulse width, nochange and skew checks by pin, so a check on SAVE or RESTORE would show there.
+- The supply of each figure. Leakage and energy are the sum over VDD and VDDB, and the library gives no `related_pg_pin`.
 - The energy of a save that turns the balloon over. SAVE's tables are taken with the balloon at Q's level already, since no `when` can name the balloon.
 - A model for synthesis. Yosys can read form C only as a black box, so a Yosys flow sees RETDFF2P_X1 with no function at all.
 

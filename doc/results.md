@@ -29,11 +29,11 @@ its own characterisation, not from our extraction, so they are a guide and not a
 
 | Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.17 | 249.8 |
-| tt_025C_1v80 | RETDFF2P_X1 | 86.33 | 475.6 | 480.1 | 68.8 | 107.9 | -41.3 | -47.1 | 43.32 | 60.96 | 263.4 |
+| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.16 | 249.8 |
+| tt_025C_1v80 | RETDFF2P_X1 | 86.33 | 497.2 | 483.4 | 62.0 | 106.6 | -41.3 | -51.2 | 43.30 | 61.29 | 258.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 | 8.4 |
-| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.29 | 32.46 | 1748.1 |
-| ss_100C_1v60 | RETDFF2P_X1 | 86.33 | 743.5 | 754.6 | 131.6 | 146.5 | -66.0 | -30.8 | 34.52 | 48.23 | 1848.5 |
+| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.28 | 32.44 | 1748.1 |
+| ss_100C_1v60 | RETDFF2P_X1 | 86.33 | 777.7 | 760.4 | 117.1 | 141.3 | -66.0 | -37.4 | 34.44 | 48.42 | 1799.9 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 | 14652.0 |
 
 ## Area of retention
@@ -69,6 +69,6 @@ That run read these inputs, named by the first digits of their sha256.
 
 | Input | sha256 |
 |---|---|
-| `benches/ret2p.sp` | faa2d315fca4 |
+| `benches/ret2p.sp` | 37f0f324be30 |
 | `build/gds/RETDFF2P_X1.gds` | 046f2bc45680 |
 | `cells/RETDFF2P_X1.spice` | e5167087b5e5 |
