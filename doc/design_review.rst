@@ -46,7 +46,7 @@ Review of the plan
      - A balloon whose pfet sources moved to VDD can re-form the saved value, so Q passes.
      - high
      - BAL and BAL_N are labelled, and BAL at the end of the hold is held to 0.9 of VDDB.
-     - ret2p_balloon_holds passes at tt and ss, and the fault shadow_source_to_vdd fails it in ``signoff run signoff/ebb12.toml``. In a ``signoff sim`` of the fault's copy at tt, both restores still passed while the balloon held 0.2 of VDDB, as this case predicted.
+     - ret2p_balloon_holds passes at tt and ss, and the fault shadow_source_to_vdd fails it in ``signoff run signoff/ebb12.toml`` (the balloon holds 0.20 of VDDB at tt and 0.016 at ss). In a ``signoff sim`` of the fault's copy at tt, both restores still passed, as this case predicted.
    * - R7
      - A longest path with only lower bounds stretches a rigid gate, and networkx's topological sort fails on the first cycle.
      - high

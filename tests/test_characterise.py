@@ -404,6 +404,11 @@ def test_leakage_given_back_past_the_noise_floor_fails(tmp_path):
     ("ramp_share = 0.25", "ramp_share = -0.25", "ramp_share"),
     ("constraint_slews_ns = [0.01, 0.15, 1.5]", "constraint_slews_ns = [0.01, 0.2, 1.5]", "constraint_slews_ns"),
     ("span_ns = 0.1", "", "needs 'span_ns'"),
+    ('class = "ret2p"', 'class = "ret2p", keep = "X"', "must be a table of"),
+    ('save = "SAVE"', 'save = "CLK"', "other than the clock"),
+    ('backup = "VDDB"', 'backup = "VDDX"', "no port VDDX"),
+    ('restore = "RESTORE"', 'restore = "SAVE"', "two distinct controls"),
+    (', balloon = "BAL"', "", "a balloon net"),
 ])
 def test_garbled_description_fails(tmp_path, old, new, message):
     text = (ROOT / "cells" / "characterise.toml").read_text()

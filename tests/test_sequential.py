@@ -777,21 +777,6 @@ def test_garbled_state_table_fails(rows, message):
         verilog.state_table(cell)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ('class = "ret2p"', 'class = "ret2p", keep = "X"', "must be a table of"),
-    ('save = "SAVE"', 'save = "CLK"', "other than the clock"),
-    ('backup = "VDDB"', 'backup = "VDDX"', "no port VDDX"),
-    ('restore = "RESTORE"', 'restore = "SAVE"', "two distinct controls"),
-    (', balloon = "BAL"', "", "a balloon net"),
-])
-def test_garbled_retention_description_fails(tmp_path, old, new, message):
-    text = (ROOT / "cells" / "characterise.toml").read_text()
-    assert old in text
-    (tmp_path / "characterise.toml").write_text(text.replace(old, new))
-    with pytest.raises(cells.CellError, match=message):
-        cells.load(["RETDFF2P_X1"], tmp_path / "characterise.toml", ROOT / "cells")
-
-
 @pytest.mark.parametrize("text, picowatts", [('leakage_power_unit : "1nW";', 1e3), ('leakage_power_unit : "1pW";', 1)])
 def test_leakage_unit(text, picowatts):
     assert results.leakage_unit(f"library (x) {{\n  {text}\n}}") == picowatts

@@ -70,7 +70,7 @@ def state_table(group):
     (clock,) = clocks
     taken = [row for row in rows if row[inputs.index(clock)] == "R"]
     data = [name for at, name in enumerate(inputs)
-            if all(row[at] in "LH" and row[at] == row[len(inputs) + len(nodes)] for row in taken)]
+            if all(row[at] in ("L", "H") and row[at] == row[len(inputs) + len(nodes)] for row in taken)]
     if len(data) != 1:
         raise VerilogError(f"{group.name}: no single input of its state table is what {nodes[0]} takes at {clock} rising")
     return clock, data[0], nodes[0]
