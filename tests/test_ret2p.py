@@ -4,9 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 import gdstk
+import pytest
 
 from ebb.characterise import config, measure
 from ebb.characterise.session import FAILED, SPICEINIT

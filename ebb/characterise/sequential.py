@@ -627,7 +627,7 @@ def assemble(session, grid, found):
         inputs[cell.save] = [("", {edge: np.array([np.mean([found["save"][i][name, level].energy for level in (0, 1)])
                                                    for i in range(len(grid.slews))]) for edge, name in held.items()})]
         rises, falls = ("save", "save held"), ("save off", "save held off")
-        at = grid.slews.index(min(grid.slews, key=lambda slew: abs(slew - 0.15e-9)))
+        at = grid.reference_point[0]
         turned = np.mean([sum(found["save"][at][name, level].energy for name in ("save", "save off")) for level in (0, 1)])
         notes.append(f"a save that turns the balloon over draws {turned * 1e15:.3g} fJ, rise plus fall at "
                      f"{grid.slews[at] * 1e12:.4g} ps, which SAVE's tables leave out")
