@@ -2,11 +2,11 @@ PYTHON ?= python3
 # A Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SHELL := /bin/bash
-SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml ebb/recipes/parts/*.toml templates/*.toml cells/*.spice cells/*.v) rules/sky130A.csv
+SOURCES := $(wildcard ebb/*.py ebb/retarget/*.py ebb/recipes/*.toml ebb/recipes/parts/*.toml ebb/recipes/study/*.toml templates/*.toml cells/*.spice cells/*.v cells/study/*.spice cells/study/*.v) rules/sky130A.csv
 
 TIMED = TIMEFORMAT='--- %R s' && time
 
-.PHONY: all deps rules views block rows test clean
+.PHONY: all deps rules views block rows side test clean
 
 all: build/.lib
 
@@ -29,6 +29,11 @@ build/.lib: build/.extracted cells/characterise.toml signoff/ebb12.toml signoff/
 	$(PYTHON) -m ebb.characterise
 	touch $@
 
+# CLK to Q of DFF_X1 beside the kit's dfxtp_1 in one deck, against both Liberty files
+side: build/.lib
+	signoff extract signoff/ebb12.toml sky130_fd_sc_hd__dfxtp_1
+	$(PYTHON) -m ebb.characterise.side
+
 # Routed counter block
 block: build/block/ripple8.gds
 
@@ -48,15 +53,16 @@ rules: build/.deps
 	$(PYTHON) -m ebb.rules
 
 # Copy rebuilt views to their committed places
-views: build/.lib
+views: build/.lib side
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/compaction.md doc/compaction.md
 	$(PYTHON) -m ebb.characterise.results --signoff build/signoff/ebb12 --out doc/results.md
 
-test: build/.lib build/block/ripple8.gds build/hd272/rows/ISLAND_ROWS.gds
+test: build/.lib build/block/ripple8.gds build/hd272/rows/ISLAND_ROWS.gds side
 	$(TIMED) $(PYTHON) -m pytest -q
+	$(TIMED) signoff run signoff/study.toml --only drc,lvs,lef
 	$(TIMED) signoff run signoff/ebbhd.toml --only drc,abutment,lvs,lef
 	$(TIMED) signoff run signoff/ebbhd_rows.toml --only drc
 	$(TIMED) signoff run signoff/ebb12.toml

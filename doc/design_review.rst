@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, the ninth the faults found while the first island cell was built, the tenth a fresh review of the island-cell changes, and the eleventh a fresh review of the retention characterisation, Liberty and bench.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, the ninth the faults found while the first island cell was built, the tenth a fresh review of the island-cell changes, the eleventh a fresh review of the retention characterisation, Liberty and bench, the twelfth the faults found while building the register core, and the thirteenth a fresh review of the register core study.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -76,7 +76,7 @@ Review of the plan
      - The 12-track row makes a retention cell larger than its hd272 source.
      - medium
      - The area budget is stated, and hd272 and t12 areas are shown side by side.
-     - ``doc/compaction.md`` gives source and naive stretch areas. The area hand calculation: not yet run.
+     - ``doc/compaction.md`` gives source and naive stretch areas. ``tests/test_compact.py`` sets RETDFF2P_X1's compacted width against its gate columns at DFF_X1's pitch plus its island's clearances, and must agree within 15%. In the build of the register core study the hand count gave 19.54 um against 20.70 um, and an overhead over DFF_X1 of 124% against 137%.
 
 Second reading of the plan
 --------------------------
@@ -577,3 +577,73 @@ One fresh reviewer read the changes that characterise RETDFF2P_X1 and describe i
      - low
      - A second entry, save_restore_swapped_saved_1, judges ret2p_restores_1.
      - ``signoff run signoff/ebb12.toml``, faults.
+
+Faults found while building the register core
+---------------------------------------------
+
+These came up while the candidates of the register core study were drawn and compacted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Two devices of different widths that share a contact column drew two sets of cuts, which overlapped into one cut 0.185 um tall at the keeper's VDD contact of DFF_X1. signoff's drc passed it.
+     - medium
+     - A cut that would come closer than licon.2 to one drawn before is left out, so the cuts of the column drawn first stand.
+     - ``tests/test_draw.py`` draws every pair of widths of 0.42, 0.515, 0.65 and 0.785 um in both orders.
+   * - G2
+     - A wire or diffusion that covers part of a cut keeps its whole source length in the target, because the compactor holds the order of the edges of shapes that only touch. A CKN met1 of DFF_X1 kept 2.07 um and a pmos diffusion of the register 3.07 um.
+     - low
+     - None in the compactor. The recipes draw wires and diffusions that cover a cut whole or stay clear of it, and the longest paths in ``doc/compaction.md`` hold no such arc.
+     - Read in the longest paths of the build of this change.
+   * - G3
+     - A poly pad drawn 0.21 um or more from its own gate line is held poly.2 from it after compaction, as a shape of another net would be, and a contact that touches the gate line keeps its offset from it.
+     - low
+     - The pads are drawn overlapping their gate lines or less than poly.2 from them, with their cuts clear of the lines.
+     - Read in the longest paths of the build of this change.
+
+Review of the register core study
+---------------------------------
+
+One fresh reviewer read the changes of the register core study: the new register part and both netlists, the redrawn DFF_X1 and RETDFF2P_X1, parts moved by whole columns, contact columns shared by two widths, the candidate table and its tests, the side-by-side bench and the two regenerated fault patches. Each case was a run of the build, of signoff's drc, lvs, lef and abutment, of ngspice on the extracted cells, or of OpenROAD's router on a one-flop design. The extracted DFF_X1 held its state at both corners for CLK falling in 0.01 to 5 ns, and its hold at ss with a 1.5 ns CLK edge was +75 ps for D falling and 0 ps for D rising, against +175 and +75 ps for the kit's flip-flop. Both patches planted exactly their faults in the extracted netlist. The reviewer did not run the characterisation, the side-by-side bench, setup time, the ret2p bench on the redrawn cell, the other pytest files or hd272 abutment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - RETDFF2P_X1's CLK pin could not be reached. Its CKP met1 dropped to p_gate_row just past the pin in hd272, and the compactor moved that met1 over the pin in t12. OpenROAD's router stopped on a one-flop design with DRT-0073, no access point for CLK.
+     - high
+     - CKP runs over the pmos band to the master pass gate's pad and drops straight onto it, so no CKP met1 runs along p_gate_row over the pin. A pin access check looks for an mcon and its met1 landing on each signal pin on an li1 track, m1.2 from other metal and ct.2 from other cuts.
+     - ``tests/test_views.py`` checks every signal pin of every t12 cell, and landings 0.14 and 0.135 um from other metal. The old route leaves CLK no landing.
+   * - P2
+     - A contact column shared by pfets of two widths could keep cuts closer than licon.2, 0.135 um apart for 0.515 and 0.785 um and 0.065 um for 0.515 and 0.65 um. No cell drawn so far has such a pair.
+     - medium
+     - As G1, a cut closer than licon.2 to one drawn before is left out.
+     - ``tests/test_draw.py`` (G1).
+   * - P3
+     - A part table with a misspelt key, such as ``column = 5``, drew the part where it stands, and a negative number of columns drew shapes left of the cell.
+     - low
+     - A part table holds only ``name`` and a whole number of columns that is not negative, or the recipe stops.
+     - ``tests/test_draw.py``.
+   * - P4
+     - The candidate table said that the narrowest candidate is kept, and nothing checked it. With DFF_TG at 16 sites it still named DFF_X1.
+     - low
+     - The build stops when a candidate compacts narrower than the kept one.
+     - ``tests/test_compact.py``, with the narrower candidate in either order.
+   * - P5
+     - The 17-site target of the study was missed with no row in ``signoff/pending``, and ``doc/compaction.md`` had not been regenerated.
+     - low
+     - The views are regenerated, and each missed target of the study, in sites and in CLK to Q, has a row in ``signoff/pending``.
+     - ``tests/test_compact.py`` and ``tests/test_sequential.py`` ask for a row for every miss that ``doc/compaction.md`` and ``doc/results.md`` list.

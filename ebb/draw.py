@@ -7,7 +7,7 @@ import gdstk
 
 from . import rules
 from .geometry import GRID, TOLERANCE, Label, Layout, LayoutError, Rect, polygons, region_rects, snap
-from .template import Template
+from .template import Template, load as load_template
 
 RECIPES = Path(__file__).resolve().parent / "recipes"
 MODELS = {
@@ -47,14 +47,47 @@ def read_toml(path):
         raise RecipeError(f"{path}: {error}") from None
 
 
+def shifted(entries, columns, column):
+    """A part's entries moved right by a whole number of gate columns of column um each."""
+    dx = columns * column
+    moved = {}
+    for key, items in entries.items():
+        moved[key] = []
+        for item in items:
+            item = dict(item)
+            if key == "device" and "gates" in item:
+                item["gates"] = [gate + columns for gate in item["gates"]]
+            if key == "device" and "gate" in item:
+                item["gate"] += columns
+            if isinstance(item.get("x"), list):
+                item["x"] = [snap(x + dx) for x in item["x"]]
+            elif "x" in item:
+                item["x"] = snap(item["x"] + dx)
+            if "rect" in item:
+                x0, y0, x1, y1 = item["rect"]
+                item["rect"] = [snap(x0 + dx), y0, snap(x1 + dx), y1]
+            moved[key].append(item)
+    return moved
+
+
 def load_recipe(name):
-    """A cell's recipe, with the entries of every part that it names added to its own."""
+    """A cell's recipe, with the entries of every part that it names added to its own.
+
+    A part is named by its file name, or by a table with its name and the
+    number of gate columns (half sites of the source row) that it moves right.
+    """
     recipe = read_toml(RECIPES / f"{name}.toml")
     for part in recipe.get("parts", []):
-        entries = read_toml(RECIPES / "parts" / f"{part}.toml")
+        part_name, columns = (part, 0) if isinstance(part, str) else (part.get("name"), part.get("columns", 0))
+        if (not isinstance(part_name, str) or not isinstance(columns, int) or isinstance(columns, bool) or columns < 0
+                or not isinstance(part, str) and set(part) - {"name", "columns"}):
+            raise RecipeError(f"{name}: a part is a name or a table with a name and a whole number of columns, not {part!r}")
+        entries = read_toml(RECIPES / "parts" / f"{part_name}.toml")
         unknown = sorted(set(entries) - set(LISTS))
         if unknown:
-            raise RecipeError(f"part {part}: only lists of {', '.join(LISTS)} may stand in a part, not {', '.join(unknown)}")
+            raise RecipeError(f"part {part_name}: only lists of {', '.join(LISTS)} may stand in a part, not {', '.join(unknown)}")
+        if columns:
+            entries = shifted(entries, columns, load_template("hd272").column(1))
         for key in LISTS:
             recipe[key] = entries.get(key, []) + recipe.get(key, [])
     return recipe
@@ -82,8 +115,11 @@ def contact_column(drawing, table, template, x, bottom, top, net, end_key="licon
     span = count * size + (count - 1) * space
     first = snap(low + (high - low - span) / 2)
     for index in range(count):
-        y = first + index * (size + space)
-        drawing.add("licon1", x - size / 2, y, x + size / 2, y + size, net)
+        y = snap(first + index * (size + space))
+        cut = Rect("licon1", snap(x - size / 2), y, snap(x + size / 2), y + size, net)
+        # A column shared by diffusions of two widths keeps the cuts drawn first where the two would come closer than licon.2.
+        if cut in drawing.rects or not any(other.layer == "licon1" and gap(other, cut) < space - TOLERANCE for other in drawing.rects):
+            drawing.add("licon1", cut.x0, cut.y0, cut.x1, cut.y1, net)
     drawing.add("li1", x - size / 2, first - extension, x + size / 2, first + span + extension, net)
 
 

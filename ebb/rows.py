@@ -209,9 +209,9 @@ def lay_misses(folder, island, out):
     """The hd272 placements that an island cell does not pass, kept as known faults.
 
     Two island rows that meet across a VDD rail leave their nwell cuts beside
-    each other. A cell wider than about 5 um between the register side of an
-    island cell and the nearest tap, or a second island cell meeting it at
-    that side, leaves register devices more than 15 um from any tap.
+    each other. A second island cell meeting one at its register side leaves
+    register devices more than 15 um from any tap. The kit's flip-flop between
+    the register side and the nearest tap is laid here too, and passes.
     """
     rows = Rows("ISLAND_MISSES", *load_cells(folder, island))
     filler = Filler(rows)

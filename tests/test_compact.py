@@ -1,3 +1,4 @@
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -400,6 +401,76 @@ def test_compaction_table_lists_a_wider_cell_as_a_miss():
     assert "Misses (compacted wider than the naive stretch): WIDE_X1." in text
 
 
+def stretch_row(name, naive, compacted):
+    cell = lambda width: SimpleNamespace(name=name, width=width, height=4.08)
+    return cell(naive), cell(naive), SimpleNamespace(layout=cell(compacted))
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_wider_than_stretch_flags_one_site_over_in_either_order(flipped):
+    rows = [stretch_row("EVEN_X1", 1.38, 1.38), stretch_row("OVER_X1", 1.38, 1.84)]
+    rows = rows[::-1] if flipped else rows
+    assert build.wider_than_stretch(rows) == ["OVER_X1"]
+
+
+def test_committed_cells_are_no_wider_than_their_naive_stretch(tmp_path):
+    rows = [build.build_cell(name, tmp_path, HD272, T12, TABLE) for name in build.CELLS]
+    assert build.wider_than_stretch(rows) == []
+
+
+def test_candidate_table_names_the_kept_miss_and_its_rules():
+    arcs = [SimpleNamespace(weight=34, rule="li.3"), SimpleNamespace(weight=0, rule="edges aligned in the source"),
+            SimpleNamespace(weight=34, rule="li.3"), SimpleNamespace(weight=11, rule="licon.11")]
+    def row(name, sites):
+        layout = SimpleNamespace(name=name, width=sites * 0.46, height=4.08)
+        return layout, layout, SimpleNamespace(layout=layout, least_width=sites * 0.46 - 0.01, critical=arcs)
+    rows = [row(name, sites) for (name, _), sites in zip(build.CANDIDATES, (18, 19, 20, 22))]
+    text = "\n".join(build.candidate_table(rows, 0.46))
+    assert f"{build.KEPT} takes 18, a miss" in text and "li.3 (2), licon.11 (1)" in text
+    rows[0] = row(build.KEPT, build.TARGET_SITES)
+    assert "a miss" not in "\n".join(build.candidate_table(rows, 0.46))
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_candidate_narrower_than_the_kept_one_stops(flipped):
+    def row(name, sites):
+        layout = SimpleNamespace(name=name, width=sites * 0.46, height=4.08)
+        return layout, layout, SimpleNamespace(layout=layout, least_width=sites * 0.46, critical=[])
+    names = [name for name, _ in build.CANDIDATES]
+    widths = [19, 18] + [22] * (len(names) - 2)
+    rows = [row(name, sites) for name, sites in zip(names, widths)]
+    rows = rows[::-1] if flipped else rows
+    with pytest.raises(CompactionError, match=f"{names[1]} compacts narrower than the kept {build.KEPT}"):
+        build.candidate_table(rows, 0.46)
+    rows = [row(name, 19) for name in names]
+    assert f"{build.KEPT} is kept." in "\n".join(build.candidate_table(rows, 0.46))
+
+
+def test_area_of_the_retention_cell_against_a_hand_count():
+    """RETDFF2P_X1's width from its gate columns at DFF_X1's pitch, plus its island's clearances (design review R12).
+
+    A column is a gate position in x, whatever its band. The island adds its
+    inset from the side edge, the nwell round its actives on both sides and
+    difftap.9 to the next active, which DFF_X1's pitch does not hold.
+    """
+    def columns(layout):
+        centres = sorted((gate.x0 + gate.x1) / 2 for gate in draw.gates_of(layout.rects))
+        found = [centres[0]]
+        for x in centres[1:]:
+            if x - found[-1] > TABLE.um("poly.1a"):
+                found.append(x)
+        return len(found)
+
+    _, plain = compacted("DFF_X1")
+    _, retention = compacted("RETDFF2P_X1")
+    pitch = plain.layout.width / columns(plain.layout)
+    island = T12.island["inset"] + 2 * TABLE.um("difftap.8") + TABLE.um("difftap.9")
+    hand = columns(retention.layout) * pitch + island
+    assert 0.85 < retention.layout.width / hand < 1.15, (retention.layout.width, hand)
+    overhead = retention.layout.width / plain.layout.width - 1
+    assert 0.8 < overhead / (hand / plain.layout.width - 1) < 1.25
+
+
 def test_every_listed_miss_has_a_pending_row():
     text = (ROOT / "doc" / "compaction.md").read_text()
     pending = (ROOT / "signoff" / "pending").read_text()
@@ -407,6 +478,8 @@ def test_every_listed_miss_has_a_pending_row():
         if line.startswith("Misses"):
             for name in line.split(":", 1)[1].strip(" .").split(", "):
                 assert f"compaction:wider:{name}" in pending
+        if target := re.search(r"aimed at \d+ sites or fewer and (\w+) takes \d+, a miss", line):
+            assert f"target:sites:{target[1]}" in pending
 
 
 # SPACING IN THE BUILT CELLS

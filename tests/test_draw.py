@@ -26,8 +26,13 @@ def test_every_cell_draws_and_retargets(tmp_path, name):
 
 @pytest.mark.parametrize("name", build.CELLS)
 def test_every_cell_draws_each_diffusion_as_one_rectangle(name):
-    diffs = draw.render(name, HD272, TABLE).on("diff")
-    assert not [(a.where(), b.where()) for i, a in enumerate(diffs) for b in diffs[i + 1:] if a.touches(b)]
+    """Pieces of one height that meet are joined. Pieces of two heights may meet at a contact column that they share."""
+    layout = draw.render(name, HD272, TABLE)
+    diffs, cuts = layout.on("diff"), layout.on("licon1")
+    same = lambda a, b: abs(a.y0 - b.y0) < 1e-9 and abs(a.y1 - b.y1) < 1e-9
+    shared = lambda a, b: any(a.contains(cut) and b.contains(cut) for cut in cuts)
+    assert not [(a.where(), b.where()) for i, a in enumerate(diffs) for b in diffs[i + 1:]
+                if a.touches(b) and (same(a, b) or not shared(a, b))]
 
 
 def test_pfet_at_the_band_height_draws():
@@ -93,15 +98,65 @@ def test_drain_contacts_keep_off_the_rails():
             assert rect.y0 - rail >= space - 1e-9 and HD272.height - rail - rect.y1 >= space - 1e-9
 
 
+# PARTS AND SHARED CONTACTS
+
+def test_part_moves_right_by_whole_columns(tmp_path, monkeypatch):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "core.toml").write_text(
+        '[[device]]\nname = ["MA", "MB"]\nmodel = "nfet_01v8"\ngates = [3, 7]\nw = 0.42\nnets = ["A", "VSS", "B"]\n\n'
+        '[[device]]\nname = "MC"\nmodel = "nfet_01v8"\ngate = 11\nw = 0.42\nleft = "B"\nright = "C"\n\n'
+        '[[poly_contact]]\nnet = "G"\nx = 0.69\ny = "gate_row"\ngates = ["MA"]\n\n'
+        '[[wire]]\nlayer = "li1"\nnet = "A"\nrect = [0.39, 0.415, 0.56, 2.305]\n\n'
+        '[[tap]]\nnet = "VSS"\nx = [1.0, 1.17]\ny = [0.37, 0.79]\n\n'
+        '[[mcon]]\nnet = "A"\nx = 0.475\ny = 0.58\n')
+    (tmp_path / "MOVED.toml").write_text('parts = [{ name = "core", columns = 5 }]\nsites = 9\n')
+    monkeypatch.setattr(draw, "RECIPES", tmp_path)
+    recipe = draw.load_recipe("MOVED")
+    assert [device.get("gates", device.get("gate")) for device in recipe["device"]] == [[8, 12], 16]
+    assert recipe["poly_contact"][0]["x"] == pytest.approx(1.84)
+    assert recipe["poly_contact"][0]["gates"] == ["MA"]
+    assert recipe["wire"][0]["rect"] == pytest.approx([1.54, 0.415, 1.71, 2.305])
+    assert recipe["tap"][0]["x"] == pytest.approx([2.15, 2.32])
+    assert recipe["mcon"][0]["x"] == pytest.approx(1.625)
+
+
+@pytest.mark.parametrize("part", ['{ name = "core", columns = 1.5 }', '{ columns = 2 }', '{ name = "core", columns = true }',
+                                  '{ name = "core", columns = -1 }', '{ name = "core", column = 5 }'])
+def test_part_table_without_a_name_or_whole_columns_stops(tmp_path, monkeypatch, part):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "core.toml").write_text('[[pin]]\nnet = "A"\nx = 0.23\ny = 0.6\n')
+    (tmp_path / "BAD.toml").write_text(f"parts = [{part}]\nsites = 3\n")
+    monkeypatch.setattr(draw, "RECIPES", tmp_path)
+    with pytest.raises(draw.RecipeError, match="whole number of columns"):
+        draw.load_recipe("BAD")
+
+
+WIDTHS = (0.42, 0.515, 0.65, 0.785)
+
+
+@pytest.mark.parametrize("first, second", [(a, b) for a in WIDTHS for b in WIDTHS if a != b])
+def test_contact_shared_by_two_widths_keeps_whole_cuts(first, second):
+    """A VDD contact between pfets of two widths holds square cuts at least licon.2 apart, in either drawing order."""
+    drawing = draw.Drawing()
+    draw.draw_device(drawing, TABLE, HD272, {"name": "MA", "model": "pfet_01v8", "gate": 3, "w": first, "left": "A", "right": "VDD"})
+    draw.draw_device(drawing, TABLE, HD272, {"name": "MB", "model": "pfet_01v8", "gate": 5, "w": second, "left": "VDD", "right": "B"})
+    shared = sorted((rect for rect in drawing.rects if rect.layer == "licon1" and rect.net == "VDD"), key=lambda rect: rect.y0)
+    assert shared
+    assert all(rect.width == pytest.approx(0.17) and rect.height == pytest.approx(0.17) for rect in shared)
+    assert all(upper.y0 - lower.y1 >= TABLE.um("licon.2") - 1e-9 for lower, upper in zip(shared, shared[1:]))
+
+
 def test_missing_recipe_stops():
     with pytest.raises(draw.RecipeError, match="no recipe"):
         draw.render("NOKIT_X1", HD272, TABLE)
 
 
 def test_committed_width_table_is_current(tmp_path):
+    """The cells and every register candidate, with their widths, as doc/compaction.md records them."""
     rows = [build.build_cell(name, tmp_path, HD272, T12, TABLE) for name in build.CELLS]
+    candidates = [build.build_candidate(name, tmp_path / "study", HD272, T12, TABLE) for name, _ in build.CANDIDATES]
     committed = (build.ROOT / "doc" / "compaction.md").read_text()
-    assert committed == build.compaction_table(rows), "doc/compaction.md is stale: run make views"
+    assert committed == build.compaction_table(rows, candidates, T12.site_width), "doc/compaction.md is stale: run make views"
 
 
 @pytest.mark.parametrize("name", ["INV_X1", "BUF_X2", "TIE_X1"])

@@ -320,12 +320,14 @@ def test_region_of_rectangles_comes_back_as_the_same_area():
 
 # RECIPES WITH PARTS AND JOINED DIFFUSIONS
 
-def test_both_flip_flops_take_the_register_part():
+@pytest.mark.parametrize("name, columns", [("DFF_X1", 0), ("RETDFF2P_X1", 5)])
+def test_both_flip_flops_take_the_register_part(name, columns):
     register = draw.read_toml(draw.RECIPES / "parts" / "register.toml")
-    for name in ("DFF_X1", "RETDFF2P_X1"):
-        recipe = draw.load_recipe(name)
-        for device in register["device"]:
-            assert device in recipe["device"], f"{name} lacks {device['name']}"
+    moved = draw.shifted(register, columns, HD272.column(1)) if columns else register
+    recipe = draw.load_recipe(name)
+    for key in ("device", "poly_contact", "wire", "mcon"):
+        for entry in moved[key]:
+            assert entry in recipe[key], f"{name} lacks {entry}"
 
 
 def test_part_with_a_cell_key_or_a_missing_part_fails(tmp_path, monkeypatch):

@@ -167,16 +167,16 @@ def test_sleep_current_against_single_devices(tmp_path, corner):
     vdd = corner.vdd
     devices, stacks = balloon_devices()
 
-    # CELL
-    cell = header("RETDFF2P_X1 asleep", config.spice_options(), corner) + [f'.include "{NETLIST}"']
+    # CELL, ONE DECK FOR EACH SAVED VALUE
+    # With both cells in one deck the operating point can settle both balloons half way, whatever their nodesets say.
+    cells = []
     for saved in (0, 1):
+        cell = header(f"RETDFF2P_X1 asleep with {saved} saved", config.spice_options(), corner) + [f'.include "{NETLIST}"']
         cell += [f"xsave{saved} 0 0 q{saved} 0 0 0 0 vddb{saved} RETDFF2P_X1", f"vvddb{saved} vddb{saved} 0 {vdd:g}",
                  f".nodeset v(xsave{saved}.bal)={saved * vdd:g} v(xsave{saved}.bal_n)={(1 - saved) * vdd:g}"]
-    cell += [".control", "op"]
-    for saved in (0, 1):
-        cell += [f"let cell{saved} = -1e12 * i(vvddb{saved})", f"print cell{saved}",
-                 f"let bal{saved} = v(xsave{saved}.bal)", f"print bal{saved}"]
-    cell.append(".endc")
+        cell += [".control", "op", f"let cell{saved} = -1e12 * i(vvddb{saved})", f"print cell{saved}",
+                 f"let bal{saved} = v(xsave{saved}.bal)", f"print bal{saved}", ".endc"]
+        cells.append(cell)
 
     # SINGLE DEVICES
     single, fed = header("balloon devices alone", config.spice_options(), corner), []
@@ -193,9 +193,12 @@ def test_sleep_current_against_single_devices(tmp_path, corner):
     single += [line for _, _, high in fed for line in (f"let i{high} = -1e12 * i(v{high})", f"print i{high}")]
     single.append(".endc")
 
-    runs = [start_spice(tmp_path / "cell", cell), start_spice(tmp_path / "single", single)]
-    cell_text, single_text = (finish_spice(run) for run in runs)
-    asleep = measure.read_prints(cell_text, ["cell0", "cell1", "bal0", "bal1"])
+    runs = [start_spice(tmp_path / f"cell{saved}", cell) for saved, cell in enumerate(cells)]
+    runs.append(start_spice(tmp_path / "single", single))
+    *cell_texts, single_text = (finish_spice(run) for run in runs)
+    asleep = {}
+    for saved, text in enumerate(cell_texts):
+        asleep |= measure.read_prints(text, [f"cell{saved}", f"bal{saved}"])
     parts = measure.read_prints(single_text, [f"i{high}" for _, _, high in fed])
     assert asleep["bal0"] < 0.1 * vdd and asleep["bal1"] > 0.9 * vdd, asleep
     for saved in (0, 1):

@@ -1,4 +1,5 @@
 import itertools
+import json
 import os
 import re
 import subprocess
@@ -816,6 +817,74 @@ def test_kit_comparison_sets_the_retention_register_beside_the_plain_one(tmp_pat
     assert "| RETDFF2P_X1 | 60.00 | 50% | 200% |" in text
     # the arc with SAVE low, 10% faster than the one with SAVE high, its fall taken with the slower balloon
     assert "| tt_025C_1v80 | RETDFF2P_X1 | 60.00 | 244.0 | 146.4 |" in text
+
+
+def write_registers(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "PAIRS", ())
+    delays = {}
+    for corner in (CORNER, SLOW):
+        plain, grid = register(tmp_path / corner.name / "plain")
+        retained, _ = retention(tmp_path / corner.name / "retained")
+        made = [run.assemble(plain, grid, fake_register_results(plain, grid)), run.assemble(retained, grid, fake_retention_results(retained, grid))]
+        named = {name: (f"build/extracted/{name}.spice", "0123456789ab") for name in ("DFF_X1", "RETDFF2P_X1")}
+        path = tmp_path / "lib" / f"ebb12_{corner.name}.lib"
+        liberty.write(path, corner.name, corner, made, {"DFF_X1": 40.0, "RETDFF2P_X1": 60.0}, "a test", named)
+        for name in results.REGISTERS:
+            rise, fall = results.register_figures(reader.read(path).one("cell", name), "CLK", "D", "Q")[1:3]
+            delays[corner.name, name] = {"rise": rise, "fall": fall}
+    return delays
+
+
+def write_side(path, kit_delays):
+    kit = f"{results.KIT}__{results.KIT_REGISTER}"
+    rows = [{"models": "combined", "corner": corner, "cell": cell, "edge": edge, "measured_s": value * 1e-12, "liberty_s": value * 1e-12}
+            for corner in results.CORNERS for cell, edges in (("DFF_X1", {"rise": 300, "fall": 300}), (kit, kit_delays[corner]))
+            for edge, value in edges.items()]
+    rows += [{"models": "ngspice", "corner": corner, "cell": kit, "edge": edge, "measured_s": 350e-12, "liberty_s": 360e-12}
+             for corner in results.CORNERS for edge in ("rise", "fall")]
+    path.write_text(json.dumps(rows))
+    return rows
+
+
+@pytest.mark.parametrize("over", ["rise", "fall"])
+def test_clock_to_q_target_flags_an_edge_just_over_the_kit_side_by_side(tmp_path, monkeypatch, over):
+    delays = write_registers(tmp_path, monkeypatch)
+    plain = {corner: delays[corner, "DFF_X1"] for corner in results.CORNERS}
+    # the kit's register 0.1 ps faster than ours on one edge and 0.1 ps slower on the other
+    kit = {corner: {edge: plain[corner][edge] + (-0.1 if edge == over else 0.1) for edge in ("rise", "fall")} for corner in results.CORNERS}
+    write_side(tmp_path / "side.json", kit)
+    text = results.clock_to_q_table(tmp_path, tmp_path / "side.json")
+    for corner in results.CORNERS:
+        assert f"DFF_X1 at {corner}, {over}:" in text
+        assert f"DFF_X1 at {corner}, {'fall' if over == 'rise' else 'rise'}:" not in text
+        assert f"| {corner} | DFF_X1 | {plain[corner]['rise']:.1f} | {plain[corner]['fall']:.1f} |" in text
+
+
+def test_every_clock_to_q_miss_in_the_results_has_a_pending_row():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    text = (ROOT / "doc" / "results.md").read_text()
+    for name in set(re.findall(r"(?m)^- (\w+) at \w+, (?:rise|fall):", text)):
+        assert f"target:clock_to_q:{name}" in pending
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: None, "is missing, run make side"),
+    (lambda rows: "[{", "is not JSON"),
+    (lambda rows: rows[1:], "lacks combined tt_025C_1v80 DFF_X1 rise"),
+    (lambda rows: rows[:-1], "lacks ngspice ss_100C_1v60 sky130_fd_sc_hd__dfxtp_1 fall"),
+    (lambda rows: rows + rows[:1], "is not one pair"),
+    (lambda rows: [dict(rows[0], measured_s=0)] + rows[1:], "is not one pair"),
+    (lambda rows: [{key: value for key, value in rows[0].items() if key != "edge"}] + rows[1:], "without a model set"),
+])
+def test_side_rows_missing_garbled_or_incomplete_fail(tmp_path, edit, message):
+    rows = write_side(tmp_path / "side.json", {corner: {"rise": 380, "fall": 370} for corner in results.CORNERS})
+    edited = edit(rows)
+    if edited is None:
+        (tmp_path / "side.json").unlink()
+    else:
+        (tmp_path / "side.json").write_text(edited if isinstance(edited, str) else json.dumps(edited))
+    with pytest.raises(reader.LibertyError, match=message):
+        results.side_rows(tmp_path / "side.json")
 
 
 @pytest.mark.parametrize("when, quiet", [("!SAVE", True), ("SAVE", False), ("!SAVE & !RESTORE", True), ("1", True), ("CLK | !D", True)])

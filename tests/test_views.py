@@ -1,6 +1,6 @@
 import pytest
 
-from ebb import draw, rules, template
+from ebb import build, draw, rules, template
 from ebb.geometry import Label, Layout, Rect, write_gds
 from ebb.retarget import lef, mag
 
@@ -115,3 +115,41 @@ def test_contacted_poly_off_diffusion_has_no_gate_area():
     poly, cut, pad = Rect("poly", 0.0, 1.0, 0.4, 1.3), Rect("licon1", 0.1, 1.05, 0.27, 1.22), Rect("li1", 0.05, 1.05, 0.35, 1.22)
     layout = Layout("CASE", 1.38, 2.72, [poly, cut, pad], [])
     assert lef.antenna_areas(layout, [pad]) == (0.0, 0.0)
+
+
+# PIN ACCESS
+
+T12 = template.load("t12")
+TRACKS = (T12.tracks["li1_x0"], T12.tracks["li1_pitch"])
+
+
+def pin_with_met1(gap):
+    """A pin of li1 on the track at 0.69, 0.17 wide and 0.33 tall, and met1 of another net gap um to the right of
+    the narrower landing, which runs m1.4 past the mcon in x."""
+    rects = [Rect("li1", 0.605, 1.0, 0.775, 1.33, "A"), Rect("met1", 0.69 + 0.085 + 0.03 + gap, 0.8, 1.5, 1.6, "B"),
+             Rect("li1", 1.2, 0.8, 1.37, 1.6, "B"), Rect("mcon", 1.2, 1.1, 1.37, 1.27, "B")]
+    return Layout("PIN", 1.84, 4.08, rects, [Label("A", "li1", 0.69, 1.1), Label("B", "li1", 1.285, 1.2)])
+
+
+@pytest.mark.parametrize("gap, reached", [(0.14, True), (0.135, False)])
+def test_via_spot_keeps_m1_2_to_other_metal(gap, reached):
+    spots = lef.via_spots(pin_with_met1(gap), TABLE, TRACKS, ["A"])["A"]
+    assert bool(spots) == reached
+    assert all(x == pytest.approx(0.69) for x, _ in spots)
+
+
+def test_via_spot_on_a_port_without_li1_fails():
+    layout = pin_with_met1(0.2)
+    layout.rects.append(Rect("met1", 1.6, 3.0, 1.8, 3.3, "C"))
+    layout.labels.append(Label("C", "met1", 1.7, 3.1))
+    with pytest.raises(lef.LefError, match="port C has no li1"):
+        lef.via_spots(layout, TABLE, TRACKS, ["C"])
+
+
+@pytest.mark.parametrize("name", build.CELLS)
+def test_every_signal_pin_has_room_for_a_via(tmp_path, name):
+    """A router can land an mcon and its met1 on every signal pin of the t12 cell, on an li1 track."""
+    _, _, result = build.build_cell(name, tmp_path, HD272, T12, TABLE)
+    ports = [port for port in build.views(name).ports if port not in lef.SUPPLIES]
+    spots = lef.via_spots(result.layout, TABLE, TRACKS, ports)
+    assert not [port for port in ports if not spots[port]], spots

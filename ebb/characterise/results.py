@@ -223,15 +223,89 @@ def sleep_table(folder):
     return "\n".join(lines) + "\n"
 
 
+SIDE_MODELS = ("combined", "ngspice")     # the set that characterises our library, and the kit's earlier one
+
+
+def side_rows(path):
+    """{(models, corner, cell, edge): (side-by-side s, Liberty s)} from the side-by-side run's side.json."""
+    try:
+        rows = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise reader.LibertyError(f"no side-by-side run: {path} is missing, run make side") from None
+    except json.JSONDecodeError:
+        raise reader.LibertyError(f"{path} is not JSON") from None
+    found = {}
+    for row in rows if isinstance(rows, list) else [None]:
+        try:
+            key = (row["models"], row["corner"], row["cell"], row["edge"])
+            measured, stated = float(row["measured_s"]), float(row["liberty_s"])
+        except (KeyError, TypeError, ValueError):
+            raise reader.LibertyError(f"{path} has a row without a model set, corner, cell, edge and two delays") from None
+        if key in found or not (measured > 0 and stated > 0):
+            raise reader.LibertyError(f"{path}: {key} is not one pair of positive delays")
+        found[key] = (measured, stated)
+    kit = f"{KIT}__{KIT_REGISTER}"
+    wanted = [(SIDE_MODELS[0], corner, cell, edge) for corner in CORNERS for cell in (REGISTERS[0], kit) for edge in ("rise", "fall")]
+    wanted += [(SIDE_MODELS[1], corner, kit, edge) for corner in CORNERS for edge in ("rise", "fall")]
+    if missing := [key for key in wanted if key not in found]:
+        raise reader.LibertyError(f"{path} lacks {', '.join(' '.join(key) for key in missing)}")
+    return found
+
+
+def clock_to_q_table(build, side):
+    """CLK to Q of every register against dfxtp_1, from our Liberty, the kit's Liberty and the side-by-side run."""
+    found = side_rows(side)
+    kit_path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / KIT / "lib"
+    kit = f"{KIT}__{KIT_REGISTER}"
+    lines = ["", f"## CLK to Q against {kit}", "",
+             f"`python3 -m ebb.characterise.side` (run by `make side`) clocks {REGISTERS[0]} and {kit} from one CLK and one D",
+             "source in one ngspice run per corner, both as the netlists that `signoff extract` wrote and on the models",
+             "that characterise our library. Its figures put the kit's cell on the same terms as ours. The kit's own",
+             "Liberty comes from another characterisation, and where the two differ for the kit's cell the side-by-side",
+             "figure is the one compared. Each register of ours is given from its Liberty.", "",
+             f"| Corner | Cell | Rise (ps) | Fall (ps) | {kit} side by side, rise / fall (ps) | {kit} Liberty, rise / fall (ps) "
+             "| At or under side by side | At or under the kit's Liberty |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for corner in CORNERS:
+        ours = reader.read(Path(build) / "lib" / f"ebb12_{corner}.lib")
+        theirs = kit_cell(kit_path / f"{KIT}__{corner}.lib", kit)
+        stated = dict(zip(("rise", "fall"), register_figures(theirs, CLOCK, DATA, OUTPUT)[1:3]))
+        measured = {edge: found[SIDE_MODELS[0], corner, kit, edge][0] * 1e12 for edge in ("rise", "fall")}
+        for name in REGISTERS:
+            delay = dict(zip(("rise", "fall"), register_figures(ours.one("cell", name), CLOCK, DATA, OUTPUT)[1:3]))
+            against_side = [edge for edge in ("rise", "fall") if delay[edge] > measured[edge]]
+            against_liberty = [edge for edge in ("rise", "fall") if delay[edge] > stated[edge]]
+            misses += [f"{name} at {corner}, {edge}: {delay[edge]:.1f} ps against {measured[edge]:.1f} ps side by side"
+                       for edge in against_side]
+            lines.append(f"| {corner} | {name} | {delay['rise']:.1f} | {delay['fall']:.1f} "
+                         f"| {measured['rise']:.1f} / {measured['fall']:.1f} | {stated['rise']:.1f} / {stated['fall']:.1f} "
+                         f"| {'yes' if not against_side else 'no, ' + ' and '.join(against_side)} "
+                         f"| {'yes' if not against_liberty else 'no, ' + ' and '.join(against_liberty)} |")
+    lines += ["", "The side-by-side run against each Liberty, as `make side` wrote it. Our register's figures must lie within",
+              f"10% of our Liberty. The kit's register is also run on the kit's earlier model set (`libs.tech/{SIDE_MODELS[1]}`), from",
+              "which its own Liberty appears to come, and where the combined set puts it further than 10% from that Liberty",
+              "the earlier set gives the explanation.", "",
+              "| Model set | Corner | Cell | Edge | Side by side (ps) | Liberty (ps) | Difference (%) |", "|---|---|---|---|---|---|---|"]
+    for (models, corner, cell, edge), (measured, stated) in found.items():
+        lines.append(f"| {models} | {corner} | {cell} | Q {edge} | {measured * 1e12:.1f} | {stated * 1e12:.1f} "
+                     f"| {100 * (measured / stated - 1):+.1f} |")
+    if misses:
+        lines += ["", "Misses of the target, CLK to Q at or under the kit's register side by side:", "", *(f"- {miss}" for miss in misses)]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Tabulate ebb12 cells against the kit's.")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "results.md")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "ebb12",
                         help="the folder of a whole signoff run, for the ret2p bench's sleep current")
+    parser.add_argument("--side", type=Path, default=ROOT / "build" / "side" / "side.json",
+                        help="the rows of the side-by-side CLK to Q run")
     options = parser.parse_args(argv)
     try:
-        text = table(options.build) + sleep_table(options.signoff)
+        text = table(options.build) + clock_to_q_table(options.build, options.side) + sleep_table(options.signoff)
     except reader.LibertyError as error:
         sys.exit(f"ebb.characterise.results: {error}")
     options.out.parent.mkdir(parents=True, exist_ok=True)

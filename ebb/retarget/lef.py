@@ -1,9 +1,10 @@
+import math
 import re
 from pathlib import Path
 
 import gdstk
 
-from ..geometry import Layout, components
+from ..geometry import Layout, Rect, components
 
 CONNECTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
 METAL_ORDER = ("li1", "met1", "met2")
@@ -43,6 +44,53 @@ def nets(layout: Layout):
         else:
             loose.append(rect)
     return found, loose
+
+
+# PIN ACCESS
+
+def via_spots(layout: Layout, table, tracks, ports):
+    """{port: [(x, y)]}: mcon centres on each signal port's li1, on an li1 track, whose met1 landing keeps m1.2
+    from every met1 of another net and whose mcon keeps ct.2 from every mcon of another net.
+
+    A landing runs m1.5 past the mcon on one pair of sides and m1.4 on the
+    other, either way round. The y positions are tried on the layout grid.
+    """
+    found, loose = nets(layout)
+    size, cut_space, metal_space = table.um("ct.1"), table.um("ct.2"), table.um("m1.2")
+    long, short = table.um("m1.5"), table.um("m1.4")
+    half, step = size / 2, 0.005
+    x0, pitch = tracks
+    mcons = [rect for rect in layout.rects if rect.layer == "mcon"]
+    spots = {}
+    for port in ports:
+        own = found.get(port)
+        if not own or not any(rect.layer == "li1" for rect in own):
+            raise LefError(f"{layout.name}: port {port} has no li1 to reach")
+        others = [rect for name, rects in found.items() if name != port for rect in rects if rect.layer == "met1"]
+        others += [rect for rect in loose if rect.layer == "met1"]
+        foreign_cuts = [rect for rect in mcons if not any(rect.overlaps(metal) for metal in own if metal.layer == "li1")]
+        spots[port] = []
+        for li in (rect for rect in own if rect.layer == "li1"):
+            first = math.ceil((li.x0 + half - x0) / pitch - 1e-9)
+            for index in range(max(first, 0), math.floor((li.x1 - half - x0) / pitch + 1e-9) + 1):
+                x = x0 + index * pitch
+                for count in range(int(round((li.y1 - li.y0 - size) / step)) + 1):
+                    y = li.y0 + half + count * step
+                    cut = Rect("mcon", x - half, y - half, x + half, y + half)
+                    if any(gap(cut, other) < cut_space - 1e-9 for other in foreign_cuts):
+                        continue
+                    for grow_x, grow_y in ((long, short), (short, long)):
+                        landing = cut.grown(grow_x, grow_y)
+                        if all(gap(landing, other) >= metal_space - 1e-9 for other in others):
+                            spots[port].append((round(x, 3), round(y, 3)))
+                            break
+    return spots
+
+
+def gap(a, b):
+    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 # ANTENNA AREAS

@@ -8,7 +8,23 @@ The y map keeps x, so the mapped cell (the naive stretch) is as wide as its sour
 
 `doc/compaction.md` gives each cell's widths and the rules on its longest path. A cell that compacts wider than its naive stretch is a miss, listed there and in `signoff/pending`.
 
-Recipes may share parts. `ebb/recipes/parts/register.toml` holds the master-slave register less its slave keeper, and every flip-flop names it in `parts` and draws its own keeper between the slave pass gate and the SB inverter. Chains that end on one contact at one x are drawn as one diffusion.
+Recipes may share parts. A cell names a part in `parts` by its file name, or by a table such as `{ name = "register", columns = 5 }`, which moves the part right by that many gate columns (half sites). Chains that end on one contact at one x are drawn as one diffusion. Where two devices of different widths share a contact column, the cuts drawn first are kept wherever a second set would overlap them, so every cut stays square.
+
+## Register core
+
+`ebb/recipes/parts/register.toml` holds the master-slave register from CLK and D to the slave's S contact, and every flip-flop names it and draws its own keeper, CKN inverter, SB inverter and output. The n and p gates of each clocked column share one poly line. CKN runs on met1 along the lower gate row and CKP along the upper one. The master's feedback and the slave pass gate take CKP on the nfet and CKN on the pfet, so each reaches its two tracks through two li1 risers beside its pads. The input is a clocked inverter, and the CLK inverter shares its rail contacts with it, so in DFF_X1 one diffusion runs from CKN through the master, the slave pass gate and the keeper to the CKN inverter. RETDFF2P_X1 moves the part five columns right and draws its CKN inverter at the left edge, because RN and RESTORE take the gate rows right of its keeper.
+
+| Device | W (um) | Why |
+|---|---|---|
+| MN1 (CLK inverter) | 0.515 | CKN falls sooner, which opens the slave's pfet |
+| MP7 (master inverter) | 0.785 | drives S high through the slave pass gate |
+| MP11 (SB inverter) | 0.785 | SB rises sooner for CLK to Q fall |
+| MN12, MP12 (output) | 0.515, 0.785 | the widest single fingers of the bands |
+| every other device | 0.42 | |
+
+`doc/compaction.md` lists the candidates of the register core study, each DFF_X1 drawn on another core under `ebb/recipes/study` with its netlist under `cells/study`, and `python3 -m ebb.build` builds them beside the cells. The narrowest is kept, and `signoff run signoff/study.toml --only drc,lvs,lef` (in `make test`) checks the others.
+
+`make side` runs `python3 -m ebb.characterise.side`, which clocks the extracted DFF_X1 and the kit's sky130_fd_sc_hd__dfxtp_1, extracted by `signoff extract` in the same way, from one CLK and one D source in one ngspice run per corner. It fails when DFF_X1's CLK to Q lies more than 10% from our Liberty, and notes such a difference for the kit's cell, whose Liberty comes from another characterisation. `doc/results.md` compares every register with dfxtp_1 on these terms.
 
 ## Island cells
 
@@ -45,7 +61,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
 make         # installs the Python packages, draws, retargets, extracts and characterises every cell into build/
-make test    # routes the counter block, lays the hd272 island rows, runs pytest, then signoff on the source cells, the rows and the library
+make test    # routes the counter block, lays the hd272 island rows, runs the side-by-side CLK to Q deck and pytest, then signoff on the register candidates, the source cells, the rows and the library
 ```
 
 `make views` copies rebuilt LEF, Liberty, Verilog and the width and results tables into `lef/`, `lib/`, `verilog/` and `doc/` for committing. It comes after `make test`, because the results table reads the sleep current of that signoff run, and `make rules` regenerates `rules/sky130A.csv` from the kit.
@@ -116,7 +132,7 @@ The dropped-constraint fault (`tests/faults/drop_poly_spacing.patch`) makes sign
 | DFF_X1 | yes | pass (hd272 and t12) | logic, liberty and arcs pass at both corners |
 | RETDFF2P_X1 | yes | pass in t12. In hd272 lvs and lef pass, and `ISLAND_ROWS` stands in for drc and abutment | logic, liberty and arcs pass at both corners, and the four ret2p rows pass
 
-The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 45 source sites to 22 (41.29 um2, 2.06 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 80 to 46 (86.33 um2), and the others keep the width of their source. DFF_X1's clock inverters stand at its left edge, which frees the gate rows right of the keeper for RESTORE and RN in the retention cells. RETDFF2P_X1 is 24 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
+The counter block passes signoff's routed check (DRC in KLayout and Magic, and LVS of the merged GDS). It does not use RETDFF2P_X1 yet. Every other cell of the specification is still on the pending list, and so are the block's uses of them. All built cells are compacted, and `doc/compaction.md`, which `python3 -m ebb.build` writes, gives their widths. TIE_X1 comes down from 5 to 4 sites, DFF_X1 from 24 source sites to 19 (35.66 um2, 1.78 times sky130_fd_sc_hd__dfxtp_1) and RETDFF2P_X1 from 66 to 45 (84.46 um2), and the others keep the width of their source. The register core study aimed at 17 sites for DFF_X1, and the miss is a row in `signoff/pending`. RETDFF2P_X1 is 26 sites over DFF_X1, against the plan's budget of about 9. Its devices stand in one line in x, and the pmos band over its write stage and island is empty.
 
 ## Layout of the repository
 
@@ -124,14 +140,14 @@ The counter block passes signoff's routed check (DRC in KLayout and Magic, and L
 |---|---|
 | `ebb/rules.py`, `rules/sky130A.csv` | Rule table read from the kit's Magic tech file and KLayout deck (the CSV is generated) |
 | `templates/`, `ebb/template.py` | The hd272 and t12 row templates |
-| `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers, one recipe a cell and the parts they share (`ebb/recipes/parts/`) |
+| `ebb/draw.py`, `ebb/recipes/` | Device primitives, derived layers, one recipe a cell, the parts they share (`ebb/recipes/parts/`) and the register core candidates (`ebb/recipes/study/`) |
 | `ebb/retarget/` | y map, retargeter, compactor, LEF writer and Magic export |
 | `ebb/build.py` | Builds every cell into `build/` |
 | `ebb/rows.py` | Rows of hd272 island cells beside kit cells, for `signoff/ebbhd_rows.toml` |
 | `ebb/characterise/` | ngspice sessions, measurement, and the Liberty, Verilog and results writers |
-| `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid |
+| `cells/` | Schematics (written apart from the layout), Verilog models, and the Liberty functions and table grid. `cells/study/` holds the netlists of the register core candidates |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and timed Verilog (generated), compared with the rebuilt views by signoff |
 | `block/` | The counter block, its OpenROAD script and the GDS merge |
-| `signoff/` | signoff configurations (`ebb12.toml` for the library, `ebbhd.toml` for the source cells, `ebbhd_rows.toml` for the hd272 island rows), the locked limits and the pending list |
+| `signoff/` | signoff configurations (`ebb12.toml` for the library, `ebbhd.toml` for the source cells, `ebbhd_rows.toml` for the hd272 island rows, `study.toml` for the register core candidates), the locked limits and the pending list |
 | `tests/`, `tests/faults/` | pytest tests and fault patches (each patch says in its first lines that it is a deliberate test bug) |
 | `doc/` | Templates, cell widths, results against the kit and the design review |

@@ -65,7 +65,7 @@ A cell with an island carries the VDDB line on met2 over its full width on the V
 Two placements of hd272 island cells fail DRC, and both are kept in `ISLAND_MISSES` of `signoff/ebbhd_rows.toml` as listed misses. t12 has neither, because its island needs no cut and its cells are narrower.
 
 - Two island rows that meet across a VDD rail, with their nwell cuts less than 1.27 apart in x, leave nwell of the two rows facing each other across the gap (nwell.2a, hvi.5). Island rows meet so only where a flipped island cell stands right above an unflipped one.
-- RETDFF2P_X1 is 36.8 um wide in hd272. Its row taps at 24.95 keep every device right of about 10 um within 15 um of a tap, so a tap must stand within about 5 um of its register side. A wider cell there, such as the kit's dfxtp_1, or a second island cell meeting it at that side, leaves register devices more than 15 um from any tap (LU.2, LU.3).
+- RETDFF2P_X1 is 30.36 um wide in hd272. Its row taps at 18.51 keep every device right of about 3.5 um within 15 um of a tap, so a tap must stand within about 11 um of its register side, which the kit's dfxtp_1 between them leaves. A second island cell meeting it at that side leaves register devices more than 15 um from any tap (LU.2, LU.3).
 
 ## Runs that prove the edges
 
