@@ -2,8 +2,8 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
-/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 40c50f89bce1 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ea0088ffdd45 */
+/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 cbdef71e7b5a */
 library (ebb12_ss_100C_1v60) {
   technology (cmos);
   delay_model : table_lookup;
@@ -323,39 +323,39 @@ library (ebb12_ss_100C_1v60) {
     }
   }
   cell (DFF_X1) {
-    area : 41.2896;
-    cell_leakage_power : 1.7481;
+    area : 35.6592;
+    cell_leakage_power : 3.52965;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 2.61032;
+      value : 4.4979;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 0.837598;
+      value : 4.51893;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 2.85752;
+      value : 2.87994;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 0.686221;
+      value : 2.50231;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 2.50836;
+      value : 4.35626;
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.806591;
+      value : 2.62768;
     }
     leakage_power () {
       when : "CLK & D & !Q";
-      value : 2.88925;
+      value : 4.36225;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.788903;
+      value : 2.49191;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -372,20 +372,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00191699;
-      rise_capacitance : 0.00191795;
-      fall_capacitance : 0.00191604;
+      capacitance : 0.00183892;
+      rise_capacitance : 0.00183992;
+      fall_capacitance : 0.00183792;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0141091, 0.0140351, 0.013763, 0.0134847, 0.0140116");
+          values ("0.0147897, 0.0147203, 0.0144174, 0.0141965, 0.0148697");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.021934, 0.0217728, 0.0215164, 0.0213463, 0.0219586");
+          values ("0.0215563, 0.0213957, 0.02118, 0.0210889, 0.021856");
         }
       }
       timing () {
@@ -393,19 +393,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.219792, 0.251237, 2.5");
+          values ("0.243229, 0.259896, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.399479, 0.403906, 2.5");
+          values ("0.524479, 0.522005, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00202831;
-      rise_capacitance : 0.00202883;
-      fall_capacitance : 0.00202779;
+      capacitance : 0.00170441;
+      rise_capacitance : 0.00172483;
+      fall_capacitance : 0.001684;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0109005, 0.0108082, 0.0106971, 0.010693, 0.0114049");
+          values ("0.0118729, 0.0118102, 0.0117106, 0.0116364, 0.0120837");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0174006, 0.0172698, 0.0171255, 0.0171698, 0.0179965");
+          values ("0.0143824, 0.0143109, 0.0142404, 0.0142452, 0.0148046");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000430011, 0.000283898, 0.000138158, 0.000308579, 0.0013812");
+          values ("-0.00140772, -0.00142674, -0.00143758, -0.00143508, -0.00141782");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00527878, 0.00506678, 0.00497602, 0.00518396, 0.00616766");
+          values ("0.00143284, 0.00144794, 0.0014615, 0.00146984, 0.00147495");
         }
       }
       timing () {
@@ -438,18 +438,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.182031, 0.229036, 0.461947", \
-            "0.116471, 0.167187, 0.400098", \
-            "-0.018099, 0.0276693, 0.234701" \
+            "0.123437, 0.164258, 0.371289", \
+            "0.0727214, 0.117253, 0.319108", \
+            "0.0209635, 0.0568359, 0.232813" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.139062, 0.198437, 0.653906", \
-            "0.0883464, 0.147721, 0.598014", \
-            "-0.129036, -0.0708984, 0.363867" \
+            "0.252344, 0.299349, 0.672005", \
+            "0.194206, 0.241211, 0.619043", \
+            "-0.0283529, 0.0211263, 0.398958" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.05625, -0.108203, -0.294531", \
-            "-0.0191406, -0.0698568, -0.251009", \
-            "0.0740234, 0.0257813, -0.160547" \
+            "-0.0484375, -0.0942057, -0.244303", \
+            "-0.0150391, -0.0570964, -0.207194", \
+            "0.031543, -0.00556641, -0.150488" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0132813, -0.0726563, -0.403906", \
-            "0.028776, -0.028125, -0.369727", \
-            "0.230632, 0.17002, -0.192285" \
+            "-0.025, -0.0707682, -0.360612", \
+            "0.0133464, -0.0324219, -0.327441", \
+            "0.184147, 0.12972, -0.170475" \
           );
         }
       }
@@ -490,44 +490,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.399967, 0.419359, 0.47932, 0.680624, 1.31496", \
-            "0.411471, 0.430877, 0.490837, 0.692125, 1.32646", \
-            "0.452838, 0.472281, 0.532289, 0.733522, 1.36785", \
-            "0.553727, 0.573175, 0.633201, 0.834495, 1.46874", \
-            "0.702409, 0.721899, 0.781945, 0.983247, 1.61752" \
+            "0.441534, 0.46092, 0.521698, 0.722542, 1.35183", \
+            "0.453012, 0.472415, 0.533193, 0.734024, 1.36331", \
+            "0.493901, 0.513349, 0.574177, 0.774954, 1.40421", \
+            "0.579646, 0.599087, 0.659914, 0.860785, 1.49", \
+            "0.694707, 0.71419, 0.775038, 0.975921, 1.60515" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.03933, 0.0568307, 0.130077, 0.421086, 1.35857", \
-            "0.0394486, 0.0569363, 0.130098, 0.421088, 1.35858", \
-            "0.0395028, 0.0570719, 0.130335, 0.421112, 1.35859", \
-            "0.0395134, 0.0570751, 0.130306, 0.421355, 1.35866", \
-            "0.0396564, 0.0571821, 0.130359, 0.421401, 1.35866" \
+            "0.0435392, 0.0611552, 0.134351, 0.422413, 1.35264", \
+            "0.0436743, 0.061234, 0.13438, 0.422417, 1.35264", \
+            "0.0438361, 0.0615264, 0.134575, 0.422467, 1.35266", \
+            "0.0438646, 0.0615483, 0.134887, 0.422661, 1.35274", \
+            "0.0440062, 0.0616824, 0.134947, 0.422609, 1.35271" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.501775, 0.520966, 0.573395, 0.711184, 1.10953", \
-            "0.513233, 0.532427, 0.584861, 0.72265, 1.12099", \
-            "0.554618, 0.573807, 0.626382, 0.764137, 1.16241", \
-            "0.656021, 0.675216, 0.727821, 0.865732, 1.2639", \
-            "0.80462, 0.82385, 0.876458, 1.01435, 1.41255" \
+            "0.463477, 0.478737, 0.523199, 0.650709, 1.03426", \
+            "0.474861, 0.490114, 0.534581, 0.662086, 1.04564", \
+            "0.514812, 0.53009, 0.574627, 0.70211, 1.08564", \
+            "0.600343, 0.615652, 0.6602, 0.787685, 1.17125", \
+            "0.715538, 0.730858, 0.775405, 0.902918, 1.28651" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0370478, 0.0507482, 0.0954616, 0.251013, 0.775159", \
-            "0.0371306, 0.050859, 0.0955131, 0.251027, 0.775163", \
-            "0.0371512, 0.0509358, 0.095837, 0.251152, 0.775195", \
-            "0.0371659, 0.0509485, 0.0959002, 0.251658, 0.775338", \
-            "0.0371919, 0.0509605, 0.0959412, 0.251665, 0.775344" \
+            "0.0303057, 0.0423312, 0.0842584, 0.237337, 0.746593", \
+            "0.0303866, 0.0424204, 0.0843248, 0.237351, 0.746596", \
+            "0.0304426, 0.0425939, 0.0847439, 0.237561, 0.746636", \
+            "0.0304927, 0.0426035, 0.0847899, 0.238188, 0.746815", \
+            "0.0305177, 0.0426152, 0.0848128, 0.238182, 0.746829" \
           );
         }
       }
@@ -537,61 +537,61 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0143337, 0.0145106, 0.0147711, 0.0150141, 0.0151393", \
-            "0.0143415, 0.0145143, 0.014771, 0.0150149, 0.0151411", \
-            "0.0143253, 0.0144801, 0.0147264, 0.0149747, 0.0151034", \
-            "0.014314, 0.0144144, 0.0146072, 0.0148696, 0.0150037", \
-            "0.0143064, 0.0143653, 0.0145285, 0.014794, 0.0149268" \
+            "0.021387, 0.0216638, 0.0219815, 0.0221107, 0.0217255", \
+            "0.0213971, 0.0216657, 0.0219776, 0.0221092, 0.0217148", \
+            "0.0213627, 0.0215988, 0.0218927, 0.0220358, 0.0216152", \
+            "0.0214183, 0.0215423, 0.0217481, 0.0219401, 0.0214948", \
+            "0.0214166, 0.0214745, 0.0216344, 0.0218661, 0.0215817" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0173302, 0.0174663, 0.0177447, 0.0180061, 0.0181461", \
-            "0.0173295, 0.0174613, 0.0177397, 0.0179999, 0.0181409", \
-            "0.0173097, 0.0174349, 0.017712, 0.0179692, 0.0181077", \
-            "0.0174287, 0.017538, 0.017812, 0.0180609, 0.0182016", \
-            "0.0176959, 0.0177902, 0.0180472, 0.0182912, 0.0184317" \
+            "0.0200577, 0.0202404, 0.0205892, 0.0209762, 0.0212407", \
+            "0.0200588, 0.0202383, 0.0205866, 0.0209742, 0.0212394", \
+            "0.020062, 0.0202397, 0.0205832, 0.0209651, 0.0212311", \
+            "0.0202117, 0.0203694, 0.0207087, 0.0210819, 0.0213496", \
+            "0.0205132, 0.0206555, 0.0209741, 0.0213366, 0.0215957" \
           );
         }
       }
     }
   }
   cell (RETDFF2P_X1) {
-    area : 86.3328;
-    cell_leakage_power : 1.79991;
+    area : 84.456;
+    cell_leakage_power : 3.57421;
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 2.68256;
+      value : 4.54153;
     }
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.867958;
+      value : 4.54919;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & !Q";
-      value : 2.92976;
+      value : 2.92357;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.716584;
+      value : 2.53253;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 2.5833;
+      value : 4.43117;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.836317;
+      value : 2.65716;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & !Q";
-      value : 2.96418;
+      value : 4.43716;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.818632;
+      value : 2.52135;
     }
     retention_cell : "ret2p";
     pg_pin (VDD) {
@@ -624,20 +624,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00189282;
-      rise_capacitance : 0.00189345;
-      fall_capacitance : 0.0018922;
+      capacitance : 0.00192634;
+      rise_capacitance : 0.0019274;
+      fall_capacitance : 0.00192527;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0144001, 0.0143211, 0.0140265, 0.013737, 0.0142291");
+          values ("0.0155213, 0.0154402, 0.0150879, 0.0148037, 0.0154101");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0208429, 0.0206808, 0.0204159, 0.0202078, 0.0209116");
+          values ("0.021899, 0.0217132, 0.0214614, 0.0213051, 0.0221293");
         }
       }
       timing () {
@@ -645,19 +645,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.415104, 0.418815, 2.5");
+          values ("0.352604, 0.358044, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.352604, 0.37843, 2.5");
+          values ("0.501042, 0.502279, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00186411;
-      rise_capacitance : 0.00186493;
-      fall_capacitance : 0.00186329;
+      capacitance : 0.00160323;
+      rise_capacitance : 0.0016232;
+      fall_capacitance : 0.00158326;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -665,22 +665,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0108179, 0.0107343, 0.0106386, 0.0106622, 0.011414");
+          values ("0.011676, 0.0116157, 0.0115218, 0.0114654, 0.0119292");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.016754, 0.0166368, 0.016507, 0.0165597, 0.0173884");
+          values ("0.0135023, 0.013433, 0.0133535, 0.0133383, 0.0138842");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000562446, 0.000429123, 0.000299963, 0.00048447, 0.00156862");
+          values ("-0.0014916, -0.00150989, -0.00152073, -0.00151973, -0.00150561");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00491172, 0.00471843, 0.00464131, 0.00485756, 0.00584966");
+          values ("0.0015181, 0.00153397, 0.00154684, 0.00155485, 0.00155943");
         }
       }
       timing () {
@@ -690,18 +690,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.119531, 0.16901, 0.396745", \
-            "0.0663411, 0.117057, 0.339616", \
-            "-0.0319987, 0.0137695, 0.210449" \
+            "0.1, 0.142057, 0.343913", \
+            "0.0554687, 0.098763, 0.290267", \
+            "0.00888672, 0.0447591, 0.200033" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.135156, 0.192057, 0.64235", \
-            "0.0819661, 0.141341, 0.586458", \
-            "-0.125065, -0.0644531, 0.359961" \
+            "0.236719, 0.28125, 0.653906", \
+            "0.177344, 0.224349, 0.602181", \
+            "-0.0400391, 0.00820312, 0.386035" \
           );
         }
       }
@@ -712,27 +712,27 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0523438, -0.104297, -0.285449", \
-            "-0.0164714, -0.0659505, -0.241927", \
-            "0.0715169, 0.0220378, -0.159115" \
+            "-0.0484375, -0.0904948, -0.235417", \
+            "-0.0150391, -0.0558594, -0.195605", \
+            "0.0211914, -0.014681, -0.149251" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.025, -0.083138, -0.440267", \
-            "0.0195312, -0.0373698, -0.399674", \
-            "0.216211, 0.154362, -0.213118" \
+            "-0.025, -0.0720052, -0.372201", \
+            "0.0145833, -0.0311849, -0.336556", \
+            "0.195736, 0.137598, -0.178125" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00162221;
-      rise_capacitance : 0.0016328;
-      fall_capacitance : 0.00161163;
+      capacitance : 0.00162394;
+      rise_capacitance : 0.00163439;
+      fall_capacitance : 0.00161349;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -740,19 +740,19 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.000928971, -0.000933824, -0.000947808, -0.000976494, -0.0010203");
+          values ("-0.000925234, -0.000929738, -0.000944521, -0.000973648, -0.001018");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000967402, 0.000967147, 0.00096864, 0.000972306, 0.000974694");
+          values ("0.00096644, 0.000966279, 0.000967426, 0.000971551, 0.000974306");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00426626;
-      rise_capacitance : 0.00429739;
-      fall_capacitance : 0.00423513;
+      capacitance : 0.00425603;
+      rise_capacitance : 0.00428907;
+      fall_capacitance : 0.004223;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -760,11 +760,11 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000494435, 0.000325301, 6.26615e-05, 3.6283e-05, 0.00088704");
+          values ("0.000479066, 0.000309643, 4.40385e-05, 1.22802e-05, 0.000861495");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0102296, 0.00992597, 0.00966697, 0.00968689, 0.0104457");
+          values ("0.0103613, 0.0100618, 0.00980299, 0.00979659, 0.0105219");
         }
       }
     }
@@ -784,44 +784,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.635893, 0.658867, 0.724101, 0.926848, 1.56164", \
-            "0.647469, 0.670457, 0.735704, 0.938438, 1.57323", \
-            "0.689345, 0.712363, 0.777721, 0.980408, 1.61517", \
-            "0.78695, 0.809963, 0.87532, 1.07807, 1.71282", \
-            "0.928664, 0.951711, 1.01703, 1.21977, 1.85452" \
+            "0.566722, 0.588386, 0.651941, 0.853209, 1.48361", \
+            "0.578261, 0.599938, 0.663504, 0.864756, 1.49516", \
+            "0.619662, 0.64134, 0.704952, 0.906201, 1.53656", \
+            "0.704981, 0.726673, 0.790272, 0.991594, 1.62191", \
+            "0.819265, 0.840939, 0.90458, 1.10584, 1.7362" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0527849, 0.0703976, 0.139448, 0.423839, 1.36031", \
-            "0.0528929, 0.0704952, 0.139485, 0.42384, 1.36031", \
-            "0.0530099, 0.0707245, 0.139858, 0.423906, 1.36032", \
-            "0.0530519, 0.0707259, 0.13986, 0.424026, 1.36035", \
-            "0.0530836, 0.0707959, 0.139882, 0.424132, 1.3604" \
+            "0.0502779, 0.0677247, 0.137575, 0.421496, 1.35177", \
+            "0.0503741, 0.0678143, 0.137609, 0.421496, 1.35177", \
+            "0.0505262, 0.0680439, 0.137917, 0.421568, 1.35179", \
+            "0.0505234, 0.0680813, 0.137918, 0.4218, 1.35183", \
+            "0.0506222, 0.0681887, 0.137961, 0.421844, 1.35183" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.624319, 0.64685, 0.707503, 0.856339, 1.25879", \
-            "0.635795, 0.658321, 0.718977, 0.867813, 1.27025", \
-            "0.677239, 0.699764, 0.760444, 0.909308, 1.31167", \
-            "0.776024, 0.798526, 0.859205, 1.00823, 1.41046", \
-            "0.919203, 0.941718, 1.0024, 1.15136, 1.55347" \
+            "0.537474, 0.554916, 0.60335, 0.733519, 1.11722", \
+            "0.548824, 0.566272, 0.614714, 0.744878, 1.12856", \
+            "0.588388, 0.605825, 0.654297, 0.78449, 1.16812", \
+            "0.672147, 0.689601, 0.738061, 0.868253, 1.25181", \
+            "0.784838, 0.802277, 0.850745, 0.980898, 1.36433" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.046339, 0.062182, 0.10953, 0.262976, 0.778207", \
-            "0.046411, 0.0622575, 0.109574, 0.262994, 0.778208", \
-            "0.0464842, 0.06235, 0.109894, 0.263178, 0.778243", \
-            "0.0464778, 0.0623626, 0.109893, 0.263719, 0.778372", \
-            "0.0464736, 0.0623745, 0.109915, 0.263642, 0.778303" \
+            "0.0348303, 0.0476785, 0.0892971, 0.239008, 0.745891", \
+            "0.0349253, 0.0477767, 0.0893624, 0.239021, 0.745894", \
+            "0.0349435, 0.0478131, 0.0895177, 0.239231, 0.745937", \
+            "0.0349439, 0.0478265, 0.089566, 0.239553, 0.746085", \
+            "0.0349354, 0.0478503, 0.0895709, 0.239588, 0.746119" \
           );
         }
       }
@@ -832,22 +832,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0174822, 0.0190848, 0.0213952, 0.0219631, 0.0221608", \
-            "0.0175237, 0.0191235, 0.0214091, 0.0219706, 0.0221694", \
-            "0.0176668, 0.0192338, 0.0214181, 0.0219607, 0.0221604", \
-            "0.0188302, 0.0199767, 0.0214786, 0.0219384, 0.0221435", \
-            "0.0212565, 0.0214372, 0.0217324, 0.022023, 0.0222308" \
+            "0.0216656, 0.0225495, 0.023482, 0.0238128, 0.0240254", \
+            "0.0217106, 0.0225776, 0.0234897, 0.0238199, 0.0240319", \
+            "0.0218239, 0.0226196, 0.0234553, 0.0237864, 0.0239993", \
+            "0.022495, 0.0229272, 0.0234006, 0.0237274, 0.0239459", \
+            "0.0232439, 0.0232917, 0.0234275, 0.0237267, 0.0239447" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0253866, 0.0264483, 0.0270091, 0.0273014, 0.027468", \
-            "0.0254793, 0.0264731, 0.0270095, 0.0273014, 0.0274684", \
-            "0.025783, 0.0265452, 0.0270023, 0.0272912, 0.0274572", \
-            "0.0265541, 0.0267897, 0.0270795, 0.0273571, 0.0275204", \
-            "0.0270227, 0.0270688, 0.027281, 0.0275482, 0.0277118" \
+            "0.0284569, 0.0287274, 0.0290671, 0.0293499, 0.029502", \
+            "0.02847, 0.0287305, 0.0290666, 0.0293493, 0.0295017", \
+            "0.0285047, 0.0287325, 0.0290578, 0.0293331, 0.0294838", \
+            "0.0287012, 0.0288455, 0.0291408, 0.029407, 0.0295557", \
+            "0.0289994, 0.0291016, 0.0293619, 0.0296177, 0.0297636" \
           );
         }
       }
@@ -860,44 +860,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.639772, 0.663077, 0.728772, 0.93148, 1.56685", \
-            "0.651354, 0.674669, 0.740376, 0.943073, 1.57843", \
-            "0.693238, 0.716589, 0.782411, 0.98505, 1.62037", \
-            "0.790896, 0.814234, 0.880045, 1.08271, 1.71802", \
-            "0.932653, 0.955997, 1.02181, 1.22447, 1.85971" \
+            "0.570359, 0.59229, 0.656175, 0.8573, 1.48823", \
+            "0.581897, 0.603839, 0.667734, 0.86885, 1.49978", \
+            "0.623295, 0.645233, 0.709204, 0.910286, 1.54118", \
+            "0.708606, 0.730537, 0.79451, 0.995655, 1.62648", \
+            "0.822877, 0.844841, 0.908814, 1.10993, 1.7408" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.052437, 0.0700319, 0.139143, 0.423449, 1.36091", \
-            "0.0525379, 0.0701306, 0.139183, 0.423454, 1.36091", \
-            "0.0526531, 0.0703441, 0.139528, 0.423515, 1.36093", \
-            "0.0526643, 0.0703382, 0.139532, 0.423665, 1.36097", \
-            "0.0526771, 0.0703714, 0.139528, 0.423657, 1.36099" \
+            "0.0500668, 0.0674442, 0.137355, 0.421288, 1.35235", \
+            "0.0502043, 0.0675325, 0.137395, 0.421292, 1.35235", \
+            "0.0502518, 0.067695, 0.137621, 0.421356, 1.35237", \
+            "0.0502324, 0.0676924, 0.13763, 0.421533, 1.35244", \
+            "0.0502827, 0.0677445, 0.137643, 0.421468, 1.3524" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.619673, 0.642238, 0.702814, 0.851626, 1.25387", \
-            "0.631129, 0.653695, 0.714282, 0.863094, 1.26533", \
-            "0.672584, 0.695142, 0.755775, 0.904629, 1.30683", \
-            "0.771262, 0.793827, 0.854453, 1.00336, 1.40553", \
-            "0.914332, 0.936939, 0.997612, 1.14647, 1.54864" \
+            "0.535855, 0.553173, 0.60127, 0.731116, 1.11443", \
+            "0.547187, 0.564511, 0.612622, 0.742463, 1.12577", \
+            "0.586815, 0.604134, 0.652274, 0.782148, 1.16542", \
+            "0.670554, 0.687878, 0.736025, 0.86592, 1.24918", \
+            "0.783162, 0.800501, 0.848661, 0.97854, 1.36181" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0464569, 0.0621915, 0.109452, 0.263303, 0.777461", \
-            "0.0465397, 0.0622683, 0.109514, 0.263322, 0.777466", \
-            "0.0465794, 0.0623859, 0.109799, 0.26351, 0.777496", \
-            "0.0465754, 0.0623982, 0.109753, 0.263843, 0.777613", \
-            "0.0466245, 0.0624438, 0.109834, 0.263624, 0.777599" \
+            "0.0344686, 0.0472288, 0.088845, 0.23894, 0.745362", \
+            "0.0345367, 0.047317, 0.0889136, 0.238953, 0.745367", \
+            "0.0345569, 0.047369, 0.0891017, 0.239128, 0.745408", \
+            "0.0345553, 0.047369, 0.0890737, 0.239412, 0.745561", \
+            "0.0345812, 0.0473811, 0.0891274, 0.239401, 0.745493" \
           );
         }
       }
@@ -908,22 +908,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.0190629, -0.012775, 0.0622841, 0.0673293, 0.0675693", \
-            "-0.0212209, -0.0136323, 0.0626138, 0.0673355, 0.067576", \
-            "-0.0287108, -0.0153017, 0.0635989, 0.0673185, 0.0675581", \
-            "-0.0306852, -0.00156553, 0.0656224, 0.0672778, 0.0675227", \
-            "0.062424, 0.0652931, 0.0669282, 0.0674098, 0.0676483" \
+            "-0.00630449, 0.0122007, 0.0660011, 0.0673894, 0.0676444", \
+            "-0.0073143, 0.0124081, 0.0660737, 0.0673937, 0.0676484", \
+            "-0.00960712, 0.0135137, 0.0662347, 0.0673473, 0.0676023", \
+            "0.00508605, 0.0308012, 0.066608, 0.0672618, 0.0675161", \
+            "0.0660088, 0.0664639, 0.0668946, 0.067278, 0.067531" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.0178741, -0.00353957, 0.0604453, 0.0686138, 0.0687216", \
-            "-0.0193835, -0.00388797, 0.0609019, 0.0686127, 0.06872", \
-            "-0.0238069, -0.00392221, 0.0624401, 0.068581, 0.0686891", \
-            "-0.0176768, 0.00645419, 0.0663828, 0.0686271, 0.0687294", \
-            "0.0601749, 0.0657308, 0.0684897, 0.0688151, 0.0689178" \
+            "0.00128987, 0.019142, 0.0668589, 0.0702142, 0.0703561", \
+            "0.000630263, 0.0192796, 0.0670386, 0.0702106, 0.0703534", \
+            "-0.00024357, 0.0208728, 0.067661, 0.0701664, 0.0703092", \
+            "0.0119107, 0.0266013, 0.0692392, 0.0702178, 0.0703575", \
+            "0.0676611, 0.0690972, 0.0700924, 0.0704272, 0.070562" \
           );
         }
       }
@@ -935,22 +935,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.645241, 0.668754, 0.734457, 0.937708, 1.57374", \
-            "0.658769, 0.682289, 0.748005, 0.951238, 1.58727", \
-            "0.700081, 0.723678, 0.789467, 0.992676, 1.62867", \
-            "0.7654, 0.788973, 0.85476, 1.05798, 1.69401", \
-            "0.847564, 0.87105, 0.936739, 1.14003, 1.77607" \
+            "0.697112, 0.720956, 0.787258, 0.989689, 1.62162", \
+            "0.710579, 0.734433, 0.800744, 1.00315, 1.63508", \
+            "0.75213, 0.776036, 0.842469, 1.04483, 1.67673", \
+            "0.818232, 0.842136, 0.908552, 1.11096, 1.74284", \
+            "0.900863, 0.924698, 0.990968, 1.19336, 1.82525" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0528015, 0.0702761, 0.13884, 0.423637, 1.36025", \
-            "0.0529227, 0.070371, 0.138881, 0.42364, 1.36025", \
-            "0.0530628, 0.0706831, 0.139179, 0.423681, 1.36026", \
-            "0.0530333, 0.0706038, 0.139155, 0.423876, 1.36032", \
-            "0.0529045, 0.0704867, 0.139187, 0.424014, 1.36033" \
+            "0.0552291, 0.0727251, 0.140412, 0.422108, 1.35205", \
+            "0.0553503, 0.0728094, 0.140456, 0.422112, 1.35205", \
+            "0.0555089, 0.0731209, 0.140747, 0.422181, 1.35206", \
+            "0.0555228, 0.0731275, 0.140813, 0.422421, 1.35211", \
+            "0.0553272, 0.0729679, 0.140701, 0.42238, 1.35212" \
           );
         }
       }
@@ -960,11 +960,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0188381, 0.0206612, 0.0231933, 0.0237458, 0.0242312", \
-            "0.0189352, 0.0207706, 0.023295, 0.0238414, 0.0243321", \
-            "0.0192321, 0.0210257, 0.0234167, 0.0239385, 0.0244391", \
-            "0.0210737, 0.0221885, 0.0235773, 0.0239717, 0.0244628", \
-            "0.023483, 0.0235857, 0.0237675, 0.0240045, 0.0243611" \
+            "0.0184846, 0.0207237, 0.02417, 0.0249525, 0.0254991", \
+            "0.0185701, 0.0208286, 0.0242733, 0.0250483, 0.0255998", \
+            "0.0188613, 0.0211041, 0.0244127, 0.0251491, 0.0257129", \
+            "0.0210716, 0.0225924, 0.024643, 0.0251718, 0.0257251", \
+            "0.024511, 0.0246897, 0.0249721, 0.0252265, 0.0256224" \
           );
         }
       }
@@ -976,22 +976,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.414844, 0.43704, 0.49723, 0.645589, 1.04741", \
-            "0.425819, 0.448003, 0.508204, 0.656608, 1.05848", \
-            "0.458788, 0.480977, 0.541175, 0.689575, 1.09141", \
-            "0.550023, 0.572132, 0.632398, 0.781101, 1.18279", \
-            "0.717839, 0.740233, 0.801131, 0.950583, 1.35202" \
+            "0.336564, 0.353636, 0.401421, 0.530864, 0.91391", \
+            "0.347541, 0.364618, 0.412418, 0.541897, 0.924998", \
+            "0.380606, 0.397679, 0.445578, 0.575034, 0.95809", \
+            "0.473137, 0.490323, 0.538394, 0.668149, 1.05114", \
+            "0.640379, 0.658258, 0.70774, 0.838883, 1.22195" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0454632, 0.0607642, 0.108507, 0.26276, 0.778176", \
-            "0.0455624, 0.0608394, 0.108558, 0.262777, 0.778179", \
-            "0.0456182, 0.0609871, 0.108916, 0.263, 0.778221", \
-            "0.0458115, 0.0611737, 0.10917, 0.263508, 0.778334", \
-            "0.0472611, 0.0626624, 0.110507, 0.264132, 0.777912" \
+            "0.0339404, 0.0463825, 0.0882824, 0.238746, 0.745851", \
+            "0.0340367, 0.0464828, 0.0883321, 0.238762, 0.745853", \
+            "0.0340585, 0.0465834, 0.0886385, 0.238958, 0.745906", \
+            "0.0344993, 0.0469701, 0.0889592, 0.239394, 0.746111", \
+            "0.0369605, 0.0495514, 0.091195, 0.240296, 0.745933" \
           );
         }
       }
@@ -1001,11 +1001,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0253063, 0.0254539, 0.0256824, 0.0258452, 0.0258302", \
-            "0.0253075, 0.025447, 0.0256707, 0.0258324, 0.0258164", \
-            "0.0253198, 0.025425, 0.0256306, 0.0257863, 0.0257709", \
-            "0.0251842, 0.0252287, 0.0254139, 0.0255735, 0.0255525", \
-            "0.0253858, 0.0253992, 0.0255538, 0.0257431, 0.0257301" \
+            "0.0275638, 0.0276778, 0.0279232, 0.0280459, 0.0280305", \
+            "0.0275572, 0.0276693, 0.0279137, 0.028035, 0.028019", \
+            "0.0275314, 0.027643, 0.0278833, 0.0279933, 0.0279768", \
+            "0.0273835, 0.0274813, 0.0277189, 0.0278486, 0.02782", \
+            "0.027699, 0.0277714, 0.027989, 0.0281683, 0.0281418" \
           );
         }
       }

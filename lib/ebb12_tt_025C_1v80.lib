@@ -2,8 +2,8 @@
 /* INV_X1 from build/extracted/INV_X1.spice, sha256 a8bbe00ece4b */
 /* BUF_X2 from build/extracted/BUF_X2.spice, sha256 aa9c1583a6ed */
 /* TIE_X1 from build/extracted/TIE_X1.spice, sha256 e6fba142e789 */
-/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 fa2271dc9986 */
-/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 40c50f89bce1 */
+/* DFF_X1 from build/extracted/DFF_X1.spice, sha256 ea0088ffdd45 */
+/* RETDFF2P_X1 from build/extracted/RETDFF2P_X1.spice, sha256 cbdef71e7b5a */
 library (ebb12_tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
@@ -323,39 +323,39 @@ library (ebb12_tt_025C_1v80) {
     }
   }
   cell (DFF_X1) {
-    area : 41.2896;
-    cell_leakage_power : 0.249775;
+    area : 35.6592;
+    cell_leakage_power : 0.553131;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 0.398086;
+      value : 0.719464;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 0.0988511;
+      value : 0.719095;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 0.422937;
+      value : 0.427991;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 0.0792278;
+      value : 0.383144;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 0.384045;
+      value : 0.696795;
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 0.0921089;
+      value : 0.399186;
     }
     leakage_power () {
       when : "CLK & D & !Q";
-      value : 0.429486;
+      value : 0.698286;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 0.0934587;
+      value : 0.381087;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -372,20 +372,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00195213;
-      rise_capacitance : 0.00195243;
-      fall_capacitance : 0.00195183;
+      capacitance : 0.00187704;
+      rise_capacitance : 0.00187758;
+      fall_capacitance : 0.0018765;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.017579, 0.0174495, 0.0170646, 0.0172397, 0.0198307");
+          values ("0.0184452, 0.0183007, 0.0179083, 0.0182059, 0.021226");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0278963, 0.0275724, 0.0272816, 0.0276768, 0.0305889");
+          values ("0.0274151, 0.0271193, 0.0269246, 0.0274762, 0.0307005");
         }
       }
       timing () {
@@ -393,19 +393,19 @@ library (ebb12_tt_025C_1v80) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.133854, 0.25, 2.5");
+          values ("0.149479, 0.25, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.258854, 0.289185, 2.5");
+          values ("0.329167, 0.346484, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00206364;
-      rise_capacitance : 0.00206317;
-      fall_capacitance : 0.00206412;
+      capacitance : 0.00174161;
+      rise_capacitance : 0.00176095;
+      fall_capacitance : 0.00172226;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0133874, 0.0132756, 0.0131936, 0.0137031, 0.016557");
+          values ("0.0147398, 0.014659, 0.0145226, 0.0148084, 0.0170545");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0215285, 0.021317, 0.0211936, 0.0218633, 0.0249827");
+          values ("0.0182531, 0.0181181, 0.0179939, 0.0183053, 0.0207844");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000356333, 0.0001698, 0.000137934, 0.00104655, 0.0046413");
+          values ("-0.00183506, -0.0018596, -0.00186917, -0.00186825, -0.00185722");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0062344, 0.0059914, 0.00609717, 0.00705178, 0.0104829");
+          values ("0.00184856, 0.00187051, 0.00188383, 0.00189133, 0.00189583");
         }
       }
       timing () {
@@ -438,18 +438,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.115625, 0.149023, 0.19043", \
-            "0.0649089, 0.100781, 0.142187", \
-            "0.0959635, 0.125651, 0.15153" \
+            "0.0726562, 0.0998698, 0.125749", \
+            "0.0404948, 0.0701823, 0.0857096", \
+            "0.133659, 0.152214, 0.152214" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0882812, 0.142708, 0.536068", \
-            "0.0511719, 0.108073, 0.501432", \
-            "0.0201172, 0.0757812, 0.463965" \
+            "0.1625, 0.20332, 0.560449", \
+            "0.117969, 0.1625, 0.519629", \
+            "0.0920898, 0.137858, 0.500163" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0289063, -0.0660156, -0.0711914", \
-            "-0.0078776, -0.042513, -0.042513", \
-            "-0.0596354, -0.0917969, -0.0969727" \
+            "-0.025, -0.0546875, -0.0339844", \
+            "-0.00891927, -0.0348958, -0.00901693", \
+            "-0.0969076, -0.117936, -0.0972331" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0210938, -0.0767578, -0.39248", \
-            "0.0135417, -0.0433594, -0.374609", \
-            "0.0497721, -0.00960286, -0.340853" \
+            "-0.0289063, -0.0746745, -0.369694", \
+            "-0.00292969, -0.044987, -0.345182", \
+            "0.00742187, -0.0395833, -0.324251" \
           );
         }
       }
@@ -490,44 +490,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.250445, 0.263861, 0.307741, 0.460556, 0.942778", \
-            "0.260136, 0.273584, 0.317454, 0.470245, 0.952463", \
-            "0.291646, 0.305093, 0.349001, 0.501786, 0.983979", \
-            "0.336413, 0.349885, 0.393785, 0.546656, 1.02879", \
-            "0.349588, 0.363079, 0.406986, 0.559821, 1.04203" \
+            "0.283064, 0.296466, 0.340687, 0.492964, 0.971725", \
+            "0.292697, 0.306127, 0.350336, 0.502587, 0.981355", \
+            "0.321284, 0.334722, 0.378953, 0.53119, 1.00995", \
+            "0.353029, 0.366487, 0.410698, 0.563046, 1.04176", \
+            "0.341337, 0.354815, 0.399066, 0.551409, 1.03014" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.026514, 0.0396997, 0.0970278, 0.321663, 1.04099", \
-            "0.0265989, 0.0398099, 0.0970525, 0.321668, 1.041", \
-            "0.0265906, 0.0398418, 0.0971741, 0.321755, 1.04102", \
-            "0.0266209, 0.0398582, 0.0971143, 0.322027, 1.0411", \
-            "0.0267927, 0.0399941, 0.0972366, 0.322073, 1.04106" \
+            "0.029499, 0.0427036, 0.0997552, 0.322507, 1.03693", \
+            "0.0296463, 0.0428214, 0.09978, 0.322508, 1.03693", \
+            "0.0296754, 0.0429199, 0.100061, 0.322597, 1.03695", \
+            "0.0297116, 0.0429373, 0.0999418, 0.322918, 1.03702", \
+            "0.029829, 0.0430412, 0.100169, 0.322759, 1.03697" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.31195, 0.325107, 0.360448, 0.450468, 0.705077", \
-            "0.321578, 0.334738, 0.37009, 0.460106, 0.714706", \
-            "0.353207, 0.36637, 0.401789, 0.491862, 0.746392", \
-            "0.397342, 0.410518, 0.445901, 0.536059, 0.790571", \
-            "0.408797, 0.422007, 0.457399, 0.54754, 0.802069" \
+            "0.29276, 0.303324, 0.333269, 0.416205, 0.662028", \
+            "0.302211, 0.31278, 0.342731, 0.425667, 0.671484", \
+            "0.330285, 0.34086, 0.370853, 0.453807, 0.699614", \
+            "0.361788, 0.372383, 0.402363, 0.48532, 0.731136", \
+            "0.349576, 0.360158, 0.390168, 0.473118, 0.71895" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0246568, 0.0337848, 0.06249, 0.159358, 0.486099", \
-            "0.0247059, 0.0338371, 0.0625663, 0.159378, 0.486102", \
-            "0.0247049, 0.0338833, 0.0626635, 0.159764, 0.486173", \
-            "0.0247091, 0.0338586, 0.0626853, 0.159666, 0.48646", \
-            "0.0247314, 0.0338996, 0.0627219, 0.159676, 0.48646" \
+            "0.0203192, 0.0282443, 0.0549008, 0.150378, 0.470114", \
+            "0.0203776, 0.0283397, 0.0550001, 0.150401, 0.470119", \
+            "0.0203996, 0.0283838, 0.0551505, 0.150693, 0.470186", \
+            "0.0204155, 0.0283926, 0.0550911, 0.150704, 0.470514", \
+            "0.0204429, 0.0284177, 0.055162, 0.150806, 0.470494" \
           );
         }
       }
@@ -537,61 +537,61 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0179451, 0.0180051, 0.0182244, 0.0185507, 0.0187359", \
-            "0.0179462, 0.0180076, 0.0182256, 0.0185503, 0.0187343", \
-            "0.0178514, 0.017905, 0.0181036, 0.0184501, 0.0186397", \
-            "0.0177541, 0.0178026, 0.0179804, 0.01832, 0.0185235", \
-            "0.0177427, 0.0177841, 0.0179516, 0.0182858, 0.018494" \
+            "0.0270958, 0.0271596, 0.027367, 0.0276262, 0.0272621", \
+            "0.0270728, 0.0271378, 0.0273437, 0.0276023, 0.0272353", \
+            "0.026921, 0.0269728, 0.0271623, 0.0274483, 0.0270795", \
+            "0.0267836, 0.0268288, 0.0269823, 0.027281, 0.0269851", \
+            "0.0267039, 0.02674, 0.026893, 0.0271872, 0.0271211" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0217595, 0.0218163, 0.0220739, 0.0223303, 0.0224595", \
-            "0.0217452, 0.0218024, 0.0220588, 0.0223144, 0.022444", \
-            "0.021731, 0.0217955, 0.0220591, 0.0223007, 0.0224301", \
-            "0.0219076, 0.0219711, 0.0222374, 0.0224773, 0.0226", \
-            "0.0222856, 0.0223464, 0.0226056, 0.0228393, 0.0229601" \
+            "0.025024, 0.0251793, 0.0255537, 0.0259872, 0.0262501", \
+            "0.0250184, 0.0251752, 0.0255457, 0.0259799, 0.0262438", \
+            "0.0250419, 0.0252021, 0.0255802, 0.0259996, 0.026263", \
+            "0.0252369, 0.0253925, 0.0257682, 0.0261851, 0.0264464", \
+            "0.0256333, 0.0257858, 0.0261522, 0.0265551, 0.0268115" \
           );
         }
       }
     }
   }
   cell (RETDFF2P_X1) {
-    area : 86.3328;
-    cell_leakage_power : 0.258346;
+    area : 84.456;
+    cell_leakage_power : 0.559938;
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.407999;
+      value : 0.722582;
     }
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.105745;
+      value : 0.725742;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.432831;
+      value : 0.43109;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.0861227;
+      value : 0.38979;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.394475;
+      value : 0.707234;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.0992971;
+      value : 0.406173;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.439911;
+      value : 0.708711;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & Q";
-      value : 0.100384;
+      value : 0.388183;
     }
     retention_cell : "ret2p";
     pg_pin (VDD) {
@@ -624,20 +624,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00192788;
-      rise_capacitance : 0.00192807;
-      fall_capacitance : 0.00192769;
+      capacitance : 0.0019646;
+      rise_capacitance : 0.00196469;
+      fall_capacitance : 0.00196451;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0178517, 0.0177118, 0.0173116, 0.0174985, 0.0201358");
+          values ("0.0192586, 0.0190877, 0.0186212, 0.0188639, 0.0218659");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0265739, 0.0262594, 0.0259866, 0.026418, 0.0293881");
+          values ("0.027964, 0.0276276, 0.027397, 0.0279038, 0.0311402");
         }
       }
       timing () {
@@ -645,19 +645,19 @@ library (ebb12_tt_025C_1v80) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.251042, 0.25, 2.5");
+          values ("0.219792, 0.25, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.227604, 0.277214, 2.5");
+          values ("0.321354, 0.336133, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00189946;
-      rise_capacitance : 0.00189977;
-      fall_capacitance : 0.00189915;
+      capacitance : 0.00164053;
+      rise_capacitance : 0.00166022;
+      fall_capacitance : 0.00162084;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -665,22 +665,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0132754, 0.0131729, 0.0131121, 0.0136543, 0.0165559");
+          values ("0.0145363, 0.0144584, 0.0143446, 0.0146663, 0.0169644");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0206853, 0.0204932, 0.0203915, 0.0210852, 0.0242125");
+          values ("0.017056, 0.0169291, 0.0168044, 0.0171164, 0.0195695");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000527784, 0.000356783, 0.000345735, 0.00127374, 0.0048886");
+          values ("-0.00194089, -0.00196591, -0.00197452, -0.00197433, -0.00196468");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00578723, 0.00556761, 0.00568702, 0.00665087, 0.0101018");
+          values ("0.00195687, 0.00197912, 0.00199188, 0.00199855, 0.00200314");
         }
       }
       timing () {
@@ -690,18 +690,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0570312, 0.0916667, 0.127897", \
-            "0.0273437, 0.0619792, 0.0878581", \
-            "0.0842773, 0.111491, 0.127018" \
+            "0.0492187, 0.0764323, 0.0919596", \
+            "0.0257161, 0.0529297, 0.0529297", \
+            "0.11888, 0.138672, 0.123145" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.084375, 0.140039, 0.528223", \
-            "0.0485026, 0.106641, 0.494824", \
-            "0.0226237, 0.0819987, 0.459831" \
+            "0.150781, 0.192839, 0.544792", \
+            "0.108724, 0.152018, 0.509147", \
+            "0.0828451, 0.131087, 0.488216" \
           );
         }
       }
@@ -712,27 +712,27 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0289063, -0.0635417, -0.0635417", \
-            "-0.0078776, -0.041276, -0.041276", \
-            "-0.0648112, -0.0969727, -0.102148" \
+            "-0.025, -0.0534505, -0.0275716", \
+            "-0.0101563, -0.0336589, -0.00260417", \
+            "-0.10332, -0.125586, -0.0945313" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0289063, -0.0870443, -0.428646", \
-            "0.00572917, -0.0511719, -0.397949", \
-            "0.0316081, -0.0265299, -0.362956" \
+            "-0.0328125, -0.0761068, -0.381478", \
+            "-0.003125, -0.0464193, -0.356966", \
+            "0.0124023, -0.0358398, -0.330859" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.0016189;
-      rise_capacitance : 0.0016082;
-      fall_capacitance : 0.0016296;
+      capacitance : 0.00162062;
+      rise_capacitance : 0.00160971;
+      fall_capacitance : 0.00163152;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -740,19 +740,19 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00122945, -0.00123149, -0.00123829, -0.00125382, -0.00128137");
+          values ("-0.00122698, -0.00122897, -0.00123572, -0.00125158, -0.00127969");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00124334, 0.00124275, 0.00124439, 0.00124708, 0.00124777");
+          values ("0.00124206, 0.00124177, 0.00124386, 0.00124672, 0.00124777");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00431942;
-      rise_capacitance : 0.00434011;
-      fall_capacitance : 0.00429873;
+      capacitance : 0.0043081;
+      rise_capacitance : 0.00433003;
+      fall_capacitance : 0.00428618;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -760,11 +760,11 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000452467, 0.000218964, -3.17935e-06, 0.000563939, 0.0037218");
+          values ("0.000421314, 0.000189541, -3.30553e-05, 0.000531006, 0.00368219");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0126511, 0.0121985, 0.0120889, 0.0128407, 0.0158694");
+          values ("0.0127723, 0.0123221, 0.0122079, 0.0129482, 0.0159544");
         }
       }
     }
@@ -784,44 +784,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.394209, 0.40994, 0.456423, 0.609439, 1.09195", \
-            "0.403916, 0.419657, 0.46615, 0.619151, 1.10166", \
-            "0.43495, 0.45072, 0.49725, 0.650253, 1.13272", \
-            "0.476184, 0.49194, 0.538483, 0.691515, 1.17398", \
-            "0.484361, 0.500114, 0.546654, 0.69971, 1.18214" \
+            "0.362159, 0.377068, 0.422645, 0.574793, 1.05435", \
+            "0.371872, 0.386799, 0.432379, 0.584514, 1.06406", \
+            "0.400429, 0.415391, 0.460986, 0.613122, 1.09265", \
+            "0.43125, 0.446217, 0.491825, 0.643977, 1.12351", \
+            "0.418633, 0.433599, 0.479229, 0.631414, 1.1109" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350539, 0.048304, 0.102074, 0.323252, 1.04226", \
-            "0.03517, 0.048437, 0.102126, 0.323253, 1.04227", \
-            "0.0351828, 0.048504, 0.10228, 0.323316, 1.04227", \
-            "0.0351858, 0.048528, 0.102313, 0.323634, 1.04231", \
-            "0.0352057, 0.0485499, 0.102287, 0.323618, 1.04235" \
+            "0.0337532, 0.0468365, 0.101202, 0.321769, 1.03636", \
+            "0.0338513, 0.0469541, 0.101249, 0.321772, 1.03636", \
+            "0.0338594, 0.0470395, 0.101404, 0.321853, 1.03637", \
+            "0.0338889, 0.0470395, 0.101407, 0.322166, 1.03646", \
+            "0.0340047, 0.0471526, 0.101367, 0.322115, 1.03645" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.386241, 0.40166, 0.442751, 0.54099, 0.799237", \
-            "0.395858, 0.411274, 0.452367, 0.550611, 0.808852", \
-            "0.42689, 0.442317, 0.483414, 0.58175, 0.839946", \
-            "0.468214, 0.483622, 0.524726, 0.623143, 0.881293", \
-            "0.475756, 0.491168, 0.532266, 0.630642, 0.888756" \
+            "0.339116, 0.351269, 0.38411, 0.469297, 0.715352", \
+            "0.348457, 0.360606, 0.393463, 0.478646, 0.724695", \
+            "0.375719, 0.387862, 0.42072, 0.505991, 0.751982", \
+            "0.405504, 0.417643, 0.450518, 0.535748, 0.781742", \
+            "0.391247, 0.403396, 0.436243, 0.521474, 0.767431" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.031033, 0.0416591, 0.0724348, 0.16865, 0.488902", \
-            "0.0310918, 0.0417251, 0.0724958, 0.168674, 0.488907", \
-            "0.031074, 0.0417167, 0.0726067, 0.169037, 0.488966", \
-            "0.0310782, 0.041721, 0.0726211, 0.169108, 0.489294", \
-            "0.0310896, 0.0417384, 0.0726316, 0.169103, 0.489291" \
+            "0.0235245, 0.0321346, 0.0587334, 0.1521, 0.469761", \
+            "0.0235656, 0.0321743, 0.0588218, 0.152123, 0.469767", \
+            "0.0235626, 0.0321726, 0.0588743, 0.152473, 0.469848", \
+            "0.0235798, 0.0321721, 0.0588627, 0.152429, 0.470175", \
+            "0.023572, 0.0321806, 0.0588783, 0.152444, 0.470111" \
           );
         }
       }
@@ -832,22 +832,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0262535, 0.0267808, 0.0273434, 0.0276564, 0.0279125", \
-            "0.0262943, 0.0268061, 0.0273505, 0.027661, 0.0279171", \
-            "0.0263577, 0.0267904, 0.0272418, 0.0275711, 0.0278296", \
-            "0.026795, 0.0269461, 0.0271316, 0.0274437, 0.0277172", \
-            "0.0271092, 0.0270831, 0.0271173, 0.0274096, 0.0276756" \
+            "0.0291068, 0.0292746, 0.0294892, 0.0298119, 0.0300862", \
+            "0.0291187, 0.0292797, 0.0294869, 0.0298091, 0.0300828", \
+            "0.0290513, 0.0291715, 0.0293388, 0.0296829, 0.0299607", \
+            "0.0290532, 0.0290746, 0.0291683, 0.029502, 0.0297938", \
+            "0.0290547, 0.0290391, 0.0291051, 0.0294242, 0.0297095" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0339092, 0.0338853, 0.0340621, 0.0343304, 0.0344814", \
-            "0.0338995, 0.0338737, 0.0340496, 0.034318, 0.0344683", \
-            "0.0338916, 0.0338665, 0.0340485, 0.0343071, 0.0344567", \
-            "0.0340102, 0.0339763, 0.0341662, 0.034418, 0.0345575", \
-            "0.0343188, 0.034279, 0.0344545, 0.0346962, 0.0348334" \
+            "0.0362616, 0.0363494, 0.0366196, 0.0368915, 0.0370318", \
+            "0.0362437, 0.0363312, 0.0366002, 0.0368718, 0.0370124", \
+            "0.0362256, 0.0363222, 0.0366026, 0.0368529, 0.0369942", \
+            "0.0363502, 0.0364432, 0.0367216, 0.036973, 0.0371052", \
+            "0.0366823, 0.036768, 0.0370348, 0.037276, 0.0374019" \
           );
         }
       }
@@ -860,44 +860,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.396923, 0.412851, 0.459554, 0.61243, 1.09539", \
-            "0.406627, 0.42257, 0.469285, 0.622146, 1.1051", \
-            "0.437687, 0.453631, 0.500385, 0.653221, 1.13618", \
-            "0.47892, 0.494868, 0.541621, 0.694469, 1.17742", \
-            "0.487132, 0.503071, 0.54983, 0.702651, 1.18563" \
+            "0.36444, 0.379518, 0.425258, 0.577291, 1.05732", \
+            "0.374157, 0.389251, 0.434995, 0.587013, 1.06703", \
+            "0.402739, 0.41785, 0.463631, 0.615623, 1.09563", \
+            "0.433568, 0.448684, 0.494469, 0.646475, 1.1265", \
+            "0.420988, 0.436113, 0.481905, 0.633886, 1.11392" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0352111, 0.0484453, 0.102069, 0.323242, 1.04266", \
-            "0.0353304, 0.0485748, 0.102121, 0.323247, 1.04266", \
-            "0.0353311, 0.0486452, 0.102291, 0.323303, 1.04267", \
-            "0.0353501, 0.0486479, 0.102264, 0.323314, 1.04276", \
-            "0.0353458, 0.048646, 0.102309, 0.323305, 1.04272" \
+            "0.0338165, 0.0468871, 0.101136, 0.321833, 1.03671", \
+            "0.0339338, 0.0470138, 0.101182, 0.321833, 1.03671", \
+            "0.0339785, 0.0470869, 0.101324, 0.321865, 1.03672", \
+            "0.0339625, 0.0470911, 0.101268, 0.321895, 1.0368", \
+            "0.0340182, 0.0471605, 0.101278, 0.321909, 1.03681" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.383694, 0.399146, 0.440234, 0.538621, 0.796576", \
-            "0.393305, 0.408757, 0.449854, 0.548246, 0.806195", \
-            "0.424374, 0.439825, 0.480958, 0.57935, 0.837285", \
-            "0.46567, 0.481126, 0.522272, 0.620673, 0.878616", \
-            "0.473237, 0.488695, 0.529832, 0.628243, 0.886173" \
+            "0.33775, 0.349842, 0.382524, 0.467634, 0.713319", \
+            "0.347095, 0.35919, 0.391884, 0.476996, 0.722673", \
+            "0.374409, 0.386497, 0.419207, 0.504336, 0.75", \
+            "0.404216, 0.416313, 0.449022, 0.534149, 0.779815", \
+            "0.389971, 0.402075, 0.434791, 0.519916, 0.765575" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0311907, 0.0417238, 0.0724703, 0.16899, 0.488493", \
-            "0.0312407, 0.0417811, 0.0725485, 0.169015, 0.488501", \
-            "0.0312307, 0.0417926, 0.0726214, 0.169229, 0.488584", \
-            "0.0312402, 0.0417978, 0.0726188, 0.16929, 0.488789", \
-            "0.0312754, 0.0418293, 0.0726288, 0.169211, 0.488784" \
+            "0.0233715, 0.0319118, 0.0585352, 0.152132, 0.469457", \
+            "0.0234111, 0.0319611, 0.0586019, 0.152154, 0.469464", \
+            "0.0233965, 0.0319508, 0.058657, 0.152417, 0.46956", \
+            "0.0234099, 0.0319483, 0.0586582, 0.152379, 0.469725", \
+            "0.0234259, 0.0319718, 0.0586709, 0.152329, 0.469798" \
           );
         }
       }
@@ -908,22 +908,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0724618, 0.0759805, 0.0777051, 0.0781432, 0.0784253", \
-            "0.0729369, 0.0760664, 0.0777136, 0.0781467, 0.0784303", \
-            "0.0742623, 0.0762544, 0.0776185, 0.0780424, 0.0783269", \
-            "0.0764329, 0.0769779, 0.0775714, 0.0779273, 0.0782258", \
-            "0.0774809, 0.0774802, 0.0775903, 0.0778962, 0.0781823" \
+            "0.0762698, 0.0774807, 0.0781112, 0.0784946, 0.0787905", \
+            "0.0764239, 0.0775106, 0.0781116, 0.0784935, 0.078789", \
+            "0.0768068, 0.0774934, 0.0779804, 0.0783618, 0.0786618", \
+            "0.077475, 0.077624, 0.0778535, 0.0782075, 0.0785173", \
+            "0.077704, 0.077706, 0.0778237, 0.0781471, 0.0784541" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0712414, 0.0787149, 0.0804897, 0.0806922, 0.0807885", \
-            "0.0722069, 0.0788846, 0.0804781, 0.0806805, 0.0807761", \
-            "0.0753934, 0.0794356, 0.0804762, 0.0806641, 0.0807586", \
-            "0.0799512, 0.0802838, 0.080586, 0.0807715, 0.0808554", \
-            "0.0806979, 0.0807029, 0.0808883, 0.0810477, 0.0811287" \
+            "0.0780785, 0.081189, 0.0821459, 0.0824448, 0.0825702", \
+            "0.0784766, 0.0812429, 0.0821271, 0.0824236, 0.0825508", \
+            "0.0798485, 0.0814667, 0.0821311, 0.0824047, 0.082529", \
+            "0.0816553, 0.0818704, 0.08224, 0.0825109, 0.0826283", \
+            "0.0821672, 0.0822641, 0.0825661, 0.0828091, 0.0829219" \
           );
         }
       }
@@ -935,22 +935,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.408973, 0.425033, 0.471744, 0.624947, 1.10813", \
-            "0.419677, 0.435754, 0.482475, 0.635665, 1.11884", \
-            "0.441132, 0.457233, 0.503993, 0.65718, 1.14036", \
-            "0.453582, 0.469578, 0.516226, 0.669421, 1.15259", \
-            "0.415822, 0.431917, 0.478646, 0.631886, 1.11515" \
+            "0.441911, 0.458148, 0.505102, 0.657567, 1.13793", \
+            "0.452593, 0.468847, 0.515816, 0.66826, 1.14862", \
+            "0.474451, 0.490733, 0.537745, 0.690195, 1.17053", \
+            "0.48676, 0.502978, 0.549919, 0.702445, 1.1827", \
+            "0.44984, 0.466104, 0.513098, 0.665631, 1.14599" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0355065, 0.0486631, 0.101983, 0.323202, 1.04224", \
-            "0.0356247, 0.0488026, 0.102028, 0.323208, 1.04224", \
-            "0.0356489, 0.0488636, 0.102208, 0.323277, 1.04226", \
-            "0.0353409, 0.0485488, 0.102061, 0.323581, 1.04233", \
-            "0.0356172, 0.0488469, 0.102211, 0.323616, 1.04237" \
+            "0.0370173, 0.0502092, 0.102855, 0.322047, 1.03651", \
+            "0.0371064, 0.0503307, 0.1029, 0.32205, 1.03651", \
+            "0.0371655, 0.0504456, 0.103097, 0.322093, 1.03653", \
+            "0.0369567, 0.050235, 0.102946, 0.322249, 1.03661", \
+            "0.0371285, 0.0503949, 0.103091, 0.322447, 1.03663" \
           );
         }
       }
@@ -960,11 +960,11 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0284512, 0.0290365, 0.0295953, 0.029872, 0.030428", \
-            "0.028567, 0.0291373, 0.0296774, 0.0299524, 0.0305091", \
-            "0.0287747, 0.029216, 0.0296317, 0.029923, 0.0304717", \
-            "0.029394, 0.0295022, 0.0296258, 0.0298924, 0.0303897", \
-            "0.0296128, 0.0295693, 0.029574, 0.0298249, 0.0301674" \
+            "0.0294569, 0.0303153, 0.0311759, 0.0314761, 0.0320858", \
+            "0.0295841, 0.0304244, 0.0312586, 0.0315547, 0.0321661", \
+            "0.0298902, 0.0305655, 0.031224, 0.0315304, 0.0321353", \
+            "0.0307986, 0.0310019, 0.0312058, 0.03148, 0.0320221", \
+            "0.0312682, 0.0312201, 0.0312057, 0.0314588, 0.0318236" \
           );
         }
       }
@@ -976,22 +976,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.248555, 0.263525, 0.304128, 0.40198, 0.659861", \
-            "0.256267, 0.271238, 0.31185, 0.409711, 0.667616", \
-            "0.279024, 0.294002, 0.334664, 0.432597, 0.690421", \
-            "0.325726, 0.340772, 0.381569, 0.479554, 0.737456", \
-            "0.349159, 0.364601, 0.406184, 0.505293, 0.763136" \
+            "0.203735, 0.215494, 0.247763, 0.332388, 0.578048", \
+            "0.211435, 0.2232, 0.255483, 0.340121, 0.585793", \
+            "0.234796, 0.246559, 0.278911, 0.363594, 0.609197", \
+            "0.282784, 0.29478, 0.327595, 0.412618, 0.658248", \
+            "0.306406, 0.319199, 0.353576, 0.440101, 0.685937" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0302926, 0.0405816, 0.0717872, 0.168582, 0.488887", \
-            "0.0303507, 0.040657, 0.0718432, 0.168615, 0.488891", \
-            "0.0303671, 0.0407202, 0.0720874, 0.168987, 0.48896", \
-            "0.0307324, 0.0410559, 0.0722112, 0.168915, 0.489302", \
-            "0.0322753, 0.0426509, 0.0738916, 0.169935, 0.488945" \
+            "0.0228356, 0.0311429, 0.0580737, 0.151969, 0.469734", \
+            "0.0228856, 0.0312116, 0.0581707, 0.151993, 0.46974", \
+            "0.0229091, 0.0312401, 0.0582958, 0.152274, 0.469828", \
+            "0.0237326, 0.0320713, 0.0589424, 0.152383, 0.47013", \
+            "0.0263584, 0.0348588, 0.0614385, 0.15374, 0.47016" \
           );
         }
       }
@@ -1001,11 +1001,11 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0324479, 0.0324096, 0.0325607, 0.0326579, 0.0326061", \
-            "0.0324105, 0.0323714, 0.0325223, 0.0326174, 0.0325667", \
-            "0.0321828, 0.0321485, 0.0323001, 0.0323889, 0.0323337", \
-            "0.03202, 0.0319702, 0.0321267, 0.0322489, 0.0321637", \
-            "0.0334874, 0.0334107, 0.0335241, 0.0336755, 0.0335939" \
+            "0.0350067, 0.0350879, 0.0353187, 0.0353768, 0.0353265", \
+            "0.034972, 0.0350546, 0.0352838, 0.0353378, 0.0352885", \
+            "0.0347645, 0.0348559, 0.0350958, 0.0351353, 0.0350808", \
+            "0.0347409, 0.0348144, 0.0350492, 0.0351371, 0.0350535", \
+            "0.0365489, 0.0365744, 0.0367715, 0.0369182, 0.0368274" \
           );
         }
       }

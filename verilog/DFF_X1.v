@@ -10,12 +10,12 @@ module DFF_X1 (CLK, D, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3490:0.3490:0.5323, 0.4018:0.4018:0.6264);
-    $hold(posedge CLK, negedge D, -0.0434:-0.0434:-0.0281);
-    $hold(posedge CLK, posedge D, -0.0425:-0.0425:-0.0699);
-    $width(negedge CLK, 0.2892:0.2892:0.4039);
-    $width(posedge CLK, 0.2500:0.2500:0.2512);
-    $setup(negedge D, posedge CLK, 0.1081:0.1081:0.1477);
-    $setup(posedge D, posedge CLK, 0.1008:0.1008:0.1672);
+    (posedge CLK => (Q +: D)) = (0.3790:0.3790:0.5742, 0.3709:0.3709:0.5746);
+    $hold(posedge CLK, negedge D, -0.0450:-0.0450:-0.0324);
+    $hold(posedge CLK, posedge D, -0.0349:-0.0349:-0.0571);
+    $width(negedge CLK, 0.3465:0.3465:0.5220);
+    $width(posedge CLK, 0.2500:0.2500:0.2599);
+    $setup(negedge D, posedge CLK, 0.1625:0.1625:0.2412);
+    $setup(posedge D, posedge CLK, 0.0702:0.0702:0.1173);
   endspecify
 endmodule

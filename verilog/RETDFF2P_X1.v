@@ -22,13 +22,13 @@ module RETDFF2P_X1 (CLK, D, Q, SAVE, RESTORE);
       Q = balloon;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.5004:0.5004:0.7824, 0.4834:0.4834:0.7604);
-    (RESTORE => Q) = (0.5040:0.5040:0.7895, 0.3347:0.3347:0.5412);
-    $hold(posedge CLK, negedge D, -0.0512:-0.0512:-0.0374);
-    $hold(posedge CLK, posedge D, -0.0413:-0.0413:-0.0660);
-    $width(negedge CLK, 0.2772:0.2772:0.3784);
-    $width(posedge CLK, 0.2500:0.2500:0.4188);
-    $setup(negedge D, posedge CLK, 0.1066:0.1066:0.1413);
-    $setup(posedge D, posedge CLK, 0.0620:0.0620:0.1171);
+    (posedge CLK => (Q +: D)) = (0.4636:0.4636:0.7092, 0.4207:0.4207:0.6543);
+    (RESTORE => Q) = (0.5377:0.5377:0.8425, 0.2789:0.2789:0.4456);
+    $hold(posedge CLK, negedge D, -0.0464:-0.0464:-0.0312);
+    $hold(posedge CLK, posedge D, -0.0337:-0.0337:-0.0559);
+    $width(negedge CLK, 0.3361:0.3361:0.5023);
+    $width(posedge CLK, 0.2500:0.2500:0.3580);
+    $setup(negedge D, posedge CLK, 0.1520:0.1520:0.2243);
+    $setup(posedge D, posedge CLK, 0.0529:0.0529:0.0988);
   endspecify
 endmodule

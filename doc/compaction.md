@@ -16,7 +16,23 @@ right edge of the least placement, in path order, with repeats and zero-weight a
 | TIE_X1 | 2.30 | 6.2560 | 2.30 | 9.3840 | 1.610 | 1.84 | 7.5072 | difftap.3 halved at the cell edge, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source, licon.9 + psdm.5a, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3 halved at the cell edge |
 | TAP_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 | 0.460 | 0.46 | 1.8768 | one site |
 | FILL_X1 | 0.46 | 1.2512 | 0.46 | 1.8768 | 0.460 | 0.46 | 1.8768 | one site |
-| DFF_X1 | 20.70 | 56.3040 | 20.70 | 84.4560 | 10.110 | 10.12 | 41.2896 | pin D on an li1 track, label D on its shape, li.3, overlap kept from the source (at most li.1), li.3, li.1, li.3, li.1, li.3, overlap kept from the source, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source, li.3, licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in li1 (li.5), overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), licon.11, licon1 size, li.3, li.1, li.3, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3 halved at the cell edge |
-| RETDFF2P_X1 | 36.80 | 200.1920 | 36.80 | 150.1440 | 21.130 | 21.16 | 86.3328 | difftap.3 halved at the cell edge, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, li.3, overlap kept from the source (at most li.1), li.1, overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, li.1, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, gate length, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in li1 (li.5), overlap kept from the source (at most li.1), li.3, overlap kept from the source (at most li.1), li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), gate length, overlap kept from the source (at most poly.1a), poly.2, overlap kept from the source (at most poly.1a), licon.11, licon1 size, li.3, li.1, li.3, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, gate length, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, li.1, li.3, overlap kept from the source, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.9 to the island (difftap.8), licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, island inset and difftap.10 |
+| DFF_X1 | 11.04 | 30.0288 | 11.04 | 45.0432 | 8.720 | 8.74 | 35.6592 | difftap.3 halved at the cell edge, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, gate length, poly.4, licon1 in diff (licon.5a, licon.5c), licon1 size, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, li.3, li.1, li.3, li.1, li.3, li.1, li.3, overlap kept from the source, licon.11, licon1 size, li.3, li.1, li.3, overlap kept from the source (at most li.1), li.3, li.1, li.3, li.1, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, poly.2, overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon.11, gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3 halved at the cell edge |
+| RETDFF2P_X1 | 30.36 | 165.1584 | 30.36 | 123.8688 | 20.585 | 20.70 | 84.4560 | pin SAVE on an li1 track, label SAVE on its shape, li.3, li.1, li.3, li.1, li.3, licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, overlap kept from the source (at most poly.1a), overlap kept from the source, li.3, li.1, li.3, overlap kept from the source, poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.9 to the island (difftap.8), licon1 in diff (licon.5a, licon.5c), licon1 size, licon.11, overlap kept from the source (at most poly.1a), licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), poly.2, licon1 in poly (licon.8, licon.8a), licon1 size, licon1 in poly (licon.8, licon.8a), overlap kept from the source (at most poly.1a), gate length, licon.11, licon1 size, licon1 in diff (licon.5a, licon.5c), difftap.3, difftap.1, island inset and difftap.10 |
 
 No compacted cell is wider than its naive stretch.
+
+## Register candidates
+
+Each candidate is DFF_X1 drawn on another register core and taken through the same retargeting and
+compaction. The narrowest that passes drc and lvs is kept as the shared register part, and
+`signoff run signoff/study.toml --only drc,lvs,lef` checks the others.
+
+| Candidate | Topology | Source width (um) | Least width (um) | Compacted width (um) | Sites |
+|---|---|---|---|---|---|
+| DFF_X1 | one poly line for each clocked pair, li1 risers beside the two columns that take CKP on the nfet, a clocked inverter at the input, and one diffusion from the CLK inverter through the register and keeper to the CKN inverter | 11.04 | 8.720 | 8.74 | 19 |
+| DFF_TG | as DFF_X1, with an inverter and a transmission gate at the input | 11.04 | 9.155 | 9.20 | 20 |
+| DFF_SPLIT | the first drawing of this study, with both clock inverters in a diffusion of their own at the left edge and the SB inverter and output after the keeper | 11.50 | 9.600 | 9.66 | 21 |
+| DFF_OFFSET | the first topology, with the pfet of each transmission gate one column off its nfet | 20.70 | 10.110 | 10.12 | 22 |
+
+DFF_X1 is kept. Its longest path is the last column of its row in the table above.
+The study aimed at 17 sites or fewer and DFF_X1 takes 19, a miss. By the number of arcs that add width, the rules on its longest path are licon1 size (12), li.3 (11), li.1 (7), licon.11 (7), licon1 in poly (licon.8, licon.8a) (7), gate length (5), licon1 in diff (licon.5a, licon.5c) (5), overlap kept from the source (at most poly.1a) (4), poly.2 (3), difftap.3 halved at the cell edge (2), overlap kept from the source (2), difftap.3 (1), overlap kept from the source (at most li.1) (1), poly.4 (1).

@@ -29,11 +29,11 @@ its own characterisation, not from our extraction, so they are a guide and not a
 
 | Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | 41.29 | 349.0 | 401.8 | 100.8 | 108.1 | -42.5 | -43.4 | 44.35 | 40.16 | 249.8 |
-| tt_025C_1v80 | RETDFF2P_X1 | 86.33 | 497.2 | 483.4 | 62.0 | 106.6 | -41.3 | -51.2 | 43.30 | 61.29 | 258.3 |
+| tt_025C_1v80 | DFF_X1 | 35.66 | 379.0 | 370.9 | 70.2 | 162.5 | -34.9 | -45.0 | 44.83 | 52.74 | 553.1 |
+| tt_025C_1v80 | RETDFF2P_X1 | 84.46 | 461.0 | 420.7 | 52.9 | 152.0 | -33.7 | -46.4 | 46.02 | 65.94 | 559.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 | 8.4 |
-| ss_100C_1v60 | DFF_X1 | 41.29 | 532.3 | 626.4 | 167.2 | 147.7 | -69.9 | -28.1 | 35.28 | 32.44 | 1748.1 |
-| ss_100C_1v60 | RETDFF2P_X1 | 86.33 | 777.7 | 760.4 | 117.1 | 141.3 | -66.0 | -37.4 | 34.44 | 48.42 | 1799.9 |
+| ss_100C_1v60 | DFF_X1 | 35.66 | 574.2 | 574.6 | 117.3 | 241.2 | -57.1 | -32.4 | 35.60 | 42.48 | 3529.7 |
+| ss_100C_1v60 | RETDFF2P_X1 | 84.46 | 705.0 | 654.3 | 98.8 | 224.3 | -55.9 | -31.2 | 36.55 | 52.51 | 3574.2 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 | 14652.0 |
 
 ## Area of retention
@@ -43,17 +43,59 @@ the overhead at about 20% to 50%, and that figure is only compared here, never a
 
 | Cell | Area (um2) | Over DFF_X1 | Over sky130_fd_sc_hd__dfxtp_1 |
 |---|---|---|---|
-| RETDFF2P_X1 | 86.33 | 109% | 331% |
+| RETDFF2P_X1 | 84.46 | 137% | 322% |
 
 The ebb12 register figures come from these characterisation runs, each named by its netlist
 and the first digits of the netlist's sha256, as the Liberty file records them.
 
 | Corner | Cell | Netlist | sha256 |
 |---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
-| tt_025C_1v80 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | 40c50f89bce1 |
-| ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | fa2271dc9986 |
-| ss_100C_1v60 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | 40c50f89bce1 |
+| tt_025C_1v80 | DFF_X1 | `build/extracted/DFF_X1.spice` | ea0088ffdd45 |
+| tt_025C_1v80 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | cbdef71e7b5a |
+| ss_100C_1v60 | DFF_X1 | `build/extracted/DFF_X1.spice` | ea0088ffdd45 |
+| ss_100C_1v60 | RETDFF2P_X1 | `build/extracted/RETDFF2P_X1.spice` | cbdef71e7b5a |
+
+## CLK to Q against sky130_fd_sc_hd__dfxtp_1
+
+`python3 -m ebb.characterise.side` (run by `make side`) clocks DFF_X1 and sky130_fd_sc_hd__dfxtp_1 from one CLK and one D
+source in one ngspice run per corner, both as the netlists that `signoff extract` wrote and on the models
+that characterise our library. Its figures put the kit's cell on the same terms as ours. The kit's own
+Liberty comes from another characterisation, and where the two differ for the kit's cell the side-by-side
+figure is the one compared. Each register of ours is given from its Liberty.
+
+| Corner | Cell | Rise (ps) | Fall (ps) | sky130_fd_sc_hd__dfxtp_1 side by side, rise / fall (ps) | sky130_fd_sc_hd__dfxtp_1 Liberty, rise / fall (ps) | At or under side by side | At or under the kit's Liberty |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | DFF_X1 | 379.0 | 370.9 | 381.6 / 371.7 | 371.4 / 349.6 | yes | no, rise and fall |
+| tt_025C_1v80 | RETDFF2P_X1 | 461.0 | 420.7 | 381.6 / 371.7 | 371.4 / 349.6 | no, rise and fall | no, rise and fall |
+| ss_100C_1v60 | DFF_X1 | 574.2 | 574.6 | 598.1 / 597.9 | 717.6 / 649.4 | yes | yes |
+| ss_100C_1v60 | RETDFF2P_X1 | 705.0 | 654.3 | 598.1 / 597.9 | 717.6 / 649.4 | no, rise and fall | no, fall |
+
+The side-by-side run against each Liberty, as `make side` wrote it. Our register's figures must lie within
+10% of our Liberty. The kit's register is also run on the kit's earlier model set (`libs.tech/ngspice`), from
+which its own Liberty appears to come, and where the combined set puts it further than 10% from that Liberty
+the earlier set gives the explanation.
+
+| Model set | Corner | Cell | Edge | Side by side (ps) | Liberty (ps) | Difference (%) |
+|---|---|---|---|---|---|---|
+| combined | tt_025C_1v80 | DFF_X1 | Q rise | 378.9 | 379.0 | -0.0 |
+| combined | tt_025C_1v80 | DFF_X1 | Q fall | 370.8 | 370.9 | -0.0 |
+| combined | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | Q rise | 381.6 | 371.4 | +2.8 |
+| combined | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | Q fall | 371.7 | 349.6 | +6.3 |
+| combined | ss_100C_1v60 | DFF_X1 | Q rise | 573.9 | 574.2 | -0.1 |
+| combined | ss_100C_1v60 | DFF_X1 | Q fall | 574.4 | 574.6 | -0.0 |
+| combined | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | Q rise | 598.1 | 717.6 | -16.7 |
+| combined | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | Q fall | 597.9 | 649.4 | -7.9 |
+| ngspice | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | Q rise | 356.9 | 371.4 | -3.9 |
+| ngspice | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | Q fall | 348.6 | 349.6 | -0.3 |
+| ngspice | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | Q rise | 695.6 | 717.6 | -3.1 |
+| ngspice | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | Q fall | 666.4 | 649.4 | +2.6 |
+
+Misses of the target, CLK to Q at or under the kit's register side by side:
+
+- RETDFF2P_X1 at tt_025C_1v80, rise: 461.0 ps against 381.6 ps side by side
+- RETDFF2P_X1 at tt_025C_1v80, fall: 420.7 ps against 371.7 ps side by side
+- RETDFF2P_X1 at ss_100C_1v60, rise: 705.0 ps against 598.1 ps side by side
+- RETDFF2P_X1 at ss_100C_1v60, fall: 654.3 ps against 597.9 ps side by side
 
 ## Sleep current
 
@@ -70,5 +112,5 @@ That run read these inputs, named by the first digits of their sha256.
 | Input | sha256 |
 |---|---|
 | `benches/ret2p.sp` | 37f0f324be30 |
-| `build/gds/RETDFF2P_X1.gds` | 046f2bc45680 |
-| `cells/RETDFF2P_X1.spice` | e5167087b5e5 |
+| `build/gds/RETDFF2P_X1.gds` | 769a4167896c |
+| `cells/RETDFF2P_X1.spice` | 51abda105720 |
