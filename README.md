@@ -72,7 +72,7 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 
 `signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its points with `alterparam` (the load) and `alter` (the input ramps). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`.
 
-A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each step of a setup, hold or pulse width search needs the answer of the step before. Its commands are kept in `session.commands` for replay. DFF_X1 takes about 350 transients a corner, and RETDFF2P_X1 about 460, of which 75 carry its CLK to Q tables and 25 its RESTORE to Q tables. On two cores, in `.ci/run` on a clean clone, they took about 245 s and 770 s a session, and characterisation about 17 minutes in all. The sessions start longest first.
+A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each step of a setup, hold or pulse width search needs the answer of the step before. Its commands are kept in `session.commands` for replay. DFF_X1 takes about 350 transients a corner, and RETDFF2P_X1 about 460, of which 75 carry its CLK to Q tables and 25 its RESTORE to Q tables. On two cores, in `.ci/run` on a clean clone, they took about 330 s and 950 s a session, and characterisation about 22 minutes of the run's 29. The sessions start longest first.
 
 | Setting | Value |
 |---|---|
