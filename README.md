@@ -8,7 +8,7 @@ The y map keeps x, so the mapped cell (the naive stretch) is as wide as its sour
 
 `doc/compaction.md` gives each cell's widths and the rules on its longest path. A cell that compacts wider than its naive stretch is a miss, listed there and in `signoff/pending`.
 
-Recipes may share parts. A cell names a part in `parts` by its file name, or by a table such as `{ name = "register", columns = 5 }`, which moves the part right by that many gate columns (half sites). Chains that end on one contact at one x are drawn as one diffusion. Where two devices of different widths share a contact column, the cuts drawn first are kept wherever a second set would overlap them, so every cut stays square.
+Recipes may share parts. A cell names a part in `parts` by its file name, or by a table such as `{ name = "register", columns = 5 }`, which moves the part right by that many gate columns (half sites). Chains that end on one contact at one x are drawn as one diffusion. Where two devices of different widths share a contact column, the cuts drawn first are kept, and a cut of the second set that would come closer than licon.2 to one of them is left out, so every cut stays square.
 
 ## Register core
 
@@ -22,7 +22,7 @@ Recipes may share parts. A cell names a part in `parts` by its file name, or by 
 | MN12, MP12 (output) | 0.515, 0.785 | the widest single fingers of the bands |
 | every other device | 0.42 | |
 
-`doc/compaction.md` lists the candidates of the register core study, each DFF_X1 drawn on another core under `ebb/recipes/study` with its netlist under `cells/study`, and `python3 -m ebb.build` builds them beside the cells. The narrowest is kept, and `signoff run signoff/study.toml --only drc,lvs,lef` (in `make test`) checks the others.
+`doc/compaction.md` lists the candidates of the register core study, each DFF_X1 drawn on another core under `ebb/recipes/study` with its netlist under `cells/study`, and `python3 -m ebb.build` builds them beside the cells. The narrowest is kept, and the build stops if another compacts narrower. `signoff run signoff/study.toml --only drc,lvs,lef` (in `make test`) checks the others.
 
 `make side` runs `python3 -m ebb.characterise.side`, which clocks the extracted DFF_X1 and the kit's sky130_fd_sc_hd__dfxtp_1, extracted by `signoff extract` in the same way, from one CLK and one D source in one ngspice run per corner. It fails when DFF_X1's CLK to Q lies more than 10% from our Liberty, and notes such a difference for the kit's cell, whose Liberty comes from another characterisation. `doc/results.md` compares every register with dfxtp_1 on these terms.
 
