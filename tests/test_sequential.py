@@ -870,6 +870,7 @@ def test_every_clock_to_q_miss_in_the_results_has_a_pending_row():
 @pytest.mark.parametrize("edit, message", [
     (lambda rows: None, "is missing, run make side"),
     (lambda rows: "[{", "is not JSON"),
+    (lambda rows: '{"rows": []}', "is not a list of rows"),
     (lambda rows: rows[1:], "lacks combined tt_025C_1v80 DFF_X1 rise"),
     (lambda rows: rows[:-1], "lacks ngspice ss_100C_1v60 sky130_fd_sc_hd__dfxtp_1 fall"),
     (lambda rows: rows + rows[:1], "is not one pair"),

@@ -234,8 +234,10 @@ def side_rows(path):
         raise reader.LibertyError(f"no side-by-side run: {path} is missing, run make side") from None
     except json.JSONDecodeError:
         raise reader.LibertyError(f"{path} is not JSON") from None
+    if not isinstance(rows, list):
+        raise reader.LibertyError(f"{path} is not a list of rows")
     found = {}
-    for row in rows if isinstance(rows, list) else [None]:
+    for row in rows:
         try:
             key = (row["models"], row["corner"], row["cell"], row["edge"])
             measured, stated = float(row["measured_s"]), float(row["liberty_s"])
@@ -253,9 +255,8 @@ def side_rows(path):
 
 
 def clock_to_q_table(build, side):
-    """CLK to Q of every register against dfxtp_1, from our Liberty, the kit's Liberty and the side-by-side run."""
+    """CLK to Q of every register against dfxtp_1, from our Liberty and the side-by-side run, which also holds the kit's Liberty figures."""
     found = side_rows(side)
-    kit_path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / KIT / "lib"
     kit = f"{KIT}__{KIT_REGISTER}"
     lines = ["", f"## CLK to Q against {kit}", "",
              f"`python3 -m ebb.characterise.side` (run by `make side`) clocks {REGISTERS[0]} and {kit} from one CLK and one D",
@@ -269,9 +270,8 @@ def clock_to_q_table(build, side):
     misses = []
     for corner in CORNERS:
         ours = reader.read(Path(build) / "lib" / f"ebb12_{corner}.lib")
-        theirs = kit_cell(kit_path / f"{KIT}__{corner}.lib", kit)
-        stated = dict(zip(("rise", "fall"), register_figures(theirs, CLOCK, DATA, OUTPUT)[1:3]))
-        measured = {edge: found[SIDE_MODELS[0], corner, kit, edge][0] * 1e12 for edge in ("rise", "fall")}
+        measured, stated = ({edge: found[SIDE_MODELS[0], corner, kit, edge][which] * 1e12 for edge in ("rise", "fall")}
+                            for which in (0, 1))
         for name in REGISTERS:
             delay = dict(zip(("rise", "fall"), register_figures(ours.one("cell", name), CLOCK, DATA, OUTPUT)[1:3]))
             against_side = [edge for edge in ("rise", "fall") if delay[edge] > measured[edge]]

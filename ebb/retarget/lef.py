@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from ..draw import gap
 from ..geometry import Layout, Rect, components
 
 CONNECTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
@@ -85,12 +86,6 @@ def via_spots(layout: Layout, table, tracks, ports):
                             spots[port].append((round(x, 3), round(y, 3)))
                             break
     return spots
-
-
-def gap(a, b):
-    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
-    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 # ANTENNA AREAS
