@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebb.characterise import cells, config, liberty, measure, reader, results, run, verilog
+from ebb.characterise import cells, config, liberty, measure, reader, results, run, tables, verilog
 from ebb.characterise.__main__ import main, outputs
 from ebb.characterise.session import SPICEINIT, Session, SessionError
 
@@ -67,6 +67,8 @@ def write_waves(session, index, rise_delay, fall_delay, settle_to=0.0, energy=(0
 
 def printed(session):
     lines = []
+    for index in range(len(session.transients)):
+        lines += ["Accepted timepoints = 0", f"Accepted timepoints = {100 * (index + 1)}"]
     for index, state in enumerate(session.states):
         lines.append(f"leak{index} = {1e-12 * (index + 1):e}")
         lines += [f"out{index}_{pin.lower()} = {session.cell.value(pin, state) * session.corner.vdd:e}" for pin in session.cell.outputs]
@@ -159,7 +161,7 @@ def fake_results(session):
             pair.append(measure.Edge(rising, 1e-11, 2e-11, 1e-15, 2e-15))
             rising = not rising
         edges.append(pair)
-    return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+    return {"edges": edges, "leakage": [1e-12] * len(session.states), "points": {"delay": (len(edges), 100 * len(edges))} if edges else {}}
 
 
 def test_one_session_per_cell_and_corner(tmp_path):
@@ -170,7 +172,7 @@ def test_one_session_per_cell_and_corner(tmp_path):
         started.append((session.cell.name, session.corner.name))
         return fake_results(session)
 
-    results = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    results, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
     assert sorted(started) == sorted(set(started))
     assert len(started) == 4 == len(results)
 
@@ -422,7 +424,7 @@ def test_edge_against_its_function_fails(tmp_path):
     session, grid = synthetic_session(tmp_path)
     found = fake_results(session)
     found["edges"] = [[replace(edge, rising=not edge.rising) for edge in pair] for pair in found["edges"]]
-    with pytest.raises(run.CharacteriseError, match="against its function"):
+    with pytest.raises(tables.CharacteriseError, match="against its function"):
         run.assemble(session, grid, found)
 
 
@@ -445,9 +447,9 @@ def test_corners_come_from_the_locked_limits():
 def test_run_takes_the_configured_options(monkeypatch, tmp_path):
     taken = {}
 
-    def stop(cells_, corners, grid, netlists, out, options, jobs=None):
+    def stop(cells_, corners, grid, netlists, out, options, jobs=None, budget=None):
         taken["options"], taken["corners"] = options, corners
-        raise run.CharacteriseError("stopped")
+        raise tables.CharacteriseError("stopped")
 
     monkeypatch.setattr(run, "characterise", stop)
     with pytest.raises(SystemExit, match="stopped"):

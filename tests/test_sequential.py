@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebb.characterise import cells, config, liberty, measure, reader, results, run, sequential, verilog
+from ebb.characterise import cells, config, liberty, measure, reader, results, run, sequential, tables, verilog
 from ebb.characterise.__main__ import drawn
 from ebb.characterise.session import SPICEINIT, Pipe, SessionError
 
@@ -39,7 +39,7 @@ def stubbed(session, needs):
         return gap >= needs(clock_slew, data_slew, level)
 
     session.setup_run = session.hold_run = race
-    session.simulate = lambda pipe, stimulus, name: stimulus
+    session.simulate = lambda pipe, stimulus, name, kind: stimulus
     session.works = works
     return first
 
@@ -116,7 +116,7 @@ def test_each_search_starts_from_its_neighbours_result(tmp_path):
 def test_pulse_width_serves_both_levels_in_either_order(tmp_path, needs):
     session, grid = register(tmp_path)
     session.pulse_run = lambda high, slew, width, side=None: (width, {("pulse", 1): 1, ("pulse", 0): 0})
-    session.simulate = lambda pipe, stimulus, name: stimulus
+    session.simulate = lambda pipe, stimulus, name, kind: stimulus
     session.works = lambda waves, stimulus, name, level, reference: waves >= needs[level]
     widths = session.pulse(None, 1, references(grid))
     low, high = grid.search.window
@@ -285,23 +285,23 @@ class Writer:
         for line in lines:
             if line.startswith("wrdata ") and self.text is not None:
                 (self.folder / line.split()[1]).write_text(self.text)
-        return ""
+        return "Accepted timepoints = 10\nAccepted timepoints = 60\n"
 
 
 def test_garbled_step_wave_fails(tmp_path):
     session, _ = register(tmp_path)
     stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     with pytest.raises(SessionError, match="cannot read"):
-        session.simulate(Writer(tmp_path, "0 0 0 0 0 0 0\n1e-12 garbled\n"), stimulus, "step.txt")
+        session.simulate(Writer(tmp_path, "0 0 0 0 0 0 0\n1e-12 garbled\n"), stimulus, "step.txt", "setup")
 
 
 def test_step_wave_left_from_an_earlier_step_is_not_read(tmp_path):
     session, _ = register(tmp_path)
     stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     rows = "\n".join(f"{time:.8e} 0 0 0 0 0 0" for time in np.linspace(0, stimulus.stop, 50))
-    session.simulate(Writer(tmp_path, rows), stimulus, "step.txt")
+    session.simulate(Writer(tmp_path, rows), stimulus, "step.txt", "setup")
     with pytest.raises(SessionError, match="wrote no step.txt"):
-        session.simulate(Writer(tmp_path), stimulus, "step.txt")
+        session.simulate(Writer(tmp_path), stimulus, "step.txt", "setup")
 
 
 # DESCRIPTION
@@ -338,6 +338,7 @@ def fake_register_results(session, grid):
         found["data"][i] = {(edge, clock): measure.Held((3 if edge == "rise" else 5) * 1e-15 + clock * 1e-15, 2.4e-15 * (1 if edge == "rise" else -1))
                             for edge in ("rise", "fall") for clock in (0, 1)}
     found["leakage"] = [1e-10 * (index + 1) for index in range(len(session.states))]
+    found["points"] = {"clock": (25, 50000), "setup": (40, 20000)}
     size = len(grid.constraint_slews)
     for number, key in enumerate((("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))):
         found[key] = np.full((size, size), (number + 1) * 10e-12) + np.arange(size)[:, None] * 1e-12
@@ -356,9 +357,9 @@ def test_register_runs_one_session_per_corner(tmp_path):
             return fake_register_results(session, grid)
         edges = [[measure.Edge((transient.arc.sense == "positive_unate") == (number == 0), 1e-11, 2e-11, 1e-15, 2e-15 * (1 - 2 * number))
                   for number in (0, 1)] for transient in session.transients]
-        return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+        return {"edges": edges, "leakage": [1e-12] * len(session.states), "points": {"delay": (len(edges), 100 * len(edges))}}
 
-    results_ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    results_, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
     assert sorted(started) == sorted(set(started)) and len(started) == 4 == len(results_)
 
 
@@ -398,7 +399,7 @@ def test_register_edge_against_its_function_fails(tmp_path):
     session, grid = register(tmp_path)
     found = fake_register_results(session, grid)
     found["clock"][0, 0]["switch", 1] = replace(found["clock"][0, 0]["switch", 1], rising=False)
-    with pytest.raises(run.CharacteriseError, match="fell on storing 1"):
+    with pytest.raises(tables.CharacteriseError, match="fell on storing 1"):
         run.assemble(session, grid, found)
 
 
@@ -418,17 +419,17 @@ def register_library(tmp_path, corner, scale=1.0, swap=False, named=True):
     return path
 
 
-def tables(group):
+def table_groups(group):
     for child in group.groups:
         if "index_1" in child.attributes:
             yield child
-        yield from tables(child)
+        yield from table_groups(child)
 
 
 def test_register_liberty_round_trip(tmp_path):
     library = reader.read(register_library(tmp_path, CORNER))
     declared = {group.name for group in library.groups if group.kind.endswith("_template")}
-    assert {table.name for table in tables(library) if not table.kind.endswith("_template")} <= declared
+    assert {table.name for table in table_groups(library) if not table.kind.endswith("_template")} <= declared
     cell = library.one("cell", "DFF_X1")
     ff = cell.one("ff")
     assert ff.names == ["IQ", "IQN"] and ff.attributes == {"clocked_on": "CLK", "next_state": "D"}
@@ -499,7 +500,7 @@ def test_register_leakage_short_of_its_states_fails(tmp_path):
     session, grid = register(tmp_path)
     found = fake_register_results(session, grid)
     found["leakage"] = found["leakage"][:-1]
-    with pytest.raises(run.CharacteriseError, match="7 leakage figures for 8 states"):
+    with pytest.raises(tables.CharacteriseError, match="7 leakage figures for 8 states"):
         run.assemble(session, grid, found)
 
 
@@ -631,7 +632,7 @@ def test_restore_edge_against_the_balloon_fails(tmp_path):
     session, grid = retention(tmp_path)
     found = fake_retention_results(session, grid)
     found["restore"][1, 1]["restore", 0] = replace(found["restore"][1, 1]["restore", 0], rising=True)
-    with pytest.raises(run.CharacteriseError, match="rose on restoring 0"):
+    with pytest.raises(tables.CharacteriseError, match="rose on restoring 0"):
         run.assemble(session, grid, found)
 
 
@@ -642,7 +643,7 @@ def test_retention_without_its_charge_fails(tmp_path):
     for level in (0, 1):
         for name in ("restore off", "restore held off"):
             found["restore"][point][name, level] = measure.Held(1e-15, 0.0)
-    with pytest.raises(run.CharacteriseError, match="no fall capacitance for RESTORE"):
+    with pytest.raises(tables.CharacteriseError, match="no fall capacitance for RESTORE"):
         run.assemble(session, grid, found)
 
 
@@ -658,7 +659,7 @@ def test_longest_sessions_start_first(tmp_path):
             return fake_register_results(session, grid)
         edges = [[measure.Edge((transient.arc.sense == "positive_unate") == (number == 0), 1e-11, 2e-11, 1e-15, 2e-15 * (1 - 2 * number))
                   for number in (0, 1)] for transient in session.transients]
-        return {"edges": edges, "leakage": [1e-12] * len(session.states)}
+        return {"edges": edges, "leakage": [1e-12] * len(session.states), "points": {"delay": (len(edges), 100 * len(edges))}}
 
     run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner)
     assert started == ["RETDFF2P_X1"] * 2 + ["DFF_X1"] * 2 + ["INV_X1"] * 2

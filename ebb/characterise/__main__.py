@@ -1,15 +1,17 @@
 import argparse
 import hashlib
+import os
 import sys
 from pathlib import Path
 
-from . import cells, config, liberty, reader, run, verilog
+from . import benchmark, cells, config, liberty, reader, run, tables, verilog
 from .session import SessionError
 from ..build import CELLS as DRAWN
 from ..geometry import LayoutError, read_gds
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "python3 -m ebb.characterise"
+BASELINE = ROOT / "doc" / "time_points_baseline.toml"
 
 
 def areas(names, gds):
@@ -49,6 +51,9 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     parser.add_argument("--list", action="store_true", help="print the names of the characterised cells and stop")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: every core)")
+    parser.add_argument("--benchmark", type=Path, nargs="?", const=None, default=False, metavar="FILE",
+                        help="write each session's time points to FILE (default: under the build folder) and print them "
+                             "against the baseline")
     options = parser.parse_args(argv)
     build = options.build
 
@@ -60,7 +65,15 @@ def main(argv=None):
             return
         corners = config.corners()
         spice = config.spice_options()
-        results = run.characterise(list(described.values()), corners, grid, build / "extracted", build / "characterise", spice, options.jobs)
+        results, accounts = run.characterise(list(described.values()), corners, grid, build / "extracted", build / "characterise", spice,
+                                             options.jobs)
+        if options.benchmark is not False:
+            target = options.benchmark or build / "characterise" / "time_points.toml"
+            command = " ".join([GENERATOR, *(argv if argv is not None else sys.argv[1:])])
+            benchmark.write(target, accounts, command, min(options.jobs or len(os.sched_getaffinity(0)), len(accounts)))
+            baseline = benchmark.read(BASELINE)[0] if BASELINE.exists() else {}
+            print(benchmark.table(accounts, baseline))
+            print(f"wrote {target}")
         area = areas(described, build / "gds")
         out = outputs(build, bool(options.cells))
 
@@ -83,7 +96,7 @@ def main(argv=None):
             drive = described[source.stem].drive if source.stem in described else 1
             target.write_text(verilog.model(source, libraries["tt"][0], libraries["ss"][0], slew / liberty.TIME,
                                             load * drive / liberty.CAPACITANCE, GENERATOR, source.relative_to(ROOT)))
-    except (cells.CellError, config.ConfigError, SessionError, run.CharacteriseError, reader.LibertyError,
+    except (cells.CellError, config.ConfigError, SessionError, tables.CharacteriseError, reader.LibertyError,
             verilog.VerilogError, LayoutError) as error:
         sys.exit(f"ebb.characterise: {error}")
 

@@ -8,6 +8,7 @@ import numpy as np
 DELAY, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
 SETTLED = 0.02                       # of the swing, at the end of each window
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ACCEPTED = re.compile(r"(?m)^Accepted timepoints\s*=(.*)$")
 
 
 class MeasureError(ValueError):
@@ -66,6 +67,21 @@ def read_prints(text, names):
     if missing := [name for name in names if name not in found]:
         raise MeasureError(f"ngspice printed no {', '.join(missing[:3])}" + " and more" * (len(missing) > 3))
     return found
+
+
+def time_points(text, runs=1):
+    """Accepted time points of each of runs transients, from ngspice's readings just before and after each."""
+    readings = []
+    for value in ACCEPTED.findall(text):
+        if not re.fullmatch(r"\s*\d+\s*", value):
+            raise MeasureError(f"cannot read the time point count {value.strip()!r}")
+        readings.append(int(value))
+    if len(readings) != 2 * runs:
+        raise MeasureError(f"ngspice gave {len(readings)} time point counts for {runs} transients, not {2 * runs}")
+    counts = [after - before for before, after in zip(readings[::2], readings[1::2])]
+    if any(count <= 0 for count in counts):
+        raise MeasureError("a transient accepted no time points")
+    return counts
 
 
 def crossing(time, volts, level, rising, start, end):

@@ -2,57 +2,14 @@ import itertools
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import sequential
 from .session import Session, Transient
-
-EDGES = ("rise", "fall")
-
-
-class CharacteriseError(RuntimeError):
-    pass
-
-
-@dataclass
-class Timing:
-    """Tables of one output against one input, indexed [slew][load], in seconds and joules."""
-    related: str
-    pin: str
-    sense: str
-    when: str = ""                                    # the side states, where the sense depends on them
-    kind: str = "combinational"                       # Liberty timing_type
-    delay: dict = field(default_factory=dict)        # {"rise": array, "fall": array}
-    transition: dict = field(default_factory=dict)
-    energy: dict = field(default_factory=dict)       # internal, without the loads' CV2
-
-
-@dataclass
-class Constraint:
-    """Setup or hold of pin against related's edge, indexed [related slew][pin slew], or a pulse width by related slew."""
-    related: str
-    pin: str
-    kind: str              # Liberty timing_type
-    slews: tuple           # of related
-    constrained: tuple     # of pin; empty for a pulse width
-    values: dict           # {"rise": array, "fall": array}: the pin's edge, or a high and a low pulse
-
-
-@dataclass
-class Result:
-    cell: object
-    corner: object
-    slews: tuple
-    loads: tuple
-    timing: list
-    capacitance: dict      # {input: {"rise": farads, "fall": farads}}
-    leakage: list          # [(state, watts)]
-    constraints: list = field(default_factory=list)
-    input_energy: dict = field(default_factory=dict)   # {input: [(when, {"rise": array, "fall": array} by slew)]}
-    notes: list = field(default_factory=list)          # figures that no table carries
+from .tables import EDGES, CharacteriseError, Constraint, Result, Timing
 
 
 def plan(cell, corner, grid, netlist, folder, options):
@@ -124,8 +81,51 @@ def assemble(session, grid, found):
                   list(zip(session.states, found["leakage"])))
 
 
-def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None):
-    """{(cell name, corner name): Result}, with one session per cell and corner."""
+@dataclass(frozen=True)
+class Account:
+    """What one session cost: {kind of run: (transients, accepted time points)} and its seconds."""
+    kinds: dict
+    seconds: float
+
+    @property
+    def transients(self):
+        return sum(runs for runs, _ in self.kinds.values())
+
+    @property
+    def points(self):
+        return sum(points for _, points in self.kinds.values())
+
+
+def account(session, found, seconds):
+    kinds = found.get("points")
+    where = f"{session.cell.name} at {session.corner.name}"
+    if not isinstance(kinds, dict) or (session.transients or session.cell.sequential) and not kinds:
+        raise CharacteriseError(f"{where}: the session gave no time point count")
+    for kind, pair in kinds.items():
+        if not (isinstance(pair, tuple) and len(pair) == 2 and all(isinstance(value, int) and value > 0 for value in pair)):
+            raise CharacteriseError(f"{where}: the count of its {kind} runs is not a number of transients and time points")
+    return Account(dict(kinds), seconds)
+
+
+def over_budget(accounts, budget, cells):
+    """Lines for each register session with no budget row, or more time points than its row allows."""
+    found = []
+    for (name, corner), spent in sorted(accounts.items()):
+        if not cells[name].sequential:
+            continue
+        allowed = budget.get((name, corner))
+        if allowed is None:
+            found.append(f"{name} at {corner} has no time point budget")
+        elif spent.points > allowed:
+            found.append(f"{name} at {corner} took {spent.points} time points, over its budget of {allowed}")
+    return found
+
+
+def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None, budget=None):
+    """({(cell name, corner name): Result}, {(cell name, corner name): Account}), with one session per cell and corner.
+
+    With a budget of {(cell name, corner name): time points}, a register session over its row, or with none, stops the run.
+    """
     # The longest sessions start first, so that none is left running alone at the end.
     ordered = sorted(cells, key=lambda cell: (not cell.controls, not cell.sequential))
     sessions = [plan(cell, corner, grid, netlists / f"{cell.name}.spice", Path(out) / corner.name / cell.name, options)
@@ -142,13 +142,18 @@ def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner
 
     with ThreadPoolExecutor(jobs) as pool:
         found = list(pool.map(timed, sessions))
+    accounts = {(session.cell.name, session.corner.name): account(session, data, seconds[session.cell.name, session.corner.name])
+                for session, data in zip(sessions, found)}
     results = {(session.cell.name, session.corner.name): assemble(session, grid, data) for session, data in zip(sessions, found)}
-    transients = sum(len(session.transients) + getattr(session, "simulated", 0) for session in sessions)
     points = sum(len(session.states) for session in sessions if not session.cell.sequential)
-    print(f"characterise: {len(sessions)} ngspice sessions, {transients} transients, {points} operating points, {jobs} workers")
+    print(f"characterise: {len(sessions)} ngspice sessions, {sum(spent.transients for spent in accounts.values())} transients, "
+          f"{sum(spent.points for spent in accounts.values())} accepted time points, {points} operating points, {jobs} workers")
     for (cell, corner), result in results.items():
         for note in result.notes:
             print(f"characterise: {cell} at {corner}: {note}")
-    for (cell, corner), taken in sorted(seconds.items(), key=lambda item: -item[1]):
-        print(f"characterise: {cell} at {corner} took {taken:.0f} s")
-    return results
+    for (cell, corner), spent in sorted(accounts.items(), key=lambda item: -item[1].seconds):
+        print(f"characterise: {cell} at {corner}: {spent.transients} transients, {spent.points} accepted time points, "
+              f"{spent.seconds:.0f} s")
+    if budget is not None and (faults := over_budget(accounts, budget, {cell.name: cell for cell in cells})):
+        raise CharacteriseError("; ".join(faults))
+    return results, accounts

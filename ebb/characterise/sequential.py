@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, run
+from . import measure, tables
 from .session import ABSTOL, START, SETTLE_OHMS, STEP_LEAST, STEP_MOST, Pipe, Session, SessionError
 
 SETTLE = 1e-9          # after each edge, with the output's RC added where it switches
@@ -145,6 +145,7 @@ class Register(Session):
     minutes: int = 30
     simulated: int = 0     # transients so far
     loaded: dict = None    # the loads in the circuit now
+    points: dict = field(default_factory=dict)   # {kind of run: (transients, accepted time points)}
 
     @property
     def where(self):
@@ -330,16 +331,20 @@ class Register(Session):
 
     # SIMULATION
 
-    def simulate(self, pipe, stimulus, name):
+    def simulate(self, pipe, stimulus, name, kind):
+        """The waves of one transient, whose time points count under kind."""
         # A file left from an earlier step must not stand in for one that ngspice failed to write.
         (self.folder / name).unlink(missing_ok=True)
         loads = stimulus.loads(self.cell.outputs)
         if loads != self.loaded:
             pipe.send(self.load_lines(loads))
             self.loaded = loads
-        pipe.send(self.transient_lines(stimulus, name))
+        answer = pipe.send(self.transient_lines(stimulus, name))
         self.simulated += 1
         try:
+            (points,) = measure.time_points(answer)
+            runs, total = self.points.get(kind, (0, 0))
+            self.points[kind] = (runs + 1, total + points)
             return measure.read_waves(self.folder / name, self.probes(), stimulus.stop)
         except measure.MeasureError as error:
             raise SessionError(f"{self.where}: {error}") from None
@@ -397,7 +402,7 @@ class Register(Session):
 
             def works(gap):
                 stimulus, expected = build(level, clock_slew, data_slew, gap)
-                waves = self.simulate(pipe, stimulus, "step.txt")
+                waves = self.simulate(pipe, stimulus, "step.txt", kind)
                 return self.works(waves, stimulus, "race", expected, references[clock_slew, expected])
 
             what = (f"{kind} of {self.cell.data} {'rising' if level else 'falling'} at clock slew {clock_slew * 1e12:.4g} ps, "
@@ -432,7 +437,7 @@ class Register(Session):
 
             def works(width):
                 stimulus, expected = self.pulse_run(high, slew, width, side)
-                waves = self.simulate(pipe, stimulus, "step.txt")
+                waves = self.simulate(pipe, stimulus, "step.txt", "pulse")
                 return all(self.works(waves, stimulus, name, level, references[slew, level]) for name, level in expected.items())
 
             held = "".join(f", {pin} at {level}" for pin, level in side.items())
@@ -446,22 +451,22 @@ class Register(Session):
         if not self.netlist.exists():
             raise SessionError(f"{self.cell.name}: no netlist {self.netlist}")
         pipe = Pipe(self.folder, ngspice or self.ngspice, minutes or self.minutes, self.where)
-        self.loaded = None
+        self.loaded, self.points = None, {}
         try:
             pipe.open("\n".join(self.circuit() + [".end"]) + "\n")
             pipe.send(["save " + " ".join(self.probes())])
-            return self.measure_all(pipe)
+            return self.measure_all(pipe) | {"points": dict(self.points)}
         finally:
             pipe.close()
 
-    def grid_runs(self, pipe, build, prefix, switch, quiet):
+    def grid_runs(self, pipe, build, prefix, switch, quiet, kind):
         """{(slew index, load index): windows} of runs over the table grid, in which the output switches in the windows
         named switch and holds in those named quiet, for each level."""
         cell, grid = self.cell, self.grid
         found = {}
         for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(cell.loads(grid))):
             stimulus = build(slew, load)
-            waves = self.simulate(pipe, stimulus, f"{prefix}{i}{j}.txt")
+            waves = self.simulate(pipe, stimulus, f"{prefix}{i}{j}.txt", kind)
             windows = {}
             for level in (1, 0):
                 windows[switch, level] = self.switched(waves, stimulus, (switch, level), cell.stored(self.output, level))
@@ -477,27 +482,28 @@ class Register(Session):
         # CLOCK TO OUTPUT
         for number, (key, side, balloon) in enumerate(self.clock_grids()):
             found[key] = self.grid_runs(pipe, lambda slew, load: self.clock_run(slew, load, side, balloon), f"clock{number or ''}",
-                                        "switch", ("fall", "hold", "after hold"))
+                                        "switch", ("fall", "hold", "after hold"), "clock")
 
         # DATA
         for i, slew in enumerate(grid.slews):
             stimulus = self.data_run(slew)
-            waves = self.simulate(pipe, stimulus, f"data{i}.txt")
+            waves = self.simulate(pipe, stimulus, f"data{i}.txt", "data")
             found["data"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
 
         # RETENTION
         if cell.restore:
-            found["restore"] = self.grid_runs(pipe, self.restore_run, "restore", "restore", ("restore off", "restore held", "restore held off"))
+            found["restore"] = self.grid_runs(pipe, self.restore_run, "restore", "restore", ("restore off", "restore held", "restore held off"),
+                                              "restore")
         if cell.save:
             found["save"] = {}
             for i, slew in enumerate(grid.slews):
                 stimulus = self.save_run(slew)
-                waves = self.simulate(pipe, stimulus, f"save{i}.txt")
+                waves = self.simulate(pipe, stimulus, f"save{i}.txt", "save")
                 found["save"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
 
         # LEAKAGE
         stimulus = self.leakage_run()
-        waves = self.simulate(pipe, stimulus, "leakage.txt")
+        waves = self.simulate(pipe, stimulus, "leakage.txt", "leakage")
         found["leakage"] = self.leakage(waves, stimulus)
 
         # CONSTRAINTS
@@ -541,7 +547,7 @@ def assemble(session, grid, found):
     """Liberty tables from one register session."""
     cell, vdd = session.cell, session.corner.vdd
     if len(found["leakage"]) != len(session.states):
-        raise run.CharacteriseError(f"{cell.name}: {len(found['leakage'])} leakage figures for {len(session.states)} states")
+        raise tables.CharacteriseError(f"{cell.name}: {len(found['leakage'])} leakage figures for {len(session.states)} states")
     loads, output = cell.loads(grid), cell.outputs[0]
     shape = (len(grid.slews), len(loads))
     # With SAVE high the balloon follows Q, which slows Q and costs energy, so a retention register has an arc for each
@@ -550,9 +556,9 @@ def assemble(session, grid, found):
              [(f"!{cell.save}", [found["clock"], found["clock balloon 1"]]), (cell.save, [found["clock saving"]])])
     timings = []
     for when, variants in grids:
-        timing = run.Timing(cell.clock, output, "non_unate", when, kind="rising_edge")
+        timing = tables.Timing(cell.clock, output, "non_unate", when, kind="rising_edge")
         for table in (timing.delay, timing.transition, timing.energy):
-            table.update({edge: np.full(shape, np.nan) for edge in run.EDGES})
+            table.update({edge: np.full(shape, np.nan) for edge in tables.EDGES})
         energies = defaultdict(list)
         for windows_at in variants:
             for (i, j), windows in windows_at.items():
@@ -560,7 +566,7 @@ def assemble(session, grid, found):
                     edge = windows["switch", level]
                     name = "rise" if cell.stored(output, level) else "fall"
                     if edge.rising != (name == "rise"):
-                        raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on storing {level}")
+                        raise tables.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on storing {level}")
                     timing.delay[name][i, j] = np.fmax(timing.delay[name][i, j], edge.delay)
                     timing.transition[name][i, j] = np.fmax(timing.transition[name][i, j], edge.slew)
                     # The clock's own energy is in its pin's tables, so the same edge with nothing to store is taken off.
@@ -569,7 +575,7 @@ def assemble(session, grid, found):
             timing.energy[name][i, j] = np.mean(values)
         for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
             if np.isnan(table).any():
-                raise run.CharacteriseError(f"{cell.name}: the tables of {cell.clock} to {output}{' when ' * bool(when)}{when} have holes")
+                raise tables.CharacteriseError(f"{cell.name}: the tables of {cell.clock} to {output}{' when ' * bool(when)}{when} have holes")
         timings.append(timing)
 
     # INPUT ENERGY AND CAPACITANCE
@@ -578,23 +584,23 @@ def assemble(session, grid, found):
              "fall": np.array([np.mean([windows[name, level].energy for name in ("fall", "after hold") for level in (0, 1)])
                                for windows in light])}
     data = [(when, {edge: np.array([found["data"][i][edge, level].energy for i in range(len(grid.slews))])
-                    for edge in run.EDGES}) for level, when in ((0, f"!{cell.clock}"), (1, cell.clock))]
+                    for edge in tables.EDGES}) for level, when in ((0, f"!{cell.clock}"), (1, cell.clock))]
     at = found["clock"][tuple(grid.capacitance_point)]
     rises = [at["switch", level].input_charge for level in (0, 1)] + [at["hold", level].input_charge for level in (0, 1)]
     falls = [at[name, level].input_charge for name in ("fall", "after hold") for level in (0, 1)]
     steps = found["data"][grid.capacitance_point[0]]
     capacitance = {cell.clock: {"rise": np.mean(np.abs(rises)) / vdd, "fall": np.mean(np.abs(falls)) / vdd},
-                   cell.data: {edge: np.mean([abs(steps[edge, level].input_charge) for level in (0, 1)]) / vdd for edge in run.EDGES}}
+                   cell.data: {edge: np.mean([abs(steps[edge, level].input_charge) for level in (0, 1)]) / vdd for edge in tables.EDGES}}
     for pin, pair in capacitance.items():
         for edge, farads in pair.items():
             if not farads > 0:
-                raise run.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
+                raise tables.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
 
     inputs, notes = {cell.clock: [("", clock)], cell.data: data}, []
     if cell.restore:
         # One arc for each edge of Q, so that a falling RESTORE, which never moves Q, times no path.
-        arcs = {"rise": run.Timing(cell.restore, output, "positive_unate", kind="combinational_rise"),
-                "fall": run.Timing(cell.restore, output, "negative_unate", kind="combinational_fall")}
+        arcs = {"rise": tables.Timing(cell.restore, output, "positive_unate", kind="combinational_rise"),
+                "fall": tables.Timing(cell.restore, output, "negative_unate", kind="combinational_fall")}
         for name, arc in arcs.items():
             for table in (arc.delay, arc.transition, arc.energy):
                 table[name] = np.full(shape, np.nan)
@@ -602,7 +608,7 @@ def assemble(session, grid, found):
             for level in (0, 1):
                 edge, name = windows["restore", level], "rise" if cell.stored(output, level) else "fall"
                 if edge.rising != (name == "rise"):
-                    raise run.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on restoring {level}")
+                    raise tables.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on restoring {level}")
                 arcs[name].delay[name][i, j] = edge.delay
                 arcs[name].transition[name][i, j] = edge.slew
                 # RESTORE's own energy is in its pin's tables, so the same edge with nothing to restore is taken off.
@@ -610,7 +616,7 @@ def assemble(session, grid, found):
         for arc in arcs.values():
             for table in (*arc.delay.values(), *arc.transition.values(), *arc.energy.values()):
                 if np.isnan(table).any():
-                    raise run.CharacteriseError(f"{cell.name}: the tables of {cell.restore} to {output} have holes")
+                    raise tables.CharacteriseError(f"{cell.name}: the tables of {cell.restore} to {output} have holes")
         timings += arcs.values()
         light = [found["restore"][i, 0] for i in range(len(grid.slews))]
         falls = ("restore off", "restore held off")
@@ -637,18 +643,18 @@ def assemble(session, grid, found):
     for pin in cell.controls:
         for edge, farads in capacitance[pin].items():
             if not farads > 0:
-                raise run.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
+                raise tables.CharacteriseError(f"{cell.name}: no {edge} capacitance for {pin}")
 
     # CONSTRAINTS
     slews = grid.constraint_slews
-    constraints = [run.Constraint(cell.clock, cell.data, f"{kind}_rising", slews, slews,
-                                  {edge: found[kind, level] for edge, level in zip(run.EDGES, (1, 0))})
+    constraints = [tables.Constraint(cell.clock, cell.data, f"{kind}_rising", slews, slews,
+                                  {edge: found[kind, level] for edge, level in zip(tables.EDGES, (1, 0))})
                    for kind in ("setup", "hold")]
-    constraints.append(run.Constraint(cell.clock, cell.clock, "min_pulse_width", slews, (),
+    constraints.append(tables.Constraint(cell.clock, cell.clock, "min_pulse_width", slews, (),
                                       {"rise": found["pulse", 1], "fall": found["pulse", 0]}))
     for constraint in constraints:
         for edge, values in constraint.values.items():
             if np.shape(values) != (len(slews),) * (2 if constraint.constrained else 1) or np.isnan(values).any():
-                raise run.CharacteriseError(f"{cell.name}: the {constraint.kind} {edge} table of {constraint.pin} has holes")
-    return run.Result(cell, session.corner, grid.slews, loads, timings, capacitance,
+                raise tables.CharacteriseError(f"{cell.name}: the {constraint.kind} {edge} table of {constraint.pin} has holes")
+    return tables.Result(cell, session.corner, grid.slews, loads, timings, capacitance,
                       list(zip(session.states, found["leakage"])), constraints, inputs, notes)

@@ -125,7 +125,8 @@ class Session:
         for pin, points in run.levels(self.cell.inputs, self.corner.vdd).items():
             pairs = " ".join(f"{time:.10g} {volts:.6g}" for time, volts in points)
             lines.append(f"alter @v{self.node(pin)}[pwl] = [ {pairs} ]")
-        return lines + [f"tran {run.step / 10:.4g} {run.stop:.10g} 0 {run.step:.4g}",
+        # ngspice counts accepted time points from the last reset, so the count is read on each side of the run.
+        return lines + ["rusage accept", f"tran {run.step / 10:.4g} {run.stop:.10g} 0 {run.step:.4g}", "rusage accept",
                         f"wrdata {name} {' '.join(self.probes())}", "destroy all"]
 
     def deck(self, pdk_root=None):
@@ -190,7 +191,7 @@ class Session:
         return self.read(done.returncode, done.stdout + done.stderr)
 
     def read(self, code, text):
-        """{"edges": [[Edge, Edge] per transient], "leakage": [watts per state]}.
+        """{"edges": [[Edge, Edge] per transient], "leakage": [watts per state], "points": {kind: (runs, time points)}}.
 
         An edge's energy is internal: the CV2 of every output that rose is taken off.
         """
@@ -202,6 +203,7 @@ class Session:
         cell, vdd, probes = self.cell, self.corner.vdd, self.probes()
         edges = []
         try:
+            points = sum(measure.time_points(text, len(self.transients)))
             for index, run in enumerate(self.transients):
                 waves = measure.read_waves(self.folder / f"t{index}.txt", probes, run.stop)
                 source = f"i(v{self.node(run.arc.related)})"
@@ -231,7 +233,7 @@ class Session:
                 leakage.append(max(watts, 0.0))
         except measure.MeasureError as error:
             raise SessionError(f"{where}: {error}") from None
-        return {"edges": edges, "leakage": leakage}
+        return {"edges": edges, "leakage": leakage, "points": {"delay": (len(self.transients), points)} if self.transients else {}}
 
 
 class Pipe:
