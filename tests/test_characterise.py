@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebb.characterise import cells, config, liberty, measure, reader, results, run, tables, verilog
+from ebb.characterise import benchmark, cells, config, liberty, measure, reader, results, run, tables, verilog
 from ebb.characterise.__main__ import main, outputs
 from ebb.characterise.session import SPICEINIT, Session, SessionError
 
@@ -172,7 +172,7 @@ def test_one_session_per_cell_and_corner(tmp_path):
         started.append((session.cell.name, session.corner.name))
         return fake_results(session)
 
-    results, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    results, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner, {})
     assert sorted(started) == sorted(set(started))
     assert len(started) == 4 == len(results)
 
@@ -400,7 +400,15 @@ def test_leakage_given_back_past_the_noise_floor_fails(tmp_path):
     ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK", next_state = "!D" }', "must be the data input"),
     ('ff = { clocked_on = "CLK", next_state = "D" }', 'ff = { clocked_on = "CLK" }', "needs clocked_on and next_state"),
     ('function = { Q = "IQ" }', 'function = { Q = "IQX" }', "no input"),
-    ("steps = 8", "steps = 9", "steps"),
+    ("steps = 16 ", "steps = 17 ", "steps"),
+    ("reach_ns = 0.004 ", "reach_ns = 0.0009 ", "resolution_ns <= reach_ns"),
+    ("reach_ns = 0.004 ", "reach_ns = 0.1 ", "reach_ns < span_ns"),
+    ("resolution_share = 0.001 ", "resolution_share = 0.011 ", "resolution_share"),
+    ("resolution_share = 0.001 ", "resolution_share = -0.001 ", "resolution_share"),
+    ("capacitance_point = [1, 0]", "capacitance_point = [1, 1]", "lightest load"),
+    ('latches = ["MB", "S"]', 'latches = ["S"]', "needs latches"),
+    ('latches = ["MB", "S"]', 'latches = ["MB", "Q"]', "needs latches"),
+    ('latches = ["MB", "S"]', 'latches = ["MB", "1S"]', "needs latches"),
     ("pushout = 0.1", "pushout = 1.0", "pushout"),
     ("window_ns = [-0.4, 0.6]", "window_ns = [0.6, -0.4]", "rising window_ns"),
     ("ramp_share = 0.25", "ramp_share = -0.25", "ramp_share"),
@@ -428,6 +436,103 @@ def test_edge_against_its_function_fails(tmp_path):
         run.assemble(session, grid, found)
 
 
+# TIME POINTS AND BUDGET
+
+def test_time_points_are_read_on_each_side_of_each_run():
+    text = "tran ...\nAccepted timepoints = 0\nNo. of Data Rows : 214\nAccepted timepoints = 214\nAccepted timepoints = 214\nAccepted timepoints = 300\n"
+    assert measure.time_points(text, 2) == [214, 86]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("No. of Data Rows : 214\n", "0 time point counts for 1 transients"),
+    ("Accepted timepoints = 0\n", "1 time point counts"),
+    ("Accepted timepoints = 0\nAccepted timepoints = 2l4\n", "cannot read the time point count '2l4'"),
+    ("Accepted timepoints = 0\nAccepted timepoints = \n", "cannot read the time point count ''"),
+    ("Accepted timepoints = 214\nAccepted timepoints = 214\n", "accepted no time points"),
+])
+def test_time_points_missing_or_garbled_fail(text, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.time_points(text)
+
+
+def test_batch_session_without_its_counts_fails(tmp_path):
+    session, _ = synthetic_session(tmp_path)
+    for index in range(len(session.transients)):
+        write_waves(session, index, 40e-12, 15e-12)
+    text = printed(session)
+    assert session.read(0, text)["points"] == {"delay": (len(session.transients), sum(100 * (index + 1) for index in range(len(session.transients))))}
+    with pytest.raises(SessionError, match="time point counts"):
+        session.read(0, "\n".join(line for line in text.splitlines() if "timepoints" not in line))
+
+
+def accounts(points):
+    return {("DFF_X1", "tt_025C_1v80"): run.Account({"setup": (10, points)}, 1.0), ("INV_X1", "tt_025C_1v80"): run.Account({"delay": (25, 10 ** 9)}, 1.0)}
+
+
+@pytest.mark.parametrize("points, over", [(1000, False), (1001, True)])
+def test_register_session_just_over_its_budget_fails(points, over):
+    cells_ = {name: cell for name, cell in cells.load(["DFF_X1", "INV_X1"])[1].items()}
+    found = run.over_budget(accounts(points), {("DFF_X1", "tt_025C_1v80"): 1000}, cells_)
+    assert found == (["DFF_X1 at tt_025C_1v80 took 1001 time points, over its budget of 1000"] if over else [])
+
+
+def test_register_session_without_a_budget_row_fails():
+    cells_ = cells.load(["DFF_X1", "INV_X1"])[1]
+    assert run.over_budget(accounts(10), {("DFF_X1", "ss_100C_1v60"): 1000}, cells_) == ["DFF_X1 at tt_025C_1v80 has no time point budget"]
+
+
+def test_session_that_ends_without_a_count_fails(tmp_path):
+    grid, found = cells.load(["INV_X1"])
+    with pytest.raises(tables.CharacteriseError, match="INV_X1 at tt_025C_1v80: the session gave no time point count"):
+        run.characterise(list(found.values()), [CORNER], grid, tmp_path, tmp_path, "gmin=1e-15", 1,
+                         lambda session: fake_results(session) | {"points": {}}, {})
+
+
+def test_run_prints_each_sessions_count(tmp_path, capsys):
+    grid, found = cells.load(["INV_X1"])
+    run.characterise(list(found.values()), [CORNER], grid, tmp_path, tmp_path, "gmin=1e-15", 1, fake_results, {})
+    assert "INV_X1 at tt_025C_1v80: 25 transients, 2500 accepted time points" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no \\[budget\\]"),
+    ("[budget.DFF_X1]\ntt_025C_1v80 = -5\n", "whole number"),
+    ("[budget.DFF_X1]\ntt_025C_1v80 = 1.5e5\n", "whole number"),
+    ("[budget.DFF_X1]\ntt_025C_1v80 = true\n", "whole number"),
+    ("[budget]\nDFF_X1 = 5\n", "by corner"),
+    ("[budget.DFF_X1\n", "budget"),
+])
+def test_garbled_budget_fails(tmp_path, text, message):
+    (tmp_path / "characterise.toml").write_text(text)
+    with pytest.raises(cells.CellError, match=message):
+        cells.budget(tmp_path / "characterise.toml")
+
+
+def test_committed_budget_covers_every_characterised_register():
+    budget = cells.budget()
+    for name, cell in cells.load()[1].items():
+        if cell.sequential:
+            assert all((name, corner.name) in budget for corner in config.corners()), name
+
+
+def test_benchmark_file_round_trip_and_garbled_fails(tmp_path):
+    spent = {("DFF_X1", "tt_025C_1v80"): run.Account({"setup": (10, 500), "clock": (5, 900)}, 12.5),
+             ("TIE_X1", "tt_025C_1v80"): run.Account({}, 3.0)}
+    benchmark.write(tmp_path / "points.toml", spent, "a test", 2, "abc1234")
+    found, made = benchmark.read(tmp_path / "points.toml")
+    assert found == spent and made == made | {"command": "a test", "workers": 2, "commit": "abc1234"}
+    table = benchmark.table(spent, {("DFF_X1", "tt_025C_1v80"): run.Account({"setup": (100, 7000)}, 99.0)}, {("DFF_X1", "tt_025C_1v80"): 2800})
+    assert "| DFF_X1 | tt_025C_1v80 | 15 | 1400 | 7000 | 20.0% | 2800 | 50.0% | 12 |" in table
+    assert "| DFF_X1 | tt_025C_1v80 | clock | 5 | 900 | 0 | 0 |" in table
+    text = (tmp_path / "points.toml").read_text()
+    for garbled in (text.replace("[5, 900]", "[5]"), text.replace("[run]", "[walk]"), text + "\n[[session]]\ncell = \"DFF_X1\"\n"):
+        (tmp_path / "garbled.toml").write_text(garbled)
+        with pytest.raises(tables.CharacteriseError, match="needs a cell"):
+            benchmark.read(tmp_path / "garbled.toml")
+    with pytest.raises(tables.CharacteriseError, match="no benchmark file"):
+        benchmark.read(tmp_path / "none.toml")
+
+
 # CONFIGURATION
 
 def test_gmin_comes_from_the_signoff_configuration():
@@ -447,7 +552,7 @@ def test_corners_come_from_the_locked_limits():
 def test_run_takes_the_configured_options(monkeypatch, tmp_path):
     taken = {}
 
-    def stop(cells_, corners, grid, netlists, out, options, jobs=None, budget=None):
+    def stop(cells_, corners, grid, netlists, out, options, jobs, runner, budget):
         taken["options"], taken["corners"] = options, corners
         raise tables.CharacteriseError("stopped")
 

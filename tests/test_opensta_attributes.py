@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ebb.characterise import reader, verilog
+
 ROOT = Path(__file__).resolve().parent.parent
 NOTE = ROOT / "doc" / "opensta_attributes.md"
 CASES = ROOT / "tests" / "cases"
@@ -31,8 +33,20 @@ CHECKS = (r"awk '/pin \(/ {pin = $2} /timing_type : (setup|hold|recovery|removal
           r" lib/ebb12_*.lib | sort | uniq -c")
 LEGAL = "grep legal signoff/ebb12.toml"
 
+DESIGN = "read_liberty tests/cases/retention_{}.lib; source tests/cases/retention_design.tcl"
+CHECKS_REPORT = "echo 'read_liberty tests/cases/retention_checks.lib; report_lib_cell retention_checks/RETDFF2P_X1' | sta -no_init -no_splash"
+CHECKS_OPENROAD = "echo 'read_liberty tests/cases/retention_checks.lib' | openroad -no_init -no_splash"
+DESIGN_OPENROAD = f"echo '{DESIGN.format('checks')}' | openroad -no_init -no_splash"
+ASYNCHRONOUS = {edge: f"echo '{DESIGN.format('checks')}; {setting}report_checks -path_group asynchronous -path_delay min_max' | sta -no_init -no_splash"
+                for edge, setting in (("rising", ""), ("falling", "set_input_delay 1 -clock clk -clock_fall [get_ports restore]; "))}
+TO_SAVE = f"echo '{DESIGN.format('checks')}; report_checks -to register/SAVE -path_delay min_max' | sta -no_init -no_splash"
+WIDTHS = f"echo '{DESIGN.format('checks')}; report_check_types -min_pulse_width -verbose' | sta -no_init -no_splash"
+CLOCKED_WIDTHS = {name: f"echo '{DESIGN.format(name)}; read_sdc tests/cases/retention_clocks.sdc; report_check_types -min_pulse_width -max_count 4'"
+                        " | sta -no_init -no_splash" for name in ("checks", "widths")}
+
 COMMANDS = [STA_VERSION, OPENROAD_VERSION, OPENROAD_STA_VERSION, YOSYS_VERSION, BLACK_BOX, BLACK_BOXES, SIGNOFF_HELP, CHECKS, LEGAL,
-            *REPORT.values(), *STA_READ.values(), *OPENROAD_READ.values(), *MODEL.values(), *YOSYS_READ.values(), *RESTORE.values()]
+            *REPORT.values(), *STA_READ.values(), *OPENROAD_READ.values(), *MODEL.values(), *YOSYS_READ.values(), *RESTORE.values(),
+            CHECKS_REPORT, CHECKS_OPENROAD, DESIGN_OPENROAD, *ASYNCHRONOUS.values(), TO_SAVE, WIDTHS, *CLOCKED_WIDTHS.values()]
 
 COMPLAINT = re.compile(r"(?im)^\[?(warning|error)")
 ATTRIBUTES = ("retention_cell", "ret2p", "backup_power", "retention_pin", "power_down_function", "VDDB")
@@ -207,9 +221,10 @@ def test_opensta_on_the_forms(printed):
         assert "Timing arcs\n CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v" in printed[REPORT[form]]
 
 
-def test_report_excerpt_is_what_opensta_prints(printed):
-    (excerpt,) = blocks("text")
-    assert excerpt in printed[REPORT["c"]]
+def test_report_excerpts_are_what_opensta_prints(printed):
+    cell, checks = blocks("text")
+    assert cell in printed[REPORT["c"]]
+    assert checks in printed[CHECKS_REPORT]
 
 
 def test_yosys_on_the_forms(printed):
@@ -253,6 +268,72 @@ def test_signoff_wants_no_warning_and_checks_every_vector(printed):
     assert "**logic**: through every input vector and state" in text
 
 
+# CHECKS ON SAVE AND RESTORE
+
+def paths(text):
+    """{check: [RESTORE edge, CLK edge, library time, slack]} of report_checks' recovery and removal paths, in the note's words."""
+    found = {}
+    for path in text.split("Startpoint:")[1:]:
+        check, clock = re.search(r"Endpoint: register \((\w+) check against (\w+)-edge clock clk\)", path).groups()
+        restore = re.search(r"^\s+[-\d.]+\s+([-\d.]+) ([v^]) register/RESTORE", path, re.M)
+        edge = re.search(r"^\s+([-\d.]+) ([v^]) register/CLK", path, re.M)
+        library = float(re.search(rf"^\s+([-\d.]+)\s+[-\d.]+\s+library {check} time", path, re.M)[1])
+        # A recovery time comes off the required time like a setup, and a removal time is added to it like a hold.
+        limit = -library if check == "recovery" else library
+        slack = re.search(r"^\s+([-\d.]+)\s+slack \(MET\)", path, re.M)[1]
+        words = {"^": "rising", "v": "falling"}
+        assert words[edge[2]] == clock
+        found[check.capitalize()] = [f"{restore[1]} {words[restore[2]]}", f"{edge[1]} {clock}", f"{limit:.2f}", slack]
+    return found
+
+
+def widths(text):
+    return dict(re.findall(r"^register/(\w+) \(high\)\s+([\d.]+)\s", text, re.M))
+
+
+def test_opensta_and_openroad_read_the_checks_without_a_warning(printed):
+    assert not COMPLAINT.search(printed[CHECKS_REPORT])
+    assert printed[CHECKS_OPENROAD] == ""
+    assert printed[DESIGN_OPENROAD].startswith("[ERROR ORD-2010] no technology has been read")
+    assert "`[ERROR ORD-2010] no technology has been read`" in note()
+
+
+def test_check_table(printed):
+    library = reader.read(CASES / "retention_checks.lib")
+    found = verilog.checks(library, "RETDFF2P_X1", 0.15)
+    assert {key: round(value, 4) for key, value in found.items()} == {
+        ("min_pulse_width", "SAVE", "SAVE", "rise"): 0.21, ("min_pulse_width", "RESTORE", "RESTORE", "rise"): 0.29,
+        ("recovery_rising", "RESTORE", "CLK", "fall"): 0.17, ("removal_falling", "RESTORE", "CLK", "rise"): -0.02}
+    rows = []
+    for name, kind, pin in (("Recovery", "recovery_rising", "RESTORE"), ("Removal", "removal_falling", "RESTORE"),
+                            ("High pulse", "min_pulse_width", "RESTORE"), ("High pulse", "min_pulse_width", "SAVE")):
+        ((related, edge),) = [(key[2], key[3]) for key in found if key[:2] == (kind, pin)]
+        groups = [group.kind for timing in library.one("cell", "RETDFF2P_X1").one("pin", pin).all("timing")
+                  if timing.attributes["timing_type"] == kind for group in timing.groups]
+        assert groups == [f"{edge}_constraint"]
+        group = f"`{kind}` with `{edge}_constraint`" + f", related to {related}" * (related != pin)
+        rows.append([name, pin, group, f"`{verilog.timing_check(kind, pin, related, edge, 'limit')}`"])
+
+    timed = {check: f"{kind} path in group {group}" for check, group, kind in
+             re.findall(r"Endpoint: register \((\w+) check .*\nPath Group: (\w+)\nPath Type: (\w+)", printed[ASYNCHRONOUS["rising"]])}
+    unchecked = printed[WIDTHS].strip() == "" and printed[TO_SAVE].strip() == "No paths found."
+    clocked = widths(printed[CLOCKED_WIDTHS["checks"]])
+    opensta = [timed["recovery"], timed["removal"],
+               *(f"{'not checked' if unchecked else 'checked'}, wants {float(clocked[pin]):g} once {pin} is a clock" for pin in ("RESTORE", "SAVE"))]
+    assert table("Check") == [row + [cell] for row, cell in zip(rows, opensta)]
+
+
+def test_path_table(printed):
+    rows = [[f"CLK {edge}", check, *columns] for edge in ("rising", "falling") for check, columns in sorted(paths(printed[ASYNCHRONOUS[edge]]).items())]
+    assert table("RESTORE set after") == rows
+
+
+def test_pulse_width_of_a_pin_counts_only_beside_another_check(printed):
+    assert widths(printed[CLOCKED_WIDTHS["checks"]]) == {"RESTORE": "0.29", "SAVE": "0.00"}
+    assert widths(printed[CLOCKED_WIDTHS["widths"]]) == {"RESTORE": "0.00", "SAVE": "0.00"}
+    assert "With `retention_widths.lib` it wants 0 of RESTORE too." in note()
+
+
 # WHAT FORM C LEAVES OUT
 
 def test_statetable_has_no_supply_and_no_row_for_restore_with_clock_high():
@@ -268,9 +349,11 @@ def test_logic_check_leaves_clock_and_restore_high_out(printed):
     assert printed[LEGAL].strip() == 'legal = "!(CLK & RESTORE)"'
 
 
-def test_library_has_no_checks_on_the_controls(printed):
+def test_library_has_the_checks_on_the_controls(printed):
     found = {tuple(line.split()[1:]) for line in printed[CHECKS].splitlines()}
-    assert found == {("(D)", "setup_rising;"), ("(D)", "hold_rising;"), ("(CLK)", "min_pulse_width;")}
+    written = {("(D)", "setup_rising;"), ("(D)", "hold_rising;"), ("(CLK)", "min_pulse_width;")}
+    controls = {("(SAVE)", "min_pulse_width;"), ("(RESTORE)", "min_pulse_width;"), ("(RESTORE)", "recovery_rising;"), ("(RESTORE)", "removal_falling;")}
+    assert found == written | controls
 
 
 def test_quoted_messages_are_printed(printed):

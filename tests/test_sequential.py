@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25)
 SLOW = config.Corner("ss_100C_1v60", "ss", 1.6, 100)
+BUDGET = {(cell, corner.name): 10 ** 6 for cell in ("DFF_X1", "RETDFF2P_X1") for corner in (CORNER, SLOW)}
 
 
 def register(tmp_path):
@@ -25,32 +26,34 @@ def register(tmp_path):
     return session, grid
 
 
-def stubbed(session, needs):
-    """Searches against a made-up cell: a race works from needs(clock slew, data slew, level) on."""
+def stubbed(session, needs, abrupt=False):
+    """Searches against a made-up cell: a race works from needs(clock slew, data slew, level) on, its excess falling
+    1 ps for each ps of gap, or with abrupt, the output never switching short of it."""
     first = []
 
     def race(level, clock_slew, data_slew, gap):
-        return (clock_slew, data_slew, level, gap), level
+        return [((clock_slew, data_slew, level, gap), level)]
 
-    def works(waves, stimulus, name, level, reference):
+    def excess(waves, stimulus, name, level, reference, probe=None):
         clock_slew, data_slew, level, gap = waves
         if not first or first[-1][0] != (clock_slew, data_slew):
             first.append(((clock_slew, data_slew), gap))
-        return gap >= needs(clock_slew, data_slew, level)
+        late = needs(clock_slew, data_slew, level) - gap
+        return (None if late > 0 else -1e-12) if abrupt else late
 
     session.setup_run = session.hold_run = race
     session.simulate = lambda pipe, stimulus, name, kind: stimulus
-    session.works = works
+    session.excess = excess
     return first
 
 
 def references(grid):
-    return {(slew, level): 150e-12 for slew in grid.constraint_slews for level in (0, 1)}
+    return {(role, slew, level): 150e-12 for role in ("clock", "restore", "save") for slew in grid.constraint_slews for level in (0, 1)}
 
 
 # SEARCH
 
-def test_search_finds_the_least_working_value_within_its_step():
+def test_plain_bisection_finds_the_least_working_value_within_its_step():
     calls = []
 
     def works(value):
@@ -63,30 +66,100 @@ def test_search_finds_the_least_working_value_within_its_step():
 
 
 @pytest.mark.parametrize("truth, message", [(1.0 + 1e-6, "above the window"), (-1e-6, "below the window")])
-def test_search_past_its_window_fails(truth, message):
+def test_plain_bisection_past_its_window_fails(truth, message):
     with pytest.raises(sequential.SearchError, match=message):
         sequential.bisect(lambda value: value >= truth, 0.0, 1.0, 8)
 
 
-def test_search_with_a_floor_takes_the_floor_only_where_it_works():
+def test_plain_bisection_with_a_floor_takes_the_floor_only_where_it_works():
     assert sequential.bisect(lambda value: value >= 0.0, 0.0, 1.0, 8, floor=True) == 0.0
     assert 0.5 <= sequential.bisect(lambda value: value >= 0.5, 0.0, 1.0, 8, floor=True) < 0.5 + 1 / 128
+
+
+def smooth(truth, calls):
+    def trial(x):
+        calls.append(x)
+        return (truth - x) * 0.5 if x > truth - 40e-12 else None
+    return trial
+
+
+def abrupt(truth, calls):
+    def trial(x):
+        calls.append(x)
+        return -1e-12 if x >= truth else None
+    return trial
+
+
+@pytest.mark.parametrize("shape", [smooth, abrupt])
+@pytest.mark.parametrize("guess", [-200e-12, 69e-12, 70e-12, 300e-12])
+def test_search_finds_the_least_working_value_within_resolution_from_either_side(shape, guess):
+    calls = []
+    found = sequential.search(shape(69.3e-12, calls), guess, -0.4e-9, 0.6e-9, 16, 4e-12, 1e-12)
+    assert 69.3e-12 <= found <= 69.3e-12 + 1e-12
+    assert calls[0] == guess and len(calls) <= 16
+
+
+@pytest.mark.parametrize("flat, steep", [(0.01, 50), (50, 0.01)])
+def test_search_with_one_flat_side_still_narrows(flat, steep):
+    """The line through a flat passing end and a steep failing end lands hard by the passing end each time."""
+    calls = []
+
+    def trial(x):
+        calls.append(x)
+        return (flat if x >= 77.7e-12 else steep) * (77.7e-12 - x)
+
+    found = sequential.search(trial, 120e-12, -0.4e-9, 0.6e-9, 14, 4e-12, 1e-12)
+    assert 77.7e-12 <= found <= 78.7e-12 and len(calls) <= 14
+
+
+def test_search_from_a_close_guess_takes_few_trials():
+    """The guess, one reach, the root of the line through them and one trial just short of it to close the bracket."""
+    calls = []
+    sequential.search(smooth(69.3e-12, calls), 70e-12, -0.4e-9, 0.6e-9, 16, 4e-12, 1e-12)
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("truth, message", [(0.6e-9 + 1e-13, "above the window"), (-0.4e-9 - 1e-13, "below the window")])
+def test_search_just_past_its_window_fails(truth, message):
+    with pytest.raises(sequential.SearchError, match=message):
+        sequential.search(abrupt(truth, []), 0.0, -0.4e-9, 0.6e-9, 16, 31e-12, 1e-12)
+
+
+@pytest.mark.parametrize("steps, fails", [(12, False), (11, True)])
+def test_search_short_of_its_resolution_after_its_steps_fails(steps, fails):
+    """An abrupt answer 100 ps from the guess needs 6 trials to bracket it and 6 halvings of the last 64 ps step."""
+    calls = []
+    if fails:
+        with pytest.raises(sequential.SearchError, match="wider than 1 ps"):
+            sequential.search(abrupt(-100.5e-12, calls), 0.0, -0.4e-9, 0.6e-9, steps, 4e-12, 1e-12)
+        assert len(calls) == steps
+    else:
+        found = sequential.search(abrupt(-100.5e-12, calls), 0.0, -0.4e-9, 0.6e-9, steps, 4e-12, 1e-12)
+        assert -100.5e-12 <= found <= -99.5e-12
+
+
+def test_search_with_a_floor_takes_the_floor_only_where_it_works():
+    calls = []
+    assert sequential.search(abrupt(10e-12, calls), 50e-12, 10e-12, 1e-9, 16, 4e-12, 1e-12, floor=True) == 10e-12
+    assert calls == [10e-12]
+    found = sequential.search(abrupt(10.5e-12, []), 50e-12, 10e-12, 1e-9, 16, 4e-12, 1e-12, floor=True)
+    assert 10.5e-12 <= found <= 11.5e-12
 
 
 def test_setup_just_past_the_first_window_fails(tmp_path):
     session, grid = register(tmp_path)
     stubbed(session, lambda clock, data, level: grid.search.window[1] + 1e-12)
-    with pytest.raises(SessionError, match="setup of D rising at clock slew 10 ps, data slew 10 ps: .*above the window"):
+    with pytest.raises(SessionError, match="setup of D rising at clock slew 10 ps, D slew 10 ps: .*above the window"):
         session.constraint(None, "setup", 1, references(grid))
 
 
-def test_setup_just_inside_the_first_window_is_found(tmp_path):
+@pytest.mark.parametrize("abrupt", [False, True])
+def test_setup_just_inside_the_first_window_is_found(tmp_path, abrupt):
     session, grid = register(tmp_path)
-    low, high = grid.search.window
-    truth = high - 2 * (high - low) / 2 ** grid.search.steps
-    stubbed(session, lambda clock, data, level: truth)
+    truth = grid.search.window[1] - 2e-12
+    stubbed(session, lambda clock, data, level: truth, abrupt)
     table = session.constraint(None, "setup", 1, references(grid))
-    assert truth <= table[0, 0] < truth + (high - low) / 2 ** grid.search.steps
+    assert truth <= table[0, 0] <= truth + grid.search.resolution
 
 
 def test_setup_past_a_neighbours_window_fails(tmp_path):
@@ -94,12 +167,12 @@ def test_setup_past_a_neighbours_window_fails(tmp_path):
     session, grid = register(tmp_path)
     slews = grid.constraint_slews
     half = grid.search.span + grid.search.ramp_share * (sequential.ramp(slews[1]) - sequential.ramp(slews[0]))
-    stubbed(session, lambda clock, data, level: 50e-12 if data == slews[0] else 50e-12 + half + 5e-12)
-    with pytest.raises(SessionError, match="data slew 150 ps: .*above the window"):
+    stubbed(session, lambda clock, data, level: 50e-12 if data == slews[0] else 50e-12 + half + 5e-12, True)
+    with pytest.raises(SessionError, match="D slew 150 ps: .*above the window"):
         session.constraint(None, "setup", 1, references(grid))
 
 
-def test_each_search_starts_from_its_neighbours_result(tmp_path):
+def test_each_search_starts_from_its_guess(tmp_path):
     session, grid = register(tmp_path)
     slews = grid.constraint_slews
     truth = {(clock, data): 40e-12 + 0.15 * sequential.ramp(data) - 0.05 * sequential.ramp(clock) for clock in slews for data in slews}
@@ -107,20 +180,75 @@ def test_each_search_starts_from_its_neighbours_result(tmp_path):
     table = session.constraint(None, "setup", 1, references(grid))
     starts = dict(first)
     for i, j in np.ndindex(table.shape):
-        assert truth[slews[i], slews[j]] <= table[i, j] < truth[slews[i], slews[j]] + 10e-12
+        resolution = max(grid.search.resolution, grid.search.resolution_share * (sequential.ramp(slews[i]) + sequential.ramp(slews[j])))
+        assert truth[slews[i], slews[j]] <= table[i, j] <= truth[slews[i], slews[j]] + resolution
         if (i, j) != (0, 0):
-            assert starts[slews[i], slews[j]] == pytest.approx(table[sequential.neighbour((i, j))])
+            assert starts[slews[i], slews[j]] == pytest.approx(sequential.predict(table, (i, j)))
+    assert starts[slews[0], slews[0]] == 0.0
+
+
+@pytest.mark.parametrize("index, guess", [((1, 1), 3 + 2 - 1), ((0, 2), 3), ((2, 0), 2), ((1,), 10)])
+def test_guess_is_the_plane_through_the_three_entries_before_it(index, guess):
+    table = np.array([[1.0, 3.0, 99.0], [2.0, 4.0, 99.0], [7.0, 99.0, 99.0]])
+    assert sequential.predict(table if len(index) == 2 else np.array([10.0, 99.0, 99.0]), index) == guess
+
+
+@pytest.mark.parametrize("leading", [1, 0])
+def test_search_over_levels_takes_the_later_answer_and_tries_the_other_once(tmp_path, leading):
+    session, grid = retention(tmp_path)
+    needs, calls = {1: 50.3e-12, 0: 80.3e-12}, {1: [], 0: []}
+
+    def trial(level):
+        def excess(x):
+            calls[level].append(x)
+            return (needs[level] - x) * 0.5
+        return excess
+
+    session.leading["recovery"] = leading
+    found = session.search("recovery", {1: trial(1), 0: trial(0)}, 0.0, -0.4e-9, 0.6e-9, 4e-12, 1e-12, kind="recovery")
+    assert 80.3e-12 <= found <= 81.3e-12 and session.leading["recovery"] == 0
+    if leading == 0:
+        assert calls[1] == [found]
+    else:
+        # the later level is searched only from the earlier one's answer up
+        assert min(calls[0]) >= 50.3e-12
+
+
+@pytest.mark.parametrize("leading", [1, 0])
+def test_search_over_levels_lets_a_level_that_always_passes_go(tmp_path, leading):
+    """The level that set the last answer can pass all through the next window, and the other then sets the answer."""
+    session, grid = retention(tmp_path)
+    needs = {1: -500e-12, 0: -200.3e-12}
+    trials = {level: (lambda x, level=level: (needs[level] - x) * 0.5) for level in (1, 0)}
+    session.leading["recovery"] = leading
+    found = session.search("recovery", trials, -170e-12, -330e-12, -10e-12, 4e-12, 1e-12, kind="recovery")
+    assert -200.3e-12 <= found <= -199.3e-12 and session.leading["recovery"] == 0
+    needs[0] = -400e-12
+    with pytest.raises(SessionError, match="below the window"):
+        session.search("recovery", trials, -170e-12, -330e-12, -10e-12, 4e-12, 1e-12, kind="recovery")
+
+
+def test_hold_guess_keeps_the_window_of_its_setup(tmp_path):
+    """The sum of setup and hold, the time data must stand, guides each hold guess after the first."""
+    session, grid = register(tmp_path)
+    slews = grid.constraint_slews
+    setup = np.array([[150e-12, 190e-12, 550e-12], [110e-12, 150e-12, 510e-12], [80e-12, 130e-12, 490e-12]])
+    hold = np.full((3, 3), np.nan)
+    hold[0, 0] = -35e-12
+    assert session.bounds(hold, (0, 1), slews, setup)[0] == pytest.approx(115e-12 - 190e-12)
+    hold[0, 1], hold[1, 0] = -76e-12, -4e-12
+    assert session.bounds(hold, (1, 1), slews, setup)[0] == pytest.approx((114e-12 + 106e-12 - 115e-12) - 150e-12)
+    assert session.bounds(hold, (1, 1), slews)[0] == pytest.approx(-76e-12 - 4e-12 + 35e-12)
 
 
 @pytest.mark.parametrize("needs", [{1: 80e-12, 0: 120e-12}, {1: 120e-12, 0: 80e-12}])
 def test_pulse_width_serves_both_levels_in_either_order(tmp_path, needs):
     session, grid = register(tmp_path)
-    session.pulse_run = lambda high, slew, width, side=None: (width, {("pulse", 1): 1, ("pulse", 0): 0})
+    session.pulse_run = lambda high, slew, width, side=None: [(width, 1), (width, 0)]
     session.simulate = lambda pipe, stimulus, name, kind: stimulus
-    session.works = lambda waves, stimulus, name, level, reference: waves >= needs[level]
+    session.excess = lambda waves, stimulus, name, level, reference, probe=None: (needs[level] - waves) * 0.5
     widths = session.pulse(None, 1, references(grid))
-    low, high = grid.search.window
-    assert 120e-12 <= widths[0] < 120e-12 + (high - low) / 2 ** (grid.search.steps - 1)
+    assert 120e-12 <= widths[0] <= 120e-12 + grid.search.resolution
     assert list(widths[1:]) == [sequential.ramp(slew) for slew in grid.constraint_slews[1:]]
 
 
@@ -133,35 +261,59 @@ def event_of(stimulus, name):
 @pytest.mark.parametrize("level", [1, 0])
 def test_setup_and_hold_races_move_data_to_their_own_edge(tmp_path, level):
     session, grid = register(tmp_path)
-    stimulus, expected = session.setup_run(level, 10e-12, 150e-12, 60e-12)
+    (stimulus, expected), = session.setup_run(level, 10e-12, 150e-12, 60e-12)
     data = [event for event in stimulus.events if event.pin == "D"][-1]
     clock = event_of(stimulus, "race")
     assert (clock.pin, clock.level, data.level, expected) == ("CLK", 1, level, level)
     assert clock.at - data.at == pytest.approx(60e-12)
+    assert stimulus.stored == {"MB": 1 - level, "S": 1 - level} and stimulus.start["D"] == 1 - level
 
-    stimulus, expected = session.hold_run(level, 10e-12, 150e-12, -30e-12)
+    (stimulus, expected), = session.hold_run(level, 10e-12, 150e-12, -30e-12)
     data = [event for event in stimulus.events if event.pin == "D"][-1]
     clock = event_of(stimulus, "race")
     assert (clock.pin, data.level, expected) == ("CLK", level, 1 - level)
     assert data.at - clock.at == pytest.approx(-30e-12)
     assert min(event.begin for event in stimulus.events) > 0
+    assert stimulus.stored == {"MB": level, "S": level}
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_races_start_after_a_clock_pulse_or_a_fall_from_high(tmp_path, level):
+    """The nodes that float while the clock is low, and for setup also those that float while it is high, must carry
+    what a clock left on them."""
+    session, _ = register(tmp_path)
+    (setup, _), = session.setup_run(level, 10e-12, 10e-12, 60e-12)
+    rise, fall = setup.events[:2]
+    assert setup.start["CLK"] == 0 and (rise.pin, rise.level, fall.pin, fall.level) == ("CLK", 1, "CLK", 0)
+    assert event_of(setup, "race").begin >= fall.end + sequential.SETTLE and setup.level("D") == level
+    (hold, _), = session.hold_run(level, 10e-12, 10e-12, 0.0)
+    first = hold.events[0]
+    assert hold.start["CLK"] == 1 and (first.pin, first.level) == ("CLK", 0)
+    assert event_of(hold, "race").begin >= first.end + sequential.SETTLE
+
+
+def test_preset_needs_data_at_the_stored_level(tmp_path):
+    session, _ = register(tmp_path)
+    stimulus = session.stimulus({"CLK": 0, "D": 1}, 1e-15, 0)
+    with pytest.raises(SessionError, match="preset"):
+        session.preset(stimulus)
 
 
 @pytest.mark.parametrize("high", [1, 0])
-def test_pulse_has_its_width_between_middles(tmp_path, high):
+def test_pulse_has_its_width_between_middles_and_stores_each_level(tmp_path, high):
     session, _ = register(tmp_path)
-    stimulus, expected = session.pulse_run(high, 150e-12, 400e-12)
-    for name in expected:
-        measured, start, end = stimulus.windows[name]
+    for stimulus, level in session.pulse_run(high, 150e-12, 400e-12):
+        measured, start, end = stimulus.windows["race"]
         pair = [event for event in stimulus.events if event.pin == "CLK" and start <= event.begin < end]
         assert [event.level for event in pair] == [high, 1 - high]
         assert pair[1].at - pair[0].at == pytest.approx(400e-12)
-        assert measured.level == 1
+        assert measured.level == 1 and stimulus.start["D"] == level and stimulus.stored["S"] == 1 - level
+        assert stimulus.start["CLK"] == 1 and (stimulus.events[0].level == 0)
 
 
 def test_waveforms_cross_their_middles_and_overlapping_edges_fail(tmp_path):
     session, _ = register(tmp_path)
-    stimulus, _ = session.pulse_run(1, 150e-12, sequential.ramp(150e-12))
+    (stimulus, _), _ = session.pulse_run(1, 150e-12, sequential.ramp(150e-12))
     points = np.array(stimulus.levels(("CLK", "D"), 1.8)["CLK"])
     assert (np.diff(points[:, 0]) > 0).all()
     for event in stimulus.events:
@@ -172,7 +324,7 @@ def test_waveforms_cross_their_middles_and_overlapping_edges_fail(tmp_path):
 
 
 def replay(cell, stimulus, until):
-    levels, stored = dict(stimulus.start), None
+    levels, stored = dict(stimulus.start), stimulus.stored[cell.latches[0]]
     for event in stimulus.events:
         if event.begin >= until:
             break
@@ -211,7 +363,7 @@ def race_waves(session, stimulus, name, crossing, final=None):
 @pytest.mark.parametrize("share, works", [(0.99, True), (1.01, False)])
 def test_push_out_just_past_the_limit_fails(tmp_path, share, works):
     session, grid = register(tmp_path)
-    stimulus, level = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    (stimulus, level), = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     clock = event_of(stimulus, "race")
     reference = 150e-12
     waves = race_waves(session, stimulus, "race", clock.at + share * (1 + grid.search.pushout) * reference)
@@ -221,7 +373,7 @@ def test_push_out_just_past_the_limit_fails(tmp_path, share, works):
 @pytest.mark.parametrize("share, works", [(0.95, True), (1.05, False)])
 def test_output_short_of_its_rail_just_past_the_limit_fails(tmp_path, share, works):
     session, _ = register(tmp_path)
-    stimulus, level = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    (stimulus, level), = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     clock = event_of(stimulus, "race")
     vdd = session.corner.vdd
     waves = race_waves(session, stimulus, "race", clock.at + 100e-12, final=vdd * (1 - share * measure.SETTLED))
@@ -279,9 +431,10 @@ class Writer:
     """Stands in for the pipe: on wrdata it writes text, or nothing."""
 
     def __init__(self, folder, text=None):
-        self.folder, self.text = folder, text
+        self.folder, self.text, self.sent = folder, text, []
 
     def send(self, lines):
+        self.sent.append(lines)
         for line in lines:
             if line.startswith("wrdata ") and self.text is not None:
                 (self.folder / line.split()[1]).write_text(self.text)
@@ -290,14 +443,14 @@ class Writer:
 
 def test_garbled_step_wave_fails(tmp_path):
     session, _ = register(tmp_path)
-    stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    (stimulus, _), = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     with pytest.raises(SessionError, match="cannot read"):
         session.simulate(Writer(tmp_path, "0 0 0 0 0 0 0\n1e-12 garbled\n"), stimulus, "step.txt", "setup")
 
 
 def test_step_wave_left_from_an_earlier_step_is_not_read(tmp_path):
     session, _ = register(tmp_path)
-    stimulus, _ = session.setup_run(1, 10e-12, 10e-12, 100e-12)
+    (stimulus, _), = session.setup_run(1, 10e-12, 10e-12, 100e-12)
     rows = "\n".join(f"{time:.8e} 0 0 0 0 0 0" for time in np.linspace(0, stimulus.stop, 50))
     session.simulate(Writer(tmp_path, rows), stimulus, "step.txt", "setup")
     with pytest.raises(SessionError, match="wrote no step.txt"):
@@ -359,8 +512,20 @@ def test_register_runs_one_session_per_corner(tmp_path):
                   for number in (0, 1)] for transient in session.transients]
         return {"edges": edges, "leakage": [1e-12] * len(session.states), "points": {"delay": (len(edges), 100 * len(edges))}}
 
-    results_, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner)
+    results_, _ = run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 2, runner, BUDGET)
     assert sorted(started) == sorted(set(started)) and len(started) == 4 == len(results_)
+
+
+@pytest.mark.parametrize("allowed, over", [(70000, False), (69999, True)])
+def test_register_session_just_over_its_budget_stops_the_run(tmp_path, allowed, over):
+    grid, found = cells.load(["DFF_X1"])
+    budget = {("DFF_X1", CORNER.name): allowed}
+    runner = lambda session: fake_register_results(session, grid)
+    if over:
+        with pytest.raises(tables.CharacteriseError, match="DFF_X1 at tt_025C_1v80 took 70000 time points, over its budget of 69999"):
+            run.characterise(list(found.values()), [CORNER], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner, budget)
+    else:
+        run.characterise(list(found.values()), [CORNER], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner, budget)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -533,6 +698,12 @@ def fake_retention_results(session, grid):
     for i in range(len(grid.slews)):
         found["save"][i] = {(name, level): measure.Held((9 if "off" in name else 3 + level) * 1e-15, 0.9e-15 * (-1 if "off" in name else 1))
                             for name in ("save", "save off", "save held", "save held off") for level in (0, 1)}
+        found["save"][i] |= {("balloon", level): 200e-12 for level in (0, 1)}
+    size = len(grid.constraint_slews)
+    found["recovery"] = np.full((size, size), -100e-12) + np.arange(size)[:, None] * 1e-12
+    found["removal"] = np.full((size, size), 30e-12) + np.arange(size)[None, :] * 1e-12
+    found["pulse", "SAVE"] = np.array([240e-12, 350e-12, 2500e-12])
+    found["pulse", "RESTORE"] = np.array([330e-12, 310e-12, 2500e-12])
     return found
 
 
@@ -541,72 +712,88 @@ def test_retention_controls_stay_low_in_states_and_runs(tmp_path):
     cell = session.cell
     assert cell.controls == ("SAVE", "RESTORE") and cell.data == "D" and cell.supplies == ("VDD", "VDDB")
     assert len(session.states) == 8 and all(state["SAVE"] == state["RESTORE"] == 0 for state in session.states)
-    levels = session.clock_run(0.04e-9, 1e-15).levels(cell.inputs, 1.8)
+    (stimulus,) = session.clock_run(1e-15)
+    levels = stimulus.levels(cell.inputs, 1.8)
     assert {volts for _, volts in levels["SAVE"] + levels["RESTORE"]} == {0.0}
-    deck = "\n".join(session.circuit("/nokit"))
+    deck = "\n".join(session.circuit("/nokit")).splitlines()
     assert "vvddb vddb 0 1.8" in deck and "xdut clk d q save restore vdd vss vddb RETDFF2P_X1" in deck
-    assert ".ic v(xdut.bal)=0" in deck.splitlines()
+    for net in ("mb", "s", "bal"):
+        assert f".ic v(xdut.{net})={{start_{net}}}" in deck and f".param start_{net}=0" in deck
     plain, _ = register(tmp_path / "plain")
-    assert ".ic" not in "\n".join(plain.circuit("/nokit"))
-    assert "i(vvddb)" in session.probes()
+    plain_deck = "\n".join(plain.circuit("/nokit"))
+    assert ".ic v(xdut.s)" in plain_deck and "bal" not in plain_deck
+    assert "i(vvddb)" in session.probes() and "v(xdut.bal)" in session.probes() and "v(xdut.bal)" not in plain.probes()
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_clock_arc_takes_the_slower_balloon_in_either_order(tmp_path, order):
+def test_runs_set_their_start_levels_by_their_parameters(tmp_path):
     session, grid = retention(tmp_path)
-    found = fake_retention_results(session, grid)
-    if order < 0:
-        found["clock"], found["clock balloon 1"] = found["clock balloon 1"], found["clock"]
-    result = run.assemble(session, grid, found)
-    plain = next(timing for timing in result.timing if timing.when == "!SAVE")
-    assert plain.delay["rise"][1, 2] == pytest.approx(2 * 121e-12) and plain.delay["fall"][1, 2] == pytest.approx(1.2 * 121e-12)
-    loads = session.cell.loads(grid)
-    assert plain.energy["rise"][0, 1] == pytest.approx(31e-15 + 2e-15 - loads[1] * 1.8 ** 2 - 9e-15)
-
-
-def test_clock_runs_save_the_balloon_first(tmp_path):
-    session, grid = retention(tmp_path)
+    (stimulus,) = session.clock_run(2e-15, {}, 1)
+    assert stimulus.stored == {"MB": 0, "S": 0, "BAL": 1}
+    assert session.parameters(stimulus) == {"load_q": 2e-15, "start_mb": 0.0, "start_s": 0.0, "start_bal": 1.8}
+    assert not [event for event in stimulus.events if event.pin == "SAVE"]
+    rows = "\n".join(f"{time:.8e}" + " 0" * len(session.probes()) for time in np.linspace(0, stimulus.stop, 50))
+    pipe = Writer(tmp_path, rows)
+    session.simulate(pipe, stimulus, "x.txt", "clock")
+    session.simulate(pipe, stimulus, "x.txt", "clock")
+    resets = [lines for lines in pipe.sent if lines[-1] == "reset"]
+    assert len(resets) == 1 and "alterparam start_bal=1.8" in resets[0] and "alterparam load_q=2e-15" in resets[0]
+    assert session.points == {"clock": (2, 100)}
     assert [key for key, _, _ in session.clock_grids()] == ["clock", "clock balloon 1", "clock saving"]
-    stimulus = session.clock_run(0.04e-9, 1e-15, {}, 1)
-    events = sorted(stimulus.events, key=lambda event: event.at)
-    save = [event for event in events if event.pin == "SAVE" and event.level == 1][-1]
-    before = [event for event in events if event.pin == "D" and event.at < save.at]
-    assert before[-1].level == 1
-    switch = stimulus.windows["switch", 1][0]
-    stored = [event for event in events if event.pin == "CLK" and event.level == 1 and save.at < event.at < switch.at]
-    data = [event for event in events if event.pin == "D" and save.at < event.at < stored[0].at]
-    assert len(stored) == 1 and data[-1].level == 0
     plain, _ = register(tmp_path / "plain")
     assert plain.clock_grids() == [("clock", {}, None)]
 
 
-def test_restore_run_saves_the_level_and_restores_it_over_the_complement(tmp_path):
+@pytest.mark.parametrize("energy", [True, False])
+def test_restore_run_restores_each_level_over_the_complement_with_the_clock_low(tmp_path, energy):
     session, grid = retention(tmp_path)
-    stimulus = session.restore_run(0.15e-9, 2e-15)
-    events = sorted(stimulus.events, key=lambda event: event.at)
-    for level in (1, 0):
-        restore = stimulus.windows["restore", level][0]
-        before = [event for event in events if event.at < restore.at]
-        saves = [event for event in before if event.pin == "SAVE" and event.level == 0]
-        clocks = [event for event in before if event.pin == "CLK" and event.level == 1]
-        # the last save comes after a clock that stored level, and a later clock stores the complement
-        stored = {event.at: (1 - level if event.at > saves[-1].at else level) for event in clocks[-2:]}
-        data = {event.at: max((other for other in before if other.pin == "D" and other.at < event.at), key=lambda other: other.at,
-                              default=None) for event in clocks[-2:]}
-        for at, wanted in stored.items():
-            found = data[at].level if data[at] else stimulus.start["D"]
-            assert found == wanted
-        assert clocks[-1].at > saves[-1].at and clocks[-2].at < saves[-1].at
-        clock_level = [event.level for event in before if event.pin == "CLK"][-1]
-        assert clock_level == 0
+    runs = session.restore_run(2e-15, energy)
+    assert [(stimulus.stored["BAL"], stimulus.stored["S"]) for stimulus in runs] == [(1, 0), (0, 1)]
+    for stimulus in runs:
+        level = stimulus.stored["BAL"]
+        assert {name for name, _, _ in stimulus.windows} == {"restore", "restore off"} | ({"restore held", "restore held off"} if energy else set())
+        assert {at for _, at, _ in stimulus.windows} == set(range(len(grid.slews)))
+        assert {stored for _, _, stored in stimulus.windows} == {level}
+        highs = [(event.begin, later.end) for event, later in zip(stimulus.events, stimulus.events[1:])
+                 if event.pin == "RESTORE" and event.level == 1]
+        for begin, end in highs:
+            assert stimulus.start["CLK"] == 1 and all(event.end < begin or event.begin > end for event in stimulus.events if event.pin == "CLK")
+        # after each restore a clock pulse stores the complement again
+        last = "restore held off" if energy else "restore off"
+        for at in range(len(grid.slews) - 1):
+            after = [event for event in stimulus.events if event.at > stimulus.windows[last, at, level][0].at]
+            assert (after[0].pin, after[0].level, after[1].pin, after[1].level) == ("CLK", 1, "CLK", 0)
+            assert stimulus.level("D") == 1 - level
 
 
 def test_save_run_turns_the_balloon_over_in_both_orders(tmp_path):
     session, grid = retention(tmp_path)
-    stimulus = session.save_run(0.15e-9)
+    stimulus = session.save_run()
     names = list(stimulus.windows)
-    assert names.index(("save", 1)) < names.index(("save", 0))
-    assert {name for name in stimulus.windows} == {(kind, level) for kind in ("save", "save off", "save held", "save held off") for level in (0, 1)}
+    for at in range(len(grid.slews)):
+        assert names.index(("save", at, 1)) < names.index(("save", at, 0))
+    assert set(stimulus.windows) == {(kind, at, level) for kind in ("save", "save off", "save held", "save held off")
+                                     for at in range(len(grid.slews)) for level in (0, 1)}
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_control_runs_start_with_the_register_and_balloon_apart(tmp_path, level):
+    session, grid = retention(tmp_path)
+    (save, balloon), = [run_ for run_ in session.save_pulse_run(10e-12, 300e-12) if run_[1] == level]
+    assert (save.stored["S"], save.stored["BAL"]) == (level, 1 - level)
+    pulse = [event for event in save.events if event.pin == "SAVE"]
+    assert [event.level for event in pulse] == [1, 0] and pulse[1].at - pulse[0].at == pytest.approx(300e-12)
+    (restore, q), = [run_ for run_ in session.restore_pulse_run(10e-12, 300e-12) if run_[1] == level]
+    assert (restore.stored["S"], restore.stored["BAL"], restore.start["CLK"]) == (1 - level, level, 0)
+    (recovery, q), = [run_ for run_ in session.recovery_run(10e-12, 150e-12, -50e-12) if run_[1] == level]
+    assert (recovery.start["RESTORE"], recovery.start["CLK"], recovery.start["D"], recovery.stored["S"]) == (1, 0, level, 1 - level)
+    falling, rising = (event_of(recovery, "race"), [event for event in recovery.events if event.pin == "RESTORE"][0])
+    assert (falling.pin, rising.level) == ("CLK", 0) and falling.at - rising.at == pytest.approx(-50e-12)
+    (removal, q), = [run_ for run_ in session.removal_run(10e-12, 150e-12, 20e-12, 330e-12) if run_[1] == level]
+    assert (removal.start["CLK"], removal.stored["S"], removal.stored["BAL"]) == (0, 1 - level, level)
+    rise, fall, restore, release = removal.events
+    assert [(event.pin, event.level) for event in removal.events] == [("CLK", 1), ("CLK", 0), ("RESTORE", 1), ("RESTORE", 0)]
+    assert restore.at - fall.at == pytest.approx(20e-12) and event_of(removal, "race") is restore
+    assert release.at - restore.at == pytest.approx(330e-12) and removal.windows["race"][2] > release.end
 
 
 def test_restore_tables_leave_out_the_load_and_restore_edge(tmp_path):
@@ -661,18 +848,22 @@ def test_longest_sessions_start_first(tmp_path):
                   for number in (0, 1)] for transient in session.transients]
         return {"edges": edges, "leakage": [1e-12] * len(session.states), "points": {"delay": (len(edges), 100 * len(edges))}}
 
-    run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner)
+    run.characterise(list(found.values()), [CORNER, SLOW], grid, tmp_path, tmp_path, "gmin=1e-15", 1, runner, BUDGET)
     assert started == ["RETDFF2P_X1"] * 2 + ["DFF_X1"] * 2 + ["INV_X1"] * 2
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pulse_width_is_the_worst_side_state_in_either_order(tmp_path, order):
     session, grid = retention(tmp_path)
-    widths = {(): np.array([1e-10, 3e-10, 2e-9]), (("SAVE", 1),): np.array([2e-10, 2e-10, 2.5e-9])}
+    needs = {(): 100e-12, (("SAVE", 1),): 200e-12}
     sides = session.sides()[::order]
     session.sides = lambda: sides
-    session.pulse_under = lambda pipe, high, references, side: widths[tuple(side.items())]
-    assert list(session.pulse(None, 1, {})) == pytest.approx([2e-10, 3e-10, 2.5e-9])
+    session.pulse_run = lambda high, slew, width, side=None: [((width, tuple((side or {}).items())), level) for level in (1, 0)]
+    session.simulate = lambda pipe, stimulus, name, kind: stimulus
+    session.excess = lambda waves, stimulus, name, level, reference, probe=None: needs[waves[1]] - waves[0]
+    widths = session.pulse(None, 1, references(grid))
+    assert 200e-12 <= widths[0] <= 201e-12
+    assert list(widths[1:]) == pytest.approx([sequential.ramp(slew) for slew in grid.constraint_slews[1:]])
     plain, _ = register(tmp_path / "plain")
     assert plain.sides() == [{}]
 

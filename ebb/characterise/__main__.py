@@ -45,6 +45,15 @@ def outputs(build, named):
     return build / "partial" if named else build
 
 
+def report(options, build, argv, accounts, budget, revision):
+    """The benchmark file and table of a run."""
+    target = options.benchmark or build / "characterise" / "time_points.toml"
+    command = " ".join([GENERATOR, *(argv if argv is not None else sys.argv[1:])])
+    benchmark.write(target, accounts, command, min(options.jobs or len(os.sched_getaffinity(0)), len(accounts)), revision)
+    print(benchmark.table(accounts, benchmark.read(BASELINE)[0], budget))
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise the ebb12 cells and write Liberty and Verilog.")
     parser.add_argument("cells", nargs="*")
@@ -65,15 +74,19 @@ def main(argv=None):
             return
         corners = config.corners()
         spice = config.spice_options()
-        results, accounts = run.characterise(list(described.values()), corners, grid, build / "extracted", build / "characterise", spice,
-                                             options.jobs)
+        budget = cells.budget()
+        # The commit is read before the run, since the tree may change while it runs.
+        revision = benchmark.commit() if options.benchmark is not False else None
+        try:
+            results, accounts = run.characterise(list(described.values()), corners, grid, build / "extracted", build / "characterise",
+                                                 spice, options.jobs, None, budget)
+        except tables.BudgetError as error:
+            # A run over its budget still writes its benchmark, which shows where the points went.
+            if options.benchmark is not False:
+                report(options, build, argv, error.accounts, budget, revision)
+            raise
         if options.benchmark is not False:
-            target = options.benchmark or build / "characterise" / "time_points.toml"
-            command = " ".join([GENERATOR, *(argv if argv is not None else sys.argv[1:])])
-            benchmark.write(target, accounts, command, min(options.jobs or len(os.sched_getaffinity(0)), len(accounts)))
-            baseline = benchmark.read(BASELINE)[0] if BASELINE.exists() else {}
-            print(benchmark.table(accounts, baseline))
-            print(f"wrote {target}")
+            report(options, build, argv, accounts, budget, revision)
         area = areas(described, build / "gds")
         out = outputs(build, bool(options.cells))
 

@@ -1,8 +1,8 @@
 import os
 import subprocess
-import tomllib
 from pathlib import Path
 
+from .config import read_toml
 from .run import Account
 from .tables import CharacteriseError
 
@@ -26,9 +26,9 @@ def quoted(text):
     return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def write(path, accounts, command, workers):
-    """The sessions' counts as TOML, with the run that made them."""
-    lines = [f"# Written by {command}; do not edit.", "", "[run]", f"commit = {quoted(commit())}", f"command = {quoted(command)}",
+def write(path, accounts, command, workers, revision):
+    """The sessions' counts as TOML, with the run that made them; revision is the commit read when the run started."""
+    lines = [f"# Written by {command}; do not edit.", "", "[run]", f"commit = {quoted(revision)}", f"command = {quoted(command)}",
              f"workers = {workers}", f"cores = {len(os.sched_getaffinity(0))}"]
     for (cell, corner), spent in sorted(accounts.items()):
         kinds = ", ".join(f"{quoted(kind)} = [{runs}, {points}]" for kind, (runs, points) in sorted(spent.kinds.items(), key=order))
@@ -44,12 +44,7 @@ def order(item):
 
 def read(path):
     """({(cell, corner): Account}, {run key: value}) of a file that write made."""
-    try:
-        whole = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise CharacteriseError(f"no benchmark file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}") from None
+    whole = read_toml(path, CharacteriseError, "benchmark file")
     found = {}
     try:
         for entry in whole["session"]:

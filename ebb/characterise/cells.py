@@ -1,10 +1,10 @@
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..retarget import lef
+from .config import read_toml
 
 ROOT = Path(__file__).resolve().parents[2]
 DESCRIPTION = ROOT / "cells" / "characterise.toml"
@@ -18,12 +18,15 @@ class CellError(ValueError):
 
 @dataclass(frozen=True)
 class Search:
-    """Bisection of setup, hold and pulse width."""
-    steps: int
+    """Searches of setup, hold, recovery, removal and pulse width."""
+    steps: int         # most trials of one search
     window: tuple      # seconds, of the first search of each table
-    span: float        # half-width of a window about a neighbour's result
+    span: float        # half-width of a window about a guess from earlier results
     ramp_share: float  # widening of that window per second of change in each ramp
     pushout: float     # CLK to Q push-out at the limit, as a share of the delay
+    reach: float = 4e-12         # seconds, first step from a guess from earlier results
+    resolution: float = 1e-12    # seconds, widest bracket that ends a search
+    resolution_share: float = 0.0   # of the sum of the search's ramps, where that is wider
 
 
 @dataclass(frozen=True)
@@ -60,6 +63,7 @@ class Cell:
     backup: tuple = ()   # supplies that stay up while VDD is off
     retention: str = ""  # the Liberty retention_cell class
     balloon: str = ""    # the labelled net that holds Q's value
+    latches: tuple = ()  # the schematic's nets of the master and slave latches that stand at IQ's level while the clock is high
 
     @property
     def sequential(self):
@@ -193,12 +197,7 @@ def evaluate(function, levels):
 
 def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
     """(grid, {name: Cell}) from the description and the cells' schematics and Verilog."""
-    try:
-        description = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise CellError(f"no cell description {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: {error}") from None
+    description = read_toml(path, CellError, "cell description")
     try:
         raw = description["grid"]
         grid = Grid(tuple(value * 1e-9 for value in raw["slews_ns"]), tuple(value * 1e-12 for value in raw["loads_pf"]),
@@ -213,6 +212,8 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
         point = getattr(grid, key)
         if len(point) != 2 or not (0 <= point[0] < len(grid.slews) and 0 <= point[1] < len(grid.loads)):
             raise CellError(f"{path}: {key} {list(point)} lies outside the grid")
+    if grid.capacitance_point[1] != 0:
+        raise CellError(f"{path}: capacitance_point must be at the lightest load")
     if any(slew not in grid.slews for slew in grid.constraint_slews) or list(grid.constraint_slews) != sorted(set(grid.constraint_slews)):
         raise CellError(f"{path}: constraint_slews_ns must be slews of slews_ns, in rising order")
     entries = description.get("cell", {})
@@ -247,7 +248,7 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
             raise CellError(f"{name}: ff must be a table of clocked_on and next_state")
         cell = Cell(name, tuple(ports), inputs, outputs, functions, drive, register.get("clocked_on", ""), register.get("next_state", ""),
                     retention.get("save", ""), retention.get("restore", ""), backup, retention.get("class", ""),
-                    retention.get("balloon", ""))
+                    retention.get("balloon", ""), tuple(entries[name].get("latches", ())))
         if register:
             check_register(cell, grid, path)
         if retention:
@@ -258,6 +259,22 @@ def load(names=None, path=DESCRIPTION, cells_folder=ROOT / "cells"):
     return grid, found
 
 
+def budget(path=DESCRIPTION):
+    """{(cell, corner): accepted time points} that each register session may take."""
+    rows = read_toml(path, CellError, "cell description").get("budget")
+    if not isinstance(rows, dict) or not rows:
+        raise CellError(f"{path} has no [budget] of time points")
+    found = {}
+    for cell, corners in rows.items():
+        if not isinstance(corners, dict) or not corners:
+            raise CellError(f"{path}: [budget.{cell}] must give time points by corner")
+        for corner, points in corners.items():
+            if not isinstance(points, int) or isinstance(points, bool) or points <= 0:
+                raise CellError(f"{path}: the budget of {cell} at {corner} must be a whole number of time points, not {points!r}")
+            found[cell, corner] = points
+    return found
+
+
 def search(description, path):
     """The [search] settings, or None where no register needs them."""
     if "search" not in description:
@@ -265,16 +282,18 @@ def search(description, path):
     raw = description["search"]
     try:
         found = Search(raw["steps"], tuple(value * 1e-9 for value in raw["window_ns"]), raw["span_ns"] * 1e-9, raw["ramp_share"],
-                       raw["pushout"])
+                       raw["pushout"], raw["reach_ns"] * 1e-9, raw["resolution_ns"] * 1e-9, raw["resolution_share"])
     except KeyError as error:
         raise CellError(f"{path}: [search] needs {error}") from None
     except TypeError:
         raise CellError(f"{path}: [search] window_ns must be a list of two numbers") from None
-    if not isinstance(found.steps, int) or not 2 <= found.steps <= 8:
-        raise CellError(f"{path}: [search] steps must be a whole number from 2 to 8")
+    if not isinstance(found.steps, int) or not 2 <= found.steps <= 16:
+        raise CellError(f"{path}: [search] steps must be a whole number from 2 to 16")
     if len(found.window) != 2 or found.window[0] >= found.window[1] or found.span <= 0 or found.ramp_share < 0 or not 0 < found.pushout < 1:
         raise CellError(f"{path}: [search] needs a rising window_ns, a positive span_ns, a ramp_share of 0 or more "
                         "and a pushout between 0 and 1")
+    if not 0 < found.resolution <= found.reach < found.span or not 0 <= found.resolution_share < 0.01:
+        raise CellError(f"{path}: [search] needs 0 < resolution_ns <= reach_ns < span_ns and a resolution_share from 0 to 0.01")
     return found
 
 
@@ -283,6 +302,9 @@ def check_register(cell, grid, path):
     name = cell.name
     if not (cell.clock and cell.next_state):
         raise CellError(f"{name}: ff needs clocked_on and next_state")
+    if len(cell.latches) != 2 or not all(isinstance(net, str) and re.fullmatch(r"[A-Za-z_]\w*", net) and net not in cell.ports
+                                         for net in cell.latches):
+        raise CellError(f"{name}: a register needs latches, its inner nets of the master and the slave at IQ's level while the clock is high")
     if cell.clock not in cell.inputs:
         raise CellError(f"{name}: clocked_on {cell.clock!r} must be an input, on its rising edge")
     if len(cell.inputs) - len(cell.controls) != 2 or len(cell.outputs) != 1:

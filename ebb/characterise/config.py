@@ -19,18 +19,19 @@ class Corner:
     temp: float
 
 
-def _read(path):
+def read_toml(path, error=ConfigError, what="signoff configuration"):
+    """A TOML file as a dict; a missing or garbled file raises error."""
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise ConfigError(f"no signoff configuration {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+        raise error(f"no {what} {path}") from None
+    except tomllib.TOMLDecodeError as fault:
+        raise error(f"{path}: {fault}") from None
 
 
 def read(path=SIGNOFF, root=ROOT):
     """The configuration with its included files, as one dict. Included paths are relative to the project's root."""
-    whole = _read(path)
+    whole = read_toml(path)
     if "include" in whole:
         included = read(Path(root) / whole.pop("include"), root)
         for key, value in included.items():

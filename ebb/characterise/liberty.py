@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, tables
 
 TIME, CAPACITANCE, ENERGY, POWER = 1e-9, 1e-12, 1e-12, 1e-9   # ns, pF, pJ, nW
 
@@ -152,9 +152,14 @@ def cell_group(result, area):
         for constraint in result.constraints:
             if constraint.pin != pin:
                 continue
+            # A recovery, a removal or a control's pulse width has the table of one edge only.
+            edges = [edge for edge in tables.EDGES if edge in constraint.values]
+            if not edges or len(edges) != len(constraint.values):
+                raise tables.CharacteriseError(f"{cell.name}: the {constraint.kind} check of {pin} against {constraint.related} "
+                                               f"needs rise or fall tables, not {sorted(constraint.values)}")
             shape = "constraint" if constraint.constrained else "pulse"
             lines += ["      timing () {", f'        related_pin : "{constraint.related}";', f"        timing_type : {constraint.kind};"]
-            for edge in ("rise", "fall"):
+            for edge in edges:
                 lines += table(f"{edge}_constraint", shape, result, constraint.values[edge], TIME,
                                constraint.slews, constraint.constrained, TIME)
             lines.append("      }")

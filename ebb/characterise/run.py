@@ -9,7 +9,7 @@ import numpy as np
 
 from . import sequential
 from .session import Session, Transient
-from .tables import EDGES, CharacteriseError, Constraint, Result, Timing
+from .tables import EDGES, BudgetError, CharacteriseError, Constraint, Result, Timing
 
 
 def plan(cell, corner, grid, netlist, folder, options):
@@ -121,10 +121,10 @@ def over_budget(accounts, budget, cells):
     return found
 
 
-def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner=None, budget=None):
+def characterise(cells, corners, grid, netlists, out, options, jobs, runner, budget):
     """({(cell name, corner name): Result}, {(cell name, corner name): Account}), with one session per cell and corner.
 
-    With a budget of {(cell name, corner name): time points}, a register session over its row, or with none, stops the run.
+    budget gives {(cell name, corner name): time points}, and a register session over its row, or with none, stops the run.
     """
     # The longest sessions start first, so that none is left running alone at the end.
     ordered = sorted(cells, key=lambda cell: (not cell.controls, not cell.sequential))
@@ -154,6 +154,6 @@ def characterise(cells, corners, grid, netlists, out, options, jobs=None, runner
     for (cell, corner), spent in sorted(accounts.items(), key=lambda item: -item[1].seconds):
         print(f"characterise: {cell} at {corner}: {spent.transients} transients, {spent.points} accepted time points, "
               f"{spent.seconds:.0f} s")
-    if budget is not None and (faults := over_budget(accounts, budget, {cell.name: cell for cell in cells})):
-        raise CharacteriseError("; ".join(faults))
+    if faults := over_budget(accounts, budget, {cell.name: cell for cell in cells}):
+        raise BudgetError("; ".join(faults), accounts)
     return results, accounts

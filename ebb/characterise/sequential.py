@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import measure, tables
-from .session import ABSTOL, START, SETTLE_OHMS, STEP_LEAST, STEP_MOST, Pipe, Session, SessionError
+from .session import ABSTOL, START, SETTLE_OHMS, STEP_MOST, Pipe, Session, SessionError
 
 SETTLE = 1e-9          # after each edge, with the output's RC added where it switches
 HOLD = 1e-3            # per leakage state
@@ -17,12 +17,12 @@ class SearchError(ValueError):
     pass
 
 
+class BelowWindow(SearchError):
+    """The trial passed everywhere it was tried, down to the bottom of its window."""
+
+
 def ramp(slew):
     return slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
-
-
-def step_for(slews):
-    return min(max(ramp(min(slews)) / 25, STEP_LEAST), STEP_MOST)
 
 
 @dataclass(frozen=True)
@@ -46,6 +46,7 @@ class Stimulus:
     """Input edges from a start state, one after another, with named windows to measure."""
     start: dict        # {input: level}
     load: float        # on the output
+    stored: dict = field(default_factory=dict)     # {held net: level} at the start
     step: float = STEP_MOST
     events: list = field(default_factory=list)
     windows: dict = field(default_factory=dict)   # {name: (measured event, window start, window end)}
@@ -72,8 +73,8 @@ class Stimulus:
         return events[measured]
 
     def wait(self, settle, name):
-        """Hold the inputs, and measure the time held as a window of the last edge."""
-        self.windows[name] = (self.events[-1], self.time, self.time + settle)
+        """Hold the inputs, and measure the time held as a window of the last edge, if any."""
+        self.windows[name] = (self.events[-1] if self.events else None, self.time, self.time + settle)
         self.time += settle
 
     @property
@@ -131,6 +132,90 @@ def bisect(works, low, high, steps, floor=False):
     return passed
 
 
+def search(trial, guess, low, high, steps, reach, resolution, floor=False):
+    """The least x in [low, high] at which trial(x) passes, to resolution, by at most steps trials.
+
+    trial(x) is the excess of the output's delay over its limit, negative where the trial passes, or None where
+    the output never took its level. The first trial is at guess. Until a pass and a failure bracket the answer,
+    each trial steps on from the last by a reach that doubles, or goes a tenth past the root of the line through
+    the last two trials where both have an excess and that root lies within the reach. After that each trial is at
+    the root of the line through the bracket's ends where both have an excess, and at the bracket's middle where
+    they do not or where the same end has moved twice running. The search stops once the bracket is no wider than
+    resolution, and its answer is the passing end. A search that does not bracket its answer within the window, or
+    does not narrow it to resolution in steps trials, fails. With floor, low itself is a valid answer, and it is
+    tried first.
+    """
+    passed = failed = None        # [x, excess] of the least pass and of the greatest failure
+    moved = None                  # the end that the last trial replaced
+    tried, trials = 0, []
+
+    def take(x):
+        nonlocal passed, failed, tried
+        tried += 1
+        excess = trial(x)
+        trials.append((x, excess))
+        if excess is not None and excess <= 0:
+            passed = [x, excess]
+            return "passed"
+        failed = [x, excess]
+        return "failed"
+
+    def onward(end, way):
+        """The next trial past end, way being -1 below a pass and +1 above a failure."""
+        nonlocal reach
+        step = reach
+        reach *= 2
+        (before, early), (last, late) = trials[-2:] if len(trials) > 1 else (trials[-1], trials[-1])
+        if early is not None and late is not None and late != early and before != last:
+            root = last - late * (last - before) / (late - early)
+            beyond = (root - end) * way + max(resolution, abs(root - end) / 10)
+            if resolution <= beyond <= step:
+                step = beyond
+        return min(max(end + way * step, low), high)
+
+    x = min(max(guess, low), high)
+    if floor:
+        if take(low) == "passed":
+            return low
+        x = min(max(guess, low + reach), high)
+    while tried < steps:
+        side = take(x)
+        if passed and failed and abs(passed[0] - failed[0]) <= resolution * (1 + 1e-9):
+            return passed[0]
+        if passed is None:
+            x = onward(failed[0], 1)
+        elif failed is None:
+            x = onward(passed[0], -1)
+        else:
+            # A line through a flat end and a steep one lands hard by the same end each time, so where that end has
+            # moved twice running the bracket is halved instead.
+            twice, moved = side == moved, side
+            x = (passed[0] + failed[0]) / 2
+            if not twice and failed[1] is not None and failed[1] > passed[1]:
+                root = passed[0] + (failed[0] - passed[0]) * passed[1] / (passed[1] - failed[1])
+                # A root hard by one end moves a little inside, so that a trial can close the bracket from either side.
+                margin = min(resolution / 2, abs(passed[0] - failed[0]) / 2)
+                x = min(max(root, min(passed[0], failed[0]) + margin), max(passed[0], failed[0]) - margin)
+        if x in {end[0] for end in (passed, failed) if end}:
+            break
+    window = f"the window {low * 1e12:.4g} to {high * 1e12:.4g} ps"
+    if passed is None:
+        raise SearchError(f"it still fails at {failed[0] * 1e12:.4g} ps, so it lies above {window}")
+    if failed is None:
+        raise BelowWindow(f"it already works at {passed[0] * 1e12:.4g} ps, so it lies below {window}")
+    raise SearchError(f"after {tried} trials it lies between {failed[0] * 1e12:.4g} and {passed[0] * 1e12:.4g} ps, "
+                      f"wider than {resolution * 1e12:.4g} ps")
+
+
+def predict(table, index):
+    """A first guess at table[index] from the entries found before it: the plane through the three entries above
+    and to the left where they exist, or the nearest one found."""
+    if len(index) == 2 and all(index):
+        i, j = index
+        return table[i - 1, j] + table[i, j - 1] - table[i - 1, j - 1]
+    return table[neighbour(index) if len(index) == 2 else (index[0] - 1,)]
+
+
 def neighbour(index):
     """The table entry whose result centres the search at index: the left one, or the one above in the first column."""
     i, j = index
@@ -144,8 +229,9 @@ class Register(Session):
     ngspice: str = "ngspice"
     minutes: int = 30
     simulated: int = 0     # transients so far
-    loaded: dict = None    # the loads in the circuit now
+    loaded: dict = None    # the parameters of the circuit now
     points: dict = field(default_factory=dict)   # {kind of run: (transients, accepted time points)}
+    leading: dict = field(default_factory=dict)  # {kind of search: the level that set its last answer}
 
     @property
     def where(self):
@@ -155,64 +241,95 @@ class Register(Session):
     def output(self):
         return self.cell.outputs[0]
 
+    @property
+    def light(self):
+        return self.cell.loads(self.grid)[0]
+
+    @property
+    def balloon(self):
+        """The balloon's probe."""
+        return f"v(xdut.{self.node(self.cell.balloon)})"
+
+    # CIRCUIT
+
+    def held_nets(self):
+        """The nets whose start levels each run sets: the latches, and a retention register's balloon."""
+        return (*self.cell.latches, *([self.cell.balloon] if self.cell.balloon else []))
+
+    def initial_lines(self):
+        # Each run starts with its stored levels set as initial conditions, which stand in for a clock pulse or a save.
+        lines = []
+        for net in self.held_nets():
+            lines += [f".param start_{self.node(net)}=0", f".ic v(xdut.{self.node(net)})={{start_{self.node(net)}}}"]
+        return lines
+
+    def probes(self):
+        return super().probes() + [self.balloon] * bool(self.cell.balloon)
+
+    def parameters(self, stimulus):
+        """{parameter: value} of a run's loads and start levels."""
+        loads = {f"load_{self.node(pin)}": load for pin, load in stimulus.loads(self.cell.outputs).items()}
+        return loads | {f"start_{self.node(net)}": level * self.corner.vdd for net, level in stimulus.stored.items()}
+
     # STIMULI
 
     def switch_settle(self, load):
         return SETTLE + SETTLE_OHMS * load / self.cell.drive
 
-    def stimulus(self, start, load, slews):
-        return Stimulus(self.quiet(start), load, step_for(slews))
+    def stimulus(self, start, load, stored=0, balloon=None, fall=True):
+        """A run from start levels with the controls low unless start says, IQ at stored and the balloon at balloon (or at stored).
 
-    def quiet(self, start):
-        """Start levels with the retention controls low."""
-        return dict.fromkeys(self.cell.controls, 0) | dict(start)
+        Where the clock starts high, it first falls unless fall is false, so that the nodes that float while it is low
+        carry the charge that a high clock leaves on them, as after a clock pulse.
+        """
+        cell = self.cell
+        held = dict.fromkeys(cell.latches, stored) | ({cell.balloon: stored if balloon is None else balloon} if cell.balloon else {})
+        stimulus = Stimulus(dict.fromkeys(cell.controls, 0) | dict(start), load, held)
+        if stimulus.start[cell.clock] and fall:
+            stimulus.edge(cell.clock, 0, self.grid.slews[0], SETTLE)
+        return stimulus
 
-    def preset(self, stimulus, store):
-        """A fast clock pulse that stores a level; data must stand at it already."""
+    def store(self, stimulus, level):
+        """Data takes level where it is not there yet, and a fast clock pulse stores it."""
         cell, fast = self.cell, self.grid.slews[0]
-        if cell.captured(stimulus.start) != store:
-            raise SessionError(f"{self.where}: a preset of {store} needs {cell.data} at {store}")
+        if stimulus.level(cell.data) != level:
+            stimulus.edge(cell.data, level, fast, SETTLE)
         stimulus.edge(cell.clock, 1, fast, self.switch_settle(stimulus.load))
         stimulus.edge(cell.clock, 0, fast, SETTLE)
 
-    def clock_run(self, slew, load, side=None, balloon=None):
-        """The output takes each level on a clock edge, and then the clock rises again with nothing to change.
-
-        A retention register's balloon starts at 0, and is saved at 1 first where balloon is 1, since the restore stage
-        loads the slave through a device that the balloon turns on.
-        """
+    def clock_run(self, load, side=None, balloon=None, energy=False):
+        """At each slew the output takes each level on a clock edge. With energy, the clock then rises and falls again
+        with nothing to store."""
         cell, fast = self.cell, self.grid.slews[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0} | (side or {}), load, [slew])
-        self.preset(stimulus, 0)
-        if balloon:
-            self.store(stimulus, balloon)
-            self.strobe(stimulus, cell.save)
-            self.store(stimulus, 0)
-        for level in (1, 0):
-            stimulus.edge(cell.data, level, fast, SETTLE)
-            stimulus.edge(cell.clock, 1, slew, self.switch_settle(load), ("switch", level))
-            stimulus.edge(cell.clock, 0, slew, SETTLE, ("fall", level))
-            stimulus.edge(cell.clock, 1, slew, SETTLE, ("hold", level))
-            stimulus.edge(cell.clock, 0, slew, SETTLE, ("after hold", level))
-        return stimulus
+        stimulus = self.stimulus({cell.clock: 1, cell.data: 0} | (side or {}), load, 0, balloon)
+        for at, slew in enumerate(self.grid.slews):
+            for level in (1, 0):
+                stimulus.edge(cell.data, level, fast, SETTLE)
+                stimulus.edge(cell.clock, 1, slew, self.switch_settle(load), ("switch", at, level))
+                stimulus.edge(cell.clock, 0, slew, SETTLE, ("fall", at, level))
+                if energy:
+                    stimulus.edge(cell.clock, 1, slew, SETTLE, ("hold", at, level))
+                    stimulus.edge(cell.clock, 0, slew, SETTLE, ("after hold", at, level))
+        return [stimulus]
 
-    def data_run(self, slew):
-        """Data rises and falls with the clock low, then high."""
-        cell, fast, light = self.cell, self.grid.slews[0], self.cell.loads(self.grid)[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, light, [slew])
-        self.preset(stimulus, 0)
-        for clock in (0, 1):
-            if clock:
-                stimulus.edge(cell.clock, 1, fast, SETTLE)
-            stimulus.edge(cell.data, 1, slew, SETTLE, ("rise", clock))
-            stimulus.edge(cell.data, 0, slew, SETTLE, ("fall", clock))
+    def data_run(self):
+        """At each slew data rises and falls with the clock low, then high."""
+        cell, fast = self.cell, self.grid.slews[0]
+        stimulus = self.stimulus({cell.clock: 1, cell.data: 0}, self.light)
+        for at, slew in enumerate(self.grid.slews):
+            for clock in (0, 1):
+                if clock:
+                    stimulus.edge(cell.clock, 1, fast, SETTLE)
+                stimulus.edge(cell.data, 1, slew, SETTLE, ("rise", at, clock))
+                stimulus.edge(cell.data, 0, slew, SETTLE, ("fall", at, clock))
+            stimulus.edge(cell.clock, 0, fast, SETTLE)
         return stimulus
 
     def leakage_run(self):
         """Every state of self.states in turn, each held for HOLD, by the shortest walk of single input edges."""
-        cell, fast, light = self.cell, self.grid.slews[0], self.cell.loads(self.grid)[0]
-        stimulus = Stimulus(self.quiet({cell.clock: 0, cell.data: 0}), light, HOLD_STEP)
-        self.preset(stimulus, 0)
+        cell, fast = self.cell, self.grid.slews[0]
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, self.light)
+        stimulus.step = HOLD_STEP
 
         def key(levels, stored):
             return (levels[cell.clock], levels[cell.data], stored)
@@ -254,79 +371,121 @@ class Register(Session):
                     queue.append((state, path + [pin]))
         raise SessionError(f"{self.where}: no input sequence reaches the leakage states {sorted(wanted)}")
 
+    def preset(self, stimulus):
+        """A fast clock pulse from rest that stores what the register holds already, so that the nodes that float while
+        the clock is high, and those that float while it is low, carry the charge that a clock leaves on them."""
+        cell, fast = self.cell, self.grid.slews[0]
+        if stimulus.start[cell.clock] or cell.captured(stimulus.start) != stimulus.stored[cell.latches[-1]]:
+            raise SessionError(f"{self.where}: a preset starts with {cell.clock} low and {cell.data} at the stored level")
+        stimulus.edge(cell.clock, 1, fast, SETTLE)
+        stimulus.edge(cell.clock, 0, fast, SETTLE)
+
     def setup_run(self, level, clock_slew, data_slew, gap):
         """Data takes level gap before the clock rises, and the output must take it."""
         cell = self.cell
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 1 - level}, self.cell.loads(self.grid)[0], [clock_slew, data_slew])
-        self.preset(stimulus, 1 - level)
+        stimulus = self.stimulus({cell.clock: 0, cell.data: 1 - level}, self.light, 1 - level)
+        self.preset(stimulus)
         stimulus.race((cell.data, level, data_slew), (cell.clock, 1, clock_slew), gap,
                       self.switch_settle(stimulus.load), "race", measured=1)
-        return stimulus, cell.stored(self.output, level)
+        return [(stimulus, cell.stored(self.output, level))]
 
     def hold_run(self, level, clock_slew, data_slew, gap):
-        """Data takes level gap after the clock rises, and the output must take the level before."""
-        cell, fast = self.cell, self.grid.slews[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: level}, self.cell.loads(self.grid)[0], [clock_slew, data_slew])
-        self.preset(stimulus, level)
-        stimulus.edge(cell.data, 1 - level, fast, SETTLE)
+        """Data takes level gap after the clock rises, and the output must take the level before, which data held from
+        before the clock last fell."""
+        cell = self.cell
+        stimulus = self.stimulus({cell.clock: 1, cell.data: 1 - level}, self.light, level)
         stimulus.race((cell.clock, 1, clock_slew), (cell.data, level, data_slew), gap,
                       self.switch_settle(stimulus.load), "race", measured=0)
-        return stimulus, cell.stored(self.output, 1 - level)
+        return [(stimulus, cell.stored(self.output, 1 - level))]
+
+    def recovery_run(self, clock_slew, restore_slew, gap):
+        """For each level, RESTORE falls gap before the clock rises, and the output must take data at that level."""
+        cell, runs = self.cell, []
+        for level in (1, 0):
+            stimulus = self.stimulus({cell.clock: 0, cell.data: level, cell.restore: 1}, self.light, 1 - level)
+            stimulus.race((cell.restore, 0, restore_slew), (cell.clock, 1, clock_slew), gap,
+                          self.switch_settle(stimulus.load), "race", measured=1)
+            runs.append((stimulus, cell.stored(self.output, level)))
+        return runs
+
+    def removal_run(self, clock_slew, restore_slew, gap, width):
+        """For each level the balloon holds it and the register the other. After a clock pulse from rest, a RESTORE
+        pulse of width rises gap after the clock falls, and the output must take the balloon's level and keep it.
+
+        The RESTORE pulse is as short as its own check allows, since a restore that starts late and ends early must
+        still work when both checks are met.
+        """
+        cell, fast, runs = self.cell, self.grid.slews[0], []
+        for level in (1, 0):
+            stimulus = self.stimulus({cell.clock: 0, cell.data: 1 - level}, self.light, 1 - level, level)
+            stimulus.edge(cell.clock, 1, fast, SETTLE)
+            falling = Event(cell.clock, 0, clock_slew, stimulus.time + max(ramp(clock_slew) / 2, ramp(restore_slew) / 2 - gap))
+            rising = Event(cell.restore, 1, restore_slew, falling.at + gap)
+            stimulus.place([falling, rising, Event(cell.restore, 0, restore_slew, rising.at + width)],
+                           self.switch_settle(stimulus.load), "race", measured=1)
+            runs.append((stimulus, cell.stored(self.output, level)))
+        return runs
 
     def pulse_run(self, high, slew, width, side=None):
-        """A clock pulse of width (high, or low) that must store each level in turn, with side levels on other inputs."""
-        cell, fast = self.cell, self.grid.slews[0]
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0} | (side or {}), self.cell.loads(self.grid)[0], [slew])
-        self.preset(stimulus, 0)
-        if not high:
-            stimulus.edge(cell.clock, 1, fast, SETTLE)
-        expected = {}
+        """For each level, a clock pulse of width (high, or low) that must store it over its complement, with side levels
+        on other inputs."""
+        cell, runs = self.cell, []
         for level in (1, 0):
-            stimulus.edge(cell.data, level, fast, SETTLE)
-            first, second = (cell.clock, high, slew), (cell.clock, 1 - high, slew)
-            stimulus.race(first, second, width, self.switch_settle(stimulus.load), ("pulse", level), measured=0 if high else 1)
-            expected[("pulse", level)] = cell.stored(self.output, level)
-        return stimulus, expected
+            stimulus = self.stimulus({cell.clock: 1, cell.data: level} | (side or {}), self.light, 1 - level, fall=high)
+            stimulus.race((cell.clock, high, slew), (cell.clock, 1 - high, slew), width, self.switch_settle(stimulus.load), "race",
+                          measured=0 if high else 1)
+            runs.append((stimulus, cell.stored(self.output, level)))
+        return runs
 
-    def strobe(self, stimulus, pin, settle=SETTLE):
-        fast = self.grid.slews[0]
-        stimulus.edge(pin, 1, fast, settle)
-        stimulus.edge(pin, 0, fast, SETTLE)
-
-    def store(self, stimulus, level):
-        """Data takes level where it is not there yet, and a fast clock pulse stores it."""
-        cell = self.cell
-        if stimulus.level(cell.data) != level:
-            stimulus.edge(cell.data, level, self.grid.slews[0], SETTLE)
-        self.strobe(stimulus, cell.clock, self.switch_settle(stimulus.load))
-
-    def restore_run(self, slew, load):
-        """For each level the balloon saves it, the register takes the other, and RESTORE brings it back. RESTORE then
-        rises once more with nothing to change."""
-        cell = self.cell
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, load, [slew])
+    def save_pulse_run(self, slew, width):
+        """For each level the register holds it and the balloon the other, and a SAVE pulse of width must turn the balloon over."""
+        cell, runs = self.cell, []
         for level in (1, 0):
-            self.store(stimulus, level)
-            self.strobe(stimulus, cell.save)
-            self.store(stimulus, 1 - level)
-            stimulus.edge(cell.restore, 1, slew, self.switch_settle(load), ("restore", level))
-            stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore off", level))
-            stimulus.edge(cell.restore, 1, slew, SETTLE, ("restore held", level))
-            stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore held off", level))
-        return stimulus
+            stimulus = self.stimulus({cell.clock: 0, cell.data: level}, self.light, level, 1 - level)
+            stimulus.race((cell.save, 1, slew), (cell.save, 0, slew), width, self.switch_settle(stimulus.load), "race", measured=0)
+            runs.append((stimulus, level))
+        return runs
 
-    def save_run(self, slew):
-        """SAVE edges that turn the balloon over, and the same edges once more with the balloon already at the level."""
-        cell = self.cell
-        stimulus = self.stimulus({cell.clock: 0, cell.data: 0}, self.cell.loads(self.grid)[0], [slew])
-        self.store(stimulus, 0)
-        self.strobe(stimulus, cell.save)
+    def restore_pulse_run(self, slew, width):
+        """For each level the balloon holds it and the register the other, and a RESTORE pulse of width must bring it back."""
+        cell, runs = self.cell, []
         for level in (1, 0):
-            self.store(stimulus, level)
-            stimulus.edge(cell.save, 1, slew, SETTLE, ("save", level))
-            stimulus.edge(cell.save, 0, slew, SETTLE, ("save off", level))
-            stimulus.edge(cell.save, 1, slew, SETTLE, ("save held", level))
-            stimulus.edge(cell.save, 0, slew, SETTLE, ("save held off", level))
+            stimulus = self.stimulus({cell.clock: 0, cell.data: 1 - level}, self.light, 1 - level, level)
+            stimulus.race((cell.restore, 1, slew), (cell.restore, 0, slew), width, self.switch_settle(stimulus.load), "race",
+                          measured=0)
+            runs.append((stimulus, cell.stored(self.output, level)))
+        return runs
+
+    def restore_run(self, load, energy=False):
+        """For each level the balloon holds it and the register the other. At each slew RESTORE brings it back, and a fast
+        clock pulse stores the other level again. With energy, RESTORE first rises once more with nothing to change."""
+        cell, fast, runs = self.cell, self.grid.slews[0], []
+        for level in (1, 0):
+            stimulus = self.stimulus({cell.clock: 1, cell.data: 1 - level}, load, 1 - level, level)
+            for at, slew in enumerate(self.grid.slews):
+                stimulus.edge(cell.restore, 1, slew, self.switch_settle(load), ("restore", at, level))
+                stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore off", at, level))
+                if energy:
+                    stimulus.edge(cell.restore, 1, slew, SETTLE, ("restore held", at, level))
+                    stimulus.edge(cell.restore, 0, slew, SETTLE, ("restore held off", at, level))
+                if at < len(self.grid.slews) - 1:
+                    stimulus.edge(cell.clock, 1, fast, self.switch_settle(load))
+                    stimulus.edge(cell.clock, 0, fast, SETTLE)
+            runs.append(stimulus)
+        return runs
+
+    def save_run(self):
+        """At each slew, for each level, the register takes the level and SAVE turns the balloon over to it, and then SAVE
+        rises once more with the balloon at the level already."""
+        cell = self.cell
+        stimulus = self.stimulus({cell.clock: 1, cell.data: 0}, self.light)
+        for at, slew in enumerate(self.grid.slews):
+            for level in (1, 0):
+                self.store(stimulus, level)
+                stimulus.edge(cell.save, 1, slew, SETTLE, ("save", at, level))
+                stimulus.edge(cell.save, 0, slew, SETTLE, ("save off", at, level))
+                stimulus.edge(cell.save, 1, slew, SETTLE, ("save held", at, level))
+                stimulus.edge(cell.save, 0, slew, SETTLE, ("save held off", at, level))
         return stimulus
 
     # SIMULATION
@@ -335,10 +494,11 @@ class Register(Session):
         """The waves of one transient, whose time points count under kind."""
         # A file left from an earlier step must not stand in for one that ngspice failed to write.
         (self.folder / name).unlink(missing_ok=True)
-        loads = stimulus.loads(self.cell.outputs)
-        if loads != self.loaded:
-            pipe.send(self.load_lines(loads))
-            self.loaded = loads
+        wanted = self.parameters(stimulus)
+        if wanted != self.loaded:
+            # A reset drops earlier alters, so the sources are altered after it.
+            pipe.send([f"alterparam {key}={value:.6g}" for key, value in wanted.items()] + ["reset"])
+            self.loaded = wanted
         answer = pipe.send(self.transient_lines(stimulus, name))
         self.simulated += 1
         try:
@@ -369,49 +529,115 @@ class Register(Session):
         except measure.MeasureError as error:
             raise SessionError(f"{self.where}: {name}: {error}") from None
 
+    def delay(self, waves, stimulus, name, level, probe):
+        """From the window's measured edge to where probe crosses its middle on the way to level, or None where it does
+        not end the window at level."""
+        event, start, end = stimulus.windows[name]
+        time, volts, vdd = waves["time"], waves[probe], self.corner.vdd
+        if abs(float(np.interp(end, time, volts)) - level * vdd) > measure.SETTLED * vdd:
+            return None
+        crossed = measure.crossing(time, volts, measure.DELAY * vdd, bool(level), start, end)
+        return None if crossed is None else crossed - event.at
+
+    def excess(self, waves, stimulus, name, level, reference, probe=None):
+        """How far past the push-out limit the output (or probe) crosses its middle on the way to level, after the
+        window's measured edge, or None where it does not end at level."""
+        delay = self.delay(waves, stimulus, name, level, probe or f"v({self.node(self.output)})")
+        return None if delay is None else delay - (1 + self.grid.search.pushout) * reference
+
     def works(self, waves, stimulus, name, level, reference):
         """Whether the output ends at level, no later than the push-out allows after the window's measured edge."""
-        event, start, end = stimulus.windows[name]
-        time, volts, vdd = waves["time"], waves[f"v({self.node(self.output)})"], self.corner.vdd
-        if abs(float(np.interp(end, time, volts)) - level * vdd) > measure.SETTLED * vdd:
-            return False
-        crossed = measure.crossing(time, volts, measure.DELAY * vdd, bool(level), start, end)
-        return crossed is not None and crossed - event.at <= (1 + self.grid.search.pushout) * reference
+        excess = self.excess(waves, stimulus, name, level, reference)
+        return excess is not None and excess <= 0
 
     # SEARCHES
 
-    def search(self, what, works, low, high, floor=False):
+    def search(self, what, trials, guess, low, high, reach, resolution, floor=False, kind=None):
+        """The least x in [low, high] at which every trial of {level: trial} passes.
+
+        The level that set the last answer of this kind is searched first. Each other level is tried at that answer,
+        and searched from there up only where it fails there, so a level that never sets the answer costs one run.
+        """
+        steps = self.grid.search.steps
+        order = sorted(trials, key=lambda level: level != self.leading.get(kind))
+        found, below = None, None      # the least x at which the levels so far pass, and why none was found
         try:
-            return bisect(works, low, high, self.grid.search.steps, floor)
+            for level in order:
+                if found is None:
+                    start, bottom = guess, low
+                else:
+                    excess = trials[level](found)
+                    if excess is not None and excess <= 0:
+                        continue
+                    start, bottom = min(found + reach, high), found
+                try:
+                    found = search(trials[level], start, bottom, high, steps, reach, resolution, floor and found is None)
+                    self.leading[kind] = level
+                except BelowWindow as error:
+                    # A level that passes all through the window leaves the answer to the others.
+                    below = error
+            if found is None:
+                raise below
         except SearchError as error:
             raise SessionError(f"{self.where}: {what}: {error}") from None
+        return found
 
-    def constraint(self, pipe, kind, level, references):
-        """A table [clock slew][data slew] of setup or hold for data taking level."""
-        slews, search = self.grid.constraint_slews, self.grid.search
-        table = np.full((len(slews), len(slews)), np.nan)
-        for index in itertools.product(range(len(slews)), repeat=2):
-            clock_slew, data_slew = (slews[at] for at in index)
-            if index == (0, 0):
-                low, high = search.window
-            else:
-                before = neighbour(index)
-                half = search.span + search.ramp_share * sum(abs(ramp(slews[now]) - ramp(slews[then])) for now, then in zip(index, before))
-                low, high = table[before] - half, table[before] + half
-            build = self.setup_run if kind == "setup" else self.hold_run
+    def bounds(self, table, index, slews, mirror=None):
+        """(guess, low, high, reach, resolution) of the search at index of a table over slews.
 
-            def works(gap):
-                stimulus, expected = build(level, clock_slew, data_slew, gap)
+        With a mirror table, such as the setup of a hold, the guess is made from the sum of the two, the width of the
+        window in which data must stand, which changes less from entry to entry than either.
+        """
+        settings = self.grid.search
+        resolution = max(settings.resolution, settings.resolution_share * sum(ramp(slews[at]) for at in index))
+        if not any(index):
+            low, high = settings.window
+            return min(max(0.0, low), high), low, high, (high - low) / 32, resolution
+        before = neighbour(index) if len(index) == 2 else (index[0] - 1,)
+        widening = settings.ramp_share * sum(abs(ramp(slews[now]) - ramp(slews[then])) for now, then in zip(index, before))
+        # A guess from one neighbour alone can miss by much of the change in ramp, so its first step grows with it.
+        reach = settings.reach if all(index) and len(index) == 2 else settings.reach + widening / 16
+        guess = predict(table, index) if mirror is None else predict(table + mirror, index) - mirror[index]
+        return guess, guess - settings.span - widening, guess + settings.span + widening, reach, resolution
+
+    def trials(self, pipe, runs, levels, kind, reference, probe=None):
+        """{level: trial(x)} for runs(x), which gives a (stimulus, level) for each of levels, each trial the excess of
+        its level's run or None where it misses its level."""
+        def trial(level):
+            def excess(x):
+                (stimulus, _), = [run for run in runs(x) if run[1] == level]
                 waves = self.simulate(pipe, stimulus, "step.txt", kind)
-                return self.works(waves, stimulus, "race", expected, references[clock_slew, expected])
+                return self.excess(waves, stimulus, "race", level, reference(level), probe)
+            return excess
+        return {level: trial(level) for level in levels}
 
-            what = (f"{kind} of {self.cell.data} {'rising' if level else 'falling'} at clock slew {clock_slew * 1e12:.4g} ps, "
-                    f"data slew {data_slew * 1e12:.4g} ps")
-            table[index] = self.search(what, works, low, high)
+    def constraint(self, pipe, kind, level, references, mirror=None):
+        """A table [related slew][constrained slew] of setup or hold for data taking level, or of recovery or removal of
+        RESTORE; mirror is a table whose sum with this one guides the guesses."""
+        slews = self.grid.constraint_slews
+        table = np.full((len(slews), len(slews)), np.nan)
+        runs = {"setup": lambda *race: self.setup_run(level, *race), "hold": lambda *race: self.hold_run(level, *race),
+                "recovery": self.recovery_run,
+                "removal": lambda clock_slew, restore_slew, gap: self.removal_run(clock_slew, restore_slew, gap,
+                                                                                  references["restore width", restore_slew])}[kind]
+        pin = self.cell.data if kind in ("setup", "hold") else self.cell.restore
+        stored = self.cell.stored
+        levels = {"setup": (stored(self.output, level or 0),), "hold": (stored(self.output, 1 - (level or 0)),)}.get(
+            kind, (stored(self.output, 1), stored(self.output, 0)))
+        for index in itertools.product(range(len(slews)), repeat=2):
+            clock_slew, pin_slew = (slews[at] for at in index)
+            # The removal's output edge follows RESTORE rising; every other follows the clock rising.
+            delay = (lambda stored: references["restore", pin_slew, stored]) if kind == "removal" else \
+                (lambda stored: references["clock", clock_slew, stored])
+
+            trials = self.trials(pipe, lambda gap: runs(clock_slew, pin_slew, gap), levels, kind, delay)
+            edge = f" {'rising' if level else 'falling'}" if kind in ("setup", "hold") else ""
+            what = f"{kind} of {pin}{edge} at clock slew {clock_slew * 1e12:.4g} ps, {pin} slew {pin_slew * 1e12:.4g} ps"
+            table[index] = self.search(what, trials, *self.bounds(table, index, slews, mirror), kind=kind)
         return table
 
     def clock_grids(self):
-        """(found key, side levels, balloon level) of each grid of clock runs."""
+        """(found key, side levels, balloon level) of each grid of clock runs; the first also gives the clock's own energy."""
         if not self.cell.save:
             return [("clock", {}, None)]
         return [("clock", {}, 0), ("clock balloon 1", {}, 1), ("clock saving", {self.cell.save: 1}, None)]
@@ -422,28 +648,55 @@ class Register(Session):
 
     def pulse(self, pipe, high, references):
         """The least clock pulse (high, or low) that stores either level, by clock slew, in the worst side state; never shorter than its ramp."""
-        return np.max([self.pulse_under(pipe, high, references, side) for side in self.sides()], axis=0)
+        cell, found = self.cell, []
+        levels = (cell.stored(self.output, 1), cell.stored(self.output, 0))
+        for side in self.sides():
 
-    def pulse_under(self, pipe, high, references, side):
-        slews, search = self.grid.constraint_slews, self.grid.search
-        widths = []
-        for at, slew in enumerate(slews):
-            floor = ramp(slew)
-            if at == 0:
-                low, top = floor, floor + search.window[1] - search.window[0]
-            else:
-                half = search.span + search.ramp_share * abs(ramp(slew) - ramp(slews[at - 1]))
-                low, top = widths[-1] - half, max(widths[-1], floor) + half
-
-            def works(width):
-                stimulus, expected = self.pulse_run(high, slew, width, side)
-                waves = self.simulate(pipe, stimulus, "step.txt", "pulse")
-                return all(self.works(waves, stimulus, name, level, references[slew, level]) for name, level in expected.items())
+            def trials(slew):
+                return self.trials(pipe, lambda width: self.pulse_run(high, slew, width, side), levels, "pulse",
+                                   lambda level: references["clock", slew, level])
 
             held = "".join(f", {pin} at {level}" for pin, level in side.items())
-            what = f"{'high' if high else 'low'} pulse width at clock slew {slew * 1e12:.4g} ps{held}"
-            widths.append(self.search(what, works, max(low, floor), top, floor=low <= floor))
-        return np.array(widths)
+            # A first guess of the pulse is the output's delay, which a pulse must outlast in the master or the slave.
+            first = max(references["clock", self.grid.constraint_slews[0], level] for level in (0, 1))
+            found.append(self.widths(f"{'high' if high else 'low'} pulse width of {cell.clock}{held}", trials, first,
+                                     found[0] if found else None, kind="pulse"))
+        return np.max(found, axis=0)
+
+    def control_pulse(self, pipe, pin, references):
+        """The least high pulse of SAVE, after which the balloon takes either level, or of RESTORE, after which the output
+        takes the balloon's level, no more than the push-out later than after a long pulse; never shorter than its ramp."""
+        cell = self.cell
+        runs, kind, probe = ((self.save_pulse_run, "save pulse", self.balloon) if pin == cell.save
+                             else (self.restore_pulse_run, "restore pulse", None))
+        role = "save" if pin == cell.save else "restore"
+
+        levels = (1, 0) if pin == cell.save else (cell.stored(self.output, 1), cell.stored(self.output, 0))
+
+        def trials(slew):
+            return self.trials(pipe, lambda width: runs(slew, width), levels, kind, lambda level: references[role, slew, level], probe)
+
+        first = max(references[role, self.grid.constraint_slews[0], level] for level in (0, 1))
+        return self.widths(f"high pulse width of {pin}", trials, first, kind=kind)
+
+    def widths(self, what, trials, first, earlier=None, kind=None):
+        """The least pulse by constraint slew, where trial(slew)(width) is the excess of a pulse, never shorter than its
+        ramp, and trials(slew) gives {level: trial(width)}. The first search starts from first, each other from the one
+        before it, or all from earlier widths of the same pulse in another side state."""
+        slews, settings = self.grid.constraint_slews, self.grid.search
+        widths = np.full(len(slews), np.nan)
+        for at, slew in enumerate(slews):
+            floor = ramp(slew)
+            guess, low, top, reach, resolution = self.bounds(widths, (at,), slews)
+            if earlier is not None:
+                guess, low, top, reach = earlier[at], earlier[at] - settings.span, earlier[at] + settings.span, settings.reach
+            elif at == 0:
+                guess, low, top = floor + first, floor, floor + top - low
+            if guess < floor:
+                guess, top = floor, floor + (top - guess)
+            widths[at] = self.search(f"{what} at slew {slew * 1e12:.4g} ps", trials(slew), guess, max(low, floor), top, reach,
+                                     resolution, floor=low <= floor, kind=kind)
+        return widths
 
     # SESSION
 
@@ -451,7 +704,7 @@ class Register(Session):
         if not self.netlist.exists():
             raise SessionError(f"{self.cell.name}: no netlist {self.netlist}")
         pipe = Pipe(self.folder, ngspice or self.ngspice, minutes or self.minutes, self.where)
-        self.loaded, self.points = None, {}
+        self.loaded, self.points, self.leading = None, {}, {}
         try:
             pipe.open("\n".join(self.circuit() + [".end"]) + "\n")
             pipe.send(["save " + " ".join(self.probes())])
@@ -460,46 +713,55 @@ class Register(Session):
             pipe.close()
 
     def grid_runs(self, pipe, build, prefix, switch, quiet, kind):
-        """{(slew index, load index): windows} of runs over the table grid, in which the output switches in the windows
-        named switch and holds in those named quiet, for each level."""
+        """{(slew index, load index): {(window, level): edge}} of the runs that build(load, energy) gives for each load, in
+        which the output switches in the windows named switch and holds in those named quiet. Energy is asked at the
+        lightest load only."""
         cell, grid = self.cell, self.grid
         found = {}
-        for (i, slew), (j, load) in itertools.product(enumerate(grid.slews), enumerate(cell.loads(grid))):
-            stimulus = build(slew, load)
-            waves = self.simulate(pipe, stimulus, f"{prefix}{i}{j}.txt", kind)
-            windows = {}
-            for level in (1, 0):
-                windows[switch, level] = self.switched(waves, stimulus, (switch, level), cell.stored(self.output, level))
-                for name in quiet:
-                    windows[name, level] = self.held(waves, stimulus, (name, level))
-            found[i, j] = windows
+        for j, load in enumerate(cell.loads(grid)):
+            for number, stimulus in enumerate(build(load, energy=j == 0)):
+                waves = self.simulate(pipe, stimulus, f"{prefix}{j}{number}.txt", kind)
+                for (name, at, level) in stimulus.windows:
+                    windows = found.setdefault((at, j), {})
+                    if name == switch:
+                        windows[name, level] = self.switched(waves, stimulus, (name, at, level), cell.stored(self.output, level))
+                    elif name in quiet:
+                        windows[name, level] = self.held(waves, stimulus, (name, at, level))
         return found
 
     def measure_all(self, pipe):
         cell, grid = self.cell, self.grid
-        found = {"data": {}}
+        found = {}
 
         # CLOCK TO OUTPUT
+        # The clock's own energy with nothing to store does not depend on the balloon or on SAVE, so only the first grid
+        # takes it.
         for number, (key, side, balloon) in enumerate(self.clock_grids()):
-            found[key] = self.grid_runs(pipe, lambda slew, load: self.clock_run(slew, load, side, balloon), f"clock{number or ''}",
-                                        "switch", ("fall", "hold", "after hold"), "clock")
+            found[key] = self.grid_runs(pipe, lambda load, energy: self.clock_run(load, side, balloon, energy and not number),
+                                        key.replace(" ", "_"), "switch", ("fall", "hold", "after hold"), "clock")
 
         # DATA
-        for i, slew in enumerate(grid.slews):
-            stimulus = self.data_run(slew)
-            waves = self.simulate(pipe, stimulus, f"data{i}.txt", "data")
-            found["data"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
+        stimulus = self.data_run()
+        waves = self.simulate(pipe, stimulus, "data.txt", "data")
+        found["data"] = {}
+        for name, at, clock in stimulus.windows:
+            found["data"].setdefault(at, {})[name, clock] = self.held(waves, stimulus, (name, at, clock))
 
         # RETENTION
         if cell.restore:
-            found["restore"] = self.grid_runs(pipe, self.restore_run, "restore", "restore", ("restore off", "restore held", "restore held off"),
-                                              "restore")
+            found["restore"] = self.grid_runs(pipe, self.restore_run, "restore", "restore",
+                                              ("restore off", "restore held", "restore held off"), "restore")
         if cell.save:
+            stimulus = self.save_run()
+            waves = self.simulate(pipe, stimulus, "save.txt", "save")
             found["save"] = {}
-            for i, slew in enumerate(grid.slews):
-                stimulus = self.save_run(slew)
-                waves = self.simulate(pipe, stimulus, f"save{i}.txt", "save")
-                found["save"][i] = {name: self.held(waves, stimulus, name) for name in stimulus.windows}
+            for name, at, level in stimulus.windows:
+                windows = found["save"].setdefault(at, {})
+                windows[name, level] = self.held(waves, stimulus, (name, at, level))
+                if name == "save":
+                    windows["balloon", level] = self.delay(waves, stimulus, (name, at, level), level, self.balloon)
+                    if windows["balloon", level] is None:
+                        raise SessionError(f"{self.where}: SAVE at slew {grid.slews[at] * 1e12:.4g} ps left the balloon short of {level}")
 
         # LEAKAGE
         stimulus = self.leakage_run()
@@ -509,14 +771,26 @@ class Register(Session):
         # CONSTRAINTS
         references = {}
         for slew in grid.constraint_slews:
+            at = grid.slews.index(slew)
             for level in (0, 1):
-                edge = found["clock"][grid.slews.index(slew), 0]["switch", level]
-                references[slew, cell.stored(self.output, level)] = edge.delay
+                edge = found["clock"][at, 0]["switch", level]
+                references["clock", slew, cell.stored(self.output, level)] = edge.delay
+                if cell.restore:
+                    references["restore", slew, cell.stored(self.output, level)] = found["restore"][at, 0]["restore", level].delay
+                if cell.save:
+                    references["save", slew, level] = found["save"][at]["balloon", level]
         for kind in ("setup", "hold"):
             for level in (1, 0):
-                found[kind, level] = self.constraint(pipe, kind, level, references)
+                found[kind, level] = self.constraint(pipe, kind, level, references, found.get(("setup", level)) if kind == "hold" else None)
         for high in (1, 0):
             found["pulse", high] = self.pulse(pipe, high, references)
+        if cell.restore:
+            found["pulse", cell.restore] = self.control_pulse(pipe, cell.restore, references)
+            references |= {("restore width", slew): width for slew, width in zip(grid.constraint_slews, found["pulse", cell.restore])}
+            for kind in ("recovery", "removal"):
+                found[kind] = self.constraint(pipe, kind, None, references)
+        if cell.save:
+            found["pulse", cell.save] = self.control_pulse(pipe, cell.save, references)
         return found
 
     def leakage(self, waves, stimulus):
@@ -569,8 +843,10 @@ def assemble(session, grid, found):
                         raise tables.CharacteriseError(f"{cell.name}: {output} {'rose' if edge.rising else 'fell'} on storing {level}")
                     timing.delay[name][i, j] = np.fmax(timing.delay[name][i, j], edge.delay)
                     timing.transition[name][i, j] = np.fmax(timing.transition[name][i, j], edge.slew)
-                    # The clock's own energy is in its pin's tables, so the same edge with nothing to store is taken off.
-                    energies[name, i, j].append(edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["hold", level].energy)
+                    # The clock's own energy is in its pin's tables, so the same edge with nothing to store, at the lightest
+                    # load, is taken off.
+                    held = found["clock"][i, 0]["hold", level].energy
+                    energies[name, i, j].append(edge.energy - loads[j] * vdd ** 2 * edge.rising - held)
         for (name, i, j), values in energies.items():
             timing.energy[name][i, j] = np.mean(values)
         for table in (*timing.delay.values(), *timing.transition.values(), *timing.energy.values()):
@@ -585,7 +861,7 @@ def assemble(session, grid, found):
                                for windows in light])}
     data = [(when, {edge: np.array([found["data"][i][edge, level].energy for i in range(len(grid.slews))])
                     for edge in tables.EDGES}) for level, when in ((0, f"!{cell.clock}"), (1, cell.clock))]
-    at = found["clock"][tuple(grid.capacitance_point)]
+    at = found["clock"][grid.capacitance_point[0], 0]
     rises = [at["switch", level].input_charge for level in (0, 1)] + [at["hold", level].input_charge for level in (0, 1)]
     falls = [at[name, level].input_charge for name in ("fall", "after hold") for level in (0, 1)]
     steps = found["data"][grid.capacitance_point[0]]
@@ -612,7 +888,8 @@ def assemble(session, grid, found):
                 arcs[name].delay[name][i, j] = edge.delay
                 arcs[name].transition[name][i, j] = edge.slew
                 # RESTORE's own energy is in its pin's tables, so the same edge with nothing to restore is taken off.
-                arcs[name].energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - windows["restore held", level].energy
+                held = found["restore"][i, 0]["restore held", level].energy
+                arcs[name].energy[name][i, j] = edge.energy - loads[j] * vdd ** 2 * edge.rising - held
         for arc in arcs.values():
             for table in (*arc.delay.values(), *arc.transition.values(), *arc.energy.values()):
                 if np.isnan(table).any():
@@ -623,7 +900,7 @@ def assemble(session, grid, found):
         inputs[cell.restore] = [("", {"rise": np.array([np.mean([windows["restore held", level].energy for level in (0, 1)]) for windows in light]),
                                       "fall": np.array([np.mean([windows[name, level].energy for name in falls for level in (0, 1)])
                                                         for windows in light])})]
-        at = found["restore"][tuple(grid.capacitance_point)]
+        at = found["restore"][grid.capacitance_point[0], 0]
         capacitance[cell.restore] = {
             "rise": np.mean([abs(at[name, level].input_charge) for name in ("restore", "restore held") for level in (0, 1)]) / vdd,
             "fall": np.mean([abs(at[name, level].input_charge) for name in falls for level in (0, 1)]) / vdd}
@@ -652,6 +929,12 @@ def assemble(session, grid, found):
                    for kind in ("setup", "hold")]
     constraints.append(tables.Constraint(cell.clock, cell.clock, "min_pulse_width", slews, (),
                                       {"rise": found["pulse", 1], "fall": found["pulse", 0]}))
+    if cell.restore:
+        # RESTORE must fall before the clock rises and rise after it falls, which tells static timing that the clock is
+        # low while RESTORE is high.
+        constraints += [tables.Constraint(cell.clock, cell.restore, "recovery_rising", slews, slews, {"fall": found["recovery"]}),
+                        tables.Constraint(cell.clock, cell.restore, "removal_falling", slews, slews, {"rise": found["removal"]})]
+    constraints += [tables.Constraint(pin, pin, "min_pulse_width", slews, (), {"rise": found["pulse", pin]}) for pin in cell.controls]
     for constraint in constraints:
         for edge, values in constraint.values.items():
             if np.shape(values) != (len(slews),) * (2 if constraint.constrained else 1) or np.isnan(values).any():

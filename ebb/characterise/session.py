@@ -10,7 +10,7 @@ from . import measure
 START = 0.1e-9                 # quiet time before the first edge
 SETTLE_OHMS = 1e5              # settling time per farad of load at drive 1
 SETTLE_BASE = 0.5e-9
-STEP_LEAST, STEP_MOST = 1e-12, 20e-12
+STEP_MOST = 100e-12            # the time step control bounds the step at each edge, so this bounds it only where all is quiet
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 ABSTOL = 1e-12                 # ngspice's default current tolerance, which bounds the leakage noise
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
@@ -53,7 +53,7 @@ class Transient:
 
     @property
     def step(self):
-        return min(max(self.ramp / 25, STEP_LEAST), STEP_MOST)
+        return STEP_MOST
 
     def windows(self):
         """(input middle, window start, window end) of each edge."""
@@ -111,9 +111,10 @@ class Session:
         lines += [f"v{self.node(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
         lines += [f".param load_{self.node(pin)}=1f" for pin in cell.outputs]
         lines += [f"c{self.node(pin)} {self.node(pin)} 0 {{load_{self.node(pin)}}}" for pin in cell.outputs]
-        # A retention register's balloon starts every run at 0, since its level changes the load on the slave.
-        lines += [f".ic v(xdut.{self.node(cell.balloon)})=0"] * bool(cell.balloon)
-        return lines + [f".option noinit {OPTIONS}"]
+        return lines + self.initial_lines() + [f".option noinit {OPTIONS}"]
+
+    def initial_lines(self):
+        return []
 
     def load_lines(self, loads):
         # A new load resets the circuit, which drops earlier alters, so the sources are altered after it.

@@ -7,6 +7,14 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+class BudgetError(CharacteriseError):
+    """Register sessions over their time point budget, with the accounts of every session of the run."""
+
+    def __init__(self, message, accounts):
+        super().__init__(message)
+        self.accounts = accounts
+
+
 @dataclass
 class Timing:
     """Tables of one output against one input, indexed [slew][load], in seconds and joules."""

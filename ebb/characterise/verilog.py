@@ -2,13 +2,16 @@ import re
 from pathlib import Path
 
 from . import reader
+from .tables import EDGES
 
 
 class VerilogError(ValueError):
     pass
 
 
-CHECKS = {"setup_rising": "$setup", "hold_rising": "$hold", "min_pulse_width": "$width"}
+TASKS = {"setup": "$setup", "hold": "$hold", "recovery": "$recovery", "removal": "$removal"}
+CHECKS = {f"{check}_{edge}" for check in TASKS for edge in ("rising", "falling")} | {"min_pulse_width"}
+EVENTS = {"rise": "posedge", "fall": "negedge", "rising": "posedge", "falling": "negedge"}
 
 
 def cell_group(library, cell):
@@ -39,7 +42,7 @@ def delays(library, cell, slew, load):
 
 
 def checks(library, cell, slew):
-    """{(timing_type, pin, related, edge): ns} of setup, hold and pulse width at slew ns on every pin.
+    """{(timing_type, pin, related, edge): ns} of every timing check at slew ns on every pin.
 
     The edge is the constrained pin's, or for a pulse width rise for the high pulse and fall for the low one.
     """
@@ -50,11 +53,41 @@ def checks(library, cell, slew):
             kind = timing.attributes.get("timing_type", "combinational")
             if kind not in CHECKS:
                 continue
-            for edge in ("rise", "fall"):
-                table = timing.one(f"{edge}_constraint")
-                value = reader.at(table, slew) if table.table()[1] is None else reader.at(table, slew, slew)
-                found[kind, pin.name, timing.attributes["related_pin"], edge] = value
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise VerilogError(f"{cell}: a {kind} check of {pin.name} has no related_pin")
+            name = f"{cell}: the {kind} check of {pin.name} against {related}"
+            groups = {edge: timing.all(f"{edge}_constraint") for edge in EDGES}
+            if any(len(tables) > 1 for tables in groups.values()):
+                raise VerilogError(f"{name} has two tables for one edge")
+            # Setup, hold and a clock's pulse width need both edges, and recovery, removal and a control's pulse width one.
+            both = kind.startswith(("setup", "hold")) or (kind == "min_pulse_width" and pin.attributes.get("clock") == "true")
+            missing = [edge for edge in EDGES if not groups[edge]]
+            if len(missing) == len(EDGES) or both and missing:
+                raise VerilogError(f"{name} has no {' or '.join(missing)} constraint table")
+            for edge in EDGES:
+                if edge in missing:
+                    continue
+                if (kind, pin.name, related, edge) in found:
+                    raise VerilogError(f"{name} is given twice")
+                (table,) = groups[edge]
+                try:
+                    value = reader.at(table, slew) if kind == "min_pulse_width" else reader.at(table, slew, slew)
+                except reader.LibertyError as error:
+                    raise VerilogError(f"{name} has an unreadable {edge}_constraint: {error}") from None
+                found[kind, pin.name, related, edge] = value
     return found
+
+
+def timing_check(kind, pin, related, edge, limit):
+    """The specify line of one check; the constrained pin's event comes first except in $hold, after IEEE 1364."""
+    constrained = f"{EVENTS[edge]} {pin}"
+    if kind == "min_pulse_width":
+        return f"$width({constrained}, {limit});"
+    check, _, clock = kind.rpartition("_")
+    reference = f"{EVENTS[clock]} {related}"
+    first, second = (reference, constrained) if check == "hold" else (constrained, reference)
+    return f"{TASKS[check]}({first}, {second}, {limit});"
 
 
 def state_table(group):
@@ -131,14 +164,7 @@ def model(source, typical, slow, slew, load, generator, shown=None):
                 raise VerilogError(f"{name}: no specify path for a {kind} arc from {related} to {pin}")
             block.append(f"    {path} = ({triple(rise, slow_rise)}, {triple(fall, slow_fall)});")
         for (kind, pin, related, edge), value in sorted(fast_checks.items()):
-            limit = triple(value, slow_checks[kind, pin, related, edge])
-            data = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
-            if kind == "setup_rising":
-                block.append(f"    $setup({data}, posedge {related}, {limit});")
-            elif kind == "hold_rising":
-                block.append(f"    $hold(posedge {related}, {data}, {limit});")
-            else:
-                block.append(f"    $width({data}, {limit});")
+            block.append(f"    {timing_check(kind, pin, related, edge, triple(value, slow_checks[kind, pin, related, edge]))}")
         block.append("  endspecify")
         body = re.sub(r"\n?endmodule\s*$", "\n" + "\n".join(block) + "\nendmodule", body)
     return "\n".join(lines + [body]) + "\n"

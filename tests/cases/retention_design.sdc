@@ -1,0 +1,5 @@
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition 0.15 [get_clocks clk]
+set_input_transition 0.15 [get_ports {d save restore}]
+set_input_delay 1 -clock clk [get_ports {d save restore}]
+set_output_delay 1 -clock clk [get_ports q]
