@@ -99,9 +99,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00222806;
-      rise_capacitance : 0.0022288;
-      fall_capacitance : 0.00222732;
+      capacitance : 0.00222755;
+      rise_capacitance : 0.00222956;
+      fall_capacitance : 0.00222553;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -120,44 +120,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0274455, 0.0418925, 0.0969871, 0.296466, 0.930252", \
-            "0.0389598, 0.0531892, 0.108694, 0.308646, 0.942622", \
-            "0.0693723, 0.0933579, 0.153924, 0.353839, 0.988132", \
-            "0.111457, 0.156895, 0.272394, 0.500613, 1.13391", \
-            "0.173307, 0.244738, 0.44348, 0.853812, 1.55565" \
+            "0.027471, 0.0419307, 0.0972509, 0.297221, 0.931069", \
+            "0.0389624, 0.0532174, 0.108881, 0.309406, 0.943202", \
+            "0.0694113, 0.093363, 0.154015, 0.354716, 0.988827", \
+            "0.111458, 0.156906, 0.272366, 0.501155, 1.13452", \
+            "0.173371, 0.244773, 0.443525, 0.854172, 1.55588" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0244008, 0.0445175, 0.12494, 0.419797, 1.35796", \
-            "0.025806, 0.0445613, 0.124956, 0.419801, 1.35797", \
-            "0.051999, 0.0681042, 0.130053, 0.419871, 1.35798", \
-            "0.102947, 0.136056, 0.213644, 0.439033, 1.35805", \
-            "0.192976, 0.250072, 0.399492, 0.674717, 1.40597" \
+            "0.0244535, 0.0445945, 0.125216, 0.420699, 1.35932", \
+            "0.0258386, 0.0446025, 0.125194, 0.420666, 1.36018", \
+            "0.0519632, 0.0680849, 0.130296, 0.420747, 1.36011", \
+            "0.102961, 0.136001, 0.213801, 0.440694, 1.35912", \
+            "0.192776, 0.25045, 0.400582, 0.677577, 1.40979" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0199749, 0.0289077, 0.0632512, 0.18799, 0.584468", \
-            "0.0304659, 0.0398602, 0.074587, 0.199574, 0.596135", \
-            "0.0504313, 0.0691646, 0.116778, 0.242276, 0.638934", \
-            "0.0753801, 0.109626, 0.197994, 0.378145, 0.776181", \
-            "0.0949504, 0.15343, 0.305986, 0.621678, 1.16914" \
+            "0.0199918, 0.0289319, 0.0633417, 0.188154, 0.585039", \
+            "0.030466, 0.0398686, 0.074628, 0.199672, 0.596367", \
+            "0.0504755, 0.0691347, 0.116821, 0.242428, 0.639273", \
+            "0.0754731, 0.10965, 0.198228, 0.378228, 0.776378", \
+            "0.094826, 0.15342, 0.305932, 0.621223, 1.16821" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0136618, 0.0250417, 0.070676, 0.238061, 0.770675", \
-            "0.0164849, 0.0259811, 0.0707051, 0.238075, 0.77068", \
-            "0.0353305, 0.0477994, 0.0825023, 0.238273, 0.770739", \
-            "0.0750599, 0.0967655, 0.153977, 0.282396, 0.770931", \
-            "0.16031, 0.197008, 0.291311, 0.49257, 0.893302" \
+            "0.0136728, 0.0250722, 0.0708516, 0.238524, 0.771872", \
+            "0.0164872, 0.0260013, 0.0708448, 0.238519, 0.771897", \
+            "0.0353463, 0.0477138, 0.0826059, 0.238548, 0.772325", \
+            "0.0750038, 0.0967414, 0.153967, 0.28284, 0.772616", \
+            "0.160322, 0.197263, 0.291733, 0.494712, 0.896582" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00494228, 0.00506279, 0.00516536, 0.00520449, 0.00521349", \
-            "0.00472619, 0.00484214, 0.00503304, 0.00515482, 0.00519504", \
-            "0.00478403, 0.00478782, 0.00485985, 0.00503638, 0.0051424", \
-            "0.00557286, 0.00543224, 0.0051921, 0.00504129, 0.00508845", \
-            "0.00847197, 0.00806678, 0.0072714, 0.00626529, 0.00555543" \
+            "0.00493006, 0.00504847, 0.00512561, 0.00508604, 0.00512772", \
+            "0.00472106, 0.00482941, 0.0049952, 0.00503047, 0.00510751", \
+            "0.0047815, 0.00478702, 0.00482881, 0.00492318, 0.00505448", \
+            "0.00557383, 0.0054321, 0.00519362, 0.0049149, 0.00498504", \
+            "0.00848461, 0.00807626, 0.00728106, 0.00624922, 0.00542193" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000372003, -0.000280785, -0.000208405, -0.00018238, -0.000176335", \
-            "-0.000639448, -0.000493835, -0.000308695, -0.000214327, -0.000185961", \
-            "-0.00076485, -0.000697026, -0.000496208, -0.0002982, -0.000215902", \
-            "-0.000146519, -0.000295305, -0.000428837, -0.000357985, -0.000247408", \
-            "0.00267189, 0.00215399, 0.00116681, 0.000322514, 2.40069e-06" \
+            "-0.000373007, -0.000280989, -0.000208876, -0.00018367, -0.00017735", \
+            "-0.0006402, -0.000492816, -0.00030787, -0.000216282, -0.000188472", \
+            "-0.00076449, -0.000697729, -0.00049627, -0.000298679, -0.000217183", \
+            "-0.00014439, -0.000295954, -0.000430891, -0.000353895, -0.000242921", \
+            "0.00268512, 0.00216779, 0.00118753, 0.000352482, 2.70246e-05" \
           );
         }
       }
@@ -209,9 +209,9 @@ library (ebb12_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00260808;
-      rise_capacitance : 0.00260851;
-      fall_capacitance : 0.00260764;
+      capacitance : 0.00260777;
+      rise_capacitance : 0.00260807;
+      fall_capacitance : 0.00260747;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -230,44 +230,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0760358, 0.0931139, 0.150329, 0.350441, 0.984385", \
-            "0.0868923, 0.103904, 0.161091, 0.361285, 0.995231", \
-            "0.125939, 0.14312, 0.200197, 0.400688, 1.03486", \
-            "0.192764, 0.214015, 0.274216, 0.475412, 1.10961", \
-            "0.276294, 0.30651, 0.377969, 0.580932, 1.21616" \
+            "0.0760835, 0.0931703, 0.150381, 0.351324, 0.985068", \
+            "0.0869019, 0.103944, 0.161154, 0.361847, 0.996009", \
+            "0.125945, 0.143128, 0.20021, 0.401207, 1.03539", \
+            "0.19277, 0.214019, 0.274204, 0.475476, 1.11037", \
+            "0.276218, 0.306484, 0.377934, 0.581135, 1.2166" \
           );
         }
         rise_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0253729, 0.0439192, 0.121858, 0.416181, 1.35436", \
-            "0.0254588, 0.0440026, 0.121868, 0.416183, 1.35436", \
-            "0.0276074, 0.0453368, 0.122152, 0.416248, 1.35438", \
-            "0.0394369, 0.0558181, 0.127009, 0.417378, 1.35446", \
-            "0.0606666, 0.0801833, 0.142991, 0.421497, 1.35634" \
+            "0.0254559, 0.044056, 0.122101, 0.416938, 1.35576", \
+            "0.0254631, 0.0440784, 0.122086, 0.417201, 1.35628", \
+            "0.0275992, 0.0453352, 0.12227, 0.416865, 1.35651", \
+            "0.039432, 0.0558096, 0.126987, 0.417962, 1.35674", \
+            "0.0607136, 0.080223, 0.142868, 0.422151, 1.35817" \
           );
         }
         cell_fall (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0959055, 0.111397, 0.154371, 0.282464, 0.679314", \
-            "0.106788, 0.122239, 0.165227, 0.293339, 0.690194", \
-            "0.151559, 0.166878, 0.209979, 0.338278, 0.735235", \
-            "0.248418, 0.267648, 0.316912, 0.44922, 0.845997", \
-            "0.381288, 0.407117, 0.470454, 0.613749, 1.01289" \
+            "0.095918, 0.111441, 0.154435, 0.282496, 0.679561", \
+            "0.106776, 0.12226, 0.165267, 0.2934, 0.690462", \
+            "0.151569, 0.166882, 0.209968, 0.338351, 0.735699", \
+            "0.248425, 0.267651, 0.316924, 0.449243, 0.846467", \
+            "0.381303, 0.407149, 0.47046, 0.613852, 1.01289" \
           );
         }
         fall_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0227395, 0.0350657, 0.0783608, 0.240217, 0.771604", \
-            "0.0228329, 0.0351919, 0.0784209, 0.240221, 0.771608", \
-            "0.0232165, 0.0356818, 0.0788731, 0.240376, 0.771668", \
-            "0.0350284, 0.0477227, 0.088927, 0.244567, 0.77188", \
-            "0.0564225, 0.071838, 0.114068, 0.258246, 0.776817" \
+            "0.0228339, 0.0352528, 0.0786817, 0.240647, 0.773545", \
+            "0.0228414, 0.035274, 0.0786824, 0.240887, 0.773576", \
+            "0.0232084, 0.0356834, 0.0788809, 0.24079, 0.773554", \
+            "0.0350274, 0.0476982, 0.0889256, 0.244562, 0.773845", \
+            "0.0564191, 0.0718505, 0.113977, 0.25806, 0.777397" \
           );
         }
       }
@@ -277,22 +277,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.00780824, 0.00812329, 0.00860727, 0.00882648, 0.00887735", \
-            "0.00757279, 0.00786893, 0.00834657, 0.00859304, 0.00864568", \
-            "0.00721759, 0.00738448, 0.00779379, 0.00817543, 0.00830965", \
-            "0.00756703, 0.0076005, 0.0078119, 0.00821907, 0.00847435", \
-            "0.0101954, 0.0100585, 0.00998217, 0.0102454, 0.0105335" \
+            "0.00779569, 0.00809569, 0.00850216, 0.00851652, 0.00873455", \
+            "0.00755894, 0.00784059, 0.00824616, 0.00830077, 0.00850101", \
+            "0.00721568, 0.00737802, 0.00770304, 0.00786482, 0.00816143", \
+            "0.00756658, 0.0075978, 0.00778651, 0.00789095, 0.00832168", \
+            "0.0102049, 0.0100701, 0.00995914, 0.0100212, 0.0103107" \
           );
         }
         fall_power (energy_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0139845, 0.0143431, 0.014853, 0.0150857, 0.0151494", \
-            "0.0137083, 0.0140522, 0.0145616, 0.0148063, 0.0148731", \
-            "0.0134118, 0.0136679, 0.0141586, 0.0145152, 0.0146387", \
-            "0.0140117, 0.0140579, 0.0143917, 0.0148299, 0.0150596", \
-            "0.0171224, 0.016806, 0.0167722, 0.0170949, 0.0173864" \
+            "0.0139724, 0.0143378, 0.0148456, 0.0150685, 0.0151319", \
+            "0.0136978, 0.0140479, 0.0145604, 0.0147966, 0.0148595", \
+            "0.0134123, 0.0136662, 0.0141609, 0.0145131, 0.014634", \
+            "0.0140159, 0.0140597, 0.0143965, 0.0148319, 0.0150621", \
+            "0.0171401, 0.0168236, 0.0167923, 0.0171186, 0.0174074" \
           );
         }
       }
@@ -372,20 +372,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00183892;
-      rise_capacitance : 0.00183992;
-      fall_capacitance : 0.00183792;
+      capacitance : 0.00183893;
+      rise_capacitance : 0.00184011;
+      fall_capacitance : 0.00183776;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0147897, 0.0147203, 0.0144174, 0.0141965, 0.0148697");
+          values ("0.0147769, 0.0147057, 0.0144077, 0.0141915, 0.0148718");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0215563, 0.0213957, 0.02118, 0.0210889, 0.021856");
+          values ("0.0215478, 0.0213892, 0.0211796, 0.0210915, 0.0218527");
         }
       }
       timing () {
@@ -393,19 +393,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.243229, 0.259896, 2.5");
+          values ("0.237187, 0.259586, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.524479, 0.522005, 2.5");
+          values ("0.524713, 0.525713, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00170441;
-      rise_capacitance : 0.00172483;
-      fall_capacitance : 0.001684;
+      capacitance : 0.00169896;
+      rise_capacitance : 0.00171375;
+      fall_capacitance : 0.00168417;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0118729, 0.0118102, 0.0117106, 0.0116364, 0.0120837");
+          values ("0.0118079, 0.0117048, 0.0116195, 0.0115769, 0.0120945");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0143824, 0.0143109, 0.0142404, 0.0142452, 0.0148046");
+          values ("0.0143827, 0.0143148, 0.0142467, 0.014252, 0.0148059");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00140772, -0.00142674, -0.00143758, -0.00143508, -0.00141782");
+          values ("-0.00140634, -0.00142585, -0.00143729, -0.00143492, -0.00141891");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00143284, 0.00144794, 0.0014615, 0.00146984, 0.00147495");
+          values ("0.00143119, 0.00144571, 0.00145948, 0.00146929, 0.00147538");
         }
       }
       timing () {
@@ -438,18 +438,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.123437, 0.164258, 0.371289", \
-            "0.0727214, 0.117253, 0.319108", \
-            "0.0209635, 0.0568359, 0.232813" \
+            "0.120695, 0.163927, 0.371542", \
+            "0.0724654, 0.116697, 0.317844", \
+            "0.0169909, 0.0572221, 0.230369" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.252344, 0.299349, 0.672005", \
-            "0.194206, 0.241211, 0.619043", \
-            "-0.0283529, 0.0211263, 0.398958" \
+            "0.251003, 0.298851, 0.671369", \
+            "0.193509, 0.241357, 0.61525", \
+            "-0.0301824, 0.0202189, 0.398112" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0484375, -0.0942057, -0.244303", \
-            "-0.0150391, -0.0570964, -0.207194", \
-            "0.031543, -0.00556641, -0.150488" \
+            "-0.0488281, -0.0920594, -0.24746", \
+            "-0.0135529, -0.0567842, -0.205717", \
+            "0.0321325, -0.00572374, -0.149451" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.025, -0.0707682, -0.360612", \
-            "0.0133464, -0.0324219, -0.327441", \
-            "0.184147, 0.12972, -0.170475" \
+            "-0.0255718, -0.0710532, -0.362882", \
+            "0.0132713, -0.0312101, -0.328414", \
+            "0.182251, 0.129684, -0.17152" \
           );
         }
       }
@@ -490,44 +490,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.441534, 0.46092, 0.521698, 0.722542, 1.35183", \
-            "0.453012, 0.472415, 0.533193, 0.734024, 1.36331", \
-            "0.493901, 0.513349, 0.574177, 0.774954, 1.40421", \
-            "0.579646, 0.599087, 0.659914, 0.860785, 1.49", \
-            "0.694707, 0.71419, 0.775038, 0.975921, 1.60515" \
+            "0.441592, 0.46105, 0.521871, 0.722807, 1.35256", \
+            "0.453066, 0.472494, 0.533339, 0.734256, 1.364", \
+            "0.493907, 0.513376, 0.574217, 0.775163, 1.40488", \
+            "0.579645, 0.599118, 0.659934, 0.860881, 1.49066", \
+            "0.694372, 0.71388, 0.774699, 0.975669, 1.60549" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0435392, 0.0611552, 0.134351, 0.422413, 1.35264", \
-            "0.0436743, 0.061234, 0.13438, 0.422417, 1.35264", \
-            "0.0438361, 0.0615264, 0.134575, 0.422467, 1.35266", \
-            "0.0438646, 0.0615483, 0.134887, 0.422661, 1.35274", \
-            "0.0440062, 0.0616824, 0.134947, 0.422609, 1.35271" \
+            "0.0437798, 0.06151, 0.134829, 0.423726, 1.35514", \
+            "0.0437894, 0.0615066, 0.134811, 0.423716, 1.35515", \
+            "0.043855, 0.0615569, 0.134858, 0.423645, 1.35442", \
+            "0.0438638, 0.0615483, 0.134806, 0.42357, 1.35467", \
+            "0.0440098, 0.0616531, 0.134943, 0.423808, 1.35497" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.463477, 0.478737, 0.523199, 0.650709, 1.03426", \
-            "0.474861, 0.490114, 0.534581, 0.662086, 1.04564", \
-            "0.514812, 0.53009, 0.574627, 0.70211, 1.08564", \
-            "0.600343, 0.615652, 0.6602, 0.787685, 1.17125", \
-            "0.715538, 0.730858, 0.775405, 0.902918, 1.28651" \
+            "0.463631, 0.478909, 0.523444, 0.650984, 1.03475", \
+            "0.474953, 0.490236, 0.534776, 0.662303, 1.04629", \
+            "0.514831, 0.530101, 0.574648, 0.702194, 1.08615", \
+            "0.600377, 0.615673, 0.660231, 0.787727, 1.17175", \
+            "0.715347, 0.730661, 0.775217, 0.902732, 1.28638" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0303057, 0.0423312, 0.0842584, 0.237337, 0.746593", \
-            "0.0303866, 0.0424204, 0.0843248, 0.237351, 0.746596", \
-            "0.0304426, 0.0425939, 0.0847439, 0.237561, 0.746636", \
-            "0.0304927, 0.0426035, 0.0847899, 0.238188, 0.746815", \
-            "0.0305177, 0.0426152, 0.0848128, 0.238182, 0.746829" \
+            "0.0304502, 0.042569, 0.0847578, 0.2383, 0.749878", \
+            "0.0304556, 0.0425476, 0.0846831, 0.238325, 0.749693", \
+            "0.0304455, 0.0425941, 0.0847636, 0.238316, 0.749233", \
+            "0.0304619, 0.0425952, 0.0846333, 0.238251, 0.748852", \
+            "0.0305291, 0.0426134, 0.084807, 0.238226, 0.748843" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.021387, 0.0216638, 0.0219815, 0.0221107, 0.0217255", \
-            "0.0213971, 0.0216657, 0.0219776, 0.0221092, 0.0217148", \
-            "0.0213627, 0.0215988, 0.0218927, 0.0220358, 0.0216152", \
-            "0.0214183, 0.0215423, 0.0217481, 0.0219401, 0.0214948", \
-            "0.0214166, 0.0214745, 0.0216344, 0.0218661, 0.0215817" \
+            "0.0214169, 0.0216851, 0.0219506, 0.0220642, 0.0220816", \
+            "0.0214319, 0.0216851, 0.0219467, 0.0220583, 0.0220786", \
+            "0.0213943, 0.0216189, 0.0218618, 0.0219768, 0.0219963", \
+            "0.0214393, 0.0215564, 0.0217426, 0.0218586, 0.0218833", \
+            "0.0214114, 0.0214678, 0.021626, 0.0217766, 0.0217714" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0200577, 0.0202404, 0.0205892, 0.0209762, 0.0212407", \
-            "0.0200588, 0.0202383, 0.0205866, 0.0209742, 0.0212394", \
-            "0.020062, 0.0202397, 0.0205832, 0.0209651, 0.0212311", \
-            "0.0202117, 0.0203694, 0.0207087, 0.0210819, 0.0213496", \
-            "0.0205132, 0.0206555, 0.0209741, 0.0213366, 0.0215957" \
+            "0.0200739, 0.0202529, 0.0205981, 0.0209771, 0.0212318", \
+            "0.0200761, 0.020252, 0.0205989, 0.0209769, 0.0212322", \
+            "0.0200791, 0.0202483, 0.0205915, 0.0209721, 0.0212299", \
+            "0.020223, 0.0203733, 0.0207137, 0.0210929, 0.021351", \
+            "0.0205131, 0.0206554, 0.0209797, 0.021344, 0.0215985" \
           );
         }
       }
@@ -624,20 +624,20 @@ library (ebb12_ss_100C_1v60) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00192634;
-      rise_capacitance : 0.0019274;
-      fall_capacitance : 0.00192527;
+      capacitance : 0.00192562;
+      rise_capacitance : 0.0019269;
+      fall_capacitance : 0.00192434;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0155213, 0.0154402, 0.0150879, 0.0148037, 0.0154101");
+          values ("0.01551, 0.0154294, 0.0150808, 0.0147991, 0.0154118");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.021899, 0.0217132, 0.0214614, 0.0213051, 0.0221293");
+          values ("0.021899, 0.0217154, 0.0214648, 0.0213127, 0.0221357");
         }
       }
       timing () {
@@ -645,19 +645,19 @@ library (ebb12_ss_100C_1v60) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.352604, 0.358044, 2.5");
+          values ("0.345401, 0.357207, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.501042, 0.502279, 2.5");
+          values ("0.505303, 0.507367, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00160323;
-      rise_capacitance : 0.0016232;
-      fall_capacitance : 0.00158326;
+      capacitance : 0.00159704;
+      rise_capacitance : 0.00161226;
+      fall_capacitance : 0.00158183;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -665,22 +665,22 @@ library (ebb12_ss_100C_1v60) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.011676, 0.0116157, 0.0115218, 0.0114654, 0.0119292");
+          values ("0.0116573, 0.0115117, 0.0114301, 0.0114057, 0.0119398");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0135023, 0.013433, 0.0133535, 0.0133383, 0.0138842");
+          values ("0.0135088, 0.013434, 0.0133581, 0.0133426, 0.0138855");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.0014916, -0.00150989, -0.00152073, -0.00151973, -0.00150561");
+          values ("-0.00148816, -0.00150779, -0.00152015, -0.00151895, -0.00150723");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0015181, 0.00153397, 0.00154684, 0.00155485, 0.00155943");
+          values ("0.00151248, 0.00152852, 0.00154367, 0.00155402, 0.00155923");
         }
       }
       timing () {
@@ -690,18 +690,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.1, 0.142057, 0.343913", \
-            "0.0554687, 0.098763, 0.290267", \
-            "0.00888672, 0.0447591, 0.200033" \
+            "0.100117, 0.142654, 0.340669", \
+            "0.0566796, 0.100216, 0.288027", \
+            "0.00788176, 0.0452543, 0.200861" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.236719, 0.28125, 0.653906", \
-            "0.177344, 0.224349, 0.602181", \
-            "-0.0400391, 0.00820312, 0.386035" \
+            "0.230961, 0.278768, 0.652116", \
+            "0.174743, 0.222549, 0.597272", \
+            "-0.0432646, 0.00854173, 0.387265" \
           );
         }
       }
@@ -712,27 +712,27 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0484375, -0.0904948, -0.235417", \
-            "-0.0150391, -0.0558594, -0.195605", \
-            "0.0211914, -0.014681, -0.149251" \
+            "-0.046875, -0.0894118, -0.238481", \
+            "-0.0129388, -0.0553479, -0.196838", \
+            "0.0224338, -0.013811, -0.148557" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.025, -0.0720052, -0.372201", \
-            "0.0145833, -0.0311849, -0.336556", \
-            "0.195736, 0.137598, -0.178125" \
+            "-0.0253626, -0.0713228, -0.372257", \
+            "0.014924, -0.0300361, -0.33497", \
+            "0.191329, 0.138369, -0.174565" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00162394;
-      rise_capacitance : 0.00163439;
-      fall_capacitance : 0.00161349;
+      capacitance : 0.00162384;
+      rise_capacitance : 0.00163455;
+      fall_capacitance : 0.00161313;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -740,19 +740,27 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.000925234, -0.000929738, -0.000944521, -0.000973648, -0.001018");
+          values ("-0.000923042, -0.000926545, -0.000940948, -0.000971562, -0.0010177");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00096644, 0.000966279, 0.000967426, 0.000971551, 0.000974306");
+          values ("0.000962393, 0.000963158, 0.000965284, 0.000970975, 0.00097455");
+        }
+      }
+      timing () {
+        related_pin : "SAVE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.526705, 0.644468, 2.5");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00425603;
-      rise_capacitance : 0.00428907;
-      fall_capacitance : 0.004223;
+      capacitance : 0.00424759;
+      rise_capacitance : 0.00427317;
+      fall_capacitance : 0.00422201;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -760,11 +768,45 @@ library (ebb12_ss_100C_1v60) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000479066, 0.000309643, 4.40385e-05, 1.22802e-05, 0.000861495");
+          values ("0.000474582, 0.000301378, 3.81714e-05, 8.77956e-06, 0.000863068");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0103613, 0.0100618, 0.00980299, 0.00979659, 0.0105219");
+          values ("0.0103539, 0.0100505, 0.00979874, 0.00979676, 0.0105249");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.171174, -0.195709, -0.129632", \
+            "-0.231865, -0.257561, -0.224098", \
+            "-0.448525, -0.472847, -0.545149" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.333519, 0.310582, -0.162288", \
+            "0.391016, 0.368079, -0.104791", \
+            "0.788475, 0.767123, 0.344049" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.533652, 0.535611, 2.5");
         }
       }
     }
@@ -784,44 +826,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.566722, 0.588386, 0.651941, 0.853209, 1.48361", \
-            "0.578261, 0.599938, 0.663504, 0.864756, 1.49516", \
-            "0.619662, 0.64134, 0.704952, 0.906201, 1.53656", \
-            "0.704981, 0.726673, 0.790272, 0.991594, 1.62191", \
-            "0.819265, 0.840939, 0.90458, 1.10584, 1.7362" \
+            "0.565859, 0.58761, 0.651251, 0.852561, 1.48321", \
+            "0.57715, 0.598654, 0.662269, 0.86358, 1.49413", \
+            "0.618613, 0.64012, 0.703762, 0.90506, 1.53564", \
+            "0.704019, 0.725579, 0.789233, 0.990529, 1.62101", \
+            "0.818039, 0.839712, 0.903332, 1.10467, 1.73531" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0502779, 0.0677247, 0.137575, 0.421496, 1.35177", \
-            "0.0503741, 0.0678143, 0.137609, 0.421496, 1.35177", \
-            "0.0505262, 0.0680439, 0.137917, 0.421568, 1.35179", \
-            "0.0505234, 0.0680813, 0.137918, 0.4218, 1.35183", \
-            "0.0506222, 0.0681887, 0.137961, 0.421844, 1.35183" \
+            "0.0508021, 0.0683114, 0.138027, 0.422143, 1.35369", \
+            "0.0504542, 0.0680706, 0.137892, 0.422129, 1.3537", \
+            "0.050466, 0.0680305, 0.137939, 0.422037, 1.35364", \
+            "0.0505232, 0.0680585, 0.137921, 0.422138, 1.35374", \
+            "0.0506535, 0.0681881, 0.137938, 0.422016, 1.3537" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.537474, 0.554916, 0.60335, 0.733519, 1.11722", \
-            "0.548824, 0.566272, 0.614714, 0.744878, 1.12856", \
-            "0.588388, 0.605825, 0.654297, 0.78449, 1.16812", \
-            "0.672147, 0.689601, 0.738061, 0.868253, 1.25181", \
-            "0.784838, 0.802277, 0.850745, 0.980898, 1.36433" \
+            "0.537597, 0.554726, 0.603235, 0.733586, 1.11751", \
+            "0.548932, 0.566052, 0.614556, 0.744901, 1.12895", \
+            "0.588377, 0.605537, 0.654021, 0.784351, 1.1683", \
+            "0.672191, 0.689321, 0.737809, 0.868097, 1.252", \
+            "0.784664, 0.801776, 0.850289, 0.980505, 1.36414" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0348303, 0.0476785, 0.0892971, 0.239008, 0.745891", \
-            "0.0349253, 0.0477767, 0.0893624, 0.239021, 0.745894", \
-            "0.0349435, 0.0478131, 0.0895177, 0.239231, 0.745937", \
-            "0.0349439, 0.0478265, 0.089566, 0.239553, 0.746085", \
-            "0.0349354, 0.0478503, 0.0895709, 0.239588, 0.746119" \
+            "0.0349378, 0.0478108, 0.0895311, 0.239376, 0.747014", \
+            "0.034937, 0.0478122, 0.089533, 0.239559, 0.74769", \
+            "0.0349131, 0.0477955, 0.0895322, 0.239567, 0.747503", \
+            "0.0349406, 0.0478076, 0.0895108, 0.239381, 0.747405", \
+            "0.0349437, 0.0478259, 0.0895453, 0.239553, 0.747181" \
           );
         }
       }
@@ -832,22 +874,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0216656, 0.0225495, 0.023482, 0.0238128, 0.0240254", \
-            "0.0217106, 0.0225776, 0.0234897, 0.0238199, 0.0240319", \
-            "0.0218239, 0.0226196, 0.0234553, 0.0237864, 0.0239993", \
-            "0.022495, 0.0229272, 0.0234006, 0.0237274, 0.0239459", \
-            "0.0232439, 0.0232917, 0.0234275, 0.0237267, 0.0239447" \
+            "0.0217044, 0.0225918, 0.0234844, 0.023693, 0.0239201", \
+            "0.0217423, 0.0225933, 0.0234551, 0.023664, 0.0238959", \
+            "0.0218534, 0.0226432, 0.0234307, 0.0236374, 0.0238688", \
+            "0.0225146, 0.0229493, 0.0233994, 0.0235908, 0.023824", \
+            "0.0232331, 0.0232842, 0.0234147, 0.023578, 0.023813" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0284569, 0.0287274, 0.0290671, 0.0293499, 0.029502", \
-            "0.02847, 0.0287305, 0.0290666, 0.0293493, 0.0295017", \
-            "0.0285047, 0.0287325, 0.0290578, 0.0293331, 0.0294838", \
-            "0.0287012, 0.0288455, 0.0291408, 0.029407, 0.0295557", \
-            "0.0289994, 0.0291016, 0.0293619, 0.0296177, 0.0297636" \
+            "0.0284701, 0.0287289, 0.0290567, 0.029326, 0.0294679", \
+            "0.0284837, 0.0287331, 0.0290555, 0.0293269, 0.0294689", \
+            "0.0285231, 0.0287377, 0.0290491, 0.0293211, 0.0294636", \
+            "0.0287212, 0.0288501, 0.0291345, 0.0294077, 0.0295487", \
+            "0.0290009, 0.0291008, 0.0293642, 0.0296223, 0.0297644" \
           );
         }
       }
@@ -860,44 +902,44 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.570359, 0.59229, 0.656175, 0.8573, 1.48823", \
-            "0.581897, 0.603839, 0.667734, 0.86885, 1.49978", \
-            "0.623295, 0.645233, 0.709204, 0.910286, 1.54118", \
-            "0.708606, 0.730537, 0.79451, 0.995655, 1.62648", \
-            "0.822877, 0.844841, 0.908814, 1.10993, 1.7408" \
+            "0.56948, 0.591482, 0.65545, 0.856541, 1.4874", \
+            "0.580094, 0.602077, 0.666078, 0.867129, 1.49821", \
+            "0.621617, 0.6436, 0.707585, 0.908635, 1.53968", \
+            "0.707094, 0.72909, 0.793076, 0.994112, 1.62517", \
+            "0.821292, 0.843264, 0.907285, 1.1083, 1.73936" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0500668, 0.0674442, 0.137355, 0.421288, 1.35235", \
-            "0.0502043, 0.0675325, 0.137395, 0.421292, 1.35235", \
-            "0.0502518, 0.067695, 0.137621, 0.421356, 1.35237", \
-            "0.0502324, 0.0676924, 0.13763, 0.421533, 1.35244", \
-            "0.0502827, 0.0677445, 0.137643, 0.421468, 1.3524" \
+            "0.0502088, 0.0677699, 0.137629, 0.421588, 1.35337", \
+            "0.0501461, 0.0677537, 0.137584, 0.421565, 1.35306", \
+            "0.0502041, 0.0677186, 0.137558, 0.421543, 1.35374", \
+            "0.0501912, 0.0677729, 0.137604, 0.421579, 1.35278", \
+            "0.0502379, 0.0678036, 0.137664, 0.421633, 1.35285" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.535855, 0.553173, 0.60127, 0.731116, 1.11443", \
-            "0.547187, 0.564511, 0.612622, 0.742463, 1.12577", \
-            "0.586815, 0.604134, 0.652274, 0.782148, 1.16542", \
-            "0.670554, 0.687878, 0.736025, 0.86592, 1.24918", \
-            "0.783162, 0.800501, 0.848661, 0.97854, 1.36181" \
+            "0.535961, 0.553282, 0.601416, 0.731312, 1.11461", \
+            "0.547267, 0.564594, 0.612724, 0.742639, 1.12593", \
+            "0.586768, 0.604101, 0.652233, 0.782127, 1.16541", \
+            "0.670574, 0.687892, 0.736029, 0.865907, 1.2492", \
+            "0.783023, 0.800297, 0.848499, 0.978386, 1.36158" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0344686, 0.0472288, 0.088845, 0.23894, 0.745362", \
-            "0.0345367, 0.047317, 0.0889136, 0.238953, 0.745367", \
-            "0.0345569, 0.047369, 0.0891017, 0.239128, 0.745408", \
-            "0.0345553, 0.047369, 0.0890737, 0.239412, 0.745561", \
-            "0.0345812, 0.0473811, 0.0891274, 0.239401, 0.745493" \
+            "0.0345297, 0.0473243, 0.089071, 0.239279, 0.745665", \
+            "0.0345398, 0.0473261, 0.0890741, 0.239369, 0.745567", \
+            "0.0345358, 0.0473276, 0.0890379, 0.239373, 0.745685", \
+            "0.0345447, 0.0473394, 0.0890888, 0.239307, 0.745684", \
+            "0.0345575, 0.0473662, 0.0891011, 0.23943, 0.745667" \
           );
         }
       }
@@ -908,22 +950,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.00630449, 0.0122007, 0.0660011, 0.0673894, 0.0676444", \
-            "-0.0073143, 0.0124081, 0.0660737, 0.0673937, 0.0676484", \
-            "-0.00960712, 0.0135137, 0.0662347, 0.0673473, 0.0676023", \
-            "0.00508605, 0.0308012, 0.066608, 0.0672618, 0.0675161", \
-            "0.0660088, 0.0664639, 0.0668946, 0.067278, 0.067531" \
+            "-0.00602761, 0.0124795, 0.0660162, 0.0673124, 0.0674226", \
+            "-0.00765873, 0.0119357, 0.0663166, 0.0676027, 0.0677038", \
+            "-0.0101316, 0.0130215, 0.066503, 0.0675804, 0.0676825", \
+            "0.00450035, 0.0301848, 0.0669351, 0.0675366, 0.0676421", \
+            "0.066295, 0.0667791, 0.0672033, 0.067541, 0.0676411" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00128987, 0.019142, 0.0668589, 0.0702142, 0.0703561", \
-            "0.000630263, 0.0192796, 0.0670386, 0.0702106, 0.0703534", \
-            "-0.00024357, 0.0208728, 0.067661, 0.0701664, 0.0703092", \
-            "0.0119107, 0.0266013, 0.0692392, 0.0702178, 0.0703575", \
-            "0.0676611, 0.0690972, 0.0700924, 0.0704272, 0.070562" \
+            "0.00141984, 0.0192142, 0.0669412, 0.0701326, 0.0702651", \
+            "0.000768793, 0.0193517, 0.0671254, 0.0701344, 0.0702676", \
+            "-7.26299e-05, 0.0209137, 0.067758, 0.0701267, 0.0702608", \
+            "0.0119265, 0.026653, 0.0692991, 0.0702143, 0.0703462", \
+            "0.0677531, 0.0691821, 0.0700964, 0.070426, 0.0705544" \
           );
         }
       }
@@ -935,22 +977,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.697112, 0.720956, 0.787258, 0.989689, 1.62162", \
-            "0.710579, 0.734433, 0.800744, 1.00315, 1.63508", \
-            "0.75213, 0.776036, 0.842469, 1.04483, 1.67673", \
-            "0.818232, 0.842136, 0.908552, 1.11096, 1.74284", \
-            "0.900863, 0.924698, 0.990968, 1.19336, 1.82525" \
+            "0.701461, 0.72526, 0.791404, 0.993329, 1.62448", \
+            "0.710651, 0.734562, 0.800984, 1.0035, 1.63547", \
+            "0.752164, 0.776089, 0.842501, 1.04504, 1.67697", \
+            "0.818303, 0.842193, 0.908618, 1.11113, 1.74312", \
+            "0.900838, 0.924645, 0.990969, 1.19339, 1.82555" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0552291, 0.0727251, 0.140412, 0.422108, 1.35205", \
-            "0.0553503, 0.0728094, 0.140456, 0.422112, 1.35205", \
-            "0.0555089, 0.0731209, 0.140747, 0.422181, 1.35206", \
-            "0.0555228, 0.0731275, 0.140813, 0.422421, 1.35211", \
-            "0.0553272, 0.0729679, 0.140701, 0.42238, 1.35212" \
+            "0.0555186, 0.0731067, 0.14083, 0.422606, 1.35307", \
+            "0.0554932, 0.0730959, 0.140808, 0.422404, 1.35302", \
+            "0.0555088, 0.0731039, 0.140759, 0.422584, 1.35302", \
+            "0.0555197, 0.0731174, 0.140786, 0.422586, 1.35306", \
+            "0.0553364, 0.0729388, 0.140713, 0.42274, 1.35392" \
           );
         }
       }
@@ -960,11 +1002,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0184846, 0.0207237, 0.02417, 0.0249525, 0.0254991", \
-            "0.0185701, 0.0208286, 0.0242733, 0.0250483, 0.0255998", \
-            "0.0188613, 0.0211041, 0.0244127, 0.0251491, 0.0257129", \
-            "0.0210716, 0.0225924, 0.024643, 0.0251718, 0.0257251", \
-            "0.024511, 0.0246897, 0.0249721, 0.0252265, 0.0256224" \
+            "0.0184499, 0.0207072, 0.0241704, 0.0248024, 0.0250628", \
+            "0.0185456, 0.02079, 0.0241938, 0.0248075, 0.0250603", \
+            "0.0188605, 0.0210786, 0.0243496, 0.0249219, 0.0251715", \
+            "0.0210506, 0.0225946, 0.0246145, 0.0249793, 0.0252234", \
+            "0.0244999, 0.0246716, 0.0249294, 0.0250396, 0.0252861" \
           );
         }
       }
@@ -976,22 +1018,22 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.336564, 0.353636, 0.401421, 0.530864, 0.91391", \
-            "0.347541, 0.364618, 0.412418, 0.541897, 0.924998", \
-            "0.380606, 0.397679, 0.445578, 0.575034, 0.95809", \
-            "0.473137, 0.490323, 0.538394, 0.668149, 1.05114", \
-            "0.640379, 0.658258, 0.70774, 0.838883, 1.22195" \
+            "0.340571, 0.357571, 0.405329, 0.534503, 0.91726", \
+            "0.34805, 0.365096, 0.41304, 0.542554, 0.925682", \
+            "0.380999, 0.398056, 0.445978, 0.575481, 0.958667", \
+            "0.473305, 0.490462, 0.538533, 0.668289, 1.05163", \
+            "0.640167, 0.658023, 0.707464, 0.838655, 1.22193" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0339404, 0.0463825, 0.0882824, 0.238746, 0.745851", \
-            "0.0340367, 0.0464828, 0.0883321, 0.238762, 0.745853", \
-            "0.0340585, 0.0465834, 0.0886385, 0.238958, 0.745906", \
-            "0.0344993, 0.0469701, 0.0889592, 0.239394, 0.746111", \
-            "0.0369605, 0.0495514, 0.091195, 0.240296, 0.745933" \
+            "0.0342327, 0.0467422, 0.0887064, 0.239263, 0.746949", \
+            "0.0340585, 0.046565, 0.0886602, 0.2391, 0.747019", \
+            "0.0340692, 0.0465804, 0.0886659, 0.239156, 0.747126", \
+            "0.0345054, 0.0469756, 0.0889751, 0.2393, 0.747298", \
+            "0.0369716, 0.0495429, 0.0912808, 0.24029, 0.74688" \
           );
         }
       }
@@ -1001,11 +1043,11 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0275638, 0.0276778, 0.0279232, 0.0280459, 0.0280305", \
-            "0.0275572, 0.0276693, 0.0279137, 0.028035, 0.028019", \
-            "0.0275314, 0.027643, 0.0278833, 0.0279933, 0.0279768", \
-            "0.0273835, 0.0274813, 0.0277189, 0.0278486, 0.02782", \
-            "0.027699, 0.0277714, 0.027989, 0.0281683, 0.0281418" \
+            "0.0276497, 0.0277624, 0.0279998, 0.0281036, 0.0280705", \
+            "0.0274888, 0.0276022, 0.0278422, 0.0279422, 0.0278993", \
+            "0.0274694, 0.0275741, 0.0278109, 0.0279081, 0.0278617", \
+            "0.0273141, 0.0274063, 0.0276429, 0.0277645, 0.0277083", \
+            "0.0276096, 0.0276823, 0.0279008, 0.0280741, 0.0280245" \
           );
         }
       }

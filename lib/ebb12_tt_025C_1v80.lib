@@ -99,9 +99,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00226145;
-      rise_capacitance : 0.00226165;
-      fall_capacitance : 0.00226125;
+      capacitance : 0.00226077;
+      rise_capacitance : 0.00226143;
+      fall_capacitance : 0.00226012;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -120,44 +120,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.020519, 0.0316497, 0.0738676, 0.225679, 0.707428", \
-            "0.032223, 0.0428912, 0.085006, 0.237276, 0.71929", \
-            "0.05797, 0.0782492, 0.129756, 0.280991, 0.763085", \
-            "0.109186, 0.141757, 0.23357, 0.425679, 0.904616", \
-            "0.226167, 0.273545, 0.411232, 0.735839, 1.31942" \
+            "0.0205569, 0.0317281, 0.0740685, 0.226126, 0.70832", \
+            "0.0322246, 0.0429359, 0.0851691, 0.237623, 0.720232", \
+            "0.057971, 0.0782537, 0.129814, 0.281406, 0.763996", \
+            "0.109186, 0.141767, 0.233488, 0.426093, 0.905534", \
+            "0.226108, 0.273507, 0.411395, 0.735773, 1.32007" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0178898, 0.0333216, 0.0950195, 0.321211, 1.0409", \
-            "0.0215655, 0.0343347, 0.0950353, 0.321217, 1.0409", \
-            "0.0432725, 0.0591139, 0.105564, 0.321281, 1.04092", \
-            "0.0798842, 0.108344, 0.183001, 0.356952, 1.04101", \
-            "0.160368, 0.199012, 0.318002, 0.580448, 1.13495" \
+            "0.0179192, 0.0333866, 0.0952012, 0.321775, 1.04243", \
+            "0.0215587, 0.0343941, 0.0952061, 0.321771, 1.04231", \
+            "0.0432709, 0.0591059, 0.105729, 0.321775, 1.04241", \
+            "0.0798818, 0.108422, 0.182971, 0.358027, 1.04222", \
+            "0.160032, 0.198884, 0.318827, 0.582683, 1.13779" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0132801, 0.0190062, 0.0409444, 0.120518, 0.37339", \
-            "0.0198312, 0.0279116, 0.0506418, 0.130363, 0.383292", \
-            "0.0234714, 0.0391251, 0.079673, 0.166821, 0.419667", \
-            "0.00840995, 0.0354646, 0.107089, 0.258756, 0.536701", \
-            "-0.0683436, -0.0248949, 0.0928315, 0.347442, 0.808329" \
+            "0.0132814, 0.0190128, 0.0409664, 0.120579, 0.373558", \
+            "0.0198322, 0.0279221, 0.0506553, 0.130401, 0.383448", \
+            "0.0234728, 0.0391078, 0.0796673, 0.166878, 0.419771", \
+            "0.00835345, 0.0354296, 0.107066, 0.258654, 0.536792", \
+            "-0.0683895, -0.0248193, 0.092686, 0.346913, 0.807957" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00826836, 0.015419, 0.0440148, 0.148936, 0.482801", \
-            "0.0138697, 0.0194421, 0.0443899, 0.148953, 0.482809", \
-            "0.0297199, 0.0402164, 0.0675539, 0.152946, 0.482895", \
-            "0.0650155, 0.0826576, 0.129649, 0.231041, 0.498219", \
-            "0.14577, 0.174112, 0.249464, 0.414584, 0.722467" \
+            "0.00827259, 0.0154206, 0.0441051, 0.149239, 0.483617", \
+            "0.0138653, 0.0194515, 0.044447, 0.149181, 0.483448", \
+            "0.0297188, 0.0402216, 0.0675391, 0.15307, 0.483572", \
+            "0.065042, 0.0826552, 0.129727, 0.231423, 0.49891", \
+            "0.145739, 0.174029, 0.249853, 0.415717, 0.724796" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00597557, 0.00617853, 0.00640381, 0.00650851, 0.00653987", \
-            "0.00580613, 0.00589494, 0.0061443, 0.00638977, 0.00649574", \
-            "0.00634319, 0.00624568, 0.00611262, 0.00622454, 0.00639439", \
-            "0.00894822, 0.0085689, 0.00782806, 0.0069464, 0.00654776", \
-            "0.0175552, 0.0166443, 0.0147196, 0.0119689, 0.00919158" \
+            "0.00595893, 0.00615998, 0.00635254, 0.00632882, 0.00628063", \
+            "0.00580263, 0.00588061, 0.00609516, 0.00621097, 0.00623655", \
+            "0.00634271, 0.00624322, 0.00609345, 0.00605193, 0.00613721", \
+            "0.00895813, 0.00856529, 0.0078305, 0.0068425, 0.0062947", \
+            "0.0175854, 0.0166539, 0.0147443, 0.0119852, 0.00894711" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000674837, -0.000542917, -0.000429551, -0.000386726, -0.000374368", \
-            "-0.000976516, -0.000814292, -0.000571969, -0.000436202, -0.00039066", \
-            "-0.000810414, -0.000855296, -0.000736829, -0.000526942, -0.000423311", \
-            "0.00155602, 0.000971341, 8.47959e-05, -0.000301938, -0.000353331", \
-            "0.0100826, 0.00883828, 0.00591016, 0.00246796, 0.000819542" \
+            "-0.000672923, -0.000542783, -0.00043042, -0.000387825, -0.000375368", \
+            "-0.000975873, -0.000811849, -0.000571409, -0.000436029, -0.000391916", \
+            "-0.000810943, -0.000856175, -0.000735308, -0.000527393, -0.000425001", \
+            "0.00155635, 0.000970309, 8.16776e-05, -0.000298779, -0.000348151", \
+            "0.010108, 0.00885761, 0.00594292, 0.00251883, 0.000878858" \
           );
         }
       }
@@ -209,9 +209,9 @@ library (ebb12_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00264033;
-      rise_capacitance : 0.00264066;
-      fall_capacitance : 0.00263999;
+      capacitance : 0.00264023;
+      rise_capacitance : 0.00264115;
+      fall_capacitance : 0.00263932;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -230,44 +230,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0504741, 0.0627234, 0.105836, 0.258066, 0.739927", \
-            "0.0598901, 0.0720433, 0.115029, 0.267394, 0.749329", \
-            "0.084054, 0.0969231, 0.140041, 0.292455, 0.774612", \
-            "0.101965, 0.118403, 0.163579, 0.316048, 0.798405", \
-            "0.0761414, 0.0986868, 0.154534, 0.310244, 0.793429" \
+            "0.0504949, 0.0627509, 0.105934, 0.2586, 0.740779", \
+            "0.0598948, 0.0720516, 0.115097, 0.267658, 0.750099", \
+            "0.0840604, 0.0969218, 0.140041, 0.292799, 0.77542", \
+            "0.101947, 0.118407, 0.163583, 0.316166, 0.798765", \
+            "0.076161, 0.0986886, 0.154544, 0.310376, 0.794348" \
           );
         }
         rise_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0175536, 0.0317687, 0.0921787, 0.318228, 1.03792", \
-            "0.0176106, 0.0318684, 0.0921962, 0.318234, 1.03792", \
-            "0.0213541, 0.0343988, 0.0930043, 0.318284, 1.03794", \
-            "0.0309085, 0.043717, 0.0967428, 0.319813, 1.0382", \
-            "0.0458313, 0.0636233, 0.113238, 0.325503, 1.04046" \
+            "0.0175873, 0.0318065, 0.0923196, 0.318674, 1.03899", \
+            "0.0176122, 0.0318599, 0.0923574, 0.318758, 1.0391", \
+            "0.0213546, 0.0343996, 0.0929571, 0.318714, 1.03883", \
+            "0.0309095, 0.043761, 0.0967424, 0.319961, 1.04027", \
+            "0.0458037, 0.0635632, 0.113142, 0.325515, 1.04189" \
           );
         }
         cell_fall (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0659313, 0.0767044, 0.105574, 0.18824, 0.441403", \
-            "0.0765676, 0.087286, 0.116135, 0.198822, 0.452001", \
-            "0.118798, 0.13006, 0.159521, 0.242444, 0.495672", \
-            "0.199877, 0.214648, 0.251251, 0.339033, 0.592806", \
-            "0.349749, 0.368432, 0.415851, 0.515679, 0.771011" \
+            "0.0659338, 0.0767214, 0.105616, 0.188286, 0.441545", \
+            "0.0765789, 0.0872933, 0.116178, 0.198878, 0.452216", \
+            "0.118822, 0.130058, 0.159523, 0.242485, 0.495895", \
+            "0.199861, 0.214656, 0.251256, 0.339044, 0.59293", \
+            "0.349799, 0.368496, 0.41594, 0.51573, 0.771055" \
           );
         }
         fall_transition (delay_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0155948, 0.0237106, 0.050961, 0.151322, 0.483797", \
-            "0.0156484, 0.0238007, 0.0510502, 0.151342, 0.483804", \
-            "0.018008, 0.0258407, 0.0520443, 0.151698, 0.483901", \
-            "0.0284252, 0.0377445, 0.0636121, 0.157185, 0.48504", \
-            "0.0435479, 0.0548325, 0.0852185, 0.170921, 0.488752" \
+            "0.0156315, 0.0237899, 0.0511364, 0.151625, 0.485052", \
+            "0.0156539, 0.0238215, 0.0511446, 0.151633, 0.485107", \
+            "0.0179949, 0.025845, 0.0520489, 0.151816, 0.485085", \
+            "0.0284285, 0.0377522, 0.0636748, 0.157181, 0.486012", \
+            "0.0435222, 0.054829, 0.0852321, 0.170833, 0.489494" \
           );
         }
       }
@@ -277,22 +277,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.00944317, 0.00982088, 0.0105233, 0.0109156, 0.0110251", \
-            "0.00911597, 0.00943738, 0.0100857, 0.0105571, 0.0107054", \
-            "0.00899502, 0.00909238, 0.0094749, 0.0100999, 0.0104033", \
-            "0.0108838, 0.010758, 0.0107399, 0.0112088, 0.0116534", \
-            "0.0195059, 0.0190518, 0.0184812, 0.0184416, 0.0187583" \
+            "0.00942663, 0.00978029, 0.0103916, 0.010478, 0.0105703", \
+            "0.00910457, 0.00940068, 0.00995018, 0.0101345, 0.0102468", \
+            "0.00899573, 0.00908757, 0.00938784, 0.0096643, 0.00994789", \
+            "0.010883, 0.0107565, 0.0107279, 0.0107713, 0.0111772", \
+            "0.0195268, 0.0190724, 0.0184825, 0.0180779, 0.0183636" \
           );
         }
         fall_power (energy_x2) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.001, 0.004, 0.016, 0.06, 0.2");
           values ( \
-            "0.0176166, 0.0179984, 0.0185778, 0.0188561, 0.018934", \
-            "0.0171859, 0.0175261, 0.0180972, 0.0184036, 0.0184957", \
-            "0.017262, 0.0174192, 0.0179306, 0.0183806, 0.0185596", \
-            "0.0200843, 0.0197226, 0.0198608, 0.0202926, 0.0205587", \
-            "0.0294878, 0.0284243, 0.027671, 0.0278049, 0.0280762" \
+            "0.017587, 0.017976, 0.0185737, 0.0188336, 0.0189047", \
+            "0.0171719, 0.0175141, 0.0180951, 0.0183911, 0.018482", \
+            "0.0172617, 0.0174187, 0.0179297, 0.01838, 0.018556", \
+            "0.020093, 0.0197263, 0.0198649, 0.0202956, 0.0205671", \
+            "0.0295288, 0.0284627, 0.0277099, 0.0278471, 0.028121" \
           );
         }
       }
@@ -324,10 +324,10 @@ library (ebb12_tt_025C_1v80) {
   }
   cell (DFF_X1) {
     area : 35.6592;
-    cell_leakage_power : 0.553131;
+    cell_leakage_power : 0.553155;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 0.719464;
+      value : 0.719656;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
@@ -372,20 +372,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00187704;
-      rise_capacitance : 0.00187758;
-      fall_capacitance : 0.0018765;
+      capacitance : 0.00187643;
+      rise_capacitance : 0.00187713;
+      fall_capacitance : 0.00187572;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0184452, 0.0183007, 0.0179083, 0.0182059, 0.021226");
+          values ("0.0184239, 0.0182807, 0.0178985, 0.0182026, 0.0212374");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0274151, 0.0271193, 0.0269246, 0.0274762, 0.0307005");
+          values ("0.0273744, 0.0270874, 0.0269034, 0.0274712, 0.0307098");
         }
       }
       timing () {
@@ -393,19 +393,19 @@ library (ebb12_tt_025C_1v80) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.149479, 0.25, 2.5");
+          values ("0.148531, 0.25, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.329167, 0.346484, 2.5");
+          values ("0.330752, 0.348585, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00174161;
-      rise_capacitance : 0.00176095;
-      fall_capacitance : 0.00172226;
+      capacitance : 0.00173656;
+      rise_capacitance : 0.00175152;
+      fall_capacitance : 0.0017216;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -413,22 +413,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0147398, 0.014659, 0.0145226, 0.0148084, 0.0170545");
+          values ("0.0146744, 0.0145368, 0.0144305, 0.0147784, 0.0171099");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0182531, 0.0181181, 0.0179939, 0.0183053, 0.0207844");
+          values ("0.0182362, 0.0181061, 0.0179866, 0.0183034, 0.020786");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00183506, -0.0018596, -0.00186917, -0.00186825, -0.00185722");
+          values ("-0.0018311, -0.00185728, -0.00186633, -0.00186683, -0.00185849");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00184856, 0.00187051, 0.00188383, 0.00189133, 0.00189583");
+          values ("0.00183693, 0.00186634, 0.00188022, 0.00188909, 0.00189449");
         }
       }
       timing () {
@@ -438,18 +438,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0726562, 0.0998698, 0.125749", \
-            "0.0404948, 0.0701823, 0.0857096", \
-            "0.133659, 0.152214, 0.152214" \
+            "0.0696895, 0.0997379, 0.122408", \
+            "0.0402082, 0.0702566, 0.0836337", \
+            "0.130116, 0.152014, 0.148652" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.1625, 0.20332, 0.560449", \
-            "0.117969, 0.1625, 0.519629", \
-            "0.0920898, 0.137858, 0.500163" \
+            "0.158996, 0.202857, 0.556521", \
+            "0.117926, 0.161787, 0.516826", \
+            "0.0905982, 0.136906, 0.495946" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.025, -0.0546875, -0.0339844", \
-            "-0.00891927, -0.0348958, -0.00901693", \
-            "-0.0969076, -0.117936, -0.0972331" \
+            "-0.0273438, -0.0548678, -0.0362659", \
+            "-0.00933115, -0.0348553, -0.0109602", \
+            "-0.0969186, -0.118293, -0.097658" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0289063, -0.0746745, -0.369694", \
-            "-0.00292969, -0.044987, -0.345182", \
-            "0.00742187, -0.0395833, -0.324251" \
+            "-0.03125, -0.0741107, -0.371966", \
+            "-0.00227856, -0.0451392, -0.346569", \
+            "0.00358413, -0.0397158, -0.325308" \
           );
         }
       }
@@ -490,44 +490,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.283064, 0.296466, 0.340687, 0.492964, 0.971725", \
-            "0.292697, 0.306127, 0.350336, 0.502587, 0.981355", \
-            "0.321284, 0.334722, 0.378953, 0.53119, 1.00995", \
-            "0.353029, 0.366487, 0.410698, 0.563046, 1.04176", \
-            "0.341337, 0.354815, 0.399066, 0.551409, 1.03014" \
+            "0.283118, 0.296561, 0.340786, 0.49316, 0.972325", \
+            "0.292723, 0.306159, 0.350377, 0.502786, 0.982002", \
+            "0.32129, 0.334739, 0.378965, 0.531352, 1.01062", \
+            "0.35305, 0.366501, 0.410735, 0.563071, 1.04208", \
+            "0.341196, 0.354666, 0.398914, 0.551323, 1.03059" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.029499, 0.0427036, 0.0997552, 0.322507, 1.03693", \
-            "0.0296463, 0.0428214, 0.09978, 0.322508, 1.03693", \
-            "0.0296754, 0.0429199, 0.100061, 0.322597, 1.03695", \
-            "0.0297116, 0.0429373, 0.0999418, 0.322918, 1.03702", \
-            "0.029829, 0.0430412, 0.100169, 0.322759, 1.03697" \
+            "0.0296572, 0.042908, 0.100092, 0.323472, 1.0395", \
+            "0.029622, 0.0428947, 0.0999225, 0.323782, 1.0399", \
+            "0.0296824, 0.0429221, 0.0999314, 0.323468, 1.03991", \
+            "0.0297046, 0.0429371, 0.100111, 0.322918, 1.03894", \
+            "0.0297981, 0.043035, 0.100152, 0.323794, 1.03913" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.29276, 0.303324, 0.333269, 0.416205, 0.662028", \
-            "0.302211, 0.31278, 0.342731, 0.425667, 0.671484", \
-            "0.330285, 0.34086, 0.370853, 0.453807, 0.699614", \
-            "0.361788, 0.372383, 0.402363, 0.48532, 0.731136", \
-            "0.349576, 0.360158, 0.390168, 0.473118, 0.71895" \
+            "0.292849, 0.303438, 0.333417, 0.416382, 0.662225", \
+            "0.302251, 0.312822, 0.342819, 0.425786, 0.67166", \
+            "0.330294, 0.340864, 0.370852, 0.453818, 0.69976", \
+            "0.36181, 0.37239, 0.402364, 0.485334, 0.731381", \
+            "0.349512, 0.360112, 0.390097, 0.47305, 0.719096" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0203192, 0.0282443, 0.0549008, 0.150378, 0.470114", \
-            "0.0203776, 0.0283397, 0.0550001, 0.150401, 0.470119", \
-            "0.0203996, 0.0283838, 0.0551505, 0.150693, 0.470186", \
-            "0.0204155, 0.0283926, 0.0550911, 0.150704, 0.470514", \
-            "0.0204429, 0.0284177, 0.055162, 0.150806, 0.470494" \
+            "0.0203938, 0.028365, 0.0551155, 0.150739, 0.471671", \
+            "0.0203862, 0.0283719, 0.0551277, 0.150865, 0.471588", \
+            "0.0203998, 0.0283855, 0.0551382, 0.150755, 0.47133", \
+            "0.020418, 0.0283918, 0.0551156, 0.150696, 0.471434", \
+            "0.020439, 0.0284081, 0.0551659, 0.150808, 0.47113" \
           );
         }
       }
@@ -537,22 +537,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0270958, 0.0271596, 0.027367, 0.0276262, 0.0272621", \
-            "0.0270728, 0.0271378, 0.0273437, 0.0276023, 0.0272353", \
-            "0.026921, 0.0269728, 0.0271623, 0.0274483, 0.0270795", \
-            "0.0267836, 0.0268288, 0.0269823, 0.027281, 0.0269851", \
-            "0.0267039, 0.02674, 0.026893, 0.0271872, 0.0271211" \
+            "0.0271039, 0.0271553, 0.0273183, 0.0274616, 0.0274271", \
+            "0.0270778, 0.0271274, 0.0272891, 0.0274266, 0.0273984", \
+            "0.0269185, 0.0269655, 0.0271264, 0.0272707, 0.0272378", \
+            "0.0267774, 0.0268181, 0.0269704, 0.0271239, 0.0270926", \
+            "0.0266923, 0.0267296, 0.0268827, 0.0270399, 0.0269212" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.025024, 0.0251793, 0.0255537, 0.0259872, 0.0262501", \
-            "0.0250184, 0.0251752, 0.0255457, 0.0259799, 0.0262438", \
-            "0.0250419, 0.0252021, 0.0255802, 0.0259996, 0.026263", \
-            "0.0252369, 0.0253925, 0.0257682, 0.0261851, 0.0264464", \
-            "0.0256333, 0.0257858, 0.0261522, 0.0265551, 0.0268115" \
+            "0.0250337, 0.0251919, 0.025574, 0.0260007, 0.026255", \
+            "0.0250276, 0.0251843, 0.0255664, 0.0259931, 0.0262459", \
+            "0.0250471, 0.0252036, 0.025585, 0.0260099, 0.0262654", \
+            "0.025235, 0.0253883, 0.0257658, 0.0261889, 0.0264437", \
+            "0.0256309, 0.0257837, 0.0261514, 0.0265572, 0.0268132" \
           );
         }
       }
@@ -560,10 +560,10 @@ library (ebb12_tt_025C_1v80) {
   }
   cell (RETDFF2P_X1) {
     area : 84.456;
-    cell_leakage_power : 0.559938;
+    cell_leakage_power : 0.559956;
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.722582;
+      value : 0.722749;
     }
     leakage_power () {
       when : "!CLK & !D & !SAVE & !RESTORE & Q";
@@ -571,7 +571,7 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.43109;
+      value : 0.431086;
     }
     leakage_power () {
       when : "!CLK & D & !SAVE & !RESTORE & Q";
@@ -579,15 +579,15 @@ library (ebb12_tt_025C_1v80) {
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & !Q";
-      value : 0.707234;
+      value : 0.707222;
     }
     leakage_power () {
       when : "CLK & !D & !SAVE & !RESTORE & Q";
-      value : 0.406173;
+      value : 0.406172;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & !Q";
-      value : 0.708711;
+      value : 0.708704;
     }
     leakage_power () {
       when : "CLK & D & !SAVE & !RESTORE & Q";
@@ -624,20 +624,20 @@ library (ebb12_tt_025C_1v80) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0019646;
+      capacitance : 0.00196363;
       rise_capacitance : 0.00196469;
-      fall_capacitance : 0.00196451;
+      fall_capacitance : 0.00196257;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0192586, 0.0190877, 0.0186212, 0.0188639, 0.0218659");
+          values ("0.0192376, 0.0190695, 0.0186126, 0.0188605, 0.0218766");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.027964, 0.0276276, 0.027397, 0.0279038, 0.0311402");
+          values ("0.0279412, 0.0276094, 0.0273841, 0.0279039, 0.0311531");
         }
       }
       timing () {
@@ -645,19 +645,19 @@ library (ebb12_tt_025C_1v80) {
         timing_type : min_pulse_width;
         rise_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.219792, 0.25, 2.5");
+          values ("0.219998, 0.25, 2.5");
         }
         fall_constraint (pulse) {
           index_1 ("0.01, 0.15, 1.5");
-          values ("0.321354, 0.336133, 2.5");
+          values ("0.317911, 0.339789, 2.5");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00164053;
-      rise_capacitance : 0.00166022;
-      fall_capacitance : 0.00162084;
+      capacitance : 0.00163503;
+      rise_capacitance : 0.00165037;
+      fall_capacitance : 0.00161969;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -665,22 +665,22 @@ library (ebb12_tt_025C_1v80) {
         when : "!CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0145363, 0.0144584, 0.0143446, 0.0146663, 0.0169644");
+          values ("0.0144706, 0.0143129, 0.0142205, 0.0145892, 0.0169477");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.017056, 0.0169291, 0.0168044, 0.0171164, 0.0195695");
+          values ("0.0170433, 0.0169102, 0.0167906, 0.0171067, 0.0195631");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00194089, -0.00196591, -0.00197452, -0.00197433, -0.00196468");
+          values ("-0.00193413, -0.00196265, -0.00197228, -0.00197326, -0.0019669");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00195687, 0.00197912, 0.00199188, 0.00199855, 0.00200314");
+          values ("0.00194956, 0.00197411, 0.00198788, 0.00199813, 0.00200293");
         }
       }
       timing () {
@@ -690,18 +690,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0492187, 0.0764323, 0.0919596", \
-            "0.0257161, 0.0529297, 0.0529297", \
-            "0.11888, 0.138672, 0.123145" \
+            "0.046875, 0.0758403, 0.0866481", \
+            "0.0259727, 0.0527326, 0.048948", \
+            "0.119633, 0.139795, 0.120981" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.150781, 0.192839, 0.544792", \
-            "0.108724, 0.152018, 0.509147", \
-            "0.0828451, 0.131087, 0.488216" \
+            "0.146422, 0.190361, 0.544025", \
+            "0.106867, 0.150806, 0.505846", \
+            "0.0813491, 0.129288, 0.484327" \
           );
         }
       }
@@ -712,27 +712,27 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.025, -0.0534505, -0.0275716", \
-            "-0.0101563, -0.0336589, -0.00260417", \
-            "-0.10332, -0.125586, -0.0945313" \
+            "-0.0263438, -0.0533976, -0.0274964", \
+            "-0.00926434, -0.0331128, -0.00324421", \
+            "-0.105372, -0.124189, -0.0952912" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0328125, -0.0761068, -0.381478", \
-            "-0.003125, -0.0464193, -0.356966", \
-            "0.0124023, -0.0358398, -0.330859" \
+            "-0.0331211, -0.07606, -0.38394", \
+            "-0.0031386, -0.0460774, -0.357126", \
+            "0.00844629, -0.0344926, -0.331041" \
           );
         }
       }
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00162062;
-      rise_capacitance : 0.00160971;
-      fall_capacitance : 0.00163152;
+      capacitance : 0.00162046;
+      rise_capacitance : 0.0016095;
+      fall_capacitance : 0.00163141;
       max_transition : 1.5;
       related_power_pin : VDDB;
       related_ground_pin : VSS;
@@ -740,19 +740,27 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("-0.00122698, -0.00122897, -0.00123572, -0.00125158, -0.00127969");
+          values ("-0.00122353, -0.00122406, -0.00123258, -0.00125012, -0.00127934");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.00124206, 0.00124177, 0.00124386, 0.00124672, 0.00124777");
+          values ("0.00123561, 0.00123707, 0.00124112, 0.00124664, 0.00124819");
+        }
+      }
+      timing () {
+        related_pin : "SAVE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.248771, 0.355696, 2.5");
         }
       }
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.0043081;
-      rise_capacitance : 0.00433003;
-      fall_capacitance : 0.00428618;
+      capacitance : 0.00429692;
+      rise_capacitance : 0.00430898;
+      fall_capacitance : 0.00428486;
       max_transition : 1.5;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -760,11 +768,45 @@ library (ebb12_tt_025C_1v80) {
       internal_power () {
         rise_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.000421314, 0.000189541, -3.30553e-05, 0.000531006, 0.00368219");
+          values ("0.000414963, 0.000180775, -4.06216e-05, 0.000528401, 0.00369163");
         }
         fall_power (energy_input) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          values ("0.0127723, 0.0123221, 0.0122079, 0.0129482, 0.0159544");
+          values ("0.0127571, 0.0123106, 0.0122061, 0.0129518, 0.0159777");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        fall_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "-0.116434, -0.12308, -0.00605392", \
+            "-0.16315, -0.168796, -0.0557697", \
+            "-0.16315, -0.168796, -0.0485642" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        rise_constraint (constraint) {
+          index_1 ("0.01, 0.15, 1.5");
+          index_2 ("0.01, 0.15, 1.5");
+          values ( \
+            "0.183357, 0.165041, 0.0475725", \
+            "0.239411, 0.222095, 0.104626", \
+            "0.582245, 0.534327, 0.496863" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESTORE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse) {
+          index_1 ("0.01, 0.15, 1.5");
+          values ("0.332678, 0.315698, 2.5");
         }
       }
     }
@@ -784,44 +826,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.362159, 0.377068, 0.422645, 0.574793, 1.05435", \
-            "0.371872, 0.386799, 0.432379, 0.584514, 1.06406", \
-            "0.400429, 0.415391, 0.460986, 0.613122, 1.09265", \
-            "0.43125, 0.446217, 0.491825, 0.643977, 1.12351", \
-            "0.418633, 0.433599, 0.479229, 0.631414, 1.1109" \
+            "0.362663, 0.377625, 0.423237, 0.575443, 1.05495", \
+            "0.37197, 0.386834, 0.432438, 0.58465, 1.06421", \
+            "0.400502, 0.415389, 0.461004, 0.613214, 1.09279", \
+            "0.431308, 0.446234, 0.491836, 0.64404, 1.12367", \
+            "0.418581, 0.433505, 0.479132, 0.631359, 1.11103" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0337532, 0.0468365, 0.101202, 0.321769, 1.03636", \
-            "0.0338513, 0.0469541, 0.101249, 0.321772, 1.03636", \
-            "0.0338594, 0.0470395, 0.101404, 0.321853, 1.03637", \
-            "0.0338889, 0.0470395, 0.101407, 0.322166, 1.03646", \
-            "0.0340047, 0.0471526, 0.101367, 0.322115, 1.03645" \
+            "0.0341617, 0.0472926, 0.101524, 0.322263, 1.03777", \
+            "0.0338944, 0.047035, 0.101402, 0.322232, 1.03777", \
+            "0.0339141, 0.0470344, 0.101381, 0.32227, 1.03741", \
+            "0.0338905, 0.0470448, 0.101419, 0.322267, 1.03771", \
+            "0.0340193, 0.0471688, 0.101457, 0.322277, 1.03687" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.339116, 0.351269, 0.38411, 0.469297, 0.715352", \
-            "0.348457, 0.360606, 0.393463, 0.478646, 0.724695", \
-            "0.375719, 0.387862, 0.42072, 0.505991, 0.751982", \
-            "0.405504, 0.417643, 0.450518, 0.535748, 0.781742", \
-            "0.391247, 0.403396, 0.436243, 0.521474, 0.767431" \
+            "0.339218, 0.351235, 0.384119, 0.469436, 0.715514", \
+            "0.34853, 0.360555, 0.393422, 0.478729, 0.724822", \
+            "0.37572, 0.38774, 0.420609, 0.505915, 0.752024", \
+            "0.405516, 0.417544, 0.450406, 0.535684, 0.781792", \
+            "0.391201, 0.403248, 0.436093, 0.521359, 0.76738" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0235245, 0.0321346, 0.0587334, 0.1521, 0.469761", \
-            "0.0235656, 0.0321743, 0.0588218, 0.152123, 0.469767", \
-            "0.0235626, 0.0321726, 0.0588743, 0.152473, 0.469848", \
-            "0.0235798, 0.0321721, 0.0588627, 0.152429, 0.470175", \
-            "0.023572, 0.0321806, 0.0588783, 0.152444, 0.470111" \
+            "0.023559, 0.0321695, 0.0588692, 0.152358, 0.470631", \
+            "0.0235635, 0.0321716, 0.058872, 0.152413, 0.470619", \
+            "0.0235631, 0.0321674, 0.0588676, 0.152427, 0.47062", \
+            "0.0235494, 0.0321665, 0.0588727, 0.152381, 0.470543", \
+            "0.023567, 0.0321823, 0.0588771, 0.152443, 0.470564" \
           );
         }
       }
@@ -832,22 +874,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0291068, 0.0292746, 0.0294892, 0.0298119, 0.0300862", \
-            "0.0291187, 0.0292797, 0.0294869, 0.0298091, 0.0300828", \
-            "0.0290513, 0.0291715, 0.0293388, 0.0296829, 0.0299607", \
-            "0.0290532, 0.0290746, 0.0291683, 0.029502, 0.0297938", \
-            "0.0290547, 0.0290391, 0.0291051, 0.0294242, 0.0297095" \
+            "0.0292225, 0.0293828, 0.0295379, 0.0297126, 0.029841", \
+            "0.0291671, 0.029311, 0.0294638, 0.0296424, 0.0297731", \
+            "0.0290914, 0.0291985, 0.0293311, 0.0295115, 0.0296404", \
+            "0.0290766, 0.029092, 0.029172, 0.0293486, 0.02948", \
+            "0.0290456, 0.0290366, 0.0290953, 0.0292853, 0.0293604" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0362616, 0.0363494, 0.0366196, 0.0368915, 0.0370318", \
-            "0.0362437, 0.0363312, 0.0366002, 0.0368718, 0.0370124", \
-            "0.0362256, 0.0363222, 0.0366026, 0.0368529, 0.0369942", \
-            "0.0363502, 0.0364432, 0.0367216, 0.036973, 0.0371052", \
-            "0.0366823, 0.036768, 0.0370348, 0.037276, 0.0374019" \
+            "0.0362554, 0.0363377, 0.03662, 0.0368796, 0.0370099", \
+            "0.0362358, 0.0363192, 0.0366004, 0.0368599, 0.0369894", \
+            "0.0362247, 0.0363082, 0.0365903, 0.0368488, 0.036978", \
+            "0.036344, 0.0364293, 0.0367086, 0.036963, 0.037092", \
+            "0.0366762, 0.0367563, 0.0370255, 0.0372723, 0.0373955" \
           );
         }
       }
@@ -860,44 +902,44 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.36444, 0.379518, 0.425258, 0.577291, 1.05732", \
-            "0.374157, 0.389251, 0.434995, 0.587013, 1.06703", \
-            "0.402739, 0.41785, 0.463631, 0.615623, 1.09563", \
-            "0.433568, 0.448684, 0.494469, 0.646475, 1.1265", \
-            "0.420988, 0.436113, 0.481905, 0.633886, 1.11392" \
+            "0.365121, 0.380253, 0.426025, 0.578045, 1.05801", \
+            "0.374187, 0.389297, 0.435075, 0.587075, 1.06713", \
+            "0.402749, 0.417862, 0.463623, 0.615642, 1.0957", \
+            "0.433587, 0.448725, 0.494506, 0.646498, 1.12654", \
+            "0.420912, 0.436039, 0.481816, 0.633815, 1.11385" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0338165, 0.0468871, 0.101136, 0.321833, 1.03671", \
-            "0.0339338, 0.0470138, 0.101182, 0.321833, 1.03671", \
-            "0.0339785, 0.0470869, 0.101324, 0.321865, 1.03672", \
-            "0.0339625, 0.0470911, 0.101268, 0.321895, 1.0368", \
-            "0.0340182, 0.0471605, 0.101278, 0.321909, 1.03681" \
+            "0.0340005, 0.0471169, 0.10131, 0.321945, 1.03787", \
+            "0.0339675, 0.047084, 0.101333, 0.321892, 1.03758", \
+            "0.0339786, 0.0470854, 0.101316, 0.32189, 1.03774", \
+            "0.0339348, 0.0470882, 0.101248, 0.321894, 1.03777", \
+            "0.0340306, 0.0471541, 0.10135, 0.321902, 1.03781" \
           );
         }
         cell_fall (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.33775, 0.349842, 0.382524, 0.467634, 0.713319", \
-            "0.347095, 0.35919, 0.391884, 0.476996, 0.722673", \
-            "0.374409, 0.386497, 0.419207, 0.504336, 0.75", \
-            "0.404216, 0.416313, 0.449022, 0.534149, 0.779815", \
-            "0.389971, 0.402075, 0.434791, 0.519916, 0.765575" \
+            "0.337855, 0.349945, 0.382642, 0.467782, 0.713453", \
+            "0.347169, 0.359257, 0.391957, 0.477091, 0.722767", \
+            "0.374419, 0.3865, 0.419194, 0.504327, 0.749997", \
+            "0.404228, 0.416324, 0.449025, 0.534153, 0.779822", \
+            "0.389956, 0.402047, 0.434758, 0.51989, 0.76555" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0233715, 0.0319118, 0.0585352, 0.152132, 0.469457", \
-            "0.0234111, 0.0319611, 0.0586019, 0.152154, 0.469464", \
-            "0.0233965, 0.0319508, 0.058657, 0.152417, 0.46956", \
-            "0.0234099, 0.0319483, 0.0586582, 0.152379, 0.469725", \
-            "0.0234259, 0.0319718, 0.0586709, 0.152329, 0.469798" \
+            "0.0233865, 0.0319348, 0.0586449, 0.152412, 0.469771", \
+            "0.0233863, 0.0319453, 0.0586507, 0.152331, 0.469705", \
+            "0.0233868, 0.0319488, 0.0586468, 0.152353, 0.469793", \
+            "0.0233936, 0.0319333, 0.0586446, 0.152345, 0.469723", \
+            "0.0234122, 0.031959, 0.0586617, 0.152413, 0.469797" \
           );
         }
       }
@@ -908,22 +950,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0762698, 0.0774807, 0.0781112, 0.0784946, 0.0787905", \
-            "0.0764239, 0.0775106, 0.0781116, 0.0784935, 0.078789", \
-            "0.0768068, 0.0774934, 0.0779804, 0.0783618, 0.0786618", \
-            "0.077475, 0.077624, 0.0778535, 0.0782075, 0.0785173", \
-            "0.077704, 0.077706, 0.0778237, 0.0781471, 0.0784541" \
+            "0.0763311, 0.077445, 0.077986, 0.0782796, 0.0783373", \
+            "0.0765251, 0.077581, 0.0781516, 0.0784201, 0.0784754", \
+            "0.0768858, 0.0775617, 0.0780247, 0.0782925, 0.078351", \
+            "0.0775211, 0.0776619, 0.0778788, 0.0781411, 0.0782002", \
+            "0.0777075, 0.0777035, 0.0778238, 0.0780876, 0.0780948" \
           );
         }
         fall_power (energy_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0780785, 0.081189, 0.0821459, 0.0824448, 0.0825702", \
-            "0.0784766, 0.0812429, 0.0821271, 0.0824236, 0.0825508", \
-            "0.0798485, 0.0814667, 0.0821311, 0.0824047, 0.082529", \
-            "0.0816553, 0.0818704, 0.08224, 0.0825109, 0.0826283", \
-            "0.0821672, 0.0822641, 0.0825661, 0.0828091, 0.0829219" \
+            "0.0781666, 0.0812454, 0.0821425, 0.0824193, 0.0825363", \
+            "0.0785677, 0.081298, 0.082125, 0.0823982, 0.0825167", \
+            "0.0799428, 0.0815127, 0.082113, 0.0823872, 0.0825043", \
+            "0.0816907, 0.0818885, 0.0822312, 0.0824992, 0.0826176", \
+            "0.0821698, 0.0822635, 0.082564, 0.0828052, 0.0829138" \
           );
         }
       }
@@ -935,22 +977,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.441911, 0.458148, 0.505102, 0.657567, 1.13793", \
-            "0.452593, 0.468847, 0.515816, 0.66826, 1.14862", \
-            "0.474451, 0.490733, 0.537745, 0.690195, 1.17053", \
-            "0.48676, 0.502978, 0.549919, 0.702445, 1.1827", \
-            "0.44984, 0.466104, 0.513098, 0.665631, 1.14599" \
+            "0.444684, 0.460935, 0.507815, 0.660057, 1.1401", \
+            "0.452616, 0.468896, 0.515908, 0.668388, 1.14882", \
+            "0.474511, 0.490782, 0.537797, 0.690373, 1.17074", \
+            "0.486837, 0.503047, 0.54999, 0.702459, 1.18291", \
+            "0.449833, 0.466104, 0.513081, 0.665639, 1.14607" \
           );
         }
         rise_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0370173, 0.0502092, 0.102855, 0.322047, 1.03651", \
-            "0.0371064, 0.0503307, 0.1029, 0.32205, 1.03651", \
-            "0.0371655, 0.0504456, 0.103097, 0.322093, 1.03653", \
-            "0.0369567, 0.050235, 0.102946, 0.322249, 1.03661", \
-            "0.0371285, 0.0503949, 0.103091, 0.322447, 1.03663" \
+            "0.0371852, 0.0504577, 0.103103, 0.32253, 1.0375", \
+            "0.0371666, 0.0504582, 0.103052, 0.322531, 1.03769", \
+            "0.0371679, 0.0504527, 0.103035, 0.322545, 1.0377", \
+            "0.0369613, 0.0502357, 0.102986, 0.322521, 1.03771", \
+            "0.0371324, 0.0503989, 0.103087, 0.322565, 1.03702" \
           );
         }
       }
@@ -960,11 +1002,11 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0294569, 0.0303153, 0.0311759, 0.0314761, 0.0320858", \
-            "0.0295841, 0.0304244, 0.0312586, 0.0315547, 0.0321661", \
-            "0.0298902, 0.0305655, 0.031224, 0.0315304, 0.0321353", \
-            "0.0307986, 0.0310019, 0.0312058, 0.03148, 0.0320221", \
-            "0.0312682, 0.0312201, 0.0312057, 0.0314588, 0.0318236" \
+            "0.029515, 0.0303775, 0.0312021, 0.0313485, 0.031505", \
+            "0.0295587, 0.030388, 0.031168, 0.0313142, 0.0314649", \
+            "0.0298711, 0.0305384, 0.0311592, 0.0312924, 0.0314414", \
+            "0.0307671, 0.0309688, 0.0311587, 0.0312677, 0.0314043", \
+            "0.0312058, 0.0311594, 0.0311441, 0.0312641, 0.031348" \
           );
         }
       }
@@ -976,22 +1018,22 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.203735, 0.215494, 0.247763, 0.332388, 0.578048", \
-            "0.211435, 0.2232, 0.255483, 0.340121, 0.585793", \
-            "0.234796, 0.246559, 0.278911, 0.363594, 0.609197", \
-            "0.282784, 0.29478, 0.327595, 0.412618, 0.658248", \
-            "0.306406, 0.319199, 0.353576, 0.440101, 0.685937" \
+            "0.20564, 0.217437, 0.249754, 0.3343, 0.579775", \
+            "0.211666, 0.223442, 0.25579, 0.340472, 0.586139", \
+            "0.234913, 0.246683, 0.279025, 0.363719, 0.609363", \
+            "0.282741, 0.294752, 0.327566, 0.412595, 0.658238", \
+            "0.306206, 0.318989, 0.353354, 0.439879, 0.685801" \
           );
         }
         fall_transition (delay_x1) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0228356, 0.0311429, 0.0580737, 0.151969, 0.469734", \
-            "0.0228856, 0.0312116, 0.0581707, 0.151993, 0.46974", \
-            "0.0229091, 0.0312401, 0.0582958, 0.152274, 0.469828", \
-            "0.0237326, 0.0320713, 0.0589424, 0.152383, 0.47013", \
-            "0.0263584, 0.0348588, 0.0614385, 0.15374, 0.47016" \
+            "0.023012, 0.0313458, 0.058316, 0.15231, 0.470452", \
+            "0.0228887, 0.03122, 0.0582767, 0.152202, 0.470448", \
+            "0.0229241, 0.0312701, 0.0583265, 0.152279, 0.470475", \
+            "0.0237366, 0.0320761, 0.0589399, 0.152424, 0.470571", \
+            "0.0263695, 0.0348547, 0.0614091, 0.153802, 0.470456" \
           );
         }
       }
@@ -1001,11 +1043,11 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350067, 0.0350879, 0.0353187, 0.0353768, 0.0353265", \
-            "0.034972, 0.0350546, 0.0352838, 0.0353378, 0.0352885", \
-            "0.0347645, 0.0348559, 0.0350958, 0.0351353, 0.0350808", \
-            "0.0347409, 0.0348144, 0.0350492, 0.0351371, 0.0350535", \
-            "0.0365489, 0.0365744, 0.0367715, 0.0369182, 0.0368274" \
+            "0.0350659, 0.0351545, 0.0353972, 0.0354355, 0.0353636", \
+            "0.0348668, 0.0349601, 0.0352009, 0.0352339, 0.0351565", \
+            "0.0346779, 0.0347672, 0.0350082, 0.0350461, 0.0349626", \
+            "0.0346379, 0.0347126, 0.0349469, 0.035031, 0.0349255", \
+            "0.0364399, 0.0364639, 0.0366586, 0.0368072, 0.0366947" \
           );
         }
       }

@@ -22,13 +22,17 @@ module RETDFF2P_X1 (CLK, D, Q, SAVE, RESTORE);
       Q = balloon;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4636:0.4636:0.7092, 0.4207:0.4207:0.6543);
-    (RESTORE => Q) = (0.5377:0.5377:0.8425, 0.2789:0.2789:0.4456);
-    $hold(posedge CLK, negedge D, -0.0464:-0.0464:-0.0312);
-    $hold(posedge CLK, posedge D, -0.0337:-0.0337:-0.0559);
-    $width(negedge CLK, 0.3361:0.3361:0.5023);
-    $width(posedge CLK, 0.2500:0.2500:0.3580);
-    $setup(negedge D, posedge CLK, 0.1520:0.1520:0.2243);
-    $setup(posedge D, posedge CLK, 0.0529:0.0529:0.0988);
+    (posedge CLK => (Q +: D)) = (0.4636:0.4636:0.7076, 0.4206:0.4206:0.6540);
+    (RESTORE => Q) = (0.5378:0.5378:0.8425, 0.2790:0.2790:0.4460);
+    $hold(posedge CLK, negedge D, -0.0461:-0.0461:-0.0300);
+    $hold(posedge CLK, posedge D, -0.0331:-0.0331:-0.0553);
+    $width(negedge CLK, 0.3398:0.3398:0.5074);
+    $width(posedge CLK, 0.2500:0.2500:0.3572);
+    $width(posedge RESTORE, 0.3157:0.3157:0.5356);
+    $width(posedge SAVE, 0.3557:0.3557:0.6445);
+    $recovery(negedge RESTORE, posedge CLK, -0.1688:-0.1688:-0.2576);
+    $removal(posedge RESTORE, negedge CLK, 0.2221:0.2221:0.3681);
+    $setup(negedge D, posedge CLK, 0.1508:0.1508:0.2225);
+    $setup(posedge D, posedge CLK, 0.0527:0.0527:0.1002);
   endspecify
 endmodule

@@ -621,9 +621,9 @@ class Register(Session):
                 "removal": lambda clock_slew, restore_slew, gap: self.removal_run(clock_slew, restore_slew, gap,
                                                                                   references["restore width", restore_slew])}[kind]
         pin = self.cell.data if kind in ("setup", "hold") else self.cell.restore
-        stored = self.cell.stored
-        levels = {"setup": (stored(self.output, level or 0),), "hold": (stored(self.output, 1 - (level or 0)),)}.get(
-            kind, (stored(self.output, 1), stored(self.output, 0)))
+        # The output's levels that the runs must reach: data's for setup, the level before for hold, both for RESTORE.
+        outputs = {"setup": (level,), "hold": (1 - (level or 0),)}.get(kind, (1, 0))
+        levels = tuple(self.cell.stored(self.output, stored) for stored in outputs)
         for index in itertools.product(range(len(slews)), repeat=2):
             clock_slew, pin_slew = (slews[at] for at in index)
             # The removal's output edge follows RESTORE rising; every other follows the clock rising.

@@ -10,13 +10,13 @@ which leaves out the load's CV2 in both libraries, however each splits it betwee
 
 | Corner | Cell | Area (um2) | Rise delay (ps) | Fall delay (ps) | Energy (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | INV_X1 | 5.63 | 129.8 | 79.7 | 5.38 |
+| tt_025C_1v80 | INV_X1 | 5.63 | 129.8 | 79.7 | 5.36 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 3.75 | 122.1 | 85.6 | 5.30 |
-| tt_025C_1v80 | BUF_X2 | 9.38 | 111.3 | 139.9 | 26.81 |
+| tt_025C_1v80 | BUF_X2 | 9.38 | 111.3 | 139.9 | 26.78 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_2 | 5.00 | 146.3 | 175.3 | 26.26 |
-| ss_100C_1v60 | INV_X1 | 5.63 | 153.9 | 116.8 | 4.36 |
+| ss_100C_1v60 | INV_X1 | 5.63 | 154.0 | 116.8 | 4.33 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 3.75 | 158.7 | 137.5 | 4.86 |
-| ss_100C_1v60 | BUF_X2 | 9.38 | 162.1 | 181.2 | 21.35 |
+| ss_100C_1v60 | BUF_X2 | 9.38 | 162.2 | 181.2 | 21.32 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_2 | 5.00 | 238.4 | 289.0 | 22.23 |
 
 ## Registers
@@ -29,11 +29,11 @@ its own characterisation, not from our extraction, so they are a guide and not a
 
 | Corner | Cell | Area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) | CLK energy (fJ) | Q energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | DFF_X1 | 35.66 | 379.0 | 370.9 | 70.2 | 162.5 | -34.9 | -45.0 | 44.83 | 52.74 | 553.1 |
-| tt_025C_1v80 | RETDFF2P_X1 | 84.46 | 461.0 | 420.7 | 52.9 | 152.0 | -33.7 | -46.4 | 46.02 | 65.94 | 559.9 |
+| tt_025C_1v80 | DFF_X1 | 35.66 | 379.0 | 370.9 | 70.3 | 161.8 | -34.9 | -45.1 | 44.80 | 52.71 | 553.2 |
+| tt_025C_1v80 | RETDFF2P_X1 | 84.46 | 461.0 | 420.6 | 52.7 | 150.8 | -33.1 | -46.1 | 46.00 | 65.92 | 560.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 371.4 | 349.6 | 62.7 | 131.9 | -39.1 | -73.7 | 39.93 | 38.55 | 8.4 |
-| ss_100C_1v60 | DFF_X1 | 35.66 | 574.2 | 574.6 | 117.3 | 241.2 | -57.1 | -32.4 | 35.60 | 42.48 | 3529.7 |
-| ss_100C_1v60 | RETDFF2P_X1 | 84.46 | 705.0 | 654.3 | 98.8 | 224.3 | -55.9 | -31.2 | 36.55 | 52.51 | 3574.2 |
+| ss_100C_1v60 | DFF_X1 | 35.66 | 574.2 | 574.6 | 116.7 | 241.4 | -56.8 | -31.2 | 35.59 | 42.45 | 3529.7 |
+| ss_100C_1v60 | RETDFF2P_X1 | 84.46 | 703.8 | 654.0 | 100.2 | 222.5 | -55.3 | -30.0 | 36.55 | 52.48 | 3574.2 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 717.6 | 649.4 | 135.6 | 280.6 | -77.9 | -116.2 | 30.73 | 32.42 | 14652.0 |
 
 ## Area of retention
@@ -66,9 +66,9 @@ figure is the one compared. Each register of ours is given from its Liberty.
 | Corner | Cell | Rise (ps) | Fall (ps) | sky130_fd_sc_hd__dfxtp_1 side by side, rise / fall (ps) | sky130_fd_sc_hd__dfxtp_1 Liberty, rise / fall (ps) | At or under side by side | At or under the kit's Liberty |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | DFF_X1 | 379.0 | 370.9 | 381.6 / 371.7 | 371.4 / 349.6 | yes | no, rise and fall |
-| tt_025C_1v80 | RETDFF2P_X1 | 461.0 | 420.7 | 381.6 / 371.7 | 371.4 / 349.6 | no, rise and fall | no, rise and fall |
+| tt_025C_1v80 | RETDFF2P_X1 | 461.0 | 420.6 | 381.6 / 371.7 | 371.4 / 349.6 | no, rise and fall | no, rise and fall |
 | ss_100C_1v60 | DFF_X1 | 574.2 | 574.6 | 598.1 / 597.9 | 717.6 / 649.4 | yes | yes |
-| ss_100C_1v60 | RETDFF2P_X1 | 705.0 | 654.3 | 598.1 / 597.9 | 717.6 / 649.4 | no, rise and fall | no, fall |
+| ss_100C_1v60 | RETDFF2P_X1 | 703.8 | 654.0 | 598.1 / 597.9 | 717.6 / 649.4 | no, rise and fall | no, fall |
 
 The side-by-side run against each Liberty, as `make side` wrote it. Our register's figures must lie within
 10% of our Liberty. The kit's register is also run on the kit's earlier model set (`libs.tech/ngspice`), from
@@ -93,9 +93,9 @@ the earlier set gives the explanation.
 Misses of the target, CLK to Q at or under the kit's register side by side:
 
 - RETDFF2P_X1 at tt_025C_1v80, rise: 461.0 ps against 381.6 ps side by side
-- RETDFF2P_X1 at tt_025C_1v80, fall: 420.7 ps against 371.7 ps side by side
-- RETDFF2P_X1 at ss_100C_1v60, rise: 705.0 ps against 598.1 ps side by side
-- RETDFF2P_X1 at ss_100C_1v60, fall: 654.3 ps against 597.9 ps side by side
+- RETDFF2P_X1 at tt_025C_1v80, fall: 420.6 ps against 371.7 ps side by side
+- RETDFF2P_X1 at ss_100C_1v60, rise: 703.8 ps against 598.1 ps side by side
+- RETDFF2P_X1 at ss_100C_1v60, fall: 654.0 ps against 597.9 ps side by side
 
 ## Sleep current
 
@@ -112,5 +112,5 @@ That run read these inputs, named by the first digits of their sha256.
 | Input | sha256 |
 |---|---|
 | `benches/ret2p.sp` | 37f0f324be30 |
-| `build/gds/RETDFF2P_X1.gds` | 769a4167896c |
+| `build/gds/RETDFF2P_X1.gds` | f81807cb5d1a |
 | `cells/RETDFF2P_X1.spice` | 51abda105720 |
