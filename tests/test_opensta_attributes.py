@@ -29,7 +29,7 @@ YOSYS_READ = {name: f"yosys -q -p 'read_liberty tests/cases/retention_{name}.lib
 RESTORE = {name: f"yosys -q -f liberty tests/cases/retention_{name}.lib -s tests/cases/restore.ys" for name in ("a", "b")}
 
 SIGNOFF_HELP = r"signoff help models | grep -E '^- \*\*(logic|liberty)\*\*'"
-CHECKS = (r"awk '/pin \(/ {pin = $2} /timing_type : (setup|hold|recovery|removal|min_pulse|nochange|skew)/ {print pin, $3}'"
+CHECKS = (r"awk '/^ *pin \(/ {pin = $2} /timing_type : (setup|hold|recovery|removal|min_pulse|nochange|skew)/ {print pin, $3}'"
           r" lib/ebb12_*.lib | sort | uniq -c")
 LEGAL = "grep legal signoff/ebb12.toml"
 

@@ -160,6 +160,6 @@ Neither pulse width is checked in the design. report_check_types prints nothing 
 - A model for synthesis. Yosys can read form C only as a black box, so a Yosys flow sees RETDFF2P_X1 with no function at all.
 
 ```sh
-awk '/pin \(/ {pin = $2} /timing_type : (setup|hold|recovery|removal|min_pulse|nochange|skew)/ {print pin, $3}' lib/ebb12_*.lib | sort | uniq -c
+awk '/^ *pin \(/ {pin = $2} /timing_type : (setup|hold|recovery|removal|min_pulse|nochange|skew)/ {print pin, $3}' lib/ebb12_*.lib | sort | uniq -c
 grep legal signoff/ebb12.toml
 ```
