@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the faults found while the first cells were built, the fifth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the sixth a fresh review of the characteriser, the seventh a fresh review of the compactor, the eighth a fresh review of the changes that DFF_X1 and the counter block brought, the ninth the faults found while the first island cell was built, the tenth a fresh review of the island-cell changes, the eleventh a fresh review of the retention characterisation, Liberty and bench, the twelfth the faults found while building the register core, and the thirteenth a fresh review of the register core study.
+The plan was put through a design review before any design work, from the requirements and the plan alone. Each finding below comes with a worked case. The first table holds the findings of that review, the second the cases of a second reading of the plan, the third the second round on islands in the source row, the fourth the plan's third round on the block, the clamp, the EDFF and the characterisation budget (whose cases keep the plan's names), the fifth the faults found while the first cells were built, the sixth a fresh review of the changes that the first cells made to the row templates, the derived layers and the y map, the seventh a fresh review of the characteriser, the eighth a fresh review of the compactor, the ninth a fresh review of the changes that DFF_X1 and the counter block brought, the tenth the faults found while the first island cell was built, the eleventh a fresh review of the island-cell changes, the twelfth a fresh review of the retention characterisation, Liberty and bench, the thirteenth the faults found while building the register core, the fourteenth a fresh review of the register core study, and the fifteenth a fresh review of the characteriser's cut in work.
 
 A row whose part does not exist yet says "not yet run" and has a row in ``signoff/pending``.
 
@@ -56,7 +56,7 @@ Review of the plan
      - Characterisation with a process per point takes hours.
      - high
      - One ngspice session per cell and corner, 3 by 3 constraint tables, counts printed and tested.
-     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session. ``tests/test_sequential.py`` holds each setup and hold search to its window, starts each from its neighbour's result and fails just past a window. DFF_X1's 3 by 3 constraint tables take about 350 transients a corner in one session.
+     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session, and fails a session that ends without a count of time points. ``tests/test_sequential.py`` holds each search to its window and its resolution and starts each from its guess. Each register session is held to its budget of time points (F3 below). In the clean-clone CI runs of 58d0696 and f3eeb70, held to two cores, the characterise stage took 5 min 14 s and 6 min 40 s against 26.7 minutes for 3ac2735, and the five cells took 955,666 time points at both corners, 13.0% of the baseline in ``doc/time_points_baseline.toml``.
    * - R9
      - D changing 150 ps before the edge is inside the setup window at ss.
      - medium
@@ -140,6 +140,46 @@ A second reading of the plan against the built templates found four faults in th
      - medium
      - The island psdm is joined to the row psdm over the pfets' x range, and the nsdm stripe is cut round it.
      - ``tests/test_island.py`` at W 0.42 and 0.48 in hd272, and the t12 island psdm kept psdm.1 from the row psdm.
+
+Third round: the block, the clamp, the EDFF and the characterisation budget
+---------------------------------------------------------------------------
+
+The plan's third round came with a synchronous counter in place of the ripple counter, ISOCLAMP_X1 and EDFF_X1 in detail, three logic cells beyond the specification and a cut in characterisation work. Its cases keep the plan's names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - In a ripple counter the clock of each bit is the bit before it, so it can be high or rise during a restore, and it rises once more when ISO falls after the wake.
+     - high
+     - A synchronous counter on one clock, clamped by ISOCLAMP_X1, with NAND2_X1, NOR2_X1 and XOR2_X1 for its next-state logic.
+     - Not yet run. The counter block is still the ripple counter of DFF_X1, and ``ebb12:routed:uses/RETDFF2P_X1`` and the ISOCLAMP_X1 rows are in ``signoff/pending``.
+   * - F1
+     - Static timing checks a hold against CLK falling against the fall before the launching rise, so a late EDFF_X1 input passes with +8.25 ns in OpenSTA 3.1.0.
+     - high
+     - The block's constraints move the check with ``set_multicycle_path -hold -1 -fall_to`` on the clock.
+     - Not yet run. EDFF_X1 is not built (``review:edff_hold_on_falling_clk`` in ``signoff/pending``).
+   * - F2
+     - ISOCLAMP_X1's series hvt pull-up drives 35 fF with a 1.56 ns slew at tt, past the 1.5 ns limit of every CLK pin.
+     - high
+     - ISOCLAMP_X1 drives the clock net through a BUF_X2 on VDD, and its Liberty gives X a max_capacitance.
+     - Not yet run. ISOCLAMP_X1 is not built (its rows are in ``signoff/pending``).
+   * - F3
+     - A quarter of the baseline's time points leaves the 16-cell library at about 24 minutes of two cores for characterisation, against 15.
+     - high
+     - Each register session has a budget of accepted time points at each corner, from 1,800 s of core time for the library at the cost per point of the baseline, about a seventh of the baseline. The characteriser counts the points of every transient and stops a session over its budget or without one.
+     - ``tests/test_characterise.py`` and ``tests/test_sequential.py`` (a session at its budget passes, one point over stops the run, a register without a row stops it, a garbled budget or count fails). In the clean-clone CI run of f3eeb70 DFF_X1 took 79% of its budget at each corner, and RETDFF2P_X1 93% at tt and 94% at ss. Before the levels of a retention check were searched one after the other and CLK pulse widths were run a level at a time, RETDFF2P_X1 took 107% and 106% of its budgets, and that run stopped.
+   * - F4
+     - A counter of retention registers, the EDFF and the clamp places no DFF_X1, BUF_X2 or TIE_X1, so signoff's routed check would fail on cells that pass today.
+     - medium
+     - The block uses BUF_X2 as the clock driver, DFF_X1 on ERR and TIE_X1 for a revision code, and every second-ring cell as it is drawn.
+     - Not yet run. The counter block is still the ripple counter (its ``routed`` rows are in ``signoff/pending``).
 
 Faults found while building
 ---------------------------
@@ -647,3 +687,59 @@ One fresh reviewer read the changes of the register core study: the new register
      - low
      - The views are regenerated, and each missed target of the study, in sites and in CLK to Q, has a row in ``signoff/pending``.
      - ``tests/test_compact.py`` and ``tests/test_sequential.py`` ask for a row for every miss that ``doc/compaction.md`` and ``doc/results.md`` list.
+
+Review of the characteriser's cut in work
+-----------------------------------------
+
+One fresh reviewer read the reworked characteriser, its tests and the Characterisation section of the README against the requirements, and tried to make it write a wrong or optimistic figure. Each case was an ngspice run of the extracted DFF_X1 or RETDFF2P_X1 with the characteriser's own classes, set against a plain bisection with a 1 ps maximum step and 0.25 to 1 ps resolution, or a short script. The reviewer found the 100 ps maximum step within 0.74 ps (0.06%) of a 1 ps step on every CLK to Q delay of DFF_X1 at both corners, and within 3 ps (0.69%) on slews, and the energy shortcuts within 0.6 fJ. Hold, CLK pulse widths and the SAVE pulse agreed with a clock-pulse start within 1.25 ps. The reviewer did not look at signoff's checks, OpenSTA or Yosys, the Verilog checks beyond the lines written, leakage, capacitance or the recovery at ss. W7 and W8 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A removal run started from an operating point with CLK high, where the slave keeper's stacked nodes float at 1.736 V, against 0.40 to 0.43 V after any real low phase. At tt the least removal was 50.2 ps against 24.4 ps in the Liberty at the 10 ps edges, and at ss 67.3 ps against 23.3 ps.
+     - high
+     - A removal run starts at rest with CLK low and has a fast clock pulse before its race.
+     - ``tests/test_sequential.py`` (the removal run's edges). In the clean-clone CI run of f3eeb70 the removal at 10 ps edges is 183.4 ps at tt and 333.5 ps at ss, with the short pulse of W2, against the reviewer's 50.2 and 67.3 ps from a clock pulse with RESTORE held high.
+   * - W2
+     - A RESTORE pulse of its least width (332 ps at tt) that rises at the removal limit (24.4 ps after CLK falls) leaves Q at the register's old level, though each check passes alone. The removal run held RESTORE high to its end.
+     - high
+     - The removal run's RESTORE pulse is as short as RESTORE's own pulse width, which is searched first, and Q must keep the balloon's level after RESTORE falls.
+     - ``tests/test_second_simulation.py`` (at tt with a 1 ps maximum step, Q restores 2 ps past the Liberty's removal with a pulse of the Liberty's width, and misses 5 ps short of it).
+   * - W3
+     - A setup run from CLK high leaves the input stage's stacked node at 0.998 V, against 1.377 V after clock pulses from rest. DFF_X1's setup of D rising at ss came out 2.0 to 3.5 ps small at every entry.
+     - medium
+     - A setup run starts at rest with CLK low and has a fast clock pulse before its race.
+     - ``tests/test_sequential.py`` (the setup run's edges). In the clean-clone CI run of f3eeb70 DFF_X1's setup of D rising at ss lies within 4 ps of the baseline's table at every entry, which the baseline searched after a clock pulse to within 0.8 to 5 ps.
+   * - W4
+     - The budgets turn seconds into time points at the baseline's cost per point, but the new runs take longer steps and cost more per point (0.56 against 0.27 ms for DFF_X1 and 0.96 against 0.42 ms for RETDFF2P_X1 on two cores, in the reviewer's reading of two benchmark files), so the budgets do not hold the library to 1,800 s.
+     - medium
+     - None in the budgets, which the issue sets in time points at the baseline's cost. The README gives the cost per point of the new runs and what the budgets stand for in seconds, and ``target:characterise_core_seconds`` in ``signoff/pending`` holds the shortfall.
+     - The clean-clone CI run of f3eeb70 (the README gives the cost per point of each register).
+   * - W5
+     - Where the excess is flat on the passing side and steep on the failing one (slopes 0.01 and 50), the line through the bracket lands hard by the passing end each time, and the search crept 0.5 ps a trial to its limit.
+     - low
+     - Where the same end has moved twice running, the next trial halves the bracket.
+     - ``tests/test_sequential.py`` (that curve in both orders of slope).
+   * - W6
+     - The README said that the removal is positive at the 10 ps CLK edge, but the Liberty held -9.0 ps at tt and -33.4 ps at ss with a 150 ps RESTORE edge.
+     - low
+     - The README gives the measured signs.
+     - Read against the Liberty of the clean-clone CI run of f3eeb70.
+   * - W7
+     - The removal at a 1.5 ns CLK edge and a 10 ps RESTORE edge lies 540 ps from the entry above it, and after 14 trials its bracket was 6.5 ps wide against 2.5 ps, which stopped the run.
+     - low
+     - A search may take 16 trials.
+     - The characterisation of the clean-clone CI run of f3eeb70.
+   * - W8
+     - The benchmark file named the commit as it stood when the run ended, so edits made while the baseline ran marked it dirty.
+     - low
+     - The commit is read when the run starts. The baseline was run again from a clean checkout of b35940c.
+     - ``tests/test_characterise.py`` (the file names the commit it is given), and ``doc/time_points_baseline.toml``.
+

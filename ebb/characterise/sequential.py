@@ -107,10 +107,10 @@ class Stimulus:
 def bisect(works, low, high, steps, floor=False):
     """The least x in [low, high] at which works(x) holds, to (high - low) / 2**steps, by at most steps calls.
 
-    The first call is at the middle, where the caller puts its neighbour's result. The answer is the
-    passing end of the last bracket. Where no call failed or none passed, the answer lies outside the
-    window (or within one step of its edge), and that is an error. With floor, low itself is a valid
-    answer, and it is tried first.
+    A plain halving of the window from its middle, against which the searches of search() are checked. The answer
+    is the passing end of the last bracket. Where no call failed or none passed, the answer lies outside the window
+    (or within one step of its edge), and that is an error. With floor, low itself is a valid answer, and it is tried
+    first.
     """
     passed = failed = None
     if floor:
