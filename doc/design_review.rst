@@ -56,7 +56,7 @@ Review of the plan
      - Characterisation with a process per point takes hours.
      - high
      - One ngspice session per cell and corner, 3 by 3 constraint tables, counts printed and tested.
-     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session, and fails a session that ends without a count of time points. ``tests/test_sequential.py`` holds each search to its window and its resolution and starts each from its guess. Each register session is held to its budget of time points (F3 below). In the clean-clone CI runs of 58d0696 and f3eeb70, held to two cores, the characterise stage took 5 min 14 s and 6 min 40 s against 26.7 minutes for 3ac2735, and the five cells took 955,666 time points at both corners, 13.0% of the baseline in ``doc/time_points_baseline.toml``.
+     - ``tests/test_characterise.py`` counts the sessions of two cells at two corners and the points in one session, and fails a session that ends without a count of time points. ``tests/test_sequential.py`` holds each search to its window and its resolution and starts each from its guess. Each register session is held to its budget of time points (F3 below). In the clean-clone CI runs of 58d0696 and f3eeb70, held to two cores, the characterise stage took 5 min 14 s and 6 min 40 s against 26.7 minutes for 3ac2735, and the five cells took 955,666 time points at both corners, 13.0% of the baseline in ``doc/time_points_baseline.toml`` (956,607 once the setup run's clock pulse took the settle of the other storing pulses).
    * - R9
      - D changing 150 ps before the edge is inside the setup window at ss.
      - medium

@@ -438,18 +438,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.120695, 0.163927, 0.371542", \
-            "0.0724654, 0.116697, 0.317844", \
-            "0.0169909, 0.0572221, 0.230369" \
+            "0.120691, 0.163938, 0.371554", \
+            "0.072476, 0.116723, 0.317838", \
+            "0.0170042, 0.0572511, 0.230367" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.251003, 0.298851, 0.671369", \
-            "0.193509, 0.241357, 0.61525", \
-            "-0.0301824, 0.0202189, 0.398112" \
+            "0.251091, 0.298929, 0.671362", \
+            "0.193571, 0.241409, 0.615217", \
+            "-0.0301229, 0.0202717, 0.398079" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0488281, -0.0920594, -0.24746", \
-            "-0.0135529, -0.0567842, -0.205717", \
-            "0.0321325, -0.00572374, -0.149451" \
+            "-0.0488281, -0.092075, -0.247451", \
+            "-0.0135516, -0.0567985, -0.205674", \
+            "0.0321311, -0.00574076, -0.149526" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0255718, -0.0710532, -0.362882", \
-            "0.0132713, -0.0312101, -0.328414", \
-            "0.182251, 0.129684, -0.17152" \
+            "-0.0255718, -0.0710589, -0.362848", \
+            "0.0132633, -0.0312239, -0.328388", \
+            "0.182247, 0.129683, -0.171481" \
           );
         }
       }
@@ -690,18 +690,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.100117, 0.142654, 0.340669", \
-            "0.0566796, 0.100216, 0.288027", \
-            "0.00788176, 0.0452543, 0.200861" \
+            "0.100119, 0.142647, 0.340694", \
+            "0.0566886, 0.100216, 0.288062", \
+            "0.00784064, 0.045257, 0.200854" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.230961, 0.278768, 0.652116", \
-            "0.174743, 0.222549, 0.597272", \
-            "-0.0432646, 0.00854173, 0.387265" \
+            "0.231043, 0.278834, 0.652188", \
+            "0.174821, 0.222613, 0.597341", \
+            "-0.0432169, 0.00857471, 0.387303" \
           );
         }
       }
@@ -712,18 +712,18 @@ library (ebb12_ss_100C_1v60) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.046875, -0.0894118, -0.238481", \
-            "-0.0129388, -0.0553479, -0.196838", \
-            "0.0224338, -0.013811, -0.148557" \
+            "-0.046875, -0.0894028, -0.238504", \
+            "-0.0129384, -0.0553507, -0.196876", \
+            "0.0224843, -0.0138166, -0.148564" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0253626, -0.0713228, -0.372257", \
-            "0.014924, -0.0300361, -0.33497", \
-            "0.191329, 0.138369, -0.174565" \
+            "-0.0253626, -0.0713181, -0.372257", \
+            "0.0149204, -0.0300351, -0.334974", \
+            "0.191327, 0.138371, -0.174568" \
           );
         }
       }

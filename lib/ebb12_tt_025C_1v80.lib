@@ -438,18 +438,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.0696895, 0.0997379, 0.122408", \
-            "0.0402082, 0.0702566, 0.0836337", \
-            "0.130116, 0.152014, 0.148652" \
+            "0.0696956, 0.0997463, 0.122431", \
+            "0.0402109, 0.0702616, 0.0836592", \
+            "0.130122, 0.152016, 0.148666" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.158996, 0.202857, 0.556521", \
-            "0.117926, 0.161787, 0.516826", \
-            "0.0905982, 0.136906, 0.495946" \
+            "0.159021, 0.20288, 0.556545", \
+            "0.117955, 0.161813, 0.516853", \
+            "0.0906211, 0.136933, 0.495973" \
           );
         }
       }
@@ -460,18 +460,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0273438, -0.0548678, -0.0362659", \
-            "-0.00933115, -0.0348553, -0.0109602", \
-            "-0.0969186, -0.118293, -0.097658" \
+            "-0.0273438, -0.0548673, -0.0362702", \
+            "-0.00932782, -0.0348513, -0.0109672", \
+            "-0.0969188, -0.118285, -0.097654" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.03125, -0.0741107, -0.371966", \
-            "-0.00227856, -0.0451392, -0.346569", \
-            "0.00358413, -0.0397158, -0.325308" \
+            "-0.03125, -0.0741088, -0.371954", \
+            "-0.00227967, -0.0451384, -0.346585", \
+            "0.00358586, -0.0397159, -0.32531" \
           );
         }
       }
@@ -690,18 +690,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.046875, 0.0758403, 0.0866481", \
-            "0.0259727, 0.0527326, 0.048948", \
-            "0.119633, 0.139795, 0.120981" \
+            "0.046875, 0.0758407, 0.0866597", \
+            "0.025975, 0.0527357, 0.0489599", \
+            "0.119629, 0.139802, 0.120989" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "0.146422, 0.190361, 0.544025", \
-            "0.106867, 0.150806, 0.505846", \
-            "0.0813491, 0.129288, 0.484327" \
+            "0.146448, 0.190386, 0.54405", \
+            "0.10689, 0.150828, 0.505868", \
+            "0.0813687, 0.129307, 0.484346" \
           );
         }
       }
@@ -712,18 +712,18 @@ library (ebb12_tt_025C_1v80) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0263438, -0.0533976, -0.0274964", \
-            "-0.00926434, -0.0331128, -0.00324421", \
-            "-0.105372, -0.124189, -0.0952912" \
+            "-0.0263438, -0.053398, -0.027508", \
+            "-0.00926665, -0.0331159, -0.00325609", \
+            "-0.105368, -0.124147, -0.0952498" \
           );
         }
         fall_constraint (constraint) {
           index_1 ("0.01, 0.15, 1.5");
           index_2 ("0.01, 0.15, 1.5");
           values ( \
-            "-0.0331211, -0.07606, -0.38394", \
-            "-0.0031386, -0.0460774, -0.357126", \
-            "0.00844629, -0.0344926, -0.331041" \
+            "-0.0331211, -0.076059, -0.383939", \
+            "-0.00312783, -0.0460658, -0.357131", \
+            "0.0084458, -0.0344921, -0.331058" \
           );
         }
       }

@@ -24,9 +24,9 @@ class Search:
     span: float        # half-width of a window about a guess from earlier results
     ramp_share: float  # widening of that window per second of change in each ramp
     pushout: float     # CLK to Q push-out at the limit, as a share of the delay
-    reach: float = 4e-12         # seconds, first step from a guess from earlier results
-    resolution: float = 1e-12    # seconds, widest bracket that ends a search
-    resolution_share: float = 0.0   # of the sum of the search's ramps, where that is wider
+    reach: float       # seconds, first step from a guess from earlier results
+    resolution: float  # seconds, widest bracket that ends a search
+    resolution_share: float   # of the sum of the search's ramps, where that is wider
 
 
 @dataclass(frozen=True)

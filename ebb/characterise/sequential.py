@@ -374,11 +374,10 @@ class Register(Session):
     def preset(self, stimulus):
         """A fast clock pulse from rest that stores what the register holds already, so that the nodes that float while
         the clock is high, and those that float while it is low, carry the charge that a clock leaves on them."""
-        cell, fast = self.cell, self.grid.slews[0]
+        cell = self.cell
         if stimulus.start[cell.clock] or cell.captured(stimulus.start) != stimulus.stored[cell.latches[-1]]:
             raise SessionError(f"{self.where}: a preset starts with {cell.clock} low and {cell.data} at the stored level")
-        stimulus.edge(cell.clock, 1, fast, SETTLE)
-        stimulus.edge(cell.clock, 0, fast, SETTLE)
+        self.store(stimulus, stimulus.start[cell.data])
 
     def setup_run(self, level, clock_slew, data_slew, gap):
         """Data takes level gap before the clock rises, and the output must take it."""
@@ -622,7 +621,7 @@ class Register(Session):
                                                                                   references["restore width", restore_slew])}[kind]
         pin = self.cell.data if kind in ("setup", "hold") else self.cell.restore
         # The output's levels that the runs must reach: data's for setup, the level before for hold, both for RESTORE.
-        outputs = {"setup": (level,), "hold": (1 - (level or 0),)}.get(kind, (1, 0))
+        outputs = (level,) if kind == "setup" else (1 - level,) if kind == "hold" else (1, 0)
         levels = tuple(self.cell.stored(self.output, stored) for stored in outputs)
         for index in itertools.product(range(len(slews)), repeat=2):
             clock_slew, pin_slew = (slews[at] for at in index)
@@ -650,6 +649,8 @@ class Register(Session):
         """The least clock pulse (high, or low) that stores either level, by clock slew, in the worst side state; never shorter than its ramp."""
         cell, found = self.cell, []
         levels = (cell.stored(self.output, 1), cell.stored(self.output, 0))
+        # A first guess of the pulse is the output's delay, which a pulse must outlast in the master or the slave.
+        first = max(references["clock", self.grid.constraint_slews[0], level] for level in levels)
         for side in self.sides():
 
             def trials(slew):
@@ -657,8 +658,6 @@ class Register(Session):
                                    lambda level: references["clock", slew, level])
 
             held = "".join(f", {pin} at {level}" for pin, level in side.items())
-            # A first guess of the pulse is the output's delay, which a pulse must outlast in the master or the slave.
-            first = max(references["clock", self.grid.constraint_slews[0], level] for level in (0, 1))
             found.append(self.widths(f"{'high' if high else 'low'} pulse width of {cell.clock}{held}", trials, first,
                                      found[0] if found else None, kind="pulse"))
         return np.max(found, axis=0)
@@ -667,22 +666,22 @@ class Register(Session):
         """The least high pulse of SAVE, after which the balloon takes either level, or of RESTORE, after which the output
         takes the balloon's level, no more than the push-out later than after a long pulse; never shorter than its ramp."""
         cell = self.cell
-        runs, kind, probe = ((self.save_pulse_run, "save pulse", self.balloon) if pin == cell.save
-                             else (self.restore_pulse_run, "restore pulse", None))
-        role = "save" if pin == cell.save else "restore"
-
-        levels = (1, 0) if pin == cell.save else (cell.stored(self.output, 1), cell.stored(self.output, 0))
+        if pin == cell.save:
+            runs, kind, role, probe, levels = self.save_pulse_run, "save pulse", "save", self.balloon, (1, 0)
+        else:
+            runs, kind, role, probe = self.restore_pulse_run, "restore pulse", "restore", None
+            levels = (cell.stored(self.output, 1), cell.stored(self.output, 0))
 
         def trials(slew):
             return self.trials(pipe, lambda width: runs(slew, width), levels, kind, lambda level: references[role, slew, level], probe)
 
-        first = max(references[role, self.grid.constraint_slews[0], level] for level in (0, 1))
+        first = max(references[role, self.grid.constraint_slews[0], level] for level in levels)
         return self.widths(f"high pulse width of {pin}", trials, first, kind=kind)
 
     def widths(self, what, trials, first, earlier=None, kind=None):
-        """The least pulse by constraint slew, where trial(slew)(width) is the excess of a pulse, never shorter than its
-        ramp, and trials(slew) gives {level: trial(width)}. The first search starts from first, each other from the one
-        before it, or all from earlier widths of the same pulse in another side state."""
+        """The least pulse by constraint slew, never shorter than its ramp, where trials(slew) gives {level: trial(width)}.
+        The first search starts from first, each other from the one before it, or all from earlier widths of the same
+        pulse in another side state."""
         slews, settings = self.grid.constraint_slews, self.grid.search
         widths = np.full(len(slews), np.nan)
         for at, slew in enumerate(slews):

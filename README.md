@@ -78,7 +78,7 @@ A combinational cell's session is one batch deck. A register's session is fed th
 
 The characteriser counts its work in ngspice's accepted time points, which it reads with `rusage accept` on each side of every transient, so the count does not depend on the machine. It prints each session's transients, time points and seconds, and a session that ends without a count stops the run. Each register session has a budget of time points for each corner in the `[budget]` of `cells/characterise.toml`, and a session over its budget, or a register without a budget row, stops the run too.
 
-The budgets share 1,800 s of core time among the registers of the 16-cell library, once 200 s are set aside for the combinational sessions. Each register gets the share of design review F3 (DFF_X1 193, RETDFF2P_X1 592, RETDFF2P_X2 592, RETDFF1P_X1 and RETDFF1P_X2 475 each, EDFF_X1 270 and TDMON_X1 100, out of 2,697), halved between the corners and divided by its cost per time point. That cost is the time of a session in the clean-clone CI run of 3ac2735 (about 390 s for DFF_X1 and 1,190 s for RETDFF2P_X1) over the time points of the same session in the baseline below. The budgets come to about a seventh of the baseline, rounded down to thousands. The table below is the benchmark mode's, for the cells drawn today. The counts do not depend on the machine, and both clean-clone runs below made the same ones.
+The budgets share 1,800 s of core time among the registers of the 16-cell library, once 200 s are set aside for the combinational sessions. Each register gets the share of design review F3 (DFF_X1 193, RETDFF2P_X1 592, RETDFF2P_X2 592, RETDFF1P_X1 and RETDFF1P_X2 475 each, EDFF_X1 270 and TDMON_X1 100, out of 2,697), halved between the corners and divided by its cost per time point. That cost is the time of a session in the clean-clone CI run of 3ac2735 (about 390 s for DFF_X1 and 1,190 s for RETDFF2P_X1) over the time points of the same session in the baseline below. The budgets come to about a seventh of the baseline, rounded down to thousands. The table below is the benchmark mode's, for the cells drawn today. The counts do not depend on the machine. They are those of the last change, which gave the setup run's clock pulse the settle of the other storing pulses. The clean-clone runs before it counted 955,666 in all, 80 to 421 fewer for each register session.
 
 | Cell | Corner | Transients | Time points | Baseline transients | Baseline time points | Of baseline | Budget | Of budget |
 |---|---|---|---|---|---|---|---|---|
@@ -88,11 +88,11 @@ The budgets share 1,800 s of core time among the registers of the 16-cell librar
 | BUF_X2 | ss_100C_1v60 | 25 | 7,643 | 25 | 58,218 | 13.1% | | |
 | TIE_X1 | tt_025C_1v80 | 0 | 0 | 0 | 0 | | | |
 | TIE_X1 | ss_100C_1v60 | 0 | 0 | 0 | 0 | | | |
-| DFF_X1 | tt_025C_1v80 | 245 | 145,885 | 346 | 1,262,325 | 11.6% | 185,000 | 79% |
-| DFF_X1 | ss_100C_1v60 | 261 | 146,715 | 353 | 1,264,424 | 11.6% | 185,000 | 79% |
-| RETDFF2P_X1 | tt_025C_1v80 | 457 | 317,967 | 453 | 2,317,589 | 13.7% | 341,000 | 93% |
-| RETDFF2P_X1 | ss_100C_1v60 | 499 | 316,852 | 467 | 2,295,884 | 13.8% | 338,000 | 94% |
-| All | both | 1,562 | 955,666 | 1,719 | 7,372,402 | 13.0% | | |
+| DFF_X1 | tt_025C_1v80 | 245 | 145,965 | 346 | 1,262,325 | 11.6% | 185,000 | 79% |
+| DFF_X1 | ss_100C_1v60 | 261 | 146,797 | 353 | 1,264,424 | 11.6% | 185,000 | 79% |
+| RETDFF2P_X1 | tt_025C_1v80 | 457 | 318,388 | 453 | 2,317,589 | 13.7% | 341,000 | 93% |
+| RETDFF2P_X1 | ss_100C_1v60 | 499 | 317,210 | 467 | 2,295,884 | 13.8% | 338,000 | 94% |
+| All | both | 1,562 | 956,607 | 1,719 | 7,372,402 | 13.0% | | |
 
 `python3 -m ebb.characterise --benchmark [FILE]` writes each session's transients and time points by kind of run, and its seconds, to FILE (by default `build/characterise/time_points.toml`), and prints them against the baseline and the budget. The baseline, `doc/time_points_baseline.toml`, was written once by that mode on commit b35940c, whose characteriser is that of 3ac2735 with the count added, on two cores. It holds 7,372,402 time points in 1,719 transients for the five cells at both corners. Setup and hold searches took 72% of DFF_X1's points and 40% of RETDFF2P_X1's, and RETDFF2P_X1's three grids of CLK runs another 30%. Every transient kept the maximum step of its fastest ramp over its whole length, and 812 of them did so at 1 ps.
 
