@@ -691,7 +691,7 @@ One fresh reviewer read the changes of the register core study: the new register
 Review of the characteriser's cut in work
 -----------------------------------------
 
-One fresh reviewer read the reworked characteriser, its tests and the Characterisation section of the README against the requirements, and tried to make it write a wrong or optimistic figure. Each case was an ngspice run of the extracted DFF_X1 or RETDFF2P_X1 with the characteriser's own classes, set against a plain bisection with a 1 ps maximum step and 0.25 to 1 ps resolution, or a short script. The reviewer found the 100 ps maximum step within 0.74 ps (0.06%) of a 1 ps step on every CLK to Q delay of DFF_X1 at both corners, and within 3 ps (0.69%) on slews, and the energy shortcuts within 0.6 fJ. Hold, CLK pulse widths and the SAVE pulse agreed with a clock-pulse start within 1.25 ps. The reviewer did not look at signoff's checks, OpenSTA or Yosys, the Verilog checks beyond the lines written, leakage, capacitance or the recovery at ss. W7 and W8 were found while building.
+One fresh reviewer read the reworked characteriser, its tests and the Characterisation section of the README against the requirements, and tried to make it write a wrong or optimistic figure. Each case was an ngspice run of the extracted DFF_X1 or RETDFF2P_X1 with the characteriser's own classes, set against a plain bisection with a 1 ps maximum step and 0.25 to 1 ps resolution, or a short script. The reviewer found the 100 ps maximum step within 0.74 ps (0.06%) of a 1 ps step on every CLK to Q delay of DFF_X1 at both corners, and within 3 ps (0.69%) on slews, and the energy shortcuts within 0.6 fJ. Hold, CLK pulse widths and the SAVE pulse agreed with a clock-pulse start within 1.25 ps. The reviewer did not look at signoff's checks, OpenSTA or Yosys, the Verilog checks beyond the lines written, leakage, capacitance or the recovery at ss. W7 and W8 were found while building, and W9 after the change landed.
 
 .. list-table::
    :header-rows: 1
@@ -742,4 +742,9 @@ One fresh reviewer read the reworked characteriser, its tests and the Characteri
      - low
      - The commit is read when the run starts. The baseline was run again from a clean checkout of b35940c.
      - ``tests/test_characterise.py`` (the file names the commit it is given), and ``doc/time_points_baseline.toml``.
+   * - W9
+     - The README read BUF_X2's Verilog delays at 8 fF, not 16 fF, and let ss_100C_1v60 pass for the slow bound below 100 C.
+     - low
+     - The README states both.
+     - Read against the Verilog writer. The cold runs were not repeated.
 

@@ -70,7 +70,7 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 
 ## Characterisation
 
-`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its runs with `alterparam` (the load and the start levels, each change followed by `reset`) and `alter` (the input waveforms). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`. The sessions start longest first.
+`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). Each Liberty file holds at its own corner only. At 1.6 V the slow transistors are slower cold than at 100 C, so ss_100C_1v60 does not bound timing or the SAVE and RESTORE pulse widths below 100 C, and no fast corner is characterised for hold. It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its runs with `alterparam` (the load and the start levels, each change followed by `reset`) and `alter` (the input waveforms). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`. The sessions start longest first.
 
 A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each trial of a setup, hold, recovery, removal or pulse width search needs the answer of the trial before. Its commands are kept in `session.commands` for replay.
 
@@ -135,7 +135,7 @@ The budgets bound the work and not the time. The new runs take longer steps, whi
 
 The recovery of RESTORE is negative at every entry. Q takes D even when RESTORE falls up to 116 ps after CLK rises at tt with 10 ps edges, because the master overdrives the restore stage through the slave pass gate. The removal is positive at every entry at tt (183 ps with 10 ps edges), and at ss negative only with a 1.5 ns RESTORE edge and a CLK edge of 150 ps or less, so RESTORE must rise well after CLK has fallen. The rule that CLK is low while RESTORE is high stands, and the two checks give static timing what each pair of edges can carry. `doc/opensta_attributes.md` says what OpenSTA makes of them. signoff's arcs check simulates the pulse width of RESTORE, but notes that no allowed input sequence shows the recovery, the removal or the pulse width of SAVE, and leaves them out. `tests/test_second_simulation.py` stands in at tt with a 1 ps maximum step: a SAVE or RESTORE pulse of the Liberty's width works and one 10% shorter does not, and Q takes its level 2 ps past the recovery and the removal and misses it 5 ps short of each.
 
-The grid, the search settings, the budgets and each cell's Liberty function (with an `ff` group for a register, and a `retention` table for a retention register) are in `cells/characterise.toml`. A retention register's Liberty holds its state in a `statetable` of IQ and the balloon BAL, with `retention_cell`, a VDDB `pg_pin` of `pg_type : backup_power`, `retention_pin` on SAVE and RESTORE and `power_down_function` on Q. `doc/opensta_attributes.md` says why that form, and what OpenSTA and Yosys make of each attribute. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold`, `$recovery`, `$removal` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF. `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.
+The grid, the search settings, the budgets and each cell's Liberty function (with an `ff` group for a register, and a `retention` table for a retention register) are in `cells/characterise.toml`. A retention register's Liberty holds its state in a `statetable` of IQ and the balloon BAL, with `retention_cell`, a VDDB `pg_pin` of `pg_type : backup_power`, `retention_pin` on SAVE and RESTORE and `power_down_function` on Q. `doc/opensta_attributes.md` says why that form, and what OpenSTA and Yosys make of each attribute. The characteriser writes `build/lib/ebb12_CORNER.lib`, which names each cell's netlist and its sha256 at the top, and `build/verilog/CELL.v`, whose `specify` delays, `$setup`, `$hold`, `$recovery`, `$removal` and `$width` limits it reads back from the Liberty tables at 150 ps and 8 fF times the cell's drive (16 fF for BUF_X2). `python3 -m ebb.characterise.results` writes the comparison with the kit in `doc/results.md`, where the register figures name the netlist that they come from.
 
 ## Counter block
 
