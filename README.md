@@ -70,7 +70,7 @@ The project needs these tools, which it finds on PATH: `signoff`, Magic, Netgen,
 
 ## Characterisation
 
-`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). Each Liberty file holds at its own corner only. At 1.6 V the slow transistors are slower cold than at 100 C, so ss_100C_1v60 does not bound timing or the SAVE and RESTORE pulse widths below 100 C, and no fast corner is characterised for hold. It takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its runs with `alterparam` (the load and the start levels, each change followed by `reset`) and `alter` (the input waveforms). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`. The sessions start longest first.
+`signoff extract` writes each cell's extracted netlist to `build/extracted/`, and `python3 -m ebb.characterise` runs ngspice on it at the two corners of the specification (tt_025C_1v80 and ss_100C_1v60). Each Liberty file holds at its own corner only. At 1.6 V the slow transistors are slower cold than at 100 C, so ss_100C_1v60 does not bound timing or the SAVE and RESTORE pulse widths below 100 C, and no fast corner is characterised for hold. The characteriser takes the cells of `cells/characterise.toml` that `python3 -m ebb.build` draws, and `--list` prints them for the extraction step. Each cell and corner gets one ngspice session, which loads the kit's models once and steps through its runs with `alterparam` (the load and the start levels, each change followed by `reset`) and `alter` (the input waveforms). Sessions run in parallel, one for each core that the process may use, each in its own folder under `build/characterise/`. The sessions start longest first.
 
 A combinational cell's session is one batch deck. A register's session is fed through a pipe (`ngspice -p`), because each trial of a setup, hold, recovery, removal or pulse width search needs the answer of the trial before. Its commands are kept in `session.commands` for replay.
 
